@@ -24,7 +24,7 @@ xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas bias
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 xmn1 p1 in_tank_a in_tank_b feed1 b1 0 input_network
-xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 vbias vcas gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 0 cascode_in
+xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 vbias vcas 0 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 0 cascode_in
 xmn3a coll1 na1 tank_a1 0 interstage_a
 xmn3b tank_b1 fnext1 p2 0 interstage_b
 lsup1 na1 lsup1_q {l_sup}
@@ -41,7 +41,7 @@ vp4 p4 0 dc 0 ac 0 portnum 4 z0 50
 * DC block equal to the tank capacitor of the stage before
 xcblock2 p3 block2 cap_cmim w=2.4u l=2.4u
 xmn3b_in block2 feed2 b2 0 interstage_b
-xs2 b2 coll2 tank_a2 tank_b2 feed2 sup2 vccf2 cbb2 cbd2 vbias vcas gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 0 cascode
+xs2 b2 coll2 tank_a2 tank_b2 feed2 sup2 vccf2 cbb2 cbd2 vbias vcas 0 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 0 cascode
 xmn4a coll2 na2 tank_a2 0 interstage_a
 xmn4b tank_b2 fnext2 p4 0 interstage_b
 lsup2 na2 lsup2_q {l_sup}
@@ -58,7 +58,7 @@ vp6 p6 0 dc 0 ac 0 portnum 6 z0 50
 * DC block equal to the tank capacitor of the stage before
 xcblock3 p5 block3 cap_cmim w=2.4u l=2.4u
 xmn4b_in block3 feed3 b3 0 interstage_b
-xs3 b3 coll3 tank_a3 tank_b3 feed3 sup3 vccf3 cbb3 cbd3 vbias vcas gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 0 cascode
+xs3 b3 coll3 tank_a3 tank_b3 feed3 sup3 vccf3 cbb3 cbd3 vbias vcas 0 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 0 cascode
 xmn5 coll3 na3 tank_a3 tank_b3 p6 0 output_network
 lsup3 na3 lsup3_q {l_sup_out}
 rsup3 lsup3_q sup3 {l_sup_out*ohm_per_h}

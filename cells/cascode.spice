@@ -1,5 +1,5 @@
 * Fielna stage 2 and 3 cascode
-.subckt cascode in out tank_a tank_b feed supply vcc_feed cbb cbd vbias vcas gnd_rf gnd_feed gnd_sup gnd_cb gnd
+.subckt cascode in out tank_a tank_b feed supply vcc_feed cbb cbd vbias vcas vgain gnd_rf gnd_feed gnd_sup gnd_cb gnd
 
 * gain pair
 xqce mid in gnd_rf gnd npn13G2 Nx=4
@@ -25,9 +25,11 @@ xccb cbd gnd_cb cap_cmim w=20u l=20u
 xrsup vcc_feed supply gnd rsil w=4u l=1.2u
 xcsup supply gnd_sup cap_cmim w=20u l=20u
 
-* load R_L, DC blocked, for stability
-xrl out load gnd rsil w=2u l=58u
-xcl load gnd_sup cap_cmim w=20u l=20u
+* load R_L and the gain control G, both behind one DC block
+xcl out load cap_cmim w=20u l=20u
+xrl load gnd_sup gnd rsil w=2u l=58u
+xmg load gate_g gnd_sup gnd sg13_hv_nmos w=10u l=0.45u ng=4 as=2.4p ad=2.4p ps=12u pd=12u
+xrg vgain gate_g gnd rppd w=0.5u l=10u
 
 * series tank capacitor of the output network
 xcs tank_a tank_b cap_cmim w=2.4u l=2.4u
@@ -47,4 +49,6 @@ cw14 vcc_feed gnd 2f
 cw11 cbd gnd 2f
 cw12 vbias gnd 2f
 cw13 vcas gnd 2f
+cw17 vgain gnd 2f
+cw18 gate_g gnd 2f
 .ends cascode

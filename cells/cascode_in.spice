@@ -1,5 +1,5 @@
 * Fielna stage 1 cascode
-.subckt cascode_in in out in_tank_a in_tank_b tank_a tank_b feed supply vcc_feed cbb cbd vbias vcas gnd_rf gnd_feed gnd_sup gnd_cb gnd
+.subckt cascode_in in out in_tank_a in_tank_b tank_a tank_b feed supply vcc_feed cbb cbd vbias vcas vgain gnd_rf gnd_feed gnd_sup gnd_cb gnd
 
 * gain pair
 xqce mid in gnd_rf gnd npn13G2 Nx=4
@@ -25,9 +25,11 @@ xccb cbd gnd_cb cap_cmim w=20u l=20u
 xrsup vcc_feed supply gnd rsil w=4u l=1.2u
 xcsup supply gnd_sup cap_cmim w=20u l=20u
 
-* load, DC blocked, for stability
-xrl out load gnd rsil w=2u l=66.2u
-xcl load gnd_sup cap_cmim w=20u l=20u
+* load R_L and the gain control G, both behind one DC block
+xcl out load cap_cmim w=20u l=20u
+xrl load gnd_sup gnd rsil w=2u l=66.2u
+xmg load gate_g gnd_sup gnd sg13_hv_nmos w=10u l=0.45u ng=4 as=2.4p ad=2.4p ps=12u pd=12u
+xrg vgain gate_g gnd rppd w=0.5u l=10u
 
 * series tank capacitors of the input network and of the network to stage 2
 xcsin in_tank_a in_tank_b cap_cmim w=7.1u l=7.1u
@@ -49,4 +51,6 @@ cw15 vcc_feed gnd 2f
 cw12 cbd gnd 2f
 cw13 vbias gnd 2f
 cw14 vcas gnd 2f
+cw17 vgain gnd 2f
+cw18 gate_g gnd 2f
 .ends cascode_in
