@@ -15,7 +15,7 @@ xrdamp damp gnd_feed gnd rsil w=2u l=0.5u
 * The resistor in series with the CB base damps the negative resistance that the
 * CB-base path inductance makes at the CB emitter. The decoupler returns on its
 * own pin, away from the CE emitter, for the reason given in the stage 1 cell.
-xrcb base_cb cbb gnd rppd w=11.9u l=0.5u
+xrcb base_cb cbb gnd rsil w=6u l=1.6u
 xrcas vcas cbd gnd rppd w=1u l=2u
 xccb cbd gnd_cb cap_cmim w=20u l=20u
 
@@ -25,14 +25,18 @@ xccb cbd gnd_cb cap_cmim w=20u l=20u
 xrsup vcc_feed supply gnd rsil w=4u l=1.2u
 xcsup supply gnd_sup cap_cmim w=20u l=20u
 
-* load R_L and the gain control G, both behind one DC block
-xcl out load cap_cmim w=20u l=20u
-xrl load gnd_sup gnd rsil w=2u l=58u
-xmg load gate_g gnd_sup gnd sg13_hv_nmos w=10u l=0.45u ng=4 as=2.4p ad=2.4p ps=12u pd=12u
-xrg vgain gate_g gnd rppd w=0.5u l=10u
+* gain control G
+* G steers part of the CE current from the midpoint into the supply, so the stage
+* current stays the same whatever its setting. Its base is decoupled and damped like
+* the CB base, because a base left inductive makes a negative resistance at the midpoint.
+xqg supply steer mid gnd npn13G2 Nx=2
+xrsteer steer steer_dec gnd rsil w=6u l=1.6u
+xcsteer steer_dec gnd_cb cap_cmim w=20u l=20u
+* isolates each stage's steer decoupler from the shared vgain line
+xrgain vgain steer_dec gnd rppd w=1u l=4u
 
 * series tank capacitor of the output network
-xcs tank_a tank_b cap_cmim w=2.4u l=2.4u
+xcs tank_a tank_b cap_cmim w=11.6u l=11.6u
 
 * wire-load estimates, plain capacitors until layout
 cw1 in gnd 5f
@@ -41,7 +45,6 @@ cw3 mid gnd 5f
 cw5 base_cb gnd 5f
 cw6 tank_a gnd 5f
 cw7 tank_b gnd 5f
-cw8 load gnd 5f
 cw15 damp gnd 2f
 cw9 feed gnd 2f
 cw10 supply gnd 2f
@@ -50,5 +53,5 @@ cw11 cbd gnd 2f
 cw12 vbias gnd 2f
 cw13 vcas gnd 2f
 cw17 vgain gnd 2f
-cw18 gate_g gnd 2f
+cw18 steer_dec gnd 2f
 .ends cascode

@@ -3,55 +3,55 @@
 * The supply stubs are left as inductors of the top level, where benches read the
 * stage currents, so their values are global parameters shared with the benches.
 .param ohm_per_h={2*3.14159265*145e9/25}
-.param l_sup=20.1p l_sup_out=31.8p
+.param l_sup=44.8p l_sup_out=39.4p
 
 * MN1, 50 ohm to the noise match of stage 1, around the tank capacitor of cascode_in
 .subckt input_network rfin tank_a tank_b feed base gnd
-lin_a rfin lin_a_q 3.4p
-rin_a lin_a_q tank_a {3.4p*ohm_per_h}
-lin_b tank_b lin_b_q 3.4p
-rin_b lin_b_q node {3.4p*ohm_per_h}
+lin_a rfin lin_a_q 4.57p
+rin_a lin_a_q tank_a {4.57p*ohm_per_h}
+lin_b tank_b lin_b_q 3.71p
+rin_b lin_b_q node {3.71p*ohm_per_h}
 * The shunt stub ends as an RF choke, and the tank and lin_c make the noise match.
 lfeed node lfeed_q 2154.5p
 rfeed lfeed_q feed {2154.5p*ohm_per_h}
-lin_c node lin_c_q 38.4p
-rin_c lin_c_q base {38.4p*ohm_per_h}
+lin_c node lin_c_q 46.7p
+rin_c lin_c_q base {46.7p*ohm_per_h}
 cw node gnd 5f
 .ends input_network
 
 * MN3 and MN4, split at the series tank capacitor, which sits in the driving cell
 * collector half, with the supply-stub end brought out
 .subckt interstage_a coll supply_stub tank_a gnd
-la coll la_q 15.6p
-ra la_q supply_stub {15.6p*ohm_per_h}
-ls supply_stub ls_q 60.9p
-rs ls_q tank_a {60.9p*ohm_per_h}
+la coll la_q 29.8p
+ra la_q supply_stub {29.8p*ohm_per_h}
+ls supply_stub ls_q 30.3p
+rs ls_q tank_a {30.3p*ohm_per_h}
 cw supply_stub gnd 5f
 .ends interstage_a
 
 * base half, with the base feed stub
 .subckt interstage_b tank_b feed base gnd
-ls tank_b ls_q 60.9p
-rs ls_q node {60.9p*ohm_per_h}
-lfeed node lfeed_q 39p
-rfeed lfeed_q feed {39p*ohm_per_h}
-lc node lc_q 2.1p
-rc lc_q base {2.1p*ohm_per_h}
+ls tank_b ls_q 30.3p
+rs ls_q node {30.3p*ohm_per_h}
+lfeed node lfeed_q 151.1p
+rfeed lfeed_q feed {151.1p*ohm_per_h}
+lc node lc_q 0.73p
+rc lc_q base {0.73p*ohm_per_h}
 cw node gnd 5f
 .ends interstage_b
 
 * MN5, stage 3 to 50 ohm, around the tank capacitor of stage 3
 .subckt output_network coll supply_stub tank_a tank_b rfout gnd
-la coll la_q 4.9p
-ra la_q supply_stub {4.9p*ohm_per_h}
-ls_a supply_stub ls_a_q 61.5p
-rs_a ls_a_q tank_a {61.5p*ohm_per_h}
-ls_b tank_b ls_b_q 61.5p
-rs_b ls_b_q node {61.5p*ohm_per_h}
-lout node lout_q 44.8p
-rout lout_q gnd {44.8p*ohm_per_h}
-lc node lc_q 3.2p
-rc lc_q rfout {3.2p*ohm_per_h}
+la coll la_q 18.0p
+ra la_q supply_stub {18.0p*ohm_per_h}
+ls_a supply_stub ls_a_q 29.4p
+rs_a ls_a_q tank_a {29.4p*ohm_per_h}
+ls_b tank_b ls_b_q 29.4p
+rs_b ls_b_q node {29.4p*ohm_per_h}
+lout node lout_q 73.7p
+rout lout_q gnd {73.7p*ohm_per_h}
+lc node lc_q 1.49p
+rc lc_q rfout {1.49p*ohm_per_h}
 cw1 supply_stub gnd 5f
 cw2 node gnd 5f
 .ends output_network
@@ -59,11 +59,11 @@ cw2 node gnd 5f
 * ground returns, CB-base path and supply feed of one stage
 * Estimated for the planned layout and left lossless, the pessimistic case for stability.
 .subckt stage_returns gnd_rf gnd_feed gnd_sup gnd_cb cbb cbd vcc vcc_feed gnd
-lgnd gnd_rf gnd 10p
+lgnd gnd_rf gnd 2p
 lgfeed gnd_feed gnd 10p
 lgsup gnd_sup gnd 10p
-lgcb gnd_cb gnd 10p
-lcb cbb cbd 10p
+lgcb gnd_cb gnd 2p
+lcb cbb cbd 3p
 lvcc vcc vcc_feed 30p
 .ends stage_returns
 
