@@ -20,7 +20,7 @@ rt2 tin2 trim2 1k
 rt3 tin3 trim3 1k
 
 * loop broken between the buffer output (drive) and the replica side (feed)
-xbias vcc 0 iref pd trim0 trim1 trim2 trim3 drive feed vcas bias
+xbias vcc 0 iref pd trim0 trim1 trim2 trim3 drive feed vcas g1 g2 g3 bias
 vtian feed drive dc 0 ac {tv}
 itian 0 feed dc 0 ac {ti}
 
@@ -28,9 +28,9 @@ itian 0 feed dc 0 ac {ti}
 * vbias pin can sit on the feed side of the break.
 
 * stages
-xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 feed vcas 0 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 0 cascode_in
-xs2 b2 coll2 tank_a2 tank_b2 feed2 sup2 vccf2 cbb2 cbd2 feed vcas 0 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 0 cascode
-xs3 b3 coll3 tank_a3 tank_b3 feed3 sup3 vccf3 cbb3 cbd3 feed vcas 0 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 0 cascode
+xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 feed vcas g1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 0 cascode_in
+xs2 b2 coll2 tank_a2 tank_b2 feed2 sup2 vccf2 cbb2 cbd2 feed vcas g2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 0 cascode
+xs3 b3 coll3 tank_a3 tank_b3 feed3 sup3 vccf3 cbb3 cbd3 feed vcas g3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 0 cascode
 
 * networks
 xmn1 rfin in_tank_a in_tank_b feed1 b1 0 input_network

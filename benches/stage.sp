@@ -18,7 +18,7 @@ rtrim0 trim0_drive trim0 1k
 rtrim1 trim1_drive trim1 1k
 rtrim2 trim2_drive trim2 1k
 rtrim3 trim3_drive trim3 1k
-xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas bias
+xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas g1 g2 g3 bias
 
 * stage 2 with the second half of MN3 and all of MN4
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
@@ -26,7 +26,7 @@ vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 * DC block equal to the tank capacitor of the stage before
 xcblock2 p1 block2 cap_cmim w=2.4u l=2.4u
 xmn3b_in block2 feed2 b2 0 interstage_b
-xs2 b2 coll2 tank_a2 tank_b2 feed2 sup2 vccf2 cbb2 cbd2 vbias vcas 0 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 0 cascode
+xs2 b2 coll2 tank_a2 tank_b2 feed2 sup2 vccf2 cbb2 cbd2 vbias vcas g2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 0 cascode
 xmn4a coll2 na2 tank_a2 0 interstage_a
 xmn4b tank_b2 fnext2 p2 0 interstage_b
 lsup2 na2 lsup2_q {l_sup}

@@ -28,6 +28,7 @@ xdut rfin rfout vcc 0 iref pd trim0 trim1 trim2 trim3 fielna
 * uic, because an operating point with the HBTs off stalls on self-heating
 tran 0.1n 500n 0 2n uic
 let isup = -i(vsup)
-wrdata wake.txt isup v(pd)
+let steer_offset = v(xdut.g2) - v(xdut.vcas)
+wrdata wake.txt isup v(pd) steer_offset
 .endc
 .end

@@ -1,6 +1,6 @@
 * Fielna bias, trim and power-down cell
 
-.subckt bias vcc gnd iref pd trim0 trim1 trim2 trim3 vbias vfeed vcas
+.subckt bias vcc gnd iref pd trim0 trim1 trim2 trim3 vbias vfeed vcas g1 g2 g3
 
 * control inverters
 xipdp pdb pd vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -160,5 +160,48 @@ xpdns nsink pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u
 xpdcc comp pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xpdvb vbias pd gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xpdvc vcas pd gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+
+
+* speed monitor
+* The monitor reads the base current of an Nx=1 device held at the replica's emitter density,
+* which the kit ties to device speed, and turns it into one current for each stage's gain
+* control: a fixed push less a copy of the base current. Each stage turns its current into
+* the steer base's offset from vcas across 10 kohm. Until the base current is read, the push
+* alone sets every stage to its largest loss.
+
+* copy of the trim DAC at 1/18 scale, 89 uA at mid-scale, so that the push and the
+* emitter current follow the trimmed current and not the reference spread
+xmoc_fix ncp mirror vcc vcc sg13_hv_pmos w=64u l=2.5u ng=8 as=15.36p ad=15.36p ps=71.68u pd=71.68u
+xmoc_b0 ncp gate0 vcc vcc sg13_hv_pmos w=2.2u l=2.5u ng=1 as=0.528p ad=0.528p ps=3.16u pd=3.16u
+xmoc_b1 ncp gate1 vcc vcc sg13_hv_pmos w=4.4u l=2.5u ng=1 as=1.056p ad=1.056p ps=5.36u pd=5.36u
+xmoc_b2 ncp gate2 vcc vcc sg13_hv_pmos w=8.8u l=2.5u ng=2 as=2.112p ad=2.112p ps=10.72u pd=10.72u
+xmoc_b3 ncp gate3 vcc vcc sg13_hv_pmos w=17.6u l=2.5u ng=4 as=4.224p ad=4.224p ps=21.44u pd=21.44u
+* wide and weakly inverted, to leave the emitter sink 0.3 V at 1.9 V and -20 C
+xmon_d ncp ncp gnd gnd sg13_hv_nmos w=64u l=2u ng=16 as=15.36p ad=15.36p ps=79.36u pd=79.36u
+xmon_e emon ncp gnd gnd sg13_hv_nmos w=64u l=2u ng=16 as=15.36p ad=15.36p ps=79.36u pd=79.36u
+* the push, 29 uA a stage; its width is one of the two values of the map
+xmon_a na ncp gnd gnd sg13_hv_nmos w=20.8u l=2u ng=1 as=4.992p ad=4.992p ps=21.76u pd=21.76u
+* wide, because the push lands 0.1 to 0.3 V below vcc
+xmop_a na na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
+xmop_a1 g1 na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
+xmop_a2 g2 na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
+xmop_a3 g3 na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
+* speed sensor, at about the stage's collector-emitter voltage through a cascode on vcas.
+* A collector on vcc gave weak avalanche and ten times the real beta at -20 C.
+xqmon cmon bmon emon gnd npn13G2 Nx=1
+xqmcas vcc vcas cmon gnd npn13G2 Nx=1
+* base current read by a weakly inverted diode, so that the emitter keeps its headroom
+xmop_b bmon bmon vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+* copy at 10 and 17.75 per stage, 177 times the base current in all: the map's second value
+xmop_k kb bmon vcc vcc sg13_hv_pmos w=100u l=2u ng=10 as=24.0p ad=24.0p ps=109.6u pd=109.6u
+xmon_k kb kb gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=35.5u l=4u ng=1 as=8.52p ad=8.52p ps=36.46u pd=36.46u
+xmon_k2 g2 kb gnd gnd sg13_hv_nmos w=35.5u l=4u ng=1 as=8.52p ad=8.52p ps=36.46u pd=36.46u
+xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=35.5u l=4u ng=1 as=8.52p ad=8.52p ps=36.46u pd=36.46u
+
+* power-down
+* The copy DAC turns off with the mirror line and gate lines. The base-current reader
+* is parked at vcc so that the monitor starts from no reading, which is the largest loss.
+xpdmb bmon pdb vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 .ends

@@ -30,10 +30,10 @@ xcsup supply gnd_sup cap_cmim w=20u l=20u
 * current stays the same whatever its setting. Its base is decoupled and damped like
 * the CB base, because a base left inductive makes a negative resistance at the midpoint.
 xqg supply steer mid gnd npn13G2 Nx=2
-xrsteer steer steer_dec gnd rsil w=6u l=1.6u
-xcsteer steer_dec gnd_cb cap_cmim w=20u l=20u
-* isolates each stage's steer decoupler from the shared vgain line
-xrgain vgain steer_dec gnd rppd w=1u l=4u
+xrsteer steer vgain gnd rsil w=6u l=1.6u
+xcsteer vgain gnd_cb cap_cmim w=20u l=20u
+* 10 kohm, so that the monitor's current into vgain sets the steer base above vcas
+xrshift vcas vgain gnd rppd w=0.5u l=19u
 
 * series tank capacitor of the output network
 xcs tank_a tank_b cap_cmim w=11.6u l=11.6u
@@ -53,5 +53,4 @@ cw11 cbd gnd 2f
 cw12 vbias gnd 2f
 cw13 vcas gnd 2f
 cw17 vgain gnd 2f
-cw18 steer_dec gnd 2f
 .ends cascode

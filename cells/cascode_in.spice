@@ -29,11 +29,11 @@ xcsup supply gnd_sup cap_cmim w=20u l=20u
 * G steers part of the CE current from the midpoint into the supply, so the stage
 * current stays the same whatever its setting. Its base is decoupled and damped like
 * the CB base, because a base left inductive makes a negative resistance at the midpoint.
-xqg supply steer mid gnd npn13G2 Nx=2
-xrsteer steer steer_dec gnd rsil w=6u l=1.6u
-xcsteer steer_dec gnd_cb cap_cmim w=20u l=20u
-* isolates each stage's steer decoupler from the shared vgain line
-xrgain vgain steer_dec gnd rppd w=1u l=4u
+xqg supply steer mid gnd npn13G2 Nx=1
+xrsteer steer vgain gnd rsil w=6u l=1.6u
+xcsteer vgain gnd_cb cap_cmim w=20u l=20u
+* 10 kohm, so that the monitor's current into vgain sets the steer base above vcas
+xrshift vcas vgain gnd rppd w=0.5u l=19u
 
 * series tank capacitors of the input network and of the network to stage 2
 xcsin in_tank_a in_tank_b cap_cmim w=5.52u l=5.52u
@@ -55,5 +55,4 @@ cw12 cbd gnd 2f
 cw13 vbias gnd 2f
 cw14 vcas gnd 2f
 cw17 vgain gnd 2f
-cw18 steer_dec gnd 2f
 .ends cascode_in

@@ -185,14 +185,16 @@ def _one_unstable_pole(gain):
 
 # Settling after power-down release
 
-def settling_ns(time, supply_current, v_pd, vcc, band=0.05, tail=0.05):
-    """Time from PD release to the supply current staying within `band` of final.
+def settling_ns(time, supply_current, v_pd, vcc, band=0.05, tail=0.05, tolerance=None, name="supply current"):
+    """Time from PD release to a signal staying within `band` of its final value.
 
     Release is the first fall of v(pd) through vcc/2. The final value is the
-    time-weighted mean over the last `tail` of the record.
+    time-weighted mean over the last `tail` of the record. With `tolerance`
+    the band is that absolute distance instead, for a signal that may settle
+    near zero (a gain-control voltage).
     """
     time = _finite("time", time, min_length=3)
-    current = _finite("supply current", supply_current, min_length=3)
+    current = _finite(name, supply_current, min_length=3)
     pd = _finite("v(pd)", v_pd, min_length=3)
     _same_length(time=time, current=current, pd=pd)
     _rising("time", time)
@@ -211,23 +213,28 @@ def settling_ns(time, supply_current, v_pd, vcc, band=0.05, tail=0.05):
     if t_tail - span <= t_release:
         raise MeasureError("record too short: PD is released inside the last two averaging windows")
     final = window_mean(time, current, t_tail, time[-1])
-    if final == 0:
-        raise MeasureError("final supply current is zero")
+    if tolerance is None:
+        if final == 0:
+            raise MeasureError(f"final {name} is zero")
+        limit = band * abs(final)
+    else:
+        if not tolerance > 0:
+            raise MeasureError(f"tolerance {tolerance} is not positive")
+        limit = tolerance
 
-    # A record that ends while the current still drifts would pass against
-    # its own last value, so the window before it must agree within band/4.
+    # A record that ends while the signal still drifts would pass against
+    # its own last value, so the window before it must agree within a quarter band.
     before = window_mean(time, current, t_tail - span, t_tail)
-    if abs(before - final) > 0.25 * band * abs(final):
-        raise MeasureError("supply current still drifts at the end of the record")
+    if abs(before - final) > 0.25 * limit:
+        raise MeasureError(f"{name} still drifts at the end of the record")
 
-    limit = band * abs(final)
     after = time >= t_release
     outside = np.nonzero(after & (np.abs(current - final) > limit))[0]
     if outside.size == 0:
-        raise MeasureError("supply current already at its final value at PD release")
+        raise MeasureError(f"{name} already at its final value at PD release")
     j = int(outside[-1])
     if j == len(time) - 1 or time[j + 1] >= t_tail:
-        raise MeasureError("supply current does not settle before the end of the record")
+        raise MeasureError(f"{name} does not settle before the end of the record")
 
     # Interpolate the entry into the band
     error_j = abs(current[j] - final) - limit

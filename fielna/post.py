@@ -11,6 +11,7 @@ from .wrdata import WrdataError, read_wrdata
 
 STAGES = (1, 2, 3)
 CODES = range(16)
+GAIN_STATES = (0, 1)  # gain control as the monitor sets it, and at its largest loss
 
 
 class PostError(RuntimeError):
@@ -28,16 +29,17 @@ def _folder():
 
 
 def post_mu(folder):
-    pattern = re.compile(r"^mu_s(\d+)_c(\d+)\.txt$")
+    """Lowest mu over stages, codes and both gain-control states (settled, full loss)."""
+    pattern = re.compile(r"^mu(_full)?_s(\d+)_c(\d+)\.txt$")
     found = {}
     for path in folder.iterdir():
         match = pattern.match(path.name)
         if match:
-            found[(int(match.group(1)), int(match.group(2)))] = path
-    expected = {(stage, code) for stage in STAGES for code in CODES}
+            found[(int(match.group(2)), int(match.group(3)), int(bool(match.group(1))))] = path
+    expected = {(stage, code, state) for stage in STAGES for code in CODES for state in GAIN_STATES}
     missing = sorted(expected - set(found))
     if missing:
-        names = ", ".join(f"mu_s{s}_c{c}.txt" for s, c in missing[:6])
+        names = ", ".join(_mu_name(*key) for key in missing[:6])
         raise PostError(f"{len(missing)} stability files missing: {names}")
     extra = sorted(set(found) - expected)
     if extra:
@@ -47,16 +49,29 @@ def post_mu(folder):
     for key in sorted(expected):
         freq, (s11, s21, s12, s22) = read_wrdata(found[key], 4, complex_values=True, min_rows=2)
         sets[key] = (freq, s11, s21, s12, s22)
-    value, (stage, code), _ = measure.mu_min(sets)
-    return [("mu_min", value), ("mu_min_stage", stage), ("mu_min_code", code)]
+    value, (stage, code, state), _ = measure.mu_min(sets)
+    settled, _, _ = measure.mu_min({key: data for key, data in sets.items() if key[2] == 0})
+    full, _, _ = measure.mu_min({key: data for key, data in sets.items() if key[2] == 1})
+    return [("mu_min", value), ("mu_min_stage", stage), ("mu_min_code", code), ("mu_min_full_loss", state),
+            ("mu_min_settled", settled), ("mu_min_at_full_loss", full)]
+
+
+def _mu_name(stage, code, state):
+    return f"mu{'_full' if state else ''}_s{stage}_c{code}.txt"
+
+
+# gain-control settling: the steer offset within 3 mV of final, about 0.2 dB of stage gain
+GAIN_TOLERANCE_V = 3e-3
 
 
 def post_settle(folder):
-    time, (current, v_pd) = read_wrdata(folder / "wake.txt", 2, min_rows=3)
+    time, (current, v_pd, offset) = read_wrdata(folder / "wake.txt", 3, min_rows=3)
     vdd = os.environ.get("SIGNOFF_VDD")
     if vdd is None:
         raise PostError("SIGNOFF_VDD is not set, so the PD threshold is unknown")
-    return [("settle_ns", measure.settling_ns(time, current, v_pd, float(vdd)))]
+    return [("settle_ns", measure.settling_ns(time, current, v_pd, float(vdd))),
+            ("gain_settle_ns", measure.settling_ns(time, offset, v_pd, float(vdd), tolerance=GAIN_TOLERANCE_V,
+                                                   name="steer offset"))]
 
 
 def post_loop(folder):

@@ -192,6 +192,20 @@ def test_settling_overshoot_and_later_release():
     assert 60 < got < 92.2
 
 
+def test_settling_absolute_band():
+    time = np.linspace(0, 1e-6, 4001)
+    pd = np.where(time < 100e-9, 2.0, 0.0)
+    # settles to zero, where a relative band has no meaning
+    offset = np.where(time < 100e-9, 0.1, 0.1 * np.exp(-(time - 100e-9) / 20e-9))
+    assert settling_ns(time, offset, pd, 2.0, tolerance=1e-3) == pytest.approx(20 * np.log(100), rel=0.01)
+    assert settling_ns(time, -offset, pd, 2.0, tolerance=1e-3) == pytest.approx(20 * np.log(100), rel=0.01)
+    # the relative band of a value that ends near zero is refused
+    with pytest.raises(MeasureError, match="zero|drifts"):
+        settling_ns(time, offset, pd, 2.0)
+    with pytest.raises(MeasureError, match="tolerance"):
+        settling_ns(time, offset, pd, 2.0, tolerance=0.0)
+
+
 def test_settling_errors():
     time, current, pd = _wake()
     with pytest.raises(MeasureError, match="never falls"):

@@ -29,32 +29,53 @@ def write_complex(path, freq, *vectors):
     np.savetxt(path, np.column_stack(columns), fmt="%.8e")
 
 
-def write_mu_set(folder, worst=(2, 11)):
+def write_mu_set(folder, worst=(2, 11, 0), dip=(3, 2, 1)):
     freq = np.array([1e9, 100e9, 300e9])
     pad = np.full(3, 0.5 + 0j)
     zero = np.zeros(3, complex)
     for stage in (1, 2, 3):
         for code in range(16):
-            s11, s21, s12, s22 = zero.copy(), pad.copy(), pad.copy(), zero.copy()
-            if (stage, code) == worst:
-                s11[1], s21[1], s12[1], s22[1] = 0.6, 3.0, 0.05, 0.2
-            if (stage, code) == (3, 2):
-                # a lesser dip, mu = 2
-                s11[2], s21[2], s12[2], s22[2] = 0.5, 0.5, 0.5, 0.0
-            write_complex(folder / f"mu_s{stage}_c{code}.txt", freq, s11, s21, s12, s22)
+            for state, prefix in ((0, "mu"), (1, "mu_full")):
+                s11, s21, s12, s22 = zero.copy(), pad.copy(), pad.copy(), zero.copy()
+                if (stage, code, state) == worst:
+                    s11[1], s21[1], s12[1], s22[1] = 0.6, 3.0, 0.05, 0.2
+                if (stage, code, state) == dip:
+                    # a lesser dip, mu = 2
+                    s11[2], s21[2], s12[2], s22[2] = 0.5, 0.5, 0.5, 0.0
+                write_complex(folder / f"{prefix}_s{stage}_c{code}.txt", freq, s11, s21, s12, s22)
 
 
 def test_mu(tmp_path):
     write_mu_set(tmp_path)
     got = figures(post("mu", tmp_path))
     assert got["mu_min"] == pytest.approx(0.64 / 0.368, rel=1e-6)
-    assert got["mu_min_stage"] == 2 and got["mu_min_code"] == 11
+    assert got["mu_min_stage"] == 2 and got["mu_min_code"] == 11 and got["mu_min_full_loss"] == 0
+    assert got["mu_min_settled"] == pytest.approx(0.64 / 0.368, rel=1e-6)
+    assert got["mu_min_at_full_loss"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_mu_worst_at_full_loss(tmp_path):
+    # the same two dips with the gain-control states swapped
+    write_mu_set(tmp_path, worst=(2, 11, 1), dip=(3, 2, 0))
+    got = figures(post("mu", tmp_path))
+    assert got["mu_min"] == pytest.approx(0.64 / 0.368, rel=1e-6)
+    assert got["mu_min_full_loss"] == 1
+    assert got["mu_min_settled"] == pytest.approx(2.0, rel=1e-6)
+    assert got["mu_min_at_full_loss"] == pytest.approx(0.64 / 0.368, rel=1e-6)
 
 
 def test_mu_other_worst(tmp_path):
-    write_mu_set(tmp_path, worst=(1, 0))
+    write_mu_set(tmp_path, worst=(1, 0, 0))
     got = figures(post("mu", tmp_path))
     assert got["mu_min_stage"] == 1 and got["mu_min_code"] == 0
+
+
+def test_mu_missing_full_loss_file(tmp_path):
+    write_mu_set(tmp_path)
+    (tmp_path / "mu_full_s1_c7.txt").unlink()
+    result = post("mu", tmp_path)
+    assert result.returncode != 0
+    assert "mu_full_s1_c7" in result.stderr
 
 
 def test_mu_missing_file(tmp_path):
@@ -73,22 +94,38 @@ def test_mu_garbled_file(tmp_path):
     assert result.returncode != 0 and result.stdout == ""
 
 
-def write_wake(path, tau=20e-9, columns=("current", "pd")):
+def write_wake(path, tau=20e-9, columns=("current", "pd", "offset"), offset_tau=10e-9):
     time = np.linspace(0, 1e-6, 2001)
     pd = np.where(time < 100e-9, 2.0, 0.0)
     current = np.where(time < 100e-9, 0.0, 0.022 * (1 - np.exp(-(time - 100e-9) / tau)))
-    data = {"current": current, "pd": pd}
-    np.savetxt(path, np.column_stack([time, data[columns[0]], time, data[columns[1]]]), fmt="%.8e")
+    # steer offset falling from 0.15 V, its rest at full loss, to 0.03 V
+    offset = np.where(time < 100e-9, 0.15, 0.03 + 0.12 * np.exp(-(time - 100e-9) / offset_tau))
+    data = {"current": current, "pd": pd, "offset": offset}
+    np.savetxt(path, np.column_stack([value for name in columns for value in (time, data[name])]), fmt="%.8e")
 
 
 def test_settle(tmp_path):
     write_wake(tmp_path / "wake.txt")
     got = figures(post("settle", tmp_path, SIGNOFF_VDD="2.0"))
     assert got["settle_ns"] == pytest.approx(60, rel=0.02)
+    # within 3 mV of 0.03 V after 10 ns ln(0.12 / 0.003)
+    assert got["gain_settle_ns"] == pytest.approx(10 * np.log(40), rel=0.02)
+
+
+def test_settle_gain_slower_than_supply(tmp_path):
+    write_wake(tmp_path / "wake.txt", tau=10e-9, offset_tau=40e-9)
+    got = figures(post("settle", tmp_path, SIGNOFF_VDD="2.0"))
+    assert got["settle_ns"] == pytest.approx(30, rel=0.02)
+    assert got["gain_settle_ns"] == pytest.approx(40 * np.log(40), rel=0.02)
+
+
+def test_settle_without_gain_column(tmp_path):
+    write_wake(tmp_path / "wake.txt", columns=("current", "pd"))
+    assert post("settle", tmp_path, SIGNOFF_VDD="2.0").returncode != 0
 
 
 def test_settle_swapped_columns(tmp_path):
-    write_wake(tmp_path / "wake.txt", columns=("pd", "current"))
+    write_wake(tmp_path / "wake.txt", columns=("pd", "current", "offset"))
     assert post("settle", tmp_path, SIGNOFF_VDD="2.0").returncode != 0
 
 
