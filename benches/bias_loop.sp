@@ -20,7 +20,7 @@ rt2 tin2 trim2 1k
 rt3 tin3 trim3 1k
 
 * loop broken between the buffer output (drive) and the replica side (feed)
-xbias vcc 0 iref pd trim0 trim1 trim2 trim3 drive feed vcas bias
+xbias vcc 0 iref pd trim0 trim1 trim2 trim3 drive feed vcas vstage bias
 vtian feed drive dc 0 ac {tv}
 itian 0 feed dc 0 ac {ti}
 
@@ -49,9 +49,9 @@ lsup3 na3 lsup3_q {l_sup_out}
 rsup3 lsup3_q sup3 {l_sup_out*ohm_per_h}
 
 * returns, CB-base paths and supply feeds
-xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vcc vccf1 0 stage_returns
-xret2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 cbb2 cbd2 vcc vccf2 0 stage_returns
-xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vcc vccf3 0 stage_returns
+xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vstage vccf1 0 stage_returns
+xret2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 cbb2 cbd2 vstage vccf2 0 stage_returns
+xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vstage vccf3 0 stage_returns
 
 .control
 op

@@ -18,7 +18,7 @@ rtrim0 trim0_drive trim0 1k
 rtrim1 trim1_drive trim1 1k
 rtrim2 trim2_drive trim2 1k
 rtrim3 trim3_drive trim3 1k
-xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas bias
+xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vstage bias
 
 * stage 1 between ports 1 and 2
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
@@ -29,7 +29,7 @@ xmn3a coll1 na1 tank_a1 0 interstage_a
 xmn3b tank_b1 fnext1 p2 0 interstage_b
 lsup1 na1 lsup1_q {l_sup}
 rsup1 lsup1_q sup1 {l_sup*ohm_per_h}
-xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vcc vccf1 0 stage_returns
+xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vstage vccf1 0 stage_returns
 * feed decoupler of stage 2, as in its cell
 xcfnext1 fnext1 dnext1 cap_cmim w=20u l=20u
 xrdnext1 dnext1 gnext1 0 rsil w=2u l=0.5u
@@ -46,7 +46,7 @@ xmn4a coll2 na2 tank_a2 0 interstage_a
 xmn4b tank_b2 fnext2 p4 0 interstage_b
 lsup2 na2 lsup2_q {l_sup}
 rsup2 lsup2_q sup2 {l_sup*ohm_per_h}
-xret2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 cbb2 cbd2 vcc vccf2 0 stage_returns
+xret2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 cbb2 cbd2 vstage vccf2 0 stage_returns
 * feed decoupler of stage 3, as in its cell
 xcfnext2 fnext2 dnext2 cap_cmim w=20u l=20u
 xrdnext2 dnext2 gnext2 0 rsil w=2u l=0.5u
@@ -62,7 +62,7 @@ xs3 b3 coll3 tank_a3 tank_b3 feed3 sup3 vccf3 cbb3 cbd3 vbias vcas 0 gnd_rf3 gnd
 xmn5 coll3 na3 tank_a3 tank_b3 p6 0 output_network
 lsup3 na3 lsup3_q {l_sup_out}
 rsup3 lsup3_q sup3 {l_sup_out*ohm_per_h}
-xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vcc vccf3 0 stage_returns
+xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vstage vccf3 0 stage_returns
 
 .control
 let code = 0

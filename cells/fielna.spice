@@ -69,8 +69,8 @@ lvcc vcc vcc_feed 30p
 
 .subckt fielna rfin rfout vcc gnd iref pd trim0 trim1 trim2 trim3
 
-* bias, vfeed tied to vbias
-xbias vcc gnd iref pd trim0 trim1 trim2 trim3 vbias vbias vcas bias
+* bias, vfeed tied to vbias, and the stages' supply feed through its sense resistor
+xbias vcc gnd iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vstage bias
 
 * stages
 xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 vbias vcas gnd gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 gnd cascode_in
@@ -94,7 +94,7 @@ lsup3 na3 lsup3_q {l_sup_out}
 rsup3 lsup3_q sup3 {l_sup_out*ohm_per_h}
 
 * returns, CB-base paths and supply feeds
-xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vcc vccf1 gnd stage_returns
-xret2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 cbb2 cbd2 vcc vccf2 gnd stage_returns
-xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vcc vccf3 gnd stage_returns
+xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vstage vccf1 gnd stage_returns
+xret2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 cbb2 cbd2 vstage vccf2 gnd stage_returns
+xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vstage vccf3 gnd stage_returns
 .ends fielna
