@@ -48,11 +48,16 @@ class Runs:
         return {label: spice.read_trim_sweep(self.folder / f"trim_{label}") for label in labels}
 
     def trim_codes(self, header_text):
-        """Codes picked at 27 C for this part and for the typical part, against the typical mid-scale."""
+        """Codes picked at 27 C for this part and for the nominal typical part.
+
+        Both are trimmed against one fixed target, the nominal part's mid-scale supply
+        current (mean of codes 7 and 8), whatever the corner or mismatch sample.
+        """
         tester = self.header("tester", spice.tester_header(header_text))
         typical = self.header("typical", spice.typical_header(header_text))
         readings = self.trim_readings([tester, typical])
         target = 0.5 * (readings[typical][7] + readings[typical][8])
+        print(f"trim target (nominal typical mid-scale, mA): {target * 1e3:.4f}", file=sys.stderr)
         for label in (tester, typical):
             currents = " ".join(f"{value * 1e3:.4f}" for value in readings[label])
             print(f"trim readings ({label}, mA): {currents}", file=sys.stderr)

@@ -67,17 +67,27 @@ def tester_header(text):
 
 
 def typical_header(text):
-    """The typical part at 27 C and 2.0 V, keeping mismatch libraries and seed."""
+    """The nominal typical part at 27 C and 2.0 V, the same for every corner and sample.
+
+    Every library section becomes its typical one without the mismatch draw, and the
+    seed is dropped, so that the trim target is one fixed figure. A sample must never
+    be trimmed against a typical twin that keeps its own draw.
+    """
     lines = []
     for line in text.splitlines():
         match = re.match(r"^(\.lib\s+\S+\s+)(\S+)\s*$", line, flags=re.IGNORECASE)
         if match:
-            section = match.group(2)
+            section = re.sub(r"_mismatch$", "", match.group(2), flags=re.IGNORECASE)
             for pattern, typical in TYPICAL_SECTIONS.items():
-                section = re.sub(rf"^{pattern}(?=$|_)", typical, section, flags=re.IGNORECASE)
+                section = re.sub(rf"^{pattern}$", typical, section, flags=re.IGNORECASE)
             line = match.group(1) + section
+        elif re.match(r"^\.option\b", line, flags=re.IGNORECASE):
+            line = re.sub(r"\s+seed\s*=\s*\S+", "", line, flags=re.IGNORECASE)
         lines.append(line)
-    return header_at("\n".join(lines) + "\n", temp=27, vdd=2.0, iref_spread=1.0)
+    text = "\n".join(lines) + "\n"
+    if re.search(r"^\.lib\s.*mismatch|^\.option\b.*\bseed\s*=", text, flags=re.IGNORECASE | re.MULTILINE):
+        raise SimulationError("header: a mismatch library or seed is left in the nominal part")
+    return header_at(text, temp=27, vdd=2.0, iref_spread=1.0)
 
 
 # Circuit body

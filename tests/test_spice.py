@@ -40,11 +40,24 @@ def lib_sections(text):
 
 def test_typical_header_of_a_sample():
     text = spice.typical_header(SAMPLE_HEADER)
-    assert lib_sections(text) == ["mos_tt_mismatch", "mos_tt_mismatch", "res_typ_mismatch",
-                                  "cap_typ_mismatch", "hbt_typ_mismatch", "dio_tt"]
-    assert ".option seed=10 reltol=1e-4" in text
+    assert lib_sections(text) == ["mos_tt", "mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt"]
+    assert ".option reltol=1e-4\n" in text
+    assert "mismatch" not in text and "seed" not in text
     assert ".temp 27\n" in text and ".param vdd=2\n" in text and ".param iref_spread=1\n" in text
     assert "sg13g2_bondpad.lib" in text
+
+
+def test_typical_header_is_one_part_for_every_corner_and_sample():
+    other_sample = SAMPLE_HEADER.replace("seed=10", "seed=11")
+    nominal = spice.typical_header(FAST_HEADER)
+    assert spice.typical_header(SAMPLE_HEADER) == nominal
+    assert spice.typical_header(other_sample) == nominal
+    assert spice.typical_header(nominal) == nominal
+
+
+def test_typical_header_refuses_an_unknown_mismatch_section():
+    with pytest.raises(spice.SimulationError):
+        spice.typical_header(SAMPLE_HEADER.replace("dio_ss", "dio_xx_mismatch_x"))
 
 
 def test_typical_header_of_a_fast_corner():
@@ -131,7 +144,7 @@ def test_same_seed_draws_the_same_part(tmp_path):
     supply = {}
     for seed in (10, 11):
         header = tmp_path / f"header{seed}.spice"
-        header.write_text(spice.typical_header(SAMPLE_HEADER).replace("seed=10", f"seed={seed}"))
+        header.write_text(spice.tester_header(SAMPLE_HEADER).replace("seed=10", f"seed={seed}"))
         folder = spice.prepare_folder(tmp_path / f"seed{seed}", spiceinit)
         sweep = spice.trim_sweep_deck(header, netlist, "draw check, trim sweep", root=root)
         static = ("draw check, static code 8\n" + spice.dut_body(header, netlist, code=8, root=root)
