@@ -130,6 +130,10 @@ xrs4 vcc vstage gnd rsil w=10u l=10u
 xrs5 vcc vstage gnd rsil w=10u l=10u
 xrs6 vcc vstage gnd rsil w=10u l=10u
 xrs7 vcc vstage gnd rsil w=10u l=10u
+* The sense resistor puts 1.2 ohm in the supply feed that the three stages share, which
+* coupled them in band (S21 fell 5 dB at the band edge). This MIM takes vstage back to
+* ground at RF.
+xcvs vstage gnd cap_cmim w=50u l=50u
 xrr01 vcc rr01 gnd rsil w=10u l=10u
 xrr02 rr01 rr02 gnd rsil w=10u l=10u
 xrr03 rr02 rr03 gnd rsil w=10u l=10u
@@ -215,6 +219,9 @@ xhp y1 holdb servo vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd
 * In power-down the cascode gates are parked at ground, below their running voltage,
 * because the bias alone takes over 100 ns to pull them down from vcc.
 xhvpc vpc pd gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* At power-on the cascode gates rise with vcc before IREF arrives. This diode takes them
+* back down to one VT within a few ns and is off at their running 0.4 V.
+xvpcd vpc vpc gnd gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * replica cascode
 * Nx=1 at a quarter of a stage emitter's current, fed from the iref line, with sixteen
@@ -258,10 +265,10 @@ xmhdr hdr pd vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 as=24p ad=24p ps=55u pd=5
 * VCAS is two VBEs of a small Nx=1 stack plus the drop of a fixed resistor under it.
 * The stack runs well below the stage density, so its two VBEs sit about 0.1 V under
 * the stage pair's and the resistor lifts them back.
-xrcas hdr vcas gnd rppd w=5u l=16u
+xrcas hdr vcas gnd rppd w=5u l=8u
 xqv1 vcas vcas vstk gnd npn13G2 Nx=1
 xqv2 vstk vstk voff gnd npn13G2 Nx=1
-xroff voff gnd gnd rppd w=5u l=8u
+xroff voff gnd gnd rppd w=2u l=9u
 
 * power-down clamps
 xpdref iref pdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u

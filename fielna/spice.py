@@ -14,9 +14,9 @@ from .wrdata import read_wrdata
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
 # Trim transient timing
-CODE_TIME = 250e-9
-LEAD_TIME = 250e-9
-AVERAGE_TIME = 50e-9
+CODE_TIME = 600e-9
+LEAD_TIME = 800e-9
+AVERAGE_TIME = 100e-9
 EDGE_TIME = 1e-9
 RAMP_TIME = 20e-9
 
