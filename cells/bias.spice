@@ -216,12 +216,12 @@ xisp holds holdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.9
 xisn holds holdb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xhn y1 holds servo gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
 xhp y1 holdb servo vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-* In power-down the cascode gates are parked at ground, below their running voltage,
-* because the bias alone takes over 100 ns to pull them down from vcc.
-xhvpc vpc pd gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-* At power-on the cascode gates rise with vcc before IREF arrives. This diode takes them
-* back down to one VT within a few ns and is off at their running 0.4 V.
-xvpcd vpc vpc gnd gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+* In power-down the cascode gates are parked at vcc, which keeps the tops off. After
+* power-down and at power-on this diode takes them down to one VT within a few ns,
+* which the bias alone would take over 100 ns to do, and is off at their running 0.4 V.
+xhvpc vpc pdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xvpcd vpc vpc vpcs gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xvpcs vpcs pdb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * replica cascode
 * Nx=1 at a quarter of a stage emitter's current, fed from the iref line, with sixteen
