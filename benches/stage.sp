@@ -18,7 +18,7 @@ rtrim0 trim0_drive trim0 1k
 rtrim1 trim1_drive trim1 1k
 rtrim2 trim2_drive trim2 1k
 rtrim3 trim3_drive trim3 1k
-xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas g1 g2 g3 bias
+xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vstage g1 g2 g3 bias
 
 * stage 2 with the second half of MN3 and all of MN4
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
@@ -31,7 +31,7 @@ xmn4a coll2 na2 tank_a2 0 interstage_a
 xmn4b tank_b2 fnext2 p2 0 interstage_b
 lsup2 na2 lsup2_q {l_sup}
 rsup2 lsup2_q sup2 {l_sup*ohm_per_h}
-xret2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 cbb2 cbd2 vcc vccf2 0 stage_returns
+xret2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 cbb2 cbd2 vstage vccf2 0 stage_returns
 * feed decoupler of stage 3, as in its cell
 xcfnext2 fnext2 dnext2 cap_cmim w=20u l=20u
 xrdnext2 dnext2 gnext2 0 rsil w=2u l=0.5u
