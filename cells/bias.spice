@@ -299,11 +299,13 @@ xmoc_b3 ncp gate3 vcc vcc sg13_hv_pmos w=35.2u l=5u ng=4 as=8.45p ad=8.45p ps=39
 * wide and weakly inverted, to leave the emitter sink 0.3 V at 1.9 V and -20 C
 xmon_d ncp ncp gnd gnd sg13_hv_nmos w=64u l=2u ng=16 as=15.36p ad=15.36p ps=79.36u pd=79.36u
 xmon_e emon ncp gnd gnd sg13_hv_nmos w=64u l=2u ng=16 as=15.36p ad=15.36p ps=79.36u pd=79.36u
-* the push, 29 uA a stage; its width is one of the two values of the map
-xmon_a na ncp gnd gnd sg13_hv_nmos w=20.8u l=2u ng=1 as=4.992p ad=4.992p ps=21.76u pd=21.76u
+* the push, 28 uA a stage (stage 1 gets 0.4 of it); its width is one of the two values of the map
+xmon_a na ncp gnd gnd sg13_hv_nmos w=20u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 * wide, because the push lands 0.1 to 0.3 V below vcc
 xmop_a na na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
-xmop_a1 g1 na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
+* Stage 1 gets less push, because its steering adds noise at the input. Stages 2 and 3
+* take the rest of the gain out.
+xmop_a1 g1 na vcc vcc sg13_hv_pmos w=16u l=1u ng=2 as=3.84p ad=3.84p ps=17.92u pd=17.92u
 xmop_a2 g2 na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
 xmop_a3 g3 na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
 * speed sensor, at about the stage's collector-emitter voltage through a cascode on vcas.
@@ -312,12 +314,12 @@ xqmon cmon bmon emon gnd npn13G2 Nx=1
 xqmcas vcc vcas cmon gnd npn13G2 Nx=1
 * base current read by a weakly inverted diode, so that the emitter keeps its headroom
 xmop_b bmon bmon vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-* copy at 10 and 17.75 per stage, 177 times the base current in all: the map's second value
+* copy at 10 and then 20 a stage, 200 times the base current: the map's second value
 xmop_k kb bmon vcc vcc sg13_hv_pmos w=100u l=2u ng=10 as=24.0p ad=24.0p ps=109.6u pd=109.6u
 xmon_k kb kb gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=35.5u l=4u ng=1 as=8.52p ad=8.52p ps=36.46u pd=36.46u
-xmon_k2 g2 kb gnd gnd sg13_hv_nmos w=35.5u l=4u ng=1 as=8.52p ad=8.52p ps=36.46u pd=36.46u
-xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=35.5u l=4u ng=1 as=8.52p ad=8.52p ps=36.46u pd=36.46u
+xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=40u l=4u ng=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u
+xmon_k2 g2 kb gnd gnd sg13_hv_nmos w=40u l=4u ng=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u
+xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=40u l=4u ng=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u
 
 * power-down
 * The copy DAC turns off with the mirror line and gate lines. The base-current reader

@@ -29,7 +29,7 @@ xcsup supply gnd_sup cap_cmim w=20u l=20u
 * G steers part of the CE current from the midpoint into the supply, so the stage
 * current stays the same whatever its setting. Its base is decoupled and damped like
 * the CB base, because a base left inductive makes a negative resistance at the midpoint.
-xqg supply steer mid gnd npn13G2 Nx=2
+xqg supply steer mid gnd npn13G2 Nx=4
 xrsteer steer vgain gnd rsil w=6u l=1.6u
 xcsteer vgain gnd_cb cap_cmim w=20u l=20u
 * 10 kohm, so that the monitor's current into vgain sets the steer base above vcas

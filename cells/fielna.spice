@@ -3,6 +3,7 @@
 * The supply stubs are left as inductors of the top level, where benches read the
 * stage currents, so their values are global parameters shared with the benches.
 .param ohm_per_h={2*3.14159265*145e9/25}
+.param l_scale=1
 .param l_sup=44.8p l_sup_out=39.4p
 
 * MN1, 50 ohm to the noise match of stage 1, around the tank capacitor of cascode_in
@@ -57,14 +58,15 @@ cw2 node gnd 5f
 .ends output_network
 
 * ground returns, CB-base path and supply feed of one stage
-* Estimated for the planned layout and left lossless, the pessimistic case for stability.
+* Estimated from the drawn cells and left lossless, the pessimistic case for stability.
+* l_scale lets the stability margin run take every one of them 1.5 times higher.
 .subckt stage_returns gnd_rf gnd_feed gnd_sup gnd_cb cbb cbd vcc vcc_feed gnd
-lgnd gnd_rf gnd 2p
-lgfeed gnd_feed gnd 10p
-lgsup gnd_sup gnd 10p
-lgcb gnd_cb gnd 2p
-lcb cbb cbd 3p
-lvcc vcc vcc_feed 30p
+lgnd gnd_rf gnd {2p*l_scale}
+lgfeed gnd_feed gnd {10p*l_scale}
+lgsup gnd_sup gnd {10p*l_scale}
+lgcb gnd_cb gnd {2p*l_scale}
+lcb cbb cbd {3p*l_scale}
+lvcc vcc vcc_feed {30p*l_scale}
 .ends stage_returns
 
 .subckt fielna rfin rfout vcc gnd iref pd trim0 trim1 trim2 trim3
