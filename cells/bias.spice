@@ -205,10 +205,10 @@ xmst steer ncopy gnd gnd sg13_hv_nmos w=4.3u l=20u ng=1 as=1.03p ad=1.03p ps=5.2
 xmsrc rbase iref vcc vcc sg13_hv_pmos w=0.8u l=4u ng=1 as=0.38p ad=0.38p ps=2.56u pd=2.56u
 
 * servo hold after wake-up and power-on
-* The servo output is tied to its balance point until about 55 ns after PD falls or
+* The servo output is tied to its balance point until about 25 ns after PD falls or
 * vcc comes up, so that it does not wind up while the replica loop brings the stages
 * up. The capacitor returns to vcc, which lifts the hold node with the supply.
-xrhold pd hold gnd rppd w=0.5u l=77u
+xrhold pd hold gnd rppd w=0.5u l=35u
 xchold vcc hold cap_cmim w=36u l=36u
 xihp holdb hold vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xihn holdb hold gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
