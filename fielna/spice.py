@@ -14,6 +14,8 @@ from .wrdata import read_wrdata
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
 # Trim transient timing
+# A code step is a 2.7 % step of the servo's target, which the servo (about 1 MHz of
+# loop bandwidth) settles to well under 0.1 % of the current in 500 ns.
 CODE_TIME = 600e-9
 LEAD_TIME = 800e-9
 AVERAGE_TIME = 100e-9

@@ -107,13 +107,13 @@ def test_sweep_steps_through_every_code():
     body = spice.dut_body("h.spice", "c.spice", sweep=True)
     for code in range(16):
         start, end = spice.code_window(code)
-        assert end - start == pytest.approx(50e-9)
+        assert end - start == pytest.approx(100e-9)
         value = 0
         for bit in range(4):
             times, levels = pwl_points(body, f"vtrim{bit}")
-            # every edge ends 199 ns before the window opens
+            # every edge ends 499 ns before the window opens, which the servo needs to settle
             value |= int(np.interp(start, times, levels)) << bit
-            assert max([t for t in times if t <= start] or [0]) <= start - 198e-9
+            assert max([t for t in times if t <= start] or [0]) <= start - 498e-9
         assert value == code
     assert "vpd pd_drive 0 dc 0" in body
     assert "vcc vcc 0 pwl(0 0 2e-08 {vdd})" in body
