@@ -210,8 +210,15 @@ xmsrc rbase iref vcc vcc sg13_hv_pmos w=0.8u l=4u ng=1 as=0.38p ad=0.38p ps=2.56
 * up. The capacitor returns to vcc, which lifts the hold node with the supply.
 xrhold pd hold gnd rppd w=0.5u l=35u
 xchold vcc hold cap_cmim w=36u l=36u
-xihp holdb hold vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* At power-on a second RC, which power-down does not charge, stretches the hold to about
+* 100 ns, because the replica loop then starts from nothing and overshoots.
+xrpor por gnd gnd rppd w=0.5u l=190u
+xcpor vcc por cap_cmim w=32u l=32u
+* holdb is the NOR of the two
+xihp holdm hold vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xihq holdb por holdm vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xihn holdb hold gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xiho holdb por gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xisp holds holdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xisn holds holdb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xhn y1 holds servo gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u

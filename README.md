@@ -14,6 +14,7 @@ This is the first cut: every block is transistors and every row of the specifica
  iref, trim0..trim3, pd ───────────────────────────── bias: PMOS trim DAC,
                                                         replica cascode,
                                                         base-current buffer,
+                                                        summed-current servo,
                                                         VCAS, power-down
 ```
 
