@@ -111,7 +111,8 @@ xg3u gate3 trim3 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.9
 * DAC copy for the servo
 * The DAC current is turned round in four NMOS units, and a fifth unit draws a quarter
 * of it from vcc through the reference resistor. The copy's own mismatch is a gain
-* error, which the trim takes out.
+* error, which the trim takes out. 4u long, so that the copy at 1.9 V of VDS stays
+* within about 1 % of the diodes.
 xmdd1 dac dac gnd gnd sg13_hv_nmos w=20u l=4u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
 xmdd2 dac dac gnd gnd sg13_hv_nmos w=20u l=4u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
 xmdd3 dac dac gnd gnd sg13_hv_nmos w=20u l=4u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
@@ -182,7 +183,8 @@ xrt1 vcc x1 gnd rppd w=2u l=188u
 xrt2 vcc x2 gnd rppd w=2u l=188u
 xmec1 y1 vpc x1 vcc sg13_hv_pmos w=40u l=5u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
 xmec2 servo vpc x2 vcc sg13_hv_pmos w=40u l=5u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
-* long, so that their mismatch reaches the input divided by about 7
+* 100 um2 each, small so that the mirror node comes up within the wake-up hold. Their
+* mismatch, about 0.2 mV at the input, is the largest part of the offset.
 xmem1 y1 y1 gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
 xmem2 servo y1 gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
 * Cascode bias at four times a cascode's current and width, so that the gates settle
@@ -190,17 +192,19 @@ xmem2 servo y1 gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u p
 xrtb vcc xb gnd rppd w=2u l=94u
 xmecb vpc vpc xb vcc sg13_hv_pmos w=160u l=5u ng=16 as=38.4p ad=38.4p ps=88u pd=88u
 xmecs vpc ncopy gnd gnd sg13_hv_nmos w=24u l=8u ng=2 as=5.76p ad=5.76p ps=25.9u pd=25.9u
-* dominant pole of the servo
+* dominant pole of the servo, 1 pF for 0.6 to 2.1 MHz of loop bandwidth over corners
 xcd servo gnd cap_cmim w=26u l=26u
 
 * servo output
 * The error amplifier steers a small tail current between the replica base and vcc.
-* What reaches the replica base raises vbias through the replica's base resistors, by
-* VT ln 4 at balance, and so sets the stage current against the replica's.
+* What reaches the replica base raises vbias through the replica's base resistors, and
+* so sets the stage current against the replica's. The pair is weakly inverted at
+* 1.25 uA a side, so that it steers over about 0.1 V.
 xmsa rbase servo steer gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xmsb vcc y1 steer gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-* 2.5 uA steered against 0.5 uA fed back into the replica base, so that the servo
-* starts from the middle of its range and ends within about 0.1 of it at every corner
+* 2.5 uA steered against 0.5 uA fed into the replica base from the iref line, so that
+* the servo starts from the middle of its range and ends within 16 mV of it at every
+* corner
 xmst steer ncopy gnd gnd sg13_hv_nmos w=4.3u l=20u ng=1 as=1.03p ad=1.03p ps=5.26u pd=5.26u
 xmsrc rbase iref vcc vcc sg13_hv_pmos w=0.8u l=4u ng=1 as=0.38p ad=0.38p ps=2.56u pd=2.56u
 
@@ -221,6 +225,7 @@ xihn holdb hold gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96
 xiho holdb por gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xisp holds holdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xisn holds holdb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* 20u, to tie the output to the mirror node within a few ns
 xhn y1 holds servo gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
 xhp y1 holdb servo vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
 * In power-down the cascode gates are parked at vcc, which keeps the tops off. After
@@ -231,8 +236,12 @@ xvpcd vpc vpc vpcs gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd
 xvpcs vpcs pdb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * replica cascode
-* Nx=1 at a quarter of a stage emitter's current, fed from the iref line, with sixteen
-* R_B of base resistance so that its base drop matches a stage's.
+* Nx=1 at a quarter of a stage emitter's current (4 IREF from the iref line), which
+* saves 1.2 mA against a replica at stage density. Its base resistance, seven 8.4 kohm
+* units, is more than the sixteen R_B of a matched IB drop, because at a quarter of the
+* density the replica's beta is higher. The 78 ohm emitter resistor stands in for the
+* stage device's larger ohmic drops. Both keep the servo near the middle of its range
+* over the corners.
 xmrf sense iref vcc vcc sg13_hv_pmos w=144u l=1u ng=16 as=34.6p ad=34.6p ps=160u pd=160u
 xrb1 vfeed feed1 gnd rppd w=1u l=32u
 xrb2 feed1 feed2 gnd rppd w=1u l=32u
@@ -272,10 +281,13 @@ xmhdr hdr pd vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 as=24p ad=24p ps=55u pd=5
 * VCAS is two VBEs of a small Nx=1 stack plus the drop of a fixed resistor under it.
 * The stack runs well below the stage density, so its two VBEs sit about 0.1 V under
 * the stage pair's and the resistor lifts them back.
+* 420 ohm from the header, about 0.3 mA at 2 V, and 1.6 kohm under the stack: the CE
+* junction stays reverse biased at 85 C, and at -20 C and 1.9 V the supply clips VCAS
+* with the CE junction about 0.1 V forward.
 xrcas hdr vcas gnd rppd w=5u l=8u
 xqv1 vcas vcas vstk gnd npn13G2 Nx=1
 xqv2 vstk vstk voff gnd npn13G2 Nx=1
-xroff voff gnd gnd rppd w=2u l=9u
+xroff voff gnd gnd rppd w=2u l=12u
 
 * power-down clamps
 xpdref iref pdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u

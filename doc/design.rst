@@ -17,22 +17,28 @@ Each stage cell brings out four RF ground pins: the emitter (gnd_rf), the CB-bas
 Bias and trim
 -------------
 
-The reference current IREF (100 uA, ±15 %, flat over temperature) is drawn out of the iref pin through a diode-connected sg13_hv PMOS. A copy of it drives an NMOS mirror that sinks four times IREF from the line diode of the DAC, so that the 44 DAC gates (about 11 pF) settle quickly after power-down. The DAC is 29 fixed units and 1, 2, 4 and 8 switched units, each unit one sg13_hv PMOS of 100 um2 of gate carrying about 44.4 uA. A switched unit has its gate taken to the mirror line or to VCC, so that its drain keeps the full headroom. Mid-scale is the mean of codes 7 and 8 (36.5 units), which gives a step of 2.74 % and a span of ±20.5 %.
+The reference current IREF (100 uA, ±15 %, flat over temperature) is drawn out of the iref pin through a diode-connected sg13_hv PMOS. A copy of it drives an NMOS mirror that sinks twice IREF from the line diode of the DAC. The DAC is 29 fixed units and 1, 2, 4 and 8 switched units, each unit one sg13_hv PMOS of 100 um2 of gate (20u/5u) carrying about 11.1 uA. A switched unit has its gate taken to the mirror line or to VCC, so that its drain keeps the full headroom. Mid-scale is the mean of codes 7 and 8 (36.5 units), which gives a step of 2.74 % and a span of ±20.5 %.
 
-The DAC current runs a replica cascode: an Nx = 1 npn13G2 CE device with four R_B units in series under an Nx = 1 CB device on VCAS. The stage has four times the emitter and one quarter of the base resistor, so each stage carries four times the DAC current. The replica's CE device sits at the stage's VCE and density, so its junction heats like the stage's, and the stage current stays within about 1 % of four times the replica current at every corner.
+The kit draws the area of every npn13G2 instance with 10 % sigma, so a replica alone sets the summed stage current only to about 11.5 %. A servo therefore holds the summed current of the three stages at 49 times the DAC current. The stages are fed from VCC through seven rsil units in parallel inside the bias cell (pin vstage, 1.19 ohm, about 23 mV at mid-scale), and a quarter of the DAC current, turned round in NMOS units, flows from VCC through 28 of the same units in series. An error amplifier compares the two drops. Its NMOS pair (400u/20u a side) sits on the sense nodes, which are too close to VCC for a PMOS pair, and is folded into PMOS cascodes under rppd tops into a small NMOS mirror. Its output node carries 1 pF, the servo's own dominant pole, and steers a 2.5 uA tail between the replica base and VCC.
 
-The base-current buffer senses the replica collector with a PMOS whose source is on VCC. That PMOS drives an NMOS mirror, which pulls VBIAS down against a standing PMOS pull-up of three times IREF. The extra inversion of the mirror is what makes the loop negative. Without it (a PMOS that drives VBIAS directly against a pull-down) the loop is regenerative and latches. The sense node sits one VSG below VCC, which leaves the DAC about 0.9 V at slow_cold. The loop is compensated by a 1.2 pF Miller capacitor with 8.4 kohm in series, from the sense node to the replica base, which gives 70.5 to 86.7 degrees of phase margin over the corners with the stage decouplers on VBIAS. The pull-up hangs on the small iref line, so that VBIAS comes up first on wake-up and the loop then follows the DAC current up instead of catching an overshoot.
+The replica is an Nx = 1 npn13G2 at a quarter of a stage emitter's current (0.4 mA, fed from the iref line) under an Nx = 1 CB device on VCAS, with 58 kohm of rppd between VBIAS and its base and 80 ohm of rsil in its emitter. The steered current raises VBIAS above the replica's base through that resistance, so it sets the stage current against the replica's, and a fixed 0.5 uA fed into the replica base puts the servo at the middle of its range at every corner. The emitter resistor stands in for the stage device's larger ohmic drops, and the base resistance is larger than a matched IB drop would need, because at a quarter of the density the replica's beta is higher. The base-current buffer is unchanged: a PMOS senses the replica collector and drives an NMOS mirror that pulls VBIAS down against a PMOS pull-up of 2 IREF. The replica and buffer loop is the fast inner loop. Its Miller compensation (0.3 pF with 33.6 kohm) is the first cut's network scaled by four in impedance.
 
-VCAS is a 350 ohm rppd drop below VCC, behind a PMOS power-down header, carrying a 0.4 mA sink plus the CB base currents. It sits 0.19 to 0.22 V below VCC over the corners. The CB device then sees at most about 1.12 V, and the CE device keeps at least 0.74 V at slow_cold and 1.9 V.
+The servo loop is measured by its own bench (servo_loop), broken in the stages' supply feed. The bench also prints where the servo sits in its steering range (servo_balance_v) and the two sense drops. The error amplifier's offset is set by its input pair (about 0.08 mV a device) and, more, by its small mirror (about 0.2 mV referred to the input), which has to be small so that its node comes up within the wake-up hold. In the trim runs the residual spread of the summed current over mismatch samples is about 1.4 % sigma, against about 11.5 % with the replica alone.
+
+After power-down the servo output is tied to its balance point for about 25 ns, and after power-on for about 100 ns, so that it does not wind up while the inner loop brings the stages up. During the hold two more NMOS copies pull the DAC line and the error amplifier's tail runs at four times its current, so that the DAC copy and the amplifier are settled when the servo starts. A MIM at vstage takes the shared feed back to ground at RF.
+
+VCAS is two VBEs of an Nx = 1 stack plus the drop of 1.6 kohm of rppd under it, fed from VCC through 420 ohm of rppd behind the PMOS power-down header. The stack runs far below the stage density, so its VBEs sit below the stage pair's and the resistor lifts them back. At 1.9 V and -20 C the supply clips VCAS, and the CE collector-base junction is then forward biased by about 0.05 V with the CB device out of saturation. At 85 C the CE junction stays reverse biased, and no CB device sees more than about 1.04 V of VCE at 2.1 V.
+
+The bias cell draws about 1.9 mA at the typical corner and code 8: IREF 0.10, its copy 0.10, the DAC line 0.20, the DAC 0.41 and its copy 0.10, the replica 0.40, the buffer 0.22, VCAS 0.31 and the servo amplifier 0.08.
 
 Power-down
 ----------
 
-PD is active high at VCC level. It pulls every PMOS mirror and buffer gate to VCC, opens the VCAS header, pulls VBIAS and VCAS to ground, and opens the compensation capacitor, which is parked at 0 V so that the replica base need not slew it through its series resistor on wake-up. The reference that feeds iref is expected to share PD. Supply current in power-down is a few nA at 85 C and 2.1 V, and the supply current settles within 5 % of its final value 60 to 95 ns after PD falls.
+PD is active high at VCC level. It pulls every PMOS mirror and buffer gate to VCC, opens the VCAS header, pulls VBIAS and VCAS to ground, parks the error amplifier's cascode gates at VCC and its mirror at ground, and opens the compensation capacitor, which is parked at 0 V so that the replica base need not slew it through its series resistor on wake-up. The reference that feeds iref is expected to share PD.
 
 Production trim
 ---------------
 
-The tester reads the DC supply current at 27 C and 2.0 V at each of the 16 codes and runs the procedure in ``fielna.trim`` (``python3 -m fielna.trim READINGS --target AMPS``). It returns the code whose reading is nearest the target, and ties go to the lower code. It refuses to return a code for a missing, duplicated or garbled reading, for readings that do not rise by at least half the mean step from each code to the next, and for a target more than half a step beyond the readings. The target is the typical part's mid-scale supply current, the mean of codes 7 and 8, which the datasheet gives.
+The tester reads the DC supply current at 27 C and 2.0 V at each of the 16 codes and runs the procedure in ``fielna.trim`` (``python3 -m fielna.trim READINGS --target AMPS``). It returns the code whose reading is nearest the target, and ties go to the lower code. It refuses to return a code for a missing, duplicated or garbled reading, for readings that do not rise by at least half the mean step from each code to the next, and for a target more than half a step beyond the readings. The target is one fixed figure, the mid-scale supply current (mean of codes 7 and 8) of the nominal typical part with no mismatch draw, which the datasheet gives. Every corner and every mismatch sample is trimmed against it, as a tester would, and never against a typical part that keeps the sample's own draw. The benches make the nominal part from the signoff header by taking every library section to its typical one without mismatch and dropping the seed (``fielna.spice.typical_header``). In the trim sweep each code is held for 600 ns, which the servo needs to settle a step, and the reading is the mean over the last 100 ns.
 
 The trim sets current density at 27 C only. It cannot see device speed, so the gain still moves with the HBT corner after trim (see the datasheet for the trimmed S21 spread).
