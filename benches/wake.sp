@@ -6,10 +6,12 @@ vsup vcc 0 pwl(0 0 20n {vdd})
 rin rfin 0 50
 rout rfout 0 50
 
-* PD and the reference sink released at 100 ns
-vpd pdin 0 pwl(0 0 20n {vdd} 100n {vdd} 101n 0)
+* PD and the reference sink released at 3 us
+* The part sits in power-down long after power-on, as in a radio's receive slot, so the
+* release is measured apart from the power-on hold of the servo, which lasts about 0.7 us.
+vpd pdin 0 pwl(0 0 20n {vdd} 3u {vdd} 3.001u 0)
 rpd pdin pd 1k
-iref iref 0 pwl(0 0 100n 0 101n {100u*iref_spread})
+iref iref 0 pwl(0 0 3u 0 3.001u {100u*iref_spread})
 
 * code 8
 vt0 tin0 0 0
@@ -26,7 +28,7 @@ xdut rfin rfout vcc 0 iref pd trim0 trim1 trim2 trim3 fielna
 .option method=gear
 .control
 * uic, because an operating point with the HBTs off stalls on self-heating
-tran 0.1n 500n 0 2n uic
+tran 0.1n 4u 0 2n uic
 let isup = -i(vsup)
 let steer_offset = v(xdut.g2) - v(xdut.vcas)
 wrdata wake.txt isup v(pd) steer_offset
