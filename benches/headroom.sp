@@ -78,7 +78,7 @@ foreach run 15 8 19
   let servo_balance_v = v(xdut.xbias.servo)[last] - v(xdut.xbias.y1)[last]
 
   * branch currents
-  let istage = abs(i(l.xdut.lsup1)[last]) + abs(i(l.xdut.lsup2)[last]) + abs(i(l.xdut.lsup3)[last])
+  let istage = abs(i(l.xdut.xret1.lvcc)[last]) + abs(i(l.xdut.xret2.lvcc)[last]) + abs(i(l.xdut.xret3.lvcc)[last])
   let isup = -i(vsup)[last]
   let i_stage_ma = istage * 1e3
   let i_bias_ma = (isup - istage) * 1e3

@@ -39,7 +39,7 @@ lgnext2 gnext2 0 10p
 
 .control
 op
-let stage_ma = abs(lsup2#branch)*1000
+let stage_ma = abs(l.xret2.lvcc#branch)*1000
 echo "stage_ma = $&stage_ma"
 sp lin 11 140e9 150e9
 let s21_db = db(s_2_1)

@@ -32,8 +32,8 @@ repeat 16
   reset
   tran 0.1n 400n 0 10n uic
   let last = length(time) - 1
-  * abs() because the sign of a stub current follows how the top netlist names the stub ends
-  let const.istage[k] = abs(i(l.xdut.lsup1)[last]) + abs(i(l.xdut.lsup2)[last]) + abs(i(l.xdut.lsup3)[last])
+  * each stage's supply feed, which carries its steered current too
+  let const.istage[k] = abs(i(l.xdut.xret1.lvcc)[last]) + abs(i(l.xdut.xret2.lvcc)[last]) + abs(i(l.xdut.xret3.lvcc)[last])
   let k = k + 1
 end
 
