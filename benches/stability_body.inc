@@ -19,14 +19,16 @@ xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vstage gset1 gset2 
 
 * gain control as the monitor sets it, or at its largest loss
 * The largest loss holds each steer base 0.15 V above vcas, beyond any setting that the
-* monitor reaches at the five corners, which is where the monitor rests after power-down.
+* monitor reaches at the five corners. It is fed through 1 kohm so that the steer
+* decoupler, not the source, sets the base's impedance. An ideal source there copies the
+* AC voltage of vcas onto the steer bases and showed a false mu of 0.75 at fast_cold.
 bfull gfull 0 v=v(vcas)+0.15
 rset1 gset1 g1 {full_loss > 0.5 ? 1e12 : 1m}
 rset2 gset2 g2 {full_loss > 0.5 ? 1e12 : 1m}
 rset3 gset3 g3 {full_loss > 0.5 ? 1e12 : 1m}
-rfull1 gfull g1 {full_loss > 0.5 ? 1m : 1e12}
-rfull2 gfull g2 {full_loss > 0.5 ? 1m : 1e12}
-rfull3 gfull g3 {full_loss > 0.5 ? 1m : 1e12}
+rfull1 gfull g1 {full_loss > 0.5 ? 1k : 1e12}
+rfull2 gfull g2 {full_loss > 0.5 ? 1k : 1e12}
+rfull3 gfull g3 {full_loss > 0.5 ? 1k : 1e12}
 
 * stage 1 between ports 1 and 2
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
