@@ -4,8 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPARAM_TT := build/signoff/fielna.sim.sparam/spec/sparam/tt_iref_spread_1.0
 CORNERS := tt slow_cold slow_hot fast_hot fast_cold
+CROSSINGS := slow_cold_high fast_hot_low hbt_slow_passive_fast hbt_fast_passive_slow
 
-.PHONY: all sparam test pytest signoff pending stage plots clean
+.PHONY: all sparam test pytest signoff pending stage crossings plots clean
 
 all: sparam
 
@@ -33,6 +34,14 @@ pending:
 stage:
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/fielna.toml stage --corner $$corner || exit 1; \
+	done
+
+# each block's shortest bench at the crossed corners, outside CI (crossings/fielna.toml)
+crossings:
+	@for corner in $(CROSSINGS); do \
+		for bench in sparam stability headroom; do \
+			signoff sim crossings/fielna.toml $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
 	done
 
 # the datasheet's curves, from runs at typical

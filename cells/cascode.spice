@@ -36,7 +36,7 @@ xcsteer vgain gnd_cb cap_cmim w=20u l=20u
 xrshift vcas vgain gnd rppd w=0.5u l=19u
 
 * series tank capacitor of the output network
-xcs tank_a tank_b cap_cmim w=11.6u l=11.6u
+xcs tank_a tank_b cap_cmim w=7.01u l=7.01u
 
 * wire-load estimates, plain capacitors until layout
 cw1 in gnd 5f

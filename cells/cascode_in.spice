@@ -36,8 +36,8 @@ xcsteer vgain gnd_cb cap_cmim w=20u l=20u
 xrshift vcas vgain gnd rppd w=0.5u l=19u
 
 * series tank capacitors of the input network and of the network to stage 2
-xcsin in_tank_a in_tank_b cap_cmim w=5.52u l=5.52u
-xcs tank_a tank_b cap_cmim w=11.6u l=11.6u
+xcsin in_tank_a in_tank_b cap_cmim w=5.88u l=5.88u
+xcs tank_a tank_b cap_cmim w=7.01u l=7.01u
 
 * wire-load estimates, plain capacitors until layout
 cw1 in gnd 5f

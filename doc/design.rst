@@ -14,6 +14,19 @@ Every line and stub is a lumped inductor with a series resistance for a Q of 25 
 
 Each stage cell brings out four RF ground pins: the emitter (gnd_rf), the CB-base decoupler (gnd_cb), the base-feed decoupler (gnd_feed) and the supply decoupler with R_L (gnd_sup). The split matters. With one shared return the decouplers resonated with it and stages 2 and 3 showed mu below 1 near 100 GHz. With the CB-base decoupler on the emitter's return, the return coupled the CB base to the emitter and gave a regenerative gain that grew with device speed: a bare stage then had an MSG of 11.2 dB at 145 GHz against 15.0 dB with separate returns, and the chain was not unconditionally stable at fast_cold (mu 0.37). Separate returns did not reduce the S21 drop at slow_cold, which stays at about 5 dB untrimmed.
 
+Gain over corners
+-----------------
+
+The kit's HBT corners move a stage's available gain far more than any bias current can. At the stage's 6.5 mA an Nx = 4 cascode holds about 18 dB of MAG at 145 GHz at typical and only 11.5 dB with wcs devices at 85 C, and at fast_cold it is only conditionally stable. So the stages are designed for the slow, hot device, and a gain control G in every stage takes the excess out at the faster corners.
+
+For slow_hot the returns and the CB-base path are drawn as short as the cells allow (see "Layout"), the CB base has 3.4 ohm of rsil in series, and no fixed load resistor sits at the collector. The networks were retuned with slow_hot as the design corner, first for gain with G off, then with the monitor in the loop over five corners at once (tt, slow_hot, slow_cold, fast_hot and fast_cold, trimmed as a tester would), weighing the band minimum of S21, S11 and the noise figure at typical and slow_cold, and the spread of S21 at 145 GHz.
+
+G is an npn13G2 beside the CB device whose emitter shares the midpoint. When its base rises above VCAS it steers part of the CE current into the stage's supply node, so the CB device and the load see less of the signal while the supply current stays the same. The trim, which reads supply current, is therefore blind to G. The midpoint is a node of a few ohms, so G costs little when off (about 0.5 dB a stage at slow_hot for Nx = 2). Its base is decoupled and damped like the CB base, and 10 kohm of rppd inside the cell tie it to VCAS. Stages 2 and 3 steer with Nx = 4, so that the offset they need above VCAS stays under about 50 mV (VCAS sits only 0.09 to 0.13 V below VCC). Stage 1 steers with Nx = 1 and gets 0.4 of the monitor's push, because lower gain in stage 1 lets the later stages' noise through.
+
+The speed monitor in the bias cell reads the base current of an Nx = 1 npn13G2 held at the replica's emitter density (89 uA at mid-scale) under a cascode on VCAS, so it sits at about a stage device's VCE. The kit ties low beta to low speed, and this reading is what the map turns into gain control. A copy of the trim DAC (0.22 of a unit) sets the monitor's currents, so they follow the trimmed current and not the reference spread. Each stage gets a fixed push (28 uA, stage 1 0.4 of it) less 200 times the base current, and that current flows in the stage's 10 kohm to VCAS. At slow_hot the base current wins and G is off. At fast_cold the push wins and G takes most of the excess out. Two values set the map, the push (the width of one NMOS copy) and the base-current gain (the width of the three NMOS outputs). They were chosen on a grid of HBT corner (bcs, typ, wcs) and temperature (-20, 27, 85 C) at typical passives, MOS and supply, never on the five sign-off corners, to make S21 at 145 GHz as equal as possible over the grid. On that grid the worst point sits 1.7 dB from the typical one (scratch runs). The crossed corners then test the map on points it was not designed on (see "Crossings").
+
+The method relies on the kit pairing low beta with low speed. A part whose beta and speed move apart is trimmed only as well as that pairing holds, and the grid shows that temperature does not follow it exactly: at -20 C the map leaves the fast devices about 1 dB high and the slow ones about 1.7 dB low.
+
 Bias and trim
 -------------
 

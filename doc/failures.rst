@@ -36,7 +36,7 @@ Gain collapses at slow_hot
 
 After trim, S21 at 145 GHz is 6.5 dB at slow_hot against 18.6 dB at typical, and the band minimum is 1.4 dB. The operating point is sound (stage currents within 1 % of typical), and the networks are not detuned (the stage peaks move by about 5 GHz). The device is slow: with the wcs HBT library and a junction near 100 C, fT at the stage's bias falls from 333 to 240 GHz and fmax from 414 to 262 GHz, and each stage's available gain at 145 GHz falls by about 5 dB. Set back to typical one at a time, the HBT library alone recovers 9.1 dB and 27 C alone 4.4 dB, and both together all of it. Gain barely moves with trim code at slow_hot (5.5 to 6.5 dB from code 0 to 15), because the stages already sit at the peak of fT. A smaller part comes from VCAS, which drops 0.28 V below VCC at slow_hot and forward-biases the CE base-collector junction by 0.16 V, which costs about 1 dB.
 
-Fix: not done. The chain needs gain margin for the slow, hot device and a way to take the excess out at the fast corners, which a current trim cannot do (the untrimmed spread from slow_hot to fast_cold is about 21 dB). The specification's later gain step in the third stage, set from measured gain, is the likely place. VCAS referred to a VBE rather than to a resistor drop below VCC would recover the 1 dB.
+Fix: the stages are now designed for the slow, hot device and a gain control takes the excess out at the faster corners (see the next notes and the design notes, "Gain over corners"). VCAS comes from two VBEs of a small stack, so it no longer falls with the supply.
 
 Breakpoints collapsed the amplify transient
 -------------------------------------------
@@ -51,3 +51,45 @@ Loop gain negative at DC at fast_cold
 At fast_cold the bias_loop bench reads a loop gain of about -2.4e4 at DC, whose phase climbs from -180 to -90 degrees by 100 kHz, and the reduction refuses to give a phase margin. The same deck with self-heating switched off in every npn13G2 (a scratch copy) reads +1.0e4 at DC and 70.2 degrees at 195 MHz. At -20 C a device held at a fixed base voltage is electrothermally unstable: its current rises with junction temperature faster than the thermal resistance can shed the extra power. With the loop opened for Tian's method the replica is such a device, so the opened loop has a pole in the right half-plane, and a negative DC loop gain is what a stable closed loop then shows. The closed loop starts and settles at fast_cold (wake in 70 ns, trim step and span met).
 
 Fix: the phase-margin reduction accepts a loop gain that starts on the negative real axis only when the Nyquist plot of T circles -1 exactly once counter-clockwise, which is the stable closed loop of an opened loop with one unstable pole. A regenerative loop circles it clockwise and is still refused. At fast_cold the margin is then 70.5 degrees at 194 MHz, close to the 70.2 degrees that the deck gives with self-heating off.
+
+Gain control as an NMOS shunt cost 2 dB a stage when off
+--------------------------------------------------------
+
+The first gain control G was an sg13_hv NMOS from each stage output to the supply return, behind the load's DC block, with its gate on the control line. A 14 um device shunts about 100 ohm at 145 GHz with 2.1 V on its gate, which is the range the fast corners need, but off it still shunts 1.05 to 1.3 kohm, and its off loss grows with width (about 14.5 kohm um). At slow_hot the stage's own output resistance is high, so the off device alone took the available gain of one stage from 10.5 to 8.3 dB, and 6 to 7 dB over the chain where there is none to spare. The loss is in the device's gate and channel network: a larger gate resistor did not remove it.
+
+Fix: G steers current instead. An npn13G2 beside the CB device takes part of the CE current from the midpoint into the supply when its base rises above VCAS. The midpoint is a node of a few ohms, so the off device costs about 0.5 dB a stage, and the supply current does not change with the setting. Scratch runs of one stage with the old networks.
+
+The steer bases had no headroom for a push from VCC
+----------------------------------------------------
+
+The monitor first fed one shared line to all three steer bases through a 50 kohm level shift, and a PMOS copy pushed its current into that line. The three steer bases draw up to about 15 uA between them, which moved the line by hundreds of mV, and the line sits only 0.1 to 0.13 V below VCC once VCAS comes from the two-VBE stack (0.09 V at slow_cold). The push PMOS left saturation, and at fast_cold the offset of the steer bases stopped at about +0.05 V, where the chain needed about +0.09 V.
+
+Fix: each stage has its own 10 kohm from VCAS to its steer base inside the cell, and the monitor drives each with its own current. The push devices are wide (40u/1u), and stages 2 and 3 steer with an Nx = 4 device, so that the offset they need stays under about +0.05 V. Scratch chain runs at the grid of HBT corner and temperature.
+
+The monitor read ten times the real beta at -20 C
+-------------------------------------------------
+
+With the monitor device's collector on VCC it sat at about 1.6 V of VCE, where weak avalanche feeds back into the base. The base current it read gave a beta of 22000 at bcs and -20 C, against about 2200 at a stage's VCE.
+
+Fix: the monitor device sits under a cascode on VCAS, so its VCE is 0.67 to 0.86 V, close to the stage CE device's. Its beta then follows the stage's (2224 at bcs and -20 C, 319 at wcs and 85 C).
+
+The monitor's emitter sink ran out of headroom at 1.9 V
+-------------------------------------------------------
+
+The base current was read by a 10u/20u PMOS diode at about 0.1 uA, whose VSG (about 0.9 V) put the emitter near 0.1 V at 1.9 V and -20 C. The emitter sink then left saturation, the emitter current fell, and the monitor read a faster device than it had. At the slow_cold corner the steer offset was +0.047 V against +0.009 V at the same HBT corner and temperature at 2.0 V, and the trimmed S21 at 145 GHz fell 3.7 dB below typical.
+
+Fix: the reading diode is wide and short (10u/2u, weakly inverted, about 0.3 V lower VSG), the copy gain is split between a PMOS and an NMOS mirror, and the emitter sink is 64u/2u.
+
+Steering in stage 1 raised the noise figure
+-------------------------------------------
+
+With the same push on all three stages, stage 1 took a third of the gain reduction. Its lower gain let the later stages' noise through, and at typical the noise figure rose from 7.0 dB with G off to 8.4 dB with G set by the monitor (8.9 dB at slow_cold). Scratch chain runs.
+
+Fix: stage 1 gets 0.4 of the push, and stages 2 and 3 take most of the gain out. The noise figure at typical is then about 7.3 dB, and 7.9 dB at slow_cold. Stage 1 keeps a G of its own (Nx = 1), because the full-loss state must hold mu above 1 at fast_cold.
+
+The wake bench ended before the servo had settled
+-------------------------------------------------
+
+The wake bench released power-down 80 ns after power-on and ended 400 ns later. After release the supply current sat at about 10.5 mA for several hundred ns before it rose to its final 21.9 mA, and the bench, which ended on that plateau, read it as settled and reported 70 ns. A run to 3 us showed the rise and a settling time of 755 ns.
+
+Fix of the bench: power-down is released 3 us after power-on and the record runs 1 us past it, so the plateau shows. The circuit is not fixed yet: the replica runs from the iref line, so after release the inner loop brings the stages to the replica's current, and the servo, whose bandwidth is about 1 MHz, has to supply the rest. The wake row stands in signoff/pending.
