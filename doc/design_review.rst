@@ -105,3 +105,53 @@ Second review
      - serious
      - Every bench feeds IREF flat over temperature, and the port table says so. The PTAT generator is not built yet.
      - Rows ``s21_trimmed_spread`` at slow_hot and fast_hot; listed in signoff/pending.
+
+Review of the revised plan
+--------------------------
+
+After the first landing the plan was revised (stages for the slow device, gain control and speed monitor, summed-current servo, VCAS from two VBEs) and reviewed again in the same way, with two more findings from a reading of the landed netlists and logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Each mismatch sample was trimmed against a typical part that kept the sample's own mismatch draw, so the target moved with the sample. Against the fixed nominal target three of ten samples at the low reference end could not be trimmed.
+     - serious
+     - One fixed target, the mid-scale supply current of the nominal typical part with no mismatch draw, for every corner and sample. The summed-current servo holds the stage current against the DAC, so the trim range covers HBT mismatch.
+     - Row ``s21_band_mismatch`` (10 samples at each end of the reference spread, each trimmed); ``tests/test_production.py`` and ``tests/test_spice.py`` (the nominal header).
+   * - 13
+     - A 10 pH estimate on every emitter return is heavy degeneration at 145 GHz. Moving it to 4 pH gave 2.1 dB at typical.
+     - moderate
+     - Every return and CB-base path is estimated from the drawn cells, and stability must hold with all of them 1.5 times higher.
+     - Project row ``stability_inductance_margin`` at every corner (bench ``stability_margin``); ``make inductance``.
+   * - 14
+     - The plan text still described the regenerative buffer.
+     - serious (text only)
+     - The plan describes the landed buffer with its NMOS mirror.
+     - Rows ``bias_loop`` and ``wake`` at every corner.
+   * - 15
+     - One slope of gain against base current misses the corners by about 4 dB, and slow_cold and 85 C at typical do not even fall in order.
+     - serious
+     - The monitor's map is designed on a grid of HBT corner and temperature, never on the sign-off corners. The monitor built so far reads base current alone, without the temperature input, and the grid leaves about 1 dB high at bcs and -20 C and 1.7 dB low at wcs and -20 C.
+     - Row ``s21_trimmed_spread`` at every corner and both reference ends; ``make crossings`` on points the map was not designed on.
+   * - 16
+     - Two VBEs need about 1.85 V at -20 C, so a plain two-diode VCAS leaves no room at 1.9 V.
+     - serious
+     - VCAS is two VBEs of a small stack plus a resistor drop, clipped by the supply at slow_cold, with the CE junction at most 0.15 V forward there and reverse biased at slow_hot.
+     - ``headroom`` prints each CE and CB collector-base bias at slow_cold and slow_hot and at 1.9 V; row ``vce_cb``.
+   * - 17
+     - Stability at fast_cold leans on G, which stage 1 lacked and which stays off during wake.
+     - serious
+     - G in every stage, stage 1 included. Stability is measured with G as the monitor sets it and at its largest loss. G does not yet rest at its largest loss on wake-up (it starts off for about 30 ns), which stays open.
+     - Row ``stability`` (both gain-control states); ``wake`` prints ``gain_settle_ns``; listed in signoff/pending.
+   * - 18
+     - The replica's CB device sits on VCAS with its collector-base junction forward biased.
+     - moderate
+     - Kept, because the stage-to-replica ratio error stays small, and checked again with the new VCAS.
+     - ``headroom`` prints ``stage_ratio`` and ``servo_ratio`` at every corner.
