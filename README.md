@@ -1,21 +1,23 @@
 # Fielna
 
-Fielna is a three-stage 135 to 160 GHz low-noise amplifier hard macro in IHP SG13G2. Each stage is an npn13G2 cascode, and the networks between the stages copy the response of a doubly-tuned transformer as a T-equivalent of lumped lines, with a series L-C tank resonant in band as the DC break. A 4-bit bias trim, set once at production test from the supply current at 27 C, centres the stage current density, and a power-down input removes the bias in every transmit slot of a time-division radio. It runs from 1.9 to 2.1 V over -20 to 85 C.
+Fielna is a three-stage 135 to 160 GHz low-noise amplifier hard macro in IHP SG13G2. Each stage is an npn13G2 cascode, and the networks between the stages copy the response of a doubly-tuned transformer as a T-equivalent of lumped lines, with a series L-C tank resonant in band as the DC break. The stages are designed for the slow, hot device. A gain control in every stage steers part of the stage current past the common-base device, and an on-chip speed monitor sets it from the base current of a device at the stages' density, so that the gain holds over the kit's corners. A 4-bit bias trim, set once at production test from the supply current at 27 C, centres the stage current, and a servo holds the summed stage current against the trimmed DAC. A power-down input removes the bias in every transmit slot of a time-division radio. It runs from 1.9 to 2.1 V over -20 to 85 C.
 
-This is the first cut: every block is transistors and every row of the specification has its bench, but the amplifier is simulated from its schematic only. The layout and the behavioural model are not built yet, and several rows are still missed (see the results and signoff/pending).
+Every block is transistors. The stage cells are drawn in Magic where the results say so, and the rest is simulated from the schematic. The behavioural model is not built yet, and the rows still missed stand in signoff/pending.
 
 ```
-          MN1          MN3          MN4          MN5
- rfin ──┤tank├─ stage 1 ─┤ T ├─ stage 2 ─┤ T ├─ stage 3 ─┤ T ├── rfout
-                 cascode_in       cascode        cascode
-                   │  │             │  │           │  │
-                 vbias vcas       vbias vcas     vbias vcas
-                   └──┴─────────────┴──┴───────────┴──┴──┐
- iref, trim0..trim3, pd ───────────────────────────── bias: PMOS trim DAC,
-                                                        replica cascode,
-                                                        base-current buffer,
-                                                        summed-current servo,
-                                                        VCAS, power-down
+          MN1             MN3            MN4            MN5
+ rfin ──┤tank├─ stage 1 ──┤ T ├─ stage 2 ──┤ T ├─ stage 3 ──┤ T ├── rfout
+                cascode_in        cascode         cascode
+                 │  │  │          │  │  │         │  │  │
+             vbias vcas g1    vbias vcas g2   vbias vcas g3      (g: gain control,
+                 │  │  │          │  │  │         │  │  │        steered current)
+                 └──┴──┴──────────┴──┴──┴─────────┴──┴──┴──┐
+ iref, trim0..trim3, pd ────────────────────────────── bias: PMOS trim DAC,
+                        vstage (stage supply) ◄───────   replica cascode,
+                                                         base-current buffer,
+                                                         summed-current servo,
+                                                         speed monitor,
+                                                         VCAS, power-down
 ```
 
 ## Results
