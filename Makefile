@@ -4,13 +4,16 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPARAM_TT := build/signoff/fielna.sim.sparam/spec/sparam/tt_iref_spread_1.0
 CORNERS := tt slow_cold slow_hot fast_hot fast_cold
+DRAWN := cascode cascode_in
+KIT := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sparam test pytest signoff pending stage plots clean
+.PHONY: all sparam test pytest signoff pending stage plots layout images clean
 
 all: sparam
 
 # S21, S11 and NF across the band at typical, after the 27 C trim
-sparam:
+sparam: layout
 	signoff sim signoff/fielna.toml sparam --corner tt --samples 0 --at iref_spread=1.0
 	$(PYTHON) tools/band.py $(SPARAM_TT)
 
@@ -19,7 +22,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: pending
+signoff: pending layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -40,6 +43,20 @@ plots: sparam
 	signoff sim signoff/fielna.toml trim_dac --corner tt --samples 0
 	signoff sim signoff/fielna.toml wake --corner tt
 	$(PYTHON) tools/plots.py
+
+# drawn cells: kit PCells from each netlist, then the Magic script of the cell
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: cells/%.spice layout/%.tcl layout/draw.tcl layout/stage.tcl layout/devices.py
+	@mkdir -p build/layout build/gds
+	KLAYOUT_PATH=$(KIT)/klayout $(KLAYOUT_PYTHON) layout/devices.py $< build/layout/$*.devices.gds build/layout/$*.devices.tcl
+	magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc layout/$*.tcl > build/layout/$*.magic.log 2>&1 || { tail -20 build/layout/$*.magic.log; rm -f $@; exit 1; }
+
+# pictures of the drawn cells for the design notes
+images: layout
+	@for cell in $(DRAWN); do \
+		klayout -zz -r layout/snapshot.py -rd gds=build/gds/$$cell.gds -rd png=doc/img/$$cell.png || exit 1; \
+	done
 
 clean:
 	rm -rf build
