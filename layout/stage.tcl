@@ -44,19 +44,18 @@ proc draw_stage {cell} {
     stack $cbb metal1 metal5
     pin cbb metal5 [list [expr {[left $cbb] - 1.0}] [bottom $cbb] [left $cbb] [top $cbb]]
 
-    # CB-base decoupler, with a topmetal1 tab down over the cbb pad for the level above
-    set ccb [place xccb $margin [expr {[top $cbb] + 0.6}]]
-    set plate [term xccb top]
-    set tab [list [left $cbb] [bottom $cbb] [expr {[right $cbb] + 4.0}] [expr {[bottom $plate] + 1.0}]]
-    fill metal6 $tab
-    pin cbd metal6 [list [left $cbb] [bottom $cbb] [right $cbb] [top $cbb]]
-    pin gnd_cb metal5 [list [left $ccb] [bottom $ccb] [expr {[left $ccb] + 0.5}] [top $ccb]]
-
-    # VCAS feed resistor beside R_CB, its top end up to the tab
-    set rcas [place_by xrcas 2 [expr {[right $cbb] + 1.5}] [bottom $cbb]]
+    # VCAS feed resistor beside R_CB, its top end stacked up to topmetal1
+    set rcas [place_by xrcas 2 [expr {max([right $cbb], [right $cb]) + 1.5}] [bottom $cbb]]
     set rcas_top [grow [term xrcas 2] 0.4 0.0 0.4 1.5]
     stack $rcas_top metal1 metal6
     pin vcas metal1 [term xrcas 1]
+
+    # CB-base decoupler, with a topmetal1 tab down over the cbb pad for the level above
+    set ccb [place xccb $margin [expr {max([top $cbb], [top $rcas_top]) + 0.6}]]
+    set plate [term xccb top]
+    fill metal6 [list [left $cbb] [bottom $cbb] [right $rcas_top] [expr {[bottom $plate] + 1.0}]]
+    pin cbd metal6 [list [left $cbb] [bottom $cbb] [right $cbb] [top $cbb]]
+    pin gnd_cb metal5 [list [left $ccb] [bottom $ccb] [expr {[left $ccb] + 0.5}] [top $ccb]]
 
     # caps in one row right of the gain column, above the load resistor
     set row [expr {3.4}]
@@ -121,11 +120,14 @@ proc draw_stage {cell} {
     fill metal1 [list [right $gate_contact] [bottom $gate_contact] [right [term xrg 2]] [top [term xrg 2]]]
     fill metal1 [list [left $gate_contact] [bottom $gate_contact] [right $gate_contact] [top $gate_contact]]
     pin vgain metal1 [term xrg 1]
-    set tap [place tap [expr {[right $rg] + $gap}] [bottom $mg]]
+    set tap [place tap [left $active] [expr {[top $drain_bar] + $gap}]]
     pin gnd metal1 [term tap sub]
 
     # supply feed resistor, supply end down into the decoupler top plate
-    set rsup [place_by xrsup 2 [expr {[right $csup] - 8.0}] [expr {$band + 1.6}] v]
+    set rsup [place_by xrsup 2 [expr {max([right $rg] + $gap, [right $csup] - 8.0)}] [expr {$band + 1.6}] v]
+    if {[right [term xrsup 2]] > [right [term xcsup top]]} {
+        error "the supply feed resistor no longer fits over its decoupler"
+    }
     set supply_pad [grow [term xrsup 2] 0.0 1.6 0.0 0.0]
     stack $supply_pad metal1 metal6
     fill metal6 [list [left $supply_pad] [expr {[top [term xcsup top]] - 1.0}] [right $supply_pad] [top $supply_pad]]
@@ -133,13 +135,16 @@ proc draw_stage {cell} {
     pin vcc_feed metal1 [term xrsup 1]
 
     # base feed: R_B into the feed decoupler top plate, the damping resistor on its bottom plate
-    set rb [place_by xrb 2 [expr {[left $cfeed] + 4.0}] [expr {$band + 1.6}] v]
+    set rb [place_by xrb 2 [expr {max([left $cfeed] + 4.0, [right $rsup] + 2.0)}] [expr {$band + 1.6}] v]
     set feed_pad [grow [term xrb 2] 0.4 1.6 0.4 0.0]
     stack $feed_pad metal1 metal6
     fill metal6 [list [left $feed_pad] [expr {[top [term xcfeed top]] - 1.0}] [right $feed_pad] [top $feed_pad]]
     pin feed metal6 [list [left $feed_pad] [top [term xcfeed top]] [right $feed_pad] [expr {[top [term xcfeed top]] + 1.0}]]
     pin vbias metal1 [term xrb 1]
-    set rdamp [place_by xrdamp 1 [expr {[left $cfeed] + 10.0}] [expr {$band + 1.0}]]
+    set rdamp [place_by xrdamp 1 [expr {[right $rb] + 4.0}] [expr {$band + 1.0}]]
+    if {[right $rdamp] > [right $cfeed]} {
+        error "the feed resistors no longer fit over their decoupler"
+    }
     set damp_pad [grow [term xrdamp 1] 0.0 1.0 0.0 0.0]
     stack $damp_pad metal1 metal5
     fill metal5 [list [left $damp_pad] [expr {[top $cfeed] - 1.0}] [right $damp_pad] [top $damp_pad]]
