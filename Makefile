@@ -8,7 +8,7 @@ DRAWN := cascode cascode_in
 KIT := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sparam test pytest signoff pending stage plots layout images clean
+.PHONY: all sparam test pytest signoff pending stage plots layout images inductance clean
 
 all: sparam
 
@@ -51,6 +51,13 @@ build/gds/%.gds: cells/%.spice layout/%.tcl layout/draw.tcl layout/stage.tcl lay
 	@mkdir -p build/layout build/gds
 	KLAYOUT_PATH=$(KIT)/klayout $(KLAYOUT_PYTHON) layout/devices.py $< build/layout/$*.devices.gds build/layout/$*.devices.tcl
 	magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc layout/$*.tcl > build/layout/$*.magic.log 2>&1 || { tail -20 build/layout/$*.magic.log; rm -f $@; exit 1; }
+
+# partial inductance of each cell's drawn returns and CB-base path
+inductance: layout
+	@for cell in $(DRAWN); do \
+		echo "== $$cell"; \
+		$(PYTHON) layout/inductance.py build/layout/$$cell.paths || exit 1; \
+	done
 
 # pictures of the drawn cells for the design notes
 images: layout

@@ -6,8 +6,6 @@ import os
 import re
 import sys
 
-import pya
-
 UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 # SPICE model, PCell, the parameters passed on, and the terminal order of the SPICE line
@@ -65,8 +63,8 @@ def read_netlist(path):
             if model not in MODELS:
                 raise ValueError(f"{path}: unknown model {model} on {words[0]}")
             devices.append((words[0], model, plain[:-1], params))
-        elif name and head[0] in "crl":
-            continue
+        elif name and head[0] in "crlvi":
+            raise ValueError(f"{path}: {words[0]} is an ideal element, which cannot be drawn")
         elif name:
             raise ValueError(f"{path}: cannot read line: {line}")
     if name is None:
@@ -75,6 +73,9 @@ def read_netlist(path):
 
 
 def load_library():
+    # imported here, so that the netlist reader runs without KLayout
+    global pya
+    import pya
     base = os.path.join(os.environ["KLAYOUT_PATH"], "python")
     sys.path[0:0] = [base, os.path.join(base, "pycell4klayout-api", "source", "python")]
     import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev

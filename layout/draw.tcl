@@ -134,6 +134,21 @@ proc stack {box from to} {
     }
 }
 
+# drawn segments of the inductive paths, for layout/inductance.py
+set paths {}
+
+# a run in the plane of one metal: length along the current, width across it
+proc run {path what layer length width} {
+    global paths
+    lappend paths [format "%s %s %s %.3f %.3f" $path $what $layer $length $width]
+}
+
+# a climb through the cuts between two metals, over a pad of the given width
+proc riser {path what from to width} {
+    global paths
+    lappend paths [format "%s %s %s:%s 0 %.3f" $path $what $from $to $width]
+}
+
 proc pin {name layer box} {
     fill $layer $box
     box values {*}[lmap value $box {on_grid $value}]
@@ -148,6 +163,10 @@ proc build {cell script} {
         uplevel #0 $script
         select top cell
         gds write build/gds/$cell.gds
+        set handle [open build/layout/$cell.paths w]
+        puts $handle "# path segment layer length_um width_um, written by the layout script"
+        puts $handle [join $::paths "\n"]
+        close $handle
     }]} {
         puts stderr $::errorInfo
         exit 1

@@ -3,12 +3,6 @@
 set gap 1.0
 set margin 3.0
 
-# metal pad grown out of a terminal, so that a cut fits on it
-proc pad {box dx dy} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-}
-
 proc draw_stage {cell} {
     global gap margin
 
@@ -21,6 +15,7 @@ proc draw_stage {cell} {
     set return [list [left $ce] 1.0 [right $ce] [top $emitter]]
     stack $return metal2 metal5
     pin gnd_rf metal3 [list [left $ce] 0 [right $ce] 1.0]
+    run gnd_rf plate metal3 [middle_y $emitter] [expr {[right $ce] - [left $ce]}]
 
     # base input, out to the left edge
     set base [term xqce b]
@@ -55,7 +50,16 @@ proc draw_stage {cell} {
     set plate [term xccb top]
     fill metal6 [list [left $cbb] [bottom $cbb] [right $rcas_top] [expr {[bottom $plate] + 1.0}]]
     pin cbd metal6 [list [left $cbb] [bottom $cbb] [right $cbb] [top $cbb]]
+
+    # CB-base path as drawn, with the topvia1 that the level above puts between cbb and cbd
+    set rcb_start [term xrcb 1]
+    run cb_base base_strap metal1 [expr {[middle_y $rcb_start] - [middle_y $cb_base]}] [expr {[right $cb_base] - [left $cb_base]}]
+    run cb_base r_cb poly [expr {[middle_y $cbb_end] - [middle_y $rcb_start]}] [expr {[right $cbb_end] - [left $cbb_end]}]
+    riser cb_base cbb_stack metal1 metal5 [expr {[right $cbb] - [left $cbb]}]
+    riser cb_base top_via metal5 metal6 [expr {[right $cbb] - [left $cbb]}]
+    run cb_base tab metal6 [expr {[bottom $plate] - [middle_y $cbb]}] [expr {[right $cbb] - [left $cbb]}]
     pin gnd_cb metal5 [list [left $ccb] [bottom $ccb] [expr {[left $ccb] + 0.5}] [top $ccb]]
+    run gnd_cb plate_edge metal5 0.0 [expr {[top $ccb] - [bottom $ccb]}]
 
     # caps in one row right of the gain column, above the load resistor
     set row [expr {3.4}]
@@ -85,6 +89,9 @@ proc draw_stage {cell} {
     fill metal2 [list [left $sup_drop] [bottom $sup_pad] [right $sup_pad] [top $sup_pad]]
     stack $sup_drop metal2 metal5
     pin gnd_sup metal2 [list [expr {[right $sup_drop] + 1.0}] [bottom $sup_pad] [expr {[right $sup_drop] + 2.0}] [top $sup_pad]]
+    run gnd_sup drop metal2 [expr {[bottom $csup] - [middle_y $sup_pad]}] [expr {[right $sup_drop] - [left $sup_drop]}]
+    riser gnd_sup drop_stack metal2 metal5 [expr {[right $sup_drop] - [left $sup_drop]}]
+    run gnd_sup bus metal2 [expr {[right $sup_drop] + 1.5 - [middle_x $sup_drop]}] [expr {[top $sup_pad] - [bottom $sup_pad]}]
 
     # devices over the cap row
     set band [expr {[top $cl] + 2.4}]
@@ -149,6 +156,9 @@ proc draw_stage {cell} {
     stack $damp_pad metal1 metal5
     fill metal5 [list [left $damp_pad] [expr {[top $cfeed] - 1.0}] [right $damp_pad] [top $damp_pad]]
     pin gnd_feed metal1 [term xrdamp 2]
+    run gnd_feed drop metal5 [expr {[middle_y $damp_pad] - [top $cfeed]}] [expr {[right $damp_pad] - [left $damp_pad]}]
+    riser gnd_feed damp_stack metal1 metal5 [expr {[right $damp_pad] - [left $damp_pad]}]
+    run gnd_feed r_damp poly [expr {[middle_y [term xrdamp 2]] - [middle_y [term xrdamp 1]]}] [expr {[right [term xrdamp 1]] - [left [term xrdamp 1]]}]
 
     # series tank capacitor of the next network
     pin tank_a metal6 [term xcs top]
