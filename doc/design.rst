@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Fielna is three npn13G2 cascode stages between lumped matching networks, biased from one replica through a trimmed PMOS DAC. These notes explain the choices to a colleague who picks the design up. Every figure here is from the schematic, at the typical corner unless a corner is named. Figures of rows come from the CI run of commit 684af70 (the datasheet gives each one). The device figures (fT, fmax, noise optimum) come from scratch ngspice runs of one Nx = 4 device at its stage bias, typical models, which are not kept in the project.
+Fielna is three npn13G2 cascode stages between lumped matching networks, biased from one replica through a trimmed PMOS DAC. These notes explain the choices to a colleague who picks the design up. Every figure here is from the schematic, at the typical corner unless a corner is named, except in the section on layout, which speaks of the drawn and extracted stage cells. Figures of rows come from the CI run of commit 684af70 (the datasheet gives each one). The device figures (fT, fmax, noise optimum) come from scratch ngspice runs of one Nx = 4 device at its stage bias, typical models, which are not kept in the project.
 
 Signal path
 -----------
@@ -36,3 +36,42 @@ Production trim
 The tester reads the DC supply current at 27 C and 2.0 V at each of the 16 codes and runs the procedure in ``fielna.trim`` (``python3 -m fielna.trim READINGS --target AMPS``). It returns the code whose reading is nearest the target, and ties go to the lower code. It refuses to return a code for a missing, duplicated or garbled reading, for readings that do not rise by at least half the mean step from each code to the next, and for a target more than half a step beyond the readings. The target is the typical part's mid-scale supply current, the mean of codes 7 and 8, which the datasheet gives.
 
 The trim sets current density at 27 C only. It cannot see device speed, so the gain still moves with the HBT corner after trim (see the datasheet for the trimmed S21 spread).
+
+Layout
+------
+
+The two stage cells are drawn, and the bias cell is still simulated from its schematic. Both stages share one Magic script (``layout/stage.tcl``), called by ``layout/cascode.tcl`` and ``layout/cascode_in.tcl``, and nothing in it holds a device size. ``make layout`` first runs ``layout/devices.py``, which reads the cell's netlist and draws every device as the kit's own KLayout PCell, one at a time, with the netlist's values. It writes them into one GDS together with a table of each device's outline and terminal rectangles. Magic reads that GDS with ``gds readonly true``, places each device against the outlines of its neighbours, and draws the wires, cuts and pin labels from the terminal rectangles. A new resistor length, capacitor size, G width or Nx is therefore drawn without an edit, and the script stops with an error where a feed resistor no longer fits over its decoupler. We checked this with Nx = 6, R_L 75 um long, G at 16 um in 8 fingers, a 25 um CB-base decoupler and a shorter, narrower R_CB, which drew clean in DRC and matched in LVS without a change to the script.
+
+The npn13G2 devices come from the kit's PCell at the netlist's Nx. The fixed npn13G2 in the kit's sg13g2_pr library holds Nx = 1 only, and at Nx = 1 the PCell draws the same shapes (only the pin shapes differ).
+
+The gain pair sits at the lower left. The CE device is on the bottom edge, and its emitter goes straight down to gnd_rf on a plate of Metal2 to Metal5 as wide as the device. The CB device sits on top of it upside down, so that its collector faces the CE collector and its base faces R_CB. The CE collector climbs to Metal3 and crosses over the CB collector to the CB emitter. R_CB lies directly over the CB base, and its far end is a Metal1 to Metal5 stack (cbb) under a TopMetal1 tab from the CB-base decoupler (cbd). The tab overlaps the cbb pad without a cut, because the top netlist keeps the CB-base path as an inductor between the two pins and the level above places the TopVia1 that joins them. The four large decouplers stand in a row to the right, R_L runs under them from the load DC block to the supply decoupler, and G, R_G, the feed resistors and the substrate tie sit above them. Stage 1 adds its input tank capacitor at the right end.
+
+=========== ============== ============ ==============
+Cell        Size (um)      Area (um2)   Budget (um2)
+=========== ============== ============ ==============
+cascode     95.4 x 41.3    3944         4500
+cascode_in  100.1 x 41.3   4138         4500
+=========== ============== ============ ==============
+
+Each cell has its own analog configuration (signoff/cascode.toml, signoff/cascode_in.toml), with the typical corner and the two extremes of gain (slow_hot, fast_cold). Its rows are the area and the CE base current of the cell alone at 6.5 mA of forced emitter current (12.5 uA at typical), which shows that the extracted devices bias up.
+
+Return and CB-base inductance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts no inductance, so the layout script records each return and the CB-base path as it draws them, segment by segment, and ``make inductance`` turns them into an estimate. Each segment is taken as a flat strip of its drawn length and width with a uniform current, and its partial self-inductance is Neumann's formula for two parallel filaments averaged over the width. For a long strip this is Grover's L = (mu0 l / 2 pi) (ln(2 l / w) + 1/2). A climb through cuts is a strip as tall as the dielectrics that it crosses in the kit's typical stack, and as wide as its pad. Segments add in series, and the mutual inductance between them is left out.
+
+============================ ===================================== ============== ======
+Path                         Drawn segments (length x width, um)   Estimate (pH)  Budget
+============================ ===================================== ============== ======
+Emitter return, to gnd_rf    plate 3.32 x 12.25                    0.47           2 pH
+CB-base path, base to cbd    strap 2.92 x 7.50, R_CB 1.06 x 11.86, 1.69 (stage 1: 5 pH
+                             climb to TopMetal1 5.35 x 11.86,      1.61)
+                             tab 2.81 x 11.86
+CB-base decoupler, to gnd_cb pin on the decoupler's bottom plate   0
+Supply decoupler, to gnd_sup drop 2.22 x 2.00, climb 3.09 x 2.00,  2.66
+                             bus 2.50 x 1.96
+Feed decoupler, to gnd_feed  drop 3.03 x 1.96, climb 4.01 x 1.96,  2.94
+                             R_damp 0.90 x 1.96
+============================ ===================================== ============== ======
+
+These cover the cell only. The way from each pin to the ground plane belongs to the level above, so the top netlist keeps its 10 pH estimates until that level is drawn. The cell takes about a quarter of the emitter budget and a third of the CB-base budget, which leaves 1.5 pH and 3.3 pH for the connections above.
