@@ -44,7 +44,7 @@ The two stage cells are drawn, and the bias cell is still simulated from its sch
 
 The npn13G2 devices come from the kit's PCell at the netlist's Nx. The fixed npn13G2 in the kit's sg13g2_pr library holds Nx = 1 only, and at Nx = 1 the PCell draws the same shapes (only the pin shapes differ).
 
-The gain pair sits at the lower left. The CE device is on the bottom edge, and its emitter goes straight down to gnd_rf on a plate of Metal2 to Metal5 as wide as the device. The CB device sits on top of it upside down, so that its collector faces the CE collector and its base faces R_CB. The CE collector climbs to Metal3 and crosses over the CB collector to the CB emitter. R_CB lies directly over the CB base, and its far end is a Metal1 to Metal5 stack (cbb) under a TopMetal1 tab from the CB-base decoupler (cbd). The tab overlaps the cbb pad without a cut, because the top netlist keeps the CB-base path as an inductor between the two pins and the level above places the TopVia1 that joins them. The four large decouplers stand in a row to the right, R_L runs under them from the load DC block to the supply decoupler, and G, R_G, the feed resistors and the substrate tie sit above them. Stage 1 adds its input tank capacitor at the right end.
+The gain pair sits at the lower left. The CE device is on the bottom edge, and its emitter goes straight down to gnd_rf on a plate of Metal2 to Metal5 as wide as the device. The CB device sits on top of it upside down, so that its collector faces the CE collector and its base faces R_CB. The CE collector climbs to Metal3 and crosses over the CB collector to the CB emitter. The output leaves the CB collector on Metal1 under that strap, and the emitter plate stops at the middle of the emitter, which keeps the CB collector-emitter coupling under 1 fF and the CE collector-emitter coupling at 2.6 fF. R_CB lies directly over the CB base, and its far end is a Metal1 to Metal5 stack (cbb) under a TopMetal1 tab from the CB-base decoupler (cbd). The tab overlaps the cbb pad without a cut, because the top netlist keeps the CB-base path as an inductor between the two pins and the level above places the TopVia1 that joins them. The four large decouplers stand in a row to the right, R_L runs under them from the load DC block to the supply decoupler, and G, R_G, the feed resistors and the substrate tie sit above them. Stage 1 adds its input tank capacitor at the right end.
 
 =========== ============== ============ ==============
 Cell        Size (um)      Area (um2)   Budget (um2)
@@ -52,6 +52,11 @@ Cell        Size (um)      Area (um2)   Budget (um2)
 cascode     95.4 x 41.3    3944         4500
 cascode_in  100.1 x 41.3   4138         4500
 =========== ============== ============ ==============
+
+.. figure:: img/cascode.png
+   :width: 100%
+
+   The stage 2 and 3 cell, conductors and cuts only, drawn by ``make images`` from the built GDS.
 
 Each cell has its own analog configuration (signoff/cascode.toml, signoff/cascode_in.toml), with the typical corner and the two extremes of gain (slow_hot, fast_cold). Its rows are the area and the CE base current of the cell alone at 6.5 mA of forced emitter current (12.5 uA at typical), which shows that the extracted devices bias up.
 

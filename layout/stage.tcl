@@ -11,8 +11,9 @@ proc draw_stage {cell} {
     set cb [place xqcb $margin [top $ce] v]
 
     # CE emitter to gnd_rf: a plate on metal2 to metal5 straight down to the cell edge
+    # The plate stops at the middle of the emitter, away from the collector strap above.
     set emitter [term xqce e]
-    set return [list [left $ce] 1.0 [right $ce] [top $emitter]]
+    set return [list [left $ce] 1.0 [right $ce] [middle_y $emitter]]
     stack $return metal2 metal5
     pin gnd_rf metal3 [list [left $ce] 0 [right $ce] 1.0]
     run gnd_rf plate metal3 [middle_y $emitter] [expr {[right $ce] - [left $ce]}]
@@ -71,10 +72,10 @@ proc draw_stage {cell} {
     # out: CB collector to a stack left of the load DC block, then into its top plate
     set cb_collector [term xqcb c]
     set out_stack [list [expr {[left $cl] - 2.6}] [expr {[middle_y $cb_collector] - 1.0}] [expr {[left $cl] - 0.6}] [expr {[middle_y $cb_collector] + 1.0}]]
-    stack $cb_collector metal1 metal2
-    fill metal2 [list [left $cb_collector] [bottom $cb_collector] [right $out_stack] [top $cb_collector]]
-    fill metal2 [list [expr {[right $cb_collector] + 0.4}] [bottom $out_stack] [right $out_stack] [top $out_stack]]
-    stack $out_stack metal2 metal6
+    # out stays on metal1 under the mid strap, which keeps it far from metal3
+    fill metal1 [list [left $cb_collector] [bottom $cb_collector] [right $out_stack] [top $cb_collector]]
+    fill metal1 [list [expr {[right $cb_collector] + 0.4}] [bottom $out_stack] [right $out_stack] [top $out_stack]]
+    stack $out_stack metal1 metal6
     fill metal6 [list [left $out_stack] [bottom $out_stack] [expr {[left [term xcl top]] + 2.0}] [top $out_stack]]
     pin out metal6 [list [right $out_stack] [bottom $out_stack] [expr {[right $out_stack] + 0.5}] [top $out_stack]]
 
@@ -111,7 +112,7 @@ proc draw_stage {cell} {
     }
     stack $source_bar metal1 metal5
     fill metal5 [list [left $source_bar] [bottom $csup] [right $source_bar] [top $source_bar]]
-    set drain_bar [list [expr {[left $cl] + 14.0}] [expr {[top $gate_bar] + 0.6}] [right $active] [expr {[top $gate_bar] + 1.2}]]
+    set drain_bar [list [expr {[right $cl] - 2.5}] [expr {[top $gate_bar] + 0.6}] [right $active] [expr {[top $gate_bar] + 1.2}]]
     foreach item [terms xmg d] {
         set strip [lindex $item 1]
         set drain_pad [list [expr {[middle_x $strip] - 0.16}] [expr {[bottom $strip] + 0.3}] [expr {[middle_x $strip] + 0.16}] [expr {[top $strip] - 0.3}]]
