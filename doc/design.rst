@@ -49,8 +49,8 @@ The gain pair sits at the lower left. The CE device is on the bottom edge, and i
 =========== ============== ============ ==============
 Cell        Size (um)      Area (um2)   Budget (um2)
 =========== ============== ============ ==============
-cascode     95.4 x 41.3    3944         4500
-cascode_in  100.1 x 41.3   4138         4500
+cascode     95.4 x 41.3    3940         4500
+cascode_in  100.1 x 41.3   4134         4500
 =========== ============== ============ ==============
 
 .. figure:: img/cascode.png
@@ -59,6 +59,25 @@ cascode_in  100.1 x 41.3   4138         4500
    The stage 2 and 3 cell, conductors and cuts only, drawn by ``make images`` from the built GDS.
 
 Each cell has its own analog configuration (signoff/cascode.toml, signoff/cascode_in.toml), with the typical corner and the two extremes of gain (slow_hot, fast_cold). Its rows are the area and the CE base current of the cell alone at 6.5 mA of forced emitter current (12.5 uA at typical), which shows that the extracted devices bias up.
+
+Drawn capacitance and gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematics carried 5 fF on each RF node as an estimate. The extraction of the stage 2 and 3 cell gives the following total capacitance of each node to everything else.
+
+========== ============== ==============
+Node       Estimate (fF)  Drawn (fF)
+========== ============== ==============
+in         5              2.0
+mid        5              6.7
+base_cb    5              4.3
+out        5              9.0
+load       5              13.8
+tank_a     5              0.6
+tank_b     5              0.8
+========== ============== ==============
+
+The DC block between out and load is 20 um square, so at 145 GHz load sits at the collector, and the collector side carries about 23 fF where the networks were tuned for 10 fF. Most of the difference is the block's own Metal5 bottom plate over the substrate, which the cap_cmim model leaves out. The interstage networks are sensitive to it. On the schematic without the estimates, 10 fF more on out costs 0.6 dB of band minimum S21 at typical and 20 fF costs 7.3 dB, and with the stages simulated from their extraction the transient gain at typical falls from 17.3 to 12.9 dB. The networks have not been retuned to the drawn cells yet. A smaller DC block is the cheaper fix: an 8 um block, drawn and extracted the same way, gave 15.8 dB of band minimum at typical in a scratch run with mu unchanged.
 
 Return and CB-base inductance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -73,7 +92,7 @@ CB-base path, base to cbd    strap 2.92 x 7.50, R_CB 1.06 x 11.86, 1.69 (stage 1
                              climb to TopMetal1 5.35 x 11.86,      1.61)
                              tab 2.81 x 11.86
 CB-base decoupler, to gnd_cb pin on the decoupler's bottom plate   0
-Supply decoupler, to gnd_sup drop 2.22 x 2.00, climb 3.09 x 2.00,  2.66
+Supply decoupler, to gnd_sup drop 2.18 x 2.00, climb 3.09 x 2.00,  2.64
                              bus 2.50 x 1.96
 Feed decoupler, to gnd_feed  drop 3.03 x 1.96, climb 4.01 x 1.96,  2.94
                              R_damp 0.90 x 1.96

@@ -1,4 +1,4 @@
 # Stage 2 and 3 cascode
 source layout/draw.tcl
 source layout/stage.tcl
-build cascode {draw_stage cascode}
+build cascode draw_stage

@@ -9,9 +9,10 @@ proc on_grid {value} {
 
 # device table written by layout/devices.py
 proc read_devices {cell} {
-    global devices placed
+    global devices placed ports pinned
     set devices [dict create]
     set placed [dict create]
+    set pinned {}
     source build/layout/$cell.devices.tcl
     gds readonly true
     gds read build/layout/$cell.devices.gds
@@ -150,6 +151,7 @@ proc riser {path what from to width} {
 }
 
 proc pin {name layer box} {
+    lappend ::pinned $name
     fill $layer $box
     box values {*}[lmap value $box {on_grid $value}]
     label $name center $layer
@@ -161,6 +163,11 @@ proc build {cell script} {
     if {[catch {
         read_devices $cell
         uplevel #0 $script
+        foreach port $::ports {
+            if {$port ni $::pinned} {
+                error "port $port has no pin"
+            }
+        }
         select top cell
         gds write build/gds/$cell.gds
         set handle [open build/layout/$cell.paths w]

@@ -3,7 +3,7 @@
 set gap 1.0
 set margin 3.0
 
-proc draw_stage {cell} {
+proc draw_stage {} {
     global gap margin
 
     # gain pair, CB upside down so that its base faces R_CB and its collector the CE collector
@@ -63,7 +63,8 @@ proc draw_stage {cell} {
     run gnd_cb plate_edge metal5 0.0 [expr {[top $ccb] - [bottom $ccb]}]
 
     # caps in one row right of the gain column, above the load resistor
-    set row [expr {3.4}]
+    set rl_outline [dict get $::devices xrl outline]
+    set row [expr {[right $rl_outline] - [left $rl_outline] + $gap}]
     set cl [place xcl [expr {[right $ccb] + $gap}] $row]
     set csup [place xcsup [expr {[right $cl] + $gap}] $row]
     set cfeed [place xcfeed [expr {[right $csup] + $gap}] $row]
@@ -95,7 +96,7 @@ proc draw_stage {cell} {
     run gnd_sup bus metal2 [expr {[right $sup_drop] + 1.5 - [middle_x $sup_drop]}] [expr {[top $sup_pad] - [bottom $sup_pad]}]
 
     # devices over the cap row
-    set band [expr {[top $cl] + 2.4}]
+    set band [expr {max([top $cl], [top $csup], [top $cfeed], [top $cs]) + 2.4}]
 
     # gain control G over the supply decoupler: sources down to its bottom plate, drains to the load
     set mg [place xmg [expr {[left $csup] + 2.0}] $band]

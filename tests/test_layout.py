@@ -77,3 +77,8 @@ def test_ideal_or_unknown_elements_fail():
         devices.read_netlist(f"{CASES}/ideal.spice")
     with pytest.raises(ValueError, match="unknown model"):
         devices.read_netlist(f"{CASES}/unknown.spice")
+
+
+def test_a_second_subcircuit_fails():
+    with pytest.raises(ValueError, match="more than one"):
+        devices.read_netlist(f"{CASES}/two.spice")
