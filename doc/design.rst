@@ -77,7 +77,7 @@ tank_a     5              0.6
 tank_b     5              0.8
 ========== ============== ==============
 
-The DC block between out and load is 20 um square, so at 145 GHz load sits at the collector, and the collector side carries about 23 fF where the networks were tuned for 10 fF. Most of the difference is the block's own Metal5 bottom plate over the substrate, which the cap_cmim model leaves out. The interstage networks are sensitive to it. On the schematic without the estimates, 10 fF more on out costs 0.6 dB of band minimum S21 at typical and 20 fF costs 7.3 dB, and with the stages simulated from their extraction the transient gain at typical falls from 17.3 to 12.9 dB. The networks have not been retuned to the drawn cells yet. A smaller DC block is the cheaper fix: an 8 um block, drawn and extracted the same way, gave 15.8 dB of band minimum at typical in a scratch run with mu unchanged.
+The DC block between out and load is 20 um square, so at 145 GHz load sits at the collector, and the collector side carries about 23 fF where the networks were tuned for 10 fF. Most of the difference is the block's own Metal5 bottom plate over the substrate, which the cap_cmim model leaves out. The interstage networks are sensitive to it. On the schematic without the estimates, 10 fF more on out costs 0.6 dB of band minimum S21 at typical and 20 fF costs 7.3 dB, and with the stages simulated from their extraction the transient gain at typical falls from 17.3 to 12.9 dB. The networks have not been retuned to the drawn cells yet. A smaller DC block is the cheaper fix: an 8 um block, drawn and extracted the same way, gave 15.8 dB of band minimum S21 and 17.0 dB of transient gain at typical in scratch runs, with mu unchanged.
 
 Return and CB-base inductance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
