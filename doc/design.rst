@@ -40,7 +40,7 @@ The trim sets current density at 27 C only. It cannot see device speed, so the g
 Layout
 ------
 
-The two stage cells are drawn, and the bias cell is still simulated from its schematic. Both stages share one Magic script (``layout/stage.tcl``), called by ``layout/cascode.tcl`` and ``layout/cascode_in.tcl``, and nothing in it holds a device size. ``make layout`` first runs ``layout/devices.py``, which reads the cell's netlist and draws every device as the kit's own KLayout PCell, one at a time, with the netlist's values. It writes them into one GDS together with a table of each device's outline and terminal rectangles. Magic reads that GDS with ``gds readonly true``, places each device against the outlines of its neighbours, and draws the wires, cuts and pin labels from the terminal rectangles. A new resistor length, capacitor size, G width or Nx is therefore drawn without an edit, and the script stops with an error where a feed resistor no longer fits over its decoupler. We checked this with Nx = 6, R_L 75 um long, G at 16 um in 8 fingers, a 25 um CB-base decoupler and a shorter, narrower R_CB, which drew clean in DRC and matched in LVS without a change to the script.
+The two stage cells are drawn, and the bias cell is still simulated from its schematic. Both stages share one Magic script (``layout/stage.tcl``), called by ``layout/cascode.tcl`` and ``layout/cascode_in.tcl``, and nothing in it holds a device size. ``make layout`` first runs ``layout/devices.py``, which reads the cell's netlist and draws every device as the kit's own KLayout PCell, one at a time, with the netlist's values. It writes them into one GDS together with a table of each device's outline and terminal rectangles. Magic reads that GDS with ``gds readonly true``, places each device against the outlines of its neighbours, and draws the wires, cuts and pin labels from the terminal rectangles. A new resistor length, capacitor size, G width or Nx is therefore drawn without an edit, and the script stops with an error where a feed resistor no longer fits over its decoupler. We checked this twice, once with Nx = 6, R_L 75 um long, G at 16 um in 8 fingers, a 25 um CB-base decoupler, a longer R_B and a shorter, narrower R_CB, and once with an 8 um load DC block. Both drew clean in DRC and matched in LVS without a change to the script.
 
 The npn13G2 devices come from the kit's PCell at the netlist's Nx. The fixed npn13G2 in the kit's sg13g2_pr library holds Nx = 1 only, and at Nx = 1 the PCell draws the same shapes (only the pin shapes differ).
 
