@@ -58,12 +58,15 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 
 ## Getting started
 
-The project needs ngspice 45, the IHP SG13G2 PDK (ihp-sg13g2 under `$PDK_ROOT`), `signoff`, GNU make and Python 3.11 with the packages in requirements.txt.
+The project needs ngspice 45, the IHP SG13G2 PDK (ihp-sg13g2 under `$PDK_ROOT`), `signoff`, GNU make and Python 3.11 with the packages in requirements.txt. The layouts need Magic and KLayout, whose Python (`$PYTHON_EXE`, with the klayout module) draws the kit's PCells.
 
 ```
 make        # S21, S11 and NF across the band at typical, after the 27 C trim
 make test   # the Python tests, then signoff run on every configuration in signoff/
+make layout # the drawn cells, into build/gds
 ```
+
+`make inductance` prints the estimated inductance of each drawn cell's returns and CB-base path, and `make images` redraws the pictures of the cells in doc/img.
 
 `make stage` runs the one-stage S21 bench at the five corners and `make plots` redraws the datasheet's curves. Neither runs in CI.
 
@@ -84,9 +87,10 @@ make test   # the Python tests, then signoff run on every configuration in signo
 | Folder | Contents |
 |---|---|
 | cells/ | the SPICE netlists: cascode_in (stage 1), cascode (stages 2 and 3), bias, and the top level fielna |
+| layout/ | the Magic scripts of the drawn cells, the PCell writer, the inductance estimate and the picture script |
 | benches/ | ngspice decks and the two command benches (sparam, amplify) |
 | fielna/ | the trim procedure and the measurements that the benches use (Python) |
-| tests/ | pytest tests, their inputs in tests/cases/, and the planted circuit fault in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest tests, their inputs in tests/cases/, and the planted circuit and layout faults in tests/faults/ |
+| signoff/ | the configurations (the whole amplifier, and one for each drawn cell), the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review and design failures |
 | tools/ | the generators of the README's results table and the datasheet's curves |
