@@ -37,20 +37,4 @@ xrshift vcas vgain gnd rppd w=0.5u l=19u
 
 * series tank capacitor of the output network
 xcs tank_a tank_b cap_cmim w=11.6u l=11.6u
-
-* wire-load estimates, plain capacitors until layout
-cw1 in gnd 5f
-cw2 out gnd 5f
-cw3 mid gnd 5f
-cw5 base_cb gnd 5f
-cw6 tank_a gnd 5f
-cw7 tank_b gnd 5f
-cw15 damp gnd 2f
-cw9 feed gnd 2f
-cw10 supply gnd 2f
-cw14 vcc_feed gnd 2f
-cw11 cbd gnd 2f
-cw12 vbias gnd 2f
-cw13 vcas gnd 2f
-cw17 vgain gnd 2f
 .ends cascode

@@ -38,21 +38,4 @@ xrshift vcas vgain gnd rppd w=0.5u l=19u
 * series tank capacitors of the input network and of the network to stage 2
 xcsin in_tank_a in_tank_b cap_cmim w=5.52u l=5.52u
 xcs tank_a tank_b cap_cmim w=11.6u l=11.6u
-
-* wire-load estimates, plain capacitors until layout
-cw1 in gnd 5f
-cw2 out gnd 5f
-cw3 mid gnd 5f
-cw5 base_cb gnd 5f
-cw6 in_tank_a gnd 5f
-cw7 in_tank_b gnd 5f
-cw8 tank_a gnd 5f
-cw9 tank_b gnd 5f
-cw10 feed gnd 2f
-cw11 supply gnd 2f
-cw15 vcc_feed gnd 2f
-cw12 cbd gnd 2f
-cw13 vbias gnd 2f
-cw14 vcas gnd 2f
-cw17 vgain gnd 2f
 .ends cascode_in

@@ -10,6 +10,9 @@ proc draw_stage {} {
     set ce [place xqce $margin 0]
     set cb [place xqcb $margin [top $ce] v]
 
+    # steering device G right beside the CB device and turned the same way, so the emitters line up
+    set qg [place xqg [expr {[right $cb] + $gap}] [top $ce] v]
+
     # CE emitter to gnd_rf: a plate on metal2 to metal5 straight down to the cell edge
     # The plate stops at the middle of the emitter, away from the collector strap above.
     set emitter [term xqce e]
@@ -23,12 +26,31 @@ proc draw_stage {} {
     fill metal1 [list 0 [bottom $base] [right $base] [top $base]]
     pin in metal1 [list 0 [expr {[bottom $base] - 0.2}] 1.0 [expr {[top $base] + 0.2}]]
 
-    # mid: CE collector up to the CB emitter on metal3
+    # mid: CE collector up to the CB emitter on metal3, then across to the G emitter
+    # The bridge to G stays on metal3 alone, so that the CB emitter is joined only through its own cuts.
+    # Between the devices it widens up to their top edge, where there is nothing beneath it.
     set collector [term xqce c]
     set cb_emitter [term xqcb e]
+    set g_emitter [term xqg e]
     stack $collector metal1 metal3
     stack $cb_emitter metal2 metal3
+    stack $g_emitter metal2 metal3
     fill metal3 [list [left $collector] [bottom $collector] [right $collector] [top $cb_emitter]]
+    set bridge [list [right $cb_emitter] [bottom $cb_emitter] [left $g_emitter] [top $cb]]
+    fill metal3 $bridge
+    run mid_cb strap metal3 [expr {[middle_y $cb_emitter] - [middle_y $collector]}] [expr {[right $collector] - [left $collector]}]
+    run mid_g bridge metal3 [expr {[left $g_emitter] - [right $cb_emitter]}] [expr {[top $bridge] - [bottom $bridge]}]
+    run mid_g emitter metal3 [expr {[middle_x $g_emitter] - [left $g_emitter]}] [expr {[top $g_emitter] - [bottom $g_emitter]}]
+
+    # out: CB collector on metal1 past the device, down beside the mid strap to a stack under G
+    set cb_collector [term xqcb c]
+    set out_stack [list [expr {[right $ce] + 0.5}] [expr {[top $ce] - 2.5}] [expr {[right $ce] + 2.5}] [expr {[top $ce] - 0.3}]]
+    set out_down [list [expr {[right $cb_collector] + 0.4}] [bottom $out_stack] [expr {[right $cb_collector] + 1.4}] [top $cb_collector]]
+    fill metal1 [list [left $cb_collector] [bottom $cb_collector] [right $out_down] [top $cb_collector]]
+    fill metal1 $out_down
+    fill metal1 [list [left $out_down] [bottom $out_stack] [right $out_stack] [top $out_stack]]
+    stack $out_stack metal1 metal6
+    pin out metal6 $out_stack
 
     # CB base to R_CB, then R_CB to the cbb pad under the CB-base decoupler
     set rcb_x [expr {[middle_x [term xqcb b]] - ([right [dict get $::devices xrcb outline]] + [left [dict get $::devices xrcb outline]]) / 2.0}]
@@ -40,111 +62,115 @@ proc draw_stage {} {
     stack $cbb metal1 metal5
     pin cbb metal5 [list [expr {[left $cbb] - 1.0}] [bottom $cbb] [left $cbb] [top $cbb]]
 
-    # VCAS feed resistor beside R_CB, its top end stacked up to topmetal1
-    set rcas [place_by xrcas 2 [expr {max([right $cbb], [right $cb]) + 1.5}] [bottom $cbb]]
-    set rcas_top [grow [term xrcas 2] 0.4 0.0 0.4 1.5]
-    stack $rcas_top metal1 metal6
-    pin vcas metal1 [term xrcas 1]
+    # G base to its series resistor in the same way, the far end stacked up as vgain
+    set rsteer_x [expr {[middle_x [term xqg b]] - ([right [dict get $::devices xrsteer outline]] + [left [dict get $::devices xrsteer outline]]) / 2.0}]
+    set rsteer [place xrsteer $rsteer_x [expr {[top $qg] + 0.4}]]
+    set g_base [term xqg b]
+    fill metal1 [list [left $g_base] [bottom $g_base] [right $g_base] [top [term xrsteer 1]]]
+    set vgain_end [term xrsteer 2]
+    set vgain_pad [list [left $vgain_end] [bottom $vgain_end] [right $vgain_end] [expr {[top $rsteer] + 1.0}]]
+    stack $vgain_pad metal1 metal6
 
-    # CB-base decoupler, with a topmetal1 tab down over the cbb pad for the level above
-    set ccb [place xccb $margin [expr {max([top $cbb], [top $rcas_top]) + 0.6}]]
+    # the two base decouplers side by side, bottom plates joined under the one gnd_cb pin
+    set cap_y [expr {max([top $cbb], [top $vgain_pad]) + 0.6}]
+    set ccb [place xccb $margin $cap_y]
+    set csteer [place xcsteer [expr {[right $ccb] + $gap}] $cap_y]
+    set joint [list [right $ccb] [bottom $ccb] [left $csteer] [top $ccb]]
+    pin gnd_cb metal5 $joint
+    run gnd_cb joint metal5 0.0 [expr {[top $ccb] - [bottom $ccb]}]
+
+    # TopMetal1 tab from the CB-base decoupler down over the cbb pad, for the level above
     set plate [term xccb top]
-    fill metal6 [list [left $cbb] [bottom $cbb] [right $rcas_top] [expr {[bottom $plate] + 1.0}]]
+    fill metal6 [list [left $cbb] [bottom $cbb] [right $cbb] [expr {[bottom $plate] + 1.0}]]
     pin cbd metal6 [list [left $cbb] [bottom $cbb] [right $cbb] [top $cbb]]
 
-    # CB-base path as drawn, with the topvia1 that the level above puts between cbb and cbd
+    # vgain across under the CB-base decoupler and up into the G-base decoupler
+    # The run stays 1.75 um below the CB-base decoupler plate, over the TopMetal1 spacing of 1.64 um.
+    set steer_plate [term xcsteer top]
+    set vgain_run [list [left $vgain_pad] [bottom $rsteer] [expr {[left $steer_plate] + 2.0}] [top $vgain_pad]]
+    set vgain_rise [list [left $steer_plate] [bottom $vgain_run] [expr {[left $steer_plate] + 2.0}] [expr {[bottom $steer_plate] + 1.0}]]
+    fill metal6 $vgain_run
+    fill metal6 $vgain_rise
+
+    # both base paths as drawn, the CB one with the topvia1 that the level above puts between cbb and cbd
     set rcb_start [term xrcb 1]
     run cb_base base_strap metal1 [expr {[middle_y $rcb_start] - [middle_y $cb_base]}] [expr {[right $cb_base] - [left $cb_base]}]
     run cb_base r_cb poly [expr {[middle_y $cbb_end] - [middle_y $rcb_start]}] [expr {[right $cbb_end] - [left $cbb_end]}]
     riser cb_base cbb_stack metal1 metal5 [expr {[right $cbb] - [left $cbb]}]
     riser cb_base top_via metal5 metal6 [expr {[right $cbb] - [left $cbb]}]
     run cb_base tab metal6 [expr {[bottom $plate] - [middle_y $cbb]}] [expr {[right $cbb] - [left $cbb]}]
-    pin gnd_cb metal5 [list [left $ccb] [bottom $ccb] [expr {[left $ccb] + 0.5}] [top $ccb]]
-    run gnd_cb plate_edge metal5 0.0 [expr {[top $ccb] - [bottom $ccb]}]
+    set rsteer_start [term xrsteer 1]
+    run steer_base base_strap metal1 [expr {[middle_y $rsteer_start] - [middle_y $g_base]}] [expr {[right $g_base] - [left $g_base]}]
+    run steer_base r_steer poly [expr {[middle_y $vgain_end] - [middle_y $rsteer_start]}] [expr {[right $vgain_end] - [left $vgain_end]}]
+    riser steer_base vgain_stack metal1 metal6 [expr {[right $vgain_pad] - [left $vgain_pad]}]
+    run steer_base run metal6 [expr {[left $steer_plate] + 1.0 - [middle_x $vgain_pad]}] [expr {[top $vgain_run] - [bottom $vgain_run]}]
+    run steer_base rise metal6 [expr {[bottom $steer_plate] - [middle_y $vgain_run]}] 2.0
 
-    # caps in one row right of the gain column, above the load resistor
-    set rl_outline [dict get $::devices xrl outline]
-    set row [expr {[right $rl_outline] - [left $rl_outline] + $gap}]
-    set cl [place xcl [expr {[right $ccb] + $gap}] $row]
-    set csup [place xcsup [expr {[right $cl] + $gap}] $row]
+    # VCAS resistor and the 10 kohm tie to vgain over the base decouplers, joined at the vcas pin
+    set over [expr {[top $ccb] + 0.6}]
+    set rcas [place xrcas [expr {[right $ccb] - 5.0}] $over 270]
+    set cbd_pad [grow [term xrcas 2] 1.5 0.4 0.0 0.4]
+    stack $cbd_pad metal1 metal6
+    fill metal6 [list [left $cbd_pad] [expr {[top $plate] - 1.0}] [right $cbd_pad] [top $cbd_pad]]
+    set vcas_end [term xrcas 1]
+    set tie_end [turn_box 90 [lindex [dict get $::devices xrshift terminals 1] 0 1]]
+    set tie_half [expr {([top $tie_end] - [bottom $tie_end]) / 2.0}]
+    set rshift [place_by xrshift 1 [expr {[right $rcas] + $gap}] [expr {[middle_y $vcas_end] - $tie_half}] 90]
+    set vcas_joint [list [left $vcas_end] [bottom [term xrshift 1]] [right [term xrshift 1]] [top [term xrshift 1]]]
+    pin vcas metal1 $vcas_joint
+    set tie_top [grow [term xrshift 2] 0.0 0.7 1.5 0.7]
+    stack $tie_top metal1 metal6
+    fill metal6 [list [left $tie_top] [expr {[top $steer_plate] - 1.0}] [right $tie_top] [top $tie_top]]
+    pin vgain metal1 [term xrshift 2]
+    if {[right $tie_top] > [right $steer_plate]} {
+        error "the vgain tie no longer fits over its decoupler"
+    }
+
+    # supply: a metal1 plate from under the G collector out to a stack beside the supply decoupler
+    set g_collector [term xqg c]
+    set supply_pad [list [expr {[right $qg] + 0.3}] [expr {[middle_y $g_collector] - 1.0}] [expr {[right $qg] + 2.3}] [expr {[middle_y $g_collector] + 1.0}]]
+    set supply_plate [list [left $g_collector] [expr {[bottom $qg] + 0.4}] [right $supply_pad] [top $g_collector]]
+    fill metal1 $supply_plate
+    stack $supply_pad metal1 metal6
+    pin supply metal6 $supply_pad
+
+    # decouplers and the tank capacitor in one row under the base decouplers
+    set csup_outline [dict get $::devices xcsup outline]
+    set csup_plate [lindex [dict get $::devices xcsup terminals top] 0 1]
+    set csup_x [expr {[right $supply_pad] + 0.5}]
+    set row [expr {$cap_y - $gap - ([top $csup_outline] - [bottom $csup_outline])}]
+    # Beside a narrow G the supply decoupler reaches under the vgain rise, so the row drops
+    # until its top plate clears the vgain run by the TopMetal1 spacing.
+    if {$csup_x + [left $csup_plate] - [left $csup_outline] < [right $vgain_rise] + 1.64} {
+        set row [expr {min($row, [bottom $vgain_run] - 1.64 - ([top $csup_plate] - [bottom $csup_outline]))}]
+    }
+    set csup [place xcsup $csup_x $row]
     set cfeed [place xcfeed [expr {[right $csup] + $gap}] $row]
     set cs [place xcs [expr {[right $cfeed] + $gap}] $row]
+    set decoupler_plate [term xcsup top]
+    fill metal6 [list [left $supply_pad] [bottom $supply_pad] [expr {[left $decoupler_plate] + 1.0}] [top $supply_pad]]
+    pin gnd_sup metal5 [list [left $csup] [bottom $csup] [right $csup] [expr {[bottom $csup] + 0.5}]]
+    run supply_g collector metal1 [expr {[middle_x $supply_pad] - [middle_x $g_collector]}] [expr {[top $supply_plate] - [bottom $supply_plate]}]
+    riser supply_g supply_stack metal1 metal6 [expr {[right $supply_pad] - [left $supply_pad]}]
+    run supply_g plate metal6 [expr {[left $decoupler_plate] - [middle_x $supply_pad]}] [expr {[top $supply_pad] - [bottom $supply_pad]}]
+    run gnd_sup plate_edge metal5 0.0 [expr {[right $csup] - [left $csup]}]
 
-    # out: CB collector to a stack left of the load DC block, then into its top plate
-    set cb_collector [term xqcb c]
-    set out_stack [list [expr {[left $cl] - 2.6}] [expr {[middle_y $cb_collector] - 1.0}] [expr {[left $cl] - 0.6}] [expr {[middle_y $cb_collector] + 1.0}]]
-    # out stays on metal1 under the mid strap, which keeps it far from metal3
-    fill metal1 [list [left $cb_collector] [bottom $cb_collector] [right $out_stack] [top $cb_collector]]
-    fill metal1 [list [expr {[right $cb_collector] + 0.4}] [bottom $out_stack] [right $out_stack] [top $out_stack]]
-    stack $out_stack metal1 metal6
-    fill metal6 [list [left $out_stack] [bottom $out_stack] [expr {[left [term xcl top]] + 2.0}] [top $out_stack]]
-    pin out metal6 [list [right $out_stack] [bottom $out_stack] [expr {[right $out_stack] + 0.5}] [top $out_stack]]
-
-    # R_L along the bottom: load end under the DC block, gnd_sup end under the supply decoupler
-    set rl [place xrl [left $cl] 0 90]
-    set load_pad [grow [term xrl 1] 1.0 0.0 0.0 0.0]
-    stack $load_pad metal1 metal5
-    fill metal5 [list [left $load_pad] [bottom $load_pad] [right $load_pad] [expr {[bottom $cl] + 1.0}]]
-    set sup_pad [grow [term xrl 2] 0.0 0.0 1.0 0.0]
-    stack $sup_pad metal1 metal2
-    set sup_drop [list [expr {[right $csup] - 4.0}] [bottom $sup_pad] [expr {[right $csup] - 2.0}] [expr {[bottom $csup] + 1.0}]]
-    fill metal2 [list [left $sup_drop] [bottom $sup_pad] [right $sup_pad] [top $sup_pad]]
-    stack $sup_drop metal2 metal5
-    pin gnd_sup metal2 [list [expr {[right $sup_drop] + 1.0}] [bottom $sup_pad] [expr {[right $sup_drop] + 2.0}] [top $sup_pad]]
-    run gnd_sup drop metal2 [expr {[bottom $csup] - [middle_y $sup_pad]}] [expr {[right $sup_drop] - [left $sup_drop]}]
-    riser gnd_sup drop_stack metal2 metal5 [expr {[right $sup_drop] - [left $sup_drop]}]
-    run gnd_sup bus metal2 [expr {[right $sup_drop] + 1.5 - [middle_x $sup_drop]}] [expr {[top $sup_pad] - [bottom $sup_pad]}]
-
-    # devices over the cap row
-    set band [expr {max([top $cl], [top $csup], [top $cfeed], [top $cs]) + 2.4}]
-
-    # gain control G over the supply decoupler: sources down to its bottom plate, drains to the load
-    set mg [place xmg [expr {[left $csup] + 2.0}] $band]
-    set fingers [terms xmg g]
-    set active [term xmg activ]
-    set gate_bar [list [left [lindex $fingers 0 1]] [top [lindex $fingers 0 1]] [right [lindex $fingers end 1]] [expr {[top [lindex $fingers 0 1]] + 0.5}]]
-    fill poly $gate_bar
-    set gate_contact [grow $gate_bar -0.1 -0.1 -0.1 -0.1]
-    fill pc $gate_contact
-    set source_bar [list [left $active] [expr {[bottom $active] - 0.9}] [right $active] [expr {[bottom $active] - 0.3}]]
-    foreach item [terms xmg s] {
-        set strip [lindex $item 1]
-        fill metal1 [list [left $strip] [bottom $source_bar] [right $strip] [top $strip]]
-    }
-    stack $source_bar metal1 metal5
-    fill metal5 [list [left $source_bar] [bottom $csup] [right $source_bar] [top $source_bar]]
-    set drain_bar [list [expr {[right $cl] - 2.5}] [expr {[top $gate_bar] + 0.6}] [right $active] [expr {[top $gate_bar] + 1.2}]]
-    foreach item [terms xmg d] {
-        set strip [lindex $item 1]
-        set drain_pad [list [expr {[middle_x $strip] - 0.16}] [expr {[bottom $strip] + 0.3}] [expr {[middle_x $strip] + 0.16}] [expr {[top $strip] - 0.3}]]
-        stack $drain_pad metal1 metal2
-        fill metal2 [list [left $drain_pad] [bottom $drain_pad] [right $drain_pad] [top $drain_bar]]
-    }
-    fill metal2 $drain_bar
-    set load_drop [list [left $drain_bar] [expr {[top $cl] - 1.0}] [expr {[left $drain_bar] + 2.0}] [top $drain_bar]]
-    stack $load_drop metal2 metal5
-
-    # gate resistor and the substrate tie to the right of G
-    set rg [place_by xrg 2 [expr {[right $active] + 2.0}] [bottom $gate_contact] v]
-    fill metal1 [list [right $gate_contact] [bottom $gate_contact] [right [term xrg 2]] [top [term xrg 2]]]
-    fill metal1 [list [left $gate_contact] [bottom $gate_contact] [right $gate_contact] [top $gate_contact]]
-    pin vgain metal1 [term xrg 1]
-    set tap [place tap [left $active] [expr {[top $drain_bar] + $gap}]]
-    pin gnd metal1 [term tap sub]
-
-    # supply feed resistor, supply end down into the decoupler top plate
-    set rsup [place_by xrsup 2 [expr {max([right $rg] + $gap, [right $csup] - 8.0)}] [expr {$band + 1.6}] v]
-    if {[right [term xrsup 2]] > [right [term xcsup top]]} {
-        error "the supply feed resistor no longer fits over its decoupler"
-    }
-    set supply_pad [grow [term xrsup 2] 0.0 1.6 0.0 0.0]
-    stack $supply_pad metal1 metal6
-    fill metal6 [list [left $supply_pad] [expr {[top [term xcsup top]] - 1.0}] [right $supply_pad] [top $supply_pad]]
-    pin supply metal6 [list [left $supply_pad] [top [term xcsup top]] [right $supply_pad] [expr {[top [term xcsup top]] + 1.0}]]
+    # supply feed resistor under G, its supply end up into the supply pad
+    set rsup_outline [dict get $::devices xrsup outline]
+    set rsup [place xrsup [expr {[right $qg] - ([right $rsup_outline] - [left $rsup_outline])}] \
+        [expr {[bottom $qg] - 0.4 - ([top $rsup_outline] - [bottom $rsup_outline])}]]
+    set supply_end [term xrsup 2]
+    fill metal1 [list [left $supply_end] [bottom $supply_end] [right $supply_pad] [top $supply_end]]
+    fill metal1 [list [left $supply_pad] [bottom $supply_end] [right $supply_pad] [bottom $supply_pad]]
     pin vcc_feed metal1 [term xrsup 1]
 
+    # substrate tie beside the output stack
+    set tap [place tap [expr {[right $out_stack] + 1.0}] 1.0]
+    pin gnd metal1 [term tap sub]
+
     # base feed: R_B into the feed decoupler top plate, the damping resistor on its bottom plate
-    set rb [place_by xrb 2 [expr {max([left $cfeed] + 4.0, [right $rsup] + 2.0)}] [expr {$band + 1.6}] v]
+    set band [expr {max([top $csup], [top $cfeed], [top $cs]) + 2.4}]
+    set rb [place_by xrb 2 [expr {max([left $cfeed] + 4.0, [right $csteer] + 2.0)}] [expr {$band + 1.6}] v]
     set feed_pad [grow [term xrb 2] 0.4 1.6 0.4 0.0]
     stack $feed_pad metal1 metal6
     fill metal6 [list [left $feed_pad] [expr {[top [term xcfeed top]] - 1.0}] [right $feed_pad] [top $feed_pad]]
