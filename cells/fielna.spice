@@ -58,14 +58,21 @@ cw2 node gnd 5f
 .ends output_network
 
 * ground returns, CB-base path and supply feed of one stage
-* Estimated from the drawn cells and left lossless, the pessimistic case for stability.
+* Each return is the estimate from the drawn cells (the same in both) plus an allowance for the
+* way from its pin to the ground plane of the level above. We take that way as a stack of cuts as
+* wide as the pin from its own metal up to TopMetal2, the longest climb the plane can ask for:
+* 2 pH from the Metal3 emitter pin, 1 pH from the Metal5 decoupler plates and 6 pH from the
+* Metal1 end of the damping resistor. A sideways run at the level above is not in it.
+* The CB-base path lies within the cell and already counts the TopVia1 that the level above
+* places. The supply feed is wiring of the level above and keeps its own estimate.
+* Left lossless, the pessimistic case for stability.
 * l_scale lets the stability margin run take every one of them 1.5 times higher.
 .subckt stage_returns gnd_rf gnd_feed gnd_sup gnd_cb cbb cbd vcc vcc_feed gnd
-lgnd gnd_rf gnd {2p*l_scale}
-lgfeed gnd_feed gnd {10p*l_scale}
-lgsup gnd_sup gnd {10p*l_scale}
-lgcb gnd_cb gnd {2p*l_scale}
-lcb cbb cbd {3p*l_scale}
+lgnd gnd_rf gnd {2.5p*l_scale}
+lgfeed gnd_feed gnd {9p*l_scale}
+lgsup gnd_sup gnd {1p*l_scale}
+lgcb gnd_cb gnd {1p*l_scale}
+lcb cbb cbd {2.4p*l_scale}
 lvcc vcc vcc_feed {30p*l_scale}
 .ends stage_returns
 
