@@ -46,17 +46,21 @@ The trim sets current density at 27 C only. It cannot see device speed, so the g
 Layout
 ------
 
-The two stage cells are drawn, and the bias cell is still simulated from its schematic. Both stages share one Magic script (``layout/stage.tcl``), called by ``layout/cascode.tcl`` and ``layout/cascode_in.tcl``, and nothing in it holds a device size. ``make layout`` first runs ``layout/devices.py``, which reads the cell's netlist and draws every device as the kit's own KLayout PCell, one at a time, with the netlist's values. It writes them into one GDS together with a table of each device's outline and terminal rectangles. Magic reads that GDS with ``gds readonly true``, places each device against the outlines of its neighbours, and draws the wires, cuts and pin labels from the terminal rectangles. A new resistor length, capacitor size, G width or Nx is therefore drawn without an edit, and the script stops with an error where a feed resistor no longer fits over its decoupler. We checked this twice, once with Nx = 6, R_L 75 um long, G at 16 um in 8 fingers, a 25 um CB-base decoupler, a longer R_B and a shorter, narrower R_CB, and once with an 8 um load DC block. Both drew clean in DRC and matched in LVS without a change to the script.
+The two stage cells are drawn, and the bias cell is still simulated from its schematic. Both stages share one Magic script (``layout/stage.tcl``), called by ``layout/cascode.tcl`` and ``layout/cascode_in.tcl``, and nothing in it holds a device size. ``make layout`` first runs ``layout/devices.py``, which reads the cell's netlist and draws every device as the kit's own KLayout PCell, one at a time, with the netlist's values. It writes them into one GDS together with a table of each device's outline and terminal rectangles. Magic reads that GDS with ``gds readonly true``, places each device against the outlines of its neighbours, and draws the wires, cuts and pin labels from the terminal rectangles. A new resistor length, capacitor size or Nx is therefore drawn without an edit, and the script stops with an error where a feed resistor or the vgain tie no longer fits over its decoupler. The same script draws G at Nx = 4 in the stage 2 and 3 cell and at Nx = 1 in the stage 1 cell.
 
 The npn13G2 devices come from the kit's PCell at the netlist's Nx. The fixed npn13G2 in the kit's sg13g2_pr library holds Nx = 1 only, and at Nx = 1 the PCell draws the same shapes (only the pin shapes differ).
 
-The gain pair sits at the lower left. The CE device is on the bottom edge, and its emitter goes straight down to gnd_rf on a plate of Metal2 to Metal5 as wide as the device. The CB device sits on top of it upside down, so that its collector faces the CE collector and its base faces R_CB. The CE collector climbs to Metal3 and crosses over the CB collector to the CB emitter. The output leaves the CB collector on Metal1 under that strap, and the emitter plate stops at the middle of the emitter, which keeps the CB collector-emitter coupling under 1 fF and the CE collector-emitter coupling at 2.6 fF. R_CB lies directly over the CB base, and its far end is a Metal1 to Metal5 stack (cbb) under a TopMetal1 tab from the CB-base decoupler (cbd). The tab overlaps the cbb pad without a cut, because the top netlist keeps the CB-base path as an inductor between the two pins and the level above places the TopVia1 that joins them. The four large decouplers stand in a row to the right, R_L runs under them from the load DC block to the supply decoupler, and G, R_G, the feed resistors and the substrate tie sit above them. Stage 1 adds its input tank capacitor at the right end.
+The gain pair sits at the lower left. The CE device is on the bottom edge, and its emitter goes straight down to gnd_rf on a plate of Metal2 to Metal5 as wide as the device. The CB device sits on top of it upside down, so that its collector faces the CE collector and its base faces R_CB. The CE collector climbs to Metal3 and crosses over the CB collector to the CB emitter. The gain-control device G stands right beside the CB device and is turned the same way, so the two emitters line up and a Metal3 bridge joins them. Between the devices the bridge is as wide as they are tall, and mid runs 5.85 um from the CB emitter to G against 6.33 um from the CE collector to the CB emitter. The bridge has no Metal2, so the CB emitter is joined to mid only through its own cuts (the layout fault removes them).
+
+The output leaves the CB collector on Metal1, drops beside the mid strap and climbs to its TopMetal1 pin under G, away from the Metal3. The emitter plate stops at the middle of the emitter, which keeps the CB collector-emitter coupling at 1.2 fF. The G collector (supply) is a Metal1 plate under G out to a stack beside the supply decoupler, 2.65 um from its top plate, and R_sup comes up into the same stack from below G.
+
+R_CB and R_steer lie directly over the two bases. The far end of R_CB is a Metal1 to Metal5 stack (cbb) under a TopMetal1 tab from the CB-base decoupler (cbd). The tab overlaps the cbb pad without a cut, because the top netlist keeps the CB-base path as an inductor between the two pins and the level above places the TopVia1 that joins them. The far end of R_steer climbs to TopMetal1 (vgain) and runs under the CB-base decoupler into the G-base decoupler, which stands beside it. The two base decouplers are joined at their bottom plates, and the gnd_cb pin is that joint. R_cas and the 10 kohm tie lie above them and meet at the vcas pin. The supply, feed and tank capacitors stand in a row under the base decouplers, with the feed resistors over the feed decoupler. Beside the narrow G of stage 1 the supply decoupler would reach under the vgain run, so there the row drops until the TopMetal1 spacing holds. Stage 1 adds its input tank capacitor over the tank capacitor.
 
 =========== ============== ============ ==============
 Cell        Size (um)      Area (um2)   Budget (um2)
 =========== ============== ============ ==============
-cascode     95.4 x 41.3    3940         4500
-cascode_in  100.1 x 41.3   4134         4500
+cascode     88.5 x 45.6    4038         4500
+cascode_in  83.0 x 49.4    4096         4500
 =========== ============== ============ ==============
 
 .. figure:: img/cascode.png
@@ -69,39 +73,44 @@ Each cell has its own analog configuration (signoff/cascode.toml, signoff/cascod
 Drawn capacitance and gain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The schematics carried 5 fF on each RF node as an estimate. The extraction of the stage 2 and 3 cell gives the following total capacitance of each node to everything else.
+The schematics carried 5 fF on each RF node and 2 fF on each bias node as an estimate. Since the cells are drawn, the top level simulates their extraction and the schematics carry no estimate. The table gives the extracted capacitance of each node to everything else.
 
-========== ============== ==============
-Node       Estimate (fF)  Drawn (fF)
-========== ============== ==============
-in         5              2.0
-mid        5              6.7
-base_cb    5              4.3
-out        5              9.0
-load       5              13.8
-tank_a     5              0.6
-tank_b     5              0.8
-========== ============== ==============
+========== ============== ================ ================
+Node       Estimate (fF)  cascode (fF)     cascode_in (fF)
+========== ============== ================ ================
+in         5              2.0              2.0
+mid        5              10.5             8.7
+base_cb    5              3.0              3.0
+out        5              4.1              4.1
+steer      none           3.1              1.8
+supply     2              9.5              8.1
+tank_a     5              2.7              2.8
+tank_b     5              3.8              3.9
+========== ============== ================ ================
 
-The DC block between out and load is 20 um square, so at 145 GHz load sits at the collector, and the collector side carries about 23 fF where the networks were tuned for 10 fF. Most of the difference is the block's own Metal5 bottom plate over the substrate, which the cap_cmim model leaves out. The interstage networks are sensitive to it. On the schematic without the estimates, 10 fF more on out costs 0.6 dB of band minimum S21 at typical and 20 fF costs 7.3 dB, and with the stages simulated from their extraction the transient gain at typical falls from 17.3 to 12.9 dB. The networks have not been retuned to the drawn cells yet. A smaller DC block is the cheaper fix: an 8 um block, drawn and extracted the same way, gave 15.8 dB of band minimum S21 and 17.0 dB of transient gain at typical in scratch runs, with mu unchanged.
+Mid carries twice its estimate. In the stage 2 and 3 cell 3.1 fF of it is to the substrate, 2.6 fF to the emitter plate (gnd_rf), 1.2 fF to out, and 1.0 fF each to the CB base and the G base. The cell drawn before G was added gave mid 6.7 fF, so the bridge and the G emitter add about 3.8 fF. The collector itself carries less than its estimate, because the load DC block is gone.
+
+With the return values of the top netlist held as they were before the layout (scratch runs, stages extracted), the band minimum S21 at typical is 16.9 dB against 18.0 dB on the schematic with the estimates, so the extraction costs about 1 dB. The drawn returns (below) cost far more. With them the band minimum S21 at typical is 11.3 dB extracted and 12.8 dB on the schematic with the estimates. Most of it is the supply decoupler's return, which falls from the 10 pH that the networks were tuned with to 1 pH. With only that return put back to 10 pH the schematic gives 17.4 dB. The networks have not been retuned to the drawn cells yet.
 
 Return and CB-base inductance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic extracts no inductance, so the layout script records each return and the CB-base path as it draws them, segment by segment, and ``make inductance`` turns them into an estimate. Each segment is taken as a flat strip of its drawn length and width with a uniform current, and its partial self-inductance is Neumann's formula for two parallel filaments averaged over the width. For a long strip this is Grover's L = (mu0 l / 2 pi) (ln(2 l / w) + 1/2). A climb through cuts is a strip as tall as the dielectrics that it crosses in the kit's typical stack, and as wide as its pad. Segments add in series, and the mutual inductance between them is left out.
+Magic extracts no inductance, so the layout script records each return and the CB-base path as it draws them, segment by segment, and ``make inductance`` turns them into an estimate. Each segment is taken as a flat strip of its drawn length and width with a uniform current, and its partial self-inductance is Neumann's formula for two parallel filaments averaged over the width. For a long strip this is Grover's L = (mu0 l / 2 pi) (ln(2 l / w) + 1/2). A climb through cuts is a strip as tall as the dielectrics that it crosses in the kit's typical stack, and as wide as its pad. Segments add in series, and the mutual inductance between them is left out. The figures are the same in both cells.
 
-============================ ===================================== ============== ======
-Path                         Drawn segments (length x width, um)   Estimate (pH)  Budget
-============================ ===================================== ============== ======
-Emitter return, to gnd_rf    plate 3.32 x 12.25                    0.47           2 pH
-CB-base path, base to cbd    strap 2.92 x 7.50, R_CB 1.06 x 11.86, 1.69 (stage 1: 5 pH
-                             climb to TopMetal1 5.35 x 11.86,      1.61)
-                             tab 2.81 x 11.86
-CB-base decoupler, to gnd_cb pin on the decoupler's bottom plate   0
-Supply decoupler, to gnd_sup drop 2.18 x 2.00, climb 3.09 x 2.00,  2.64
-                             bus 2.50 x 1.96
-Feed decoupler, to gnd_feed  drop 3.03 x 1.96, climb 4.01 x 1.96,  2.94
+The top netlist (subcircuit stage_returns) carries each return as the drawn estimate plus an allowance for the way from its pin to the ground plane of the level above, which is not drawn yet. We take that way as a stack of cuts as wide as the pin from the pin's own metal up to TopMetal2, the longest climb the plane can ask for. That is 8.2 um by 12.25 um from the Metal3 emitter pin (2 pH), 6.1 um by 21.2 um from a Metal5 plate edge (1 pH) and 10.2 um by 2 um from the Metal1 end of R_damp (6 pH). A sideways run at the level above is not in the allowance, and the stability margin bench takes every value 1.5 times higher.
+
+============================ ===================================== ========= ========= ===========
+Path                         Drawn segments (length x width, um)   Drawn     Allowance Top netlist
+                                                                   (pH)      (pH)      (pH)
+============================ ===================================== ========= ========= ===========
+Emitter return, to gnd_rf    plate 3.32 x 12.25                    0.47      2         2.5
+CB-base path, base to cbd    strap 2.92 x 7.50, R_CB 2.00 x 5.96,  2.42      none      2.4
+                             climb to TopMetal1 5.35 x 5.96,
+                             tab 2.48 x 5.96
+Base decouplers, to gnd_cb   pin on the joint of the bottom plates 0         1         1
+Supply decoupler, to gnd_sup pin on the bottom plate's edge        0         1         1
+Feed decoupler, to gnd_feed  drop 3.03 x 1.96, climb 4.01 x 1.96,  2.94      6         9
                              R_damp 0.90 x 1.96
-============================ ===================================== ============== ======
+============================ ===================================== ========= ========= ===========
 
-These cover the cell only. The way from each pin to the ground plane belongs to the level above, so the top netlist keeps its 10 pH estimates until that level is drawn. The cell takes about a quarter of the emitter budget and a third of the CB-base budget, which leaves 1.5 pH and 3.3 pH for the connections above.
+Three more paths lie wholly inside the cell and are simulated as their extracted capacitance only, without inductance. Mid is 1.74 pH from the CE collector to the CB emitter and 3.68 pH on to G (2.27 pH to the Nx = 1 G of stage 1). The G base to its decoupler is 5.36 pH (7.41 pH in stage 1, where the vgain run is longer), against 2.42 pH for the CB base. The G collector to the supply decoupler is 6.98 pH (5.24 pH in stage 1).
