@@ -4,6 +4,8 @@ Cascode stage alone: CE base current at the stage current
 vcc vcc 0 {vdd}
 vcas vcas 0 {vdd-0.2}
 vbias vbias 0 1.0
+* G held off, with the current of its 10 kohm tie to VCAS read apart from the CB base current
+vgain vgain 0 0
 ie gnd_rf 0 6.5m
 lsup out supply 10p
 lbase feed in 10p
@@ -11,12 +13,12 @@ lcbb cbb cbd 10p
 rtank_a tank_a 0 1meg
 rtank_b tank_b 0 1meg
 
-xdut in out tank_a tank_b feed supply vcc cbb cbd vbias vcas 0 gnd_rf 0 0 0 0 cascode
+xdut in out tank_a tank_b feed supply vcc cbb cbd vbias vcas vgain gnd_rf 0 0 0 0 cascode
 
 .control
 op
 let ib_ua = -i(vbias) * 1e6
-let ib_cb_ua = -i(vcas) * 1e6
+let ib_cb_ua = (-i(vcas) - i(vgain)) * 1e6
 let vce_ce_v = v(xdut.mid) - v(gnd_rf)
 print ib_ua ib_cb_ua vce_ce_v
 .endc
