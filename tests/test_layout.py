@@ -82,3 +82,12 @@ def test_ideal_or_unknown_elements_fail():
 def test_a_second_subcircuit_fails():
     with pytest.raises(ValueError, match="more than one"):
         devices.read_netlist(f"{CASES}/two.spice")
+
+
+def test_both_stages_read_with_the_steering_device():
+    for cell, nx in (("cascode", "4"), ("cascode_in", "1")):
+        _, ports, parts = devices.read_netlist(f"cells/{cell}.spice")
+        table = {part[0]: part for part in parts}
+        assert table["xqg"][1] == "npn13G2" and table["xqg"][3]["Nx"] == nx
+        assert table["xqg"][2] == ["supply", "steer", "mid", "gnd"]
+        assert "vgain" in ports and "xcsteer" in table
