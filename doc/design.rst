@@ -52,7 +52,7 @@ The npn13G2 devices come from the kit's PCell at the netlist's Nx. The fixed npn
 
 The gain pair sits at the lower left. The CE device is on the bottom edge, and its emitter goes straight down to gnd_rf on a plate of Metal2 to Metal5 as wide as the device. The CB device sits on top of it upside down, so that its collector faces the CE collector and its base faces R_CB. The CE collector climbs to Metal3 and crosses over the CB collector to the CB emitter. The gain-control device G stands right beside the CB device and is turned the same way, so the two emitters line up and a Metal3 bridge joins them. Between the devices the bridge is as wide as they are tall, and mid runs 5.85 um from the CB emitter to G against 6.33 um from the CE collector to the CB emitter. The bridge has no Metal2, so the CB emitter is joined to mid only through its own cuts (the layout fault removes them).
 
-The output leaves the CB collector on Metal1, drops beside the mid strap and climbs to its TopMetal1 pin under G, away from the Metal3. The emitter plate stops at the middle of the emitter, which keeps the CB collector-emitter coupling at 1.2 fF. The G collector (supply) is a Metal1 plate under G out to a stack beside the supply decoupler, 2.65 um from its top plate, and R_sup comes up into the same stack from below G.
+The output leaves the CB collector on Metal1, drops beside the mid strap and climbs to its TopMetal1 pin under G, away from the Metal3, which keeps the CB collector-emitter coupling at 1.2 fF. The emitter plate stops at the middle of the emitter, which keeps the CE collector-emitter coupling at 2.6 fF. The G collector (supply) is a Metal1 plate under G out to a stack beside the supply decoupler, 2.65 um from its top plate, and R_sup comes up into the same stack from below G.
 
 R_CB and R_steer lie directly over the two bases. The far end of R_CB is a Metal1 to Metal5 stack (cbb) under a TopMetal1 tab from the CB-base decoupler (cbd). The tab overlaps the cbb pad without a cut, because the top netlist keeps the CB-base path as an inductor between the two pins and the level above places the TopVia1 that joins them. The far end of R_steer climbs to TopMetal1 (vgain) and runs under the CB-base decoupler into the G-base decoupler, which stands beside it. The two base decouplers are joined at their bottom plates, and the gnd_cb pin is that joint. R_cas and the 10 kohm tie lie above them and meet at the vcas pin. The supply, feed and tank capacitors stand in a row under the base decouplers, with the feed resistors over the feed decoupler. Beside the narrow G of stage 1 the supply decoupler would reach under the vgain run, so there the row drops until the TopMetal1 spacing holds. Stage 1 adds its input tank capacitor over the tank capacitor.
 
