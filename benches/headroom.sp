@@ -39,7 +39,8 @@ foreach run 15 8 19
   end
   reset
   save all @q.xdut.xbias.xqref.qnpn13g2[ic] @n.xdut.xbias.xmref1.nsg13_hv_pmos[ids] @n.xdut.xbias.xmref2.nsg13_hv_pmos[ids] @n.xdut.xbias.xmcopy1.nsg13_hv_pmos[ids] @n.xdut.xbias.xmcopy2.nsg13_hv_pmos[ids] @n.xdut.xbias.xmline.nsg13_hv_pmos[ids] @n.xdut.xbias.xmrf.nsg13_hv_pmos[ids] @n.xdut.xbias.xmpu.nsg13_hv_pmos[ids] @n.xdut.xbias.xmsen.nsg13_hv_pmos[ids] @n.xdut.xbias.xmhdr.nsg13_hv_pmos[ids] @n.xdut.xbias.xmdd1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdd2.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdd3.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdd4.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdc.nsg13_hv_nmos[ids] @n.xdut.xbias.xmet.nsg13_hv_nmos[ids] @n.xdut.xbias.xmecs.nsg13_hv_nmos[ids] @n.xdut.xbias.xmem1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmem2.nsg13_hv_nmos[ids] @n.xdut.xbias.xmst.nsg13_hv_nmos[ids]
-  tran 0.1n 600n 0 10n uic
+  * 1.5 us, because the summed-current servo settles in about 1 us from power-on
+  tran 0.1n 1500n 0 10n uic
   let last = length(time) - 1
   let vcc_v = v(vcc)[last]
 

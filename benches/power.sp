@@ -25,9 +25,10 @@ xdut rfin rfout vcc 0 iref pd trim0 trim1 trim2 trim3 fielna
 .option method=gear
 .control
 * uic, because an operating point with the HBTs off stalls on self-heating
-tran 0.1n 400n 0 10n uic
+tran 0.1n 1500n 0 10n uic
 let isup = -i(vsup)
-meas tran isup_mean avg isup from=300n to=400n
+* the summed-current servo settles in about 1 us from power-on
+meas tran isup_mean avg isup from=1300n to=1500n
 let pdc_mw = isup_mean * v(vcc)[length(time)-1] * 1e3
 print pdc_mw
 .endc

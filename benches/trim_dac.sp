@@ -30,7 +30,8 @@ let k = 0
 repeat 16
   alterparam code = $&k
   reset
-  tran 0.1n 400n 0 10n uic
+  * 1.5 us, because the summed-current servo settles in about 1 us from power-on
+  tran 0.1n 1500n 0 10n uic
   let last = length(time) - 1
   * abs() because the sign of a stub current follows how the top netlist names the stub ends
   let const.istage[k] = abs(i(l.xdut.lsup1)[last]) + abs(i(l.xdut.lsup2)[last]) + abs(i(l.xdut.lsup3)[last])

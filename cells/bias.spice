@@ -281,10 +281,10 @@ xmhdr hdr pd vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 as=24p ad=24p ps=55u pd=5
 * VCAS is two VBEs of a small Nx=1 stack plus the drop of a fixed resistor under it.
 * The stack runs well below the stage density, so its two VBEs sit about 0.1 V under
 * the stage pair's and the resistor lifts them back.
-* 420 ohm from the header, about 0.3 mA at 2 V, and 1.6 kohm under the stack: the CE
+* 220 ohm from the header, about 0.4 mA at 2 V, and 1.6 kohm under the stack: the CE
 * junction stays reverse biased at 85 C, and at -20 C and 1.9 V the supply clips VCAS
 * with the CE junction about 0.1 V forward.
-xrcas hdr vcas gnd rppd w=5u l=8u
+xrcas hdr vcas gnd rppd w=5u l=4u
 xqv1 vcas vcas vstk gnd npn13G2 Nx=1
 xqv2 vstk vstk voff gnd npn13G2 Nx=1
 xroff voff gnd gnd rppd w=2u l=12u
