@@ -30,7 +30,8 @@ let k = 0
 repeat 16
   alterparam code = $&k
   reset
-  tran 0.1n 400n 0 10n uic
+  * 1.5 us, because the summed-current servo settles in about 1 us from power-on
+  tran 0.1n 1500n 0 10n uic
   let last = length(time) - 1
   * each stage's supply feed, which carries its steered current too
   let const.istage[k] = abs(i(l.xdut.xret1.lvcc)[last]) + abs(i(l.xdut.xret2.lvcc)[last]) + abs(i(l.xdut.xret3.lvcc)[last])
