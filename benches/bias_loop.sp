@@ -55,10 +55,12 @@ xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vstage vccf3 0 stage_returns
 
 .control
 op
-ac dec 20 1k 10G
+* from 10 Hz, below the servo's integrator, which the break at vbias also sees, so that
+* the loop gain is real at the start of the sweep
+ac dec 20 10 10G
 alter itian acmag=1
 alter vtian acmag=0
-ac dec 20 1k 10G
+ac dec 20 10 10G
 wrdata loop.txt ac1.v(feed) ac1.i(vtian) ac2.v(feed) ac2.i(vtian)
 .endc
 .end
