@@ -1,18 +1,18 @@
 Design notes
 ============
 
-Fielna is three npn13G2 cascode stages between lumped matching networks, biased from one replica through a trimmed PMOS DAC. These notes explain the choices to a colleague who picks the design up. Every figure here is from the schematic, at the typical corner unless a corner is named, except in the section on layout, which speaks of the drawn and extracted stage cells. Figures of rows come from the CI run of commit 684af70 (the datasheet gives each one). The device figures (fT, fmax, noise optimum) come from scratch ngspice runs of one Nx = 4 device at its stage bias, typical models, which are not kept in the project.
+Fielna is three npn13G2 cascode stages between lumped matching networks, biased from one replica through a trimmed PMOS DAC, with a summed-current servo and a speed monitor that sets each stage's gain control. These notes explain the choices to a colleague who picks the design up. Figures are at the typical corner unless a corner is named. Figures of rows are given in the datasheet with the run that made them. Other figures come from the scratch runs named beside them, which are not kept in the project. The device figures (fT, fmax, noise optimum) come from scratch ngspice runs of one Nx = 4 device at its stage bias, typical models, which are not kept in the project.
 
 Signal path
 -----------
 
 Each stage is a common-emitter npn13G2 (Nx = 4) under a common-base npn13G2 of the same size, at about 6.5 mA. That current sits a little below the peak of fT (about 350 GHz) and fmax (about 445 GHz), where the noise figure of the bare device is 4.2 dB at 145 GHz for a source of about 47 + j34 ohm. The CE emitter goes straight to the cell's RF ground pin. The CB base sits on VCAS through a small rppd resistor and a MIM decoupler, and the resistor damps the negative resistance that the CB-base path inductance makes at the CB emitter.
 
-The networks follow the doubly-tuned transformer of "A D-Band Low-Noise-Amplifier in SiGe BiCMOS with Broadband Multi-Resonance Matching Networks" (Section II), realised as its T-equivalent. Between two stages there is a series line from the driving collector, a shunt stub that carries VCC to that collector, a series L-C tank that resonates in band and is the DC break, a shunt stub that carries bias to the next base, and a series line into that base. The input network MN1 is a series tank followed by a long shunt stub to the decoupled base feed and a short series line into the stage-1 base, which together take 50 ohm towards the noise optimum of stage 1. MN5 has the interstage topology with its own values and ends in 50 ohm. A resistive load R_L (rsil behind a MIM) sits at the collector of each stage for stability.
+The networks follow the doubly-tuned transformer of "A D-Band Low-Noise-Amplifier in SiGe BiCMOS with Broadband Multi-Resonance Matching Networks" (Section II), realised as its T-equivalent. Between two stages there is a series line from the driving collector, a shunt stub that carries VCC to that collector, a series L-C tank that resonates in band and is the DC break, a shunt stub that carries bias to the next base, and a series line into that base. The input network MN1 is a series tank followed by a long shunt stub to the decoupled base feed and a short series line into the stage-1 base, which together take 50 ohm towards the noise optimum of stage 1. MN5 has the interstage topology with its own values and ends in 50 ohm. No fixed load sits at the collector. The gain control G steers current at the midpoint (see Gain over corners), and it is what gives the fast corners their loss.
 
 Every line and stub is a lumped inductor with a series resistance for a Q of 25 at 145 GHz, kept in the top netlist outside the cells. Each network is a subcircuit of its own in the top netlist (input_network, interstage_a and interstage_b on either side of the tank capacitor, output_network), and the one-stage and stability benches instantiate the same subcircuits, so every network value is written once. Magic extracts no inductance, so the ground returns, the CB-base paths and the supply feeds are lumped inductors in the top netlist too (subcircuit stage_returns), with the values given under Layout below.
 
-Each stage cell brings out four RF ground pins: the emitter (gnd_rf), the CB-base decoupler (gnd_cb), the base-feed decoupler (gnd_feed) and the supply decoupler with R_L (gnd_sup). The split matters. With one shared return the decouplers resonated with it and stages 2 and 3 showed mu below 1 near 100 GHz. With the CB-base decoupler on the emitter's return, the return coupled the CB base to the emitter and gave a regenerative gain that grew with device speed: a bare stage then had an MSG of 11.2 dB at 145 GHz against 15.0 dB with separate returns, and the chain was not unconditionally stable at fast_cold (mu 0.37). Separate returns did not reduce the S21 drop at slow_cold, which stays at about 5 dB untrimmed.
+Each stage cell brings out four RF ground pins: the emitter (gnd_rf), the CB-base decoupler (gnd_cb), the base-feed decoupler (gnd_feed) and the supply decoupler (gnd_sup). The split matters. With one shared return the decouplers resonated with it and stages 2 and 3 showed mu below 1 near 100 GHz. With the CB-base decoupler on the emitter's return, the return coupled the CB base to the emitter and gave a regenerative gain that grew with device speed: a bare stage then had an MSG of 11.2 dB at 145 GHz against 15.0 dB with separate returns, and the chain was not unconditionally stable at fast_cold (mu 0.37). Separate returns did not reduce the S21 drop at slow_cold, which stays at about 5 dB untrimmed.
 
 Gain over corners
 -----------------
