@@ -4,55 +4,55 @@
 * stage currents, so their values are global parameters shared with the benches.
 .param ohm_per_h={2*3.14159265*145e9/25}
 .param l_scale=1
-.param l_sup=33.3p l_sup_out=39.4p
+.param l_sup=43.6p l_sup_out=43.7p
 
 * MN1, 50 ohm to the noise match of stage 1, around the tank capacitor of cascode_in
 .subckt input_network rfin tank_a tank_b feed base gnd
-lin_a rfin lin_a_q 6.09p
-rin_a lin_a_q tank_a {6.09p*ohm_per_h}
-lin_b tank_b lin_b_q 6.07p
-rin_b lin_b_q node {6.07p*ohm_per_h}
+lin_a rfin lin_a_q 3.04p
+rin_a lin_a_q tank_a {3.04p*ohm_per_h}
+lin_b tank_b lin_b_q 5.09p
+rin_b lin_b_q node {5.09p*ohm_per_h}
 * The shunt stub ends as an RF choke, and the tank and lin_c make the noise match.
 lfeed node lfeed_q 2154.5p
 rfeed lfeed_q feed {2154.5p*ohm_per_h}
-lin_c node lin_c_q 55.5p
-rin_c lin_c_q base {55.5p*ohm_per_h}
+lin_c node lin_c_q 48.0p
+rin_c lin_c_q base {48.0p*ohm_per_h}
 cw node gnd 5f
 .ends input_network
 
 * MN3 and MN4, split at the series tank capacitor, which sits in the driving cell
 * collector half, with the supply-stub end brought out
 .subckt interstage_a coll supply_stub tank_a gnd
-la coll la_q 39.4p
-ra la_q supply_stub {39.4p*ohm_per_h}
-ls supply_stub ls_q 24.4p
-rs ls_q tank_a {24.4p*ohm_per_h}
+la coll la_q 52.8p
+ra la_q supply_stub {52.8p*ohm_per_h}
+ls supply_stub ls_q 11.4p
+rs ls_q tank_a {11.4p*ohm_per_h}
 cw supply_stub gnd 5f
 .ends interstage_a
 
 * base half, with the base feed stub
 .subckt interstage_b tank_b feed base gnd
-ls tank_b ls_q 24.4p
-rs ls_q node {24.4p*ohm_per_h}
-lfeed node lfeed_q 132.5p
-rfeed lfeed_q feed {132.5p*ohm_per_h}
-lc node lc_q 0.84p
-rc lc_q base {0.84p*ohm_per_h}
+ls tank_b ls_q 11.4p
+rs ls_q node {11.4p*ohm_per_h}
+lfeed node lfeed_q 93.8p
+rfeed lfeed_q feed {93.8p*ohm_per_h}
+lc node lc_q 1.07p
+rc lc_q base {1.07p*ohm_per_h}
 cw node gnd 5f
 .ends interstage_b
 
 * MN5, stage 3 to 50 ohm, around the tank capacitor of stage 3
 .subckt output_network coll supply_stub tank_a tank_b rfout gnd
-la coll la_q 21.0p
-ra la_q supply_stub {21.0p*ohm_per_h}
-ls_a supply_stub ls_a_q 16.9p
-rs_a ls_a_q tank_a {16.9p*ohm_per_h}
-ls_b tank_b ls_b_q 16.9p
-rs_b ls_b_q node {16.9p*ohm_per_h}
-lout node lout_q 70.4p
-rout lout_q gnd {70.4p*ohm_per_h}
-lc node lc_q 0.86p
-rc lc_q rfout {0.86p*ohm_per_h}
+la coll la_q 19.9p
+ra la_q supply_stub {19.9p*ohm_per_h}
+ls_a supply_stub ls_a_q 31.5p
+rs_a ls_a_q tank_a {31.5p*ohm_per_h}
+ls_b tank_b ls_b_q 31.5p
+rs_b ls_b_q node {31.5p*ohm_per_h}
+lout node lout_q 77.2p
+rout lout_q gnd {77.2p*ohm_per_h}
+lc node lc_q 1.7p
+rc lc_q rfout {1.7p*ohm_per_h}
 cw1 supply_stub gnd 5f
 cw2 node gnd 5f
 .ends output_network
