@@ -93,3 +93,70 @@ The wake bench ended before the servo had settled
 The wake bench released power-down 80 ns after power-on and ended 400 ns later. After release the supply current sat at about 10.5 mA for several hundred ns before it rose to its final 21.9 mA, and the bench, which ended on that plateau, read it as settled and reported 70 ns. A run to 3 us showed the rise and a settling time of 755 ns.
 
 Fix of the bench: power-down is released 3 us after power-on and the record runs 1 us past it, so the plateau shows. The circuit is not fixed yet: the replica runs from the iref line, so after release the inner loop brings the stages to the replica's current, and the servo, whose bandwidth is about 1 MHz, has to supply the rest. The wake row stands in signoff/pending.
+
+The servo stayed dead after power-on
+------------------------------------
+
+Every trim code read 8.3 mA, because the error amplifier's cascode gate bias rose with vcc at power-on and took about 300 ns to come back down, while the servo was already released.
+
+Fix: a faster cascode bias, an NMOS diode pull-down switched by pdb, and a power-on RC that stretches the servo hold to about 100 ns.
+
+The servo had a DC loop gain of 7
+---------------------------------
+
+The servo loop bench read 84 degrees at 0.75 MHz, but a DC loop gain of only 6.9. The cascodes of the folded amplifier sat at the edge of saturation (2.2 uS of output conductance), because the long NMOS mirror held its node at 1.28 V.
+
+Fix: a mirror with a lower VGS. The DC loop gain is now 120 to 150.
+
+The servo started far from its balance after power-down
+--------------------------------------------------------
+
+The replica runs at a quarter of the stage density, where its beta is higher and its ohmic drops are smaller, so a matched base drop of VT ln 4 left the servo's balance point spread by 0.11 V over the corners, and up to about 60 % of start error at wake-up.
+
+Fix: 78 ohm of rsil in the replica's emitter, a 58 kohm base chain and 0.5 uA fed into the replica base. The balance point now spreads from -11 to +15 mV. The wake row is still missed (see "The wake bench ended before the servo had settled").
+
+The current dipped after the servo hold
+---------------------------------------
+
+After the hold the supply current fell by 20 to 37 %, because the DAC line (about 30 pF of gates on twice IREF) and the amplifier's tail settled slowly.
+
+Fix: two more line copies and four times the tail current during the hold.
+
+Parked cascode gates drew 90 uA in power-down
+---------------------------------------------
+
+Parking the error amplifier's PMOS cascode gates at ground in power-down would have opened a path of about 90 uA from vcc through the rppd tops. This was found by reading the netlist, before any run showed it.
+
+Fix: the gates are parked at vcc. The power-down current is 0.05 to 0.14 uA.
+
+The trim rows read an unsettled servo
+-------------------------------------
+
+With 400 ns transients the trim bench read the stage current before the servo had settled (step 3.02 % at tt, spans 15.6 and 16.7 % at slow_hot).
+
+Fix: the trim, power and headroom benches run 1.5 us, and the trim sweep holds each code for 600 ns.
+
+The CE junction of the first VCAS was forward biased at typical
+---------------------------------------------------------------
+
+The first two-VBE VCAS left the CE collector-base junction 0.07 to 0.27 V forward at 2.1 V, and still 0.043 V forward at slow_hot and 1.9 V after a first change.
+
+Fix: 1.6 kohm under the stack and 220 ohm above it. The junction is 0.084 V forward at slow_cold and 1.9 V, and reverse biased at slow_hot.
+
+The extracted bias cell failed its operating point
+--------------------------------------------------
+
+On the extracted bias cell the loop bench at fast_cold and the small-signal run of the typical part failed their operating point (gmin and source stepping both failed, and one run ended in NaN).
+
+Fix: ``.nodeset`` lines that start the operating point near the running bias. The schematic results are the same with and without them.
+
+Drawing rules met while drawing the cells
+-----------------------------------------
+
+The first layouts of the three cells failed the kit's DRC deck in ways that a script makes easy:
+
+- Magic placed the outer vias of the emitter plate 0.015 to 0.03 um from the metal edge (V2.c1, M3.c1 to M5.c1) and left 0.37 um of TopMetal1 around a TopVia1 where 0.42 um is needed (TV1.d). The via areas are now drawn inside the metal by a margin.
+- A Tcl integer division put resistor stubs beside their heads (M1.a). Sizes are now floating point.
+- One tie at the end of each MOS band left parts of the DAC and the line driver over 20 um from a tie (LU.a) and the HV tie short of NWell enclosure (NW.e1). Every MOS band now has a tie strip.
+- Abutted rppd bodies (EXTB.b) and an R_CB 0.2 um from the CB device (pSD.b) now keep 0.4 um.
+- Fixed device positions overlapped once a value changed (R_sup on R_G, then a capacitor row into the devices), which LVS caught as shorts, and in stage 1 the supply decoupler ran under the vgain wire. Every device is now placed from its neighbours' outlines.
