@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause and its fix. Every figure is from the schematic. Figures that describe a failure come from scratch ngspice runs of the cells and benches as they stood at the time, which are not kept in the project. Figures that describe a fix come from the CI run of commit 684af70.
+Each failure met while designing, with its cause and its fix. Figures that describe a failure come from scratch ngspice runs of the cells and benches as they stood at the time, which are not kept in the project, and are on the schematic unless the note speaks of a drawn cell. The figures of the rows as they stand now are in the datasheet, with the run that made them.
 
 Emitter bypass made the stages unstable below the band
 -------------------------------------------------------
