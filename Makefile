@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPARAM_TT := build/signoff/fielna.sim.sparam/spec/sparam/tt_iref_spread_1.0
 CORNERS := tt slow_cold slow_hot fast_hot fast_cold
 
-.PHONY: all sparam test pytest signoff pending stage plots clean
+.PHONY: all sparam test pytest signoff pending stage plots clean layout
 
 all: sparam
 
@@ -43,3 +43,13 @@ plots: sparam
 
 clean:
 	rm -rf build
+
+# drawn cells, from their netlists; GDS and PCells under build/
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/bias.gds
+
+build/gds/bias.gds: layout/bias.tcl layout/kit.tcl layout/pcells.py cells/bias.spice
+	rm -f $@
+	$(MAGIC) layout/bias.tcl </dev/null
+	test -s $@

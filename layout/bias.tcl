@@ -1,0 +1,466 @@
+# Fielna bias cell. Devices sit in horizontal bands, each group adding its own devices to
+# the bands it uses, and nets between bands meet on a field of Metal3 spines at the right.
+
+source [file join [file dirname [info script]] kit.tcl]
+
+set netlist cells/bias.spice
+if {[info exists env(BIAS_SPICE)]} { set netlist $env(BIAS_SPICE) }
+read_subckt $netlist bias
+
+# rules and widths, um
+set margin 0.6
+set track_space 0.4
+set spine_space 0.6
+set track_width {vcc 1.0 gnd 1.0 sense 0.6}
+set spine_width {vcc 2.0 gnd 2.0 sense 1.0}
+
+proc net_width {table net default} {
+    if {[dict exists $table $net]} { return [dict get $table $net] }
+    return $default
+}
+
+# bands, bottom to top
+set bands {}
+proc band {name kind} {
+    global bands band
+    lappend bands $name
+    set band($name,kind) $kind
+    set band($name,entries) {}
+}
+
+# a group's entries, behind a tap of their own
+proc add {name args} {
+    global band
+    lappend band($name,entries) tap {*}$args
+}
+
+proc bulk_net {kind} {
+    return [expr {$kind eq "pmos" ? "vcc" : "gnd"}]
+}
+
+# model, nodes and parameters of an entry; a dummy copies a device with every node on one net
+proc entry_device {entry} {
+    global device
+    if {[lindex $entry 0] eq "dummy"} {
+        lassign $entry - ref net
+        lassign $device($ref) model nodes params
+        return [list $model [lrepeat [llength $nodes] $net] $params]
+    }
+    return $device($entry)
+}
+
+# nets met at the bottom and top edge of a device
+proc edge_nets {model nodes} {
+    switch -glob -- $model {
+        *mos { return [list [list [lindex $nodes 0] [lindex $nodes 2]] [list [lindex $nodes 1]]] }
+        rppd - rsil - rhigh { return [list [list [lindex $nodes 0]] [list [lindex $nodes 1]]] }
+        npn13g2 { return [list [list [lindex $nodes 1] [lindex $nodes 2]] [list [lindex $nodes 0]]] }
+        cap_cmim { return [list [list [lindex $nodes 1]] [list [lindex $nodes 0]]] }
+    }
+    error "no layout for model $model"
+}
+
+# Place one device with its active or body corner at x y. Returns its terminals as
+# {net x y side layer width}, where side is the channel that the terminal reaches.
+proc draw_device {model nodes params x y} {
+    set cell [pcell $model $params]
+    place $cell $x $y
+    switch -glob -- $model {
+        *mos {
+            lassign $nodes drain gate source
+            set ng [dict get $params ng]
+            set wf [expr {[um [dict get $params w]] / $ng}]
+            set pitch [expr {[um [dict get $params l]] + 0.38}]
+            set aw [expr {$ng * $pitch + 0.3}]
+
+            # gate strap above the fingers
+            rect poly [expr {$x + 0.34}] [expr {$y + $wf + 0.18}] [expr {$x + $aw - 0.34}] [expr {$y + $wf + 0.55}]
+            rect pc [expr {$x + 0.41}] [expr {$y + $wf + 0.32}] [expr {$x + $aw - 0.41}] [expr {$y + $wf + 0.48}]
+            rect metal1 [expr {$x + 0.36}] [expr {$y + $wf + 0.27}] [expr {$x + $aw - 0.36}] [expr {$y + $wf + 0.53}]
+            set pins [list [list $gate [expr {$x + $aw / 2.0}] [expr {$y + $wf + 0.53}] top metal1 0.3]]
+
+            # source on even stripes, drain on odd ones
+            for {set k 0} {$k <= $ng} {incr k} {
+                set net [expr {$k % 2 ? $drain : $source}]
+                lappend pins [list $net [expr {$x + 0.15 + $k * $pitch}] $y bottom metal1 0.16]
+            }
+            return $pins
+        }
+        rppd - rsil - rhigh {
+            set w [um [dict get $params w]]
+            set l [um [dict get $params l]]
+            return [list [list [lindex $nodes 0] [expr {$x + $w / 2.0}] [expr {$y - 0.43}] bottom metal1 0.3] \
+                         [list [lindex $nodes 1] [expr {$x + $w / 2.0}] [expr {$y + $l + 0.43}] top metal1 0.3]]
+        }
+        npn13g2 {
+            lassign $nodes collector base emitter
+            contact m3c [expr {$x + 0.5}] $y
+            return [list [list $collector $x [expr {$y + 1.25}] top metal1 0.3] \
+                         [list $base [expr {$x - 0.6}] [expr {$y - 1.26}] bottom metal1 0.3] \
+                         [list $emitter [expr {$x + 0.5}] $y bottom metal3 0.4]]
+        }
+        cap_cmim {
+            lassign $nodes top bottom
+            set w [um [dict get $params w]]
+            set l [um [dict get $params l]]
+            set cx [expr {$x + $w / 2.0}]
+
+            # top plate: TopMetal1 out past the bottom plate, down to Metal3 beside it
+            set vy [expr {$y + $l + 2.8}]
+            rect metal6 [expr {$cx - 0.82}] [expr {$y + $l - 1.0}] [expr {$cx + 0.82}] [expr {$vy + 0.63}]
+            rect via5 [expr {$cx - 0.31}] [expr {$vy - 0.31}] [expr {$cx + 0.31}] [expr {$vy + 0.31}]
+            stack $cx $vy 3 5
+
+            # bottom plate from the Metal5 margin below the MIM
+            stack $cx [expr {$y - 0.35}] 3 5
+            return [list [list $top $cx $vy top metal3 0.4] [list $bottom $cx [expr {$y - 0.35}] bottom metal3 0.4]]
+        }
+    }
+}
+
+# device corner relative to the lower left of its cell outline
+proc corner {model params} {
+    global kit
+    set cell [pcell $model $params]
+    lassign $kit(bbox,$cell) left bottom right top
+    return [list [expr {-$left}] [expr {-$bottom}] [expr {$right - $left}] [expr {$top - $bottom}]]
+}
+
+set tracks {}
+
+# Draw one band from height y0 and return its top. MOS devices hang from one line at the top
+# of their active areas, with a well or substrate tie strip above their gate straps.
+proc draw_band {name y0} {
+    global band tracks margin track_space track_width
+    set kind $band($name,kind)
+    set bulk [bulk_net $kind]
+    set mos [expr {$kind in {pmos nmos}}]
+
+    # outlines, the height of each up to the line, and the nets of each channel
+    set bottom_nets [list $bulk]
+    set top_nets {}
+    set rise 0
+    foreach entry $band($name,entries) {
+        if {$entry eq "tap"} continue
+        lassign [entry_device $entry] model nodes params
+        if {[string match *mos $model] && [lindex $nodes 3] ne $bulk} {
+            error "$entry: bulk [lindex $nodes 3] in a band tied to $bulk"
+        }
+        lassign [edge_nets $model $nodes] below above
+        lappend bottom_nets {*}$below
+        lappend top_nets {*}$above
+        lassign [corner $model $params] dx dy width height
+        set up($entry) [expr {$mos ? $dy + [um [dict get $params w]] / [dict get $params ng] : 0}]
+        set rise [expr {max($rise, $up($entry))}]
+    }
+    set bottom_nets [lsort -unique $bottom_nets]
+    set top_nets [lsort -unique $top_nets]
+    if {$mos} { set top_nets [lsearch -all -inline -not -exact $top_nets $bulk] }
+
+    # bottom channel
+    set y [expr {$y0 + $margin}]
+    foreach net $bottom_nets {
+        set w [net_width $track_width $net 0.3]
+        set track_y($net,bottom) [expr {$y + $w / 2.0}]
+        set y [expr {$y + $w + $track_space}]
+    }
+    set base [expr {$y + $margin - $track_space}]
+    set line [expr {$base + $rise}]
+
+    # devices from left to right
+    set x 0
+    set pins {}
+    set ceiling $line
+    foreach entry $band($name,entries) {
+        if {$entry eq "tap"} {
+            if {$mos} continue
+            tie ptap [expr {$x + 0.2}] [expr {$base + 0.6}] [expr {$x + 1.2}] [expr {$base + 1.6}]
+            lappend pins [list $bulk [expr {$x + 0.7}] [expr {$base + 0.6}] bottom metal1 0.3]
+            set x [expr {$x + 1.4}]
+            continue
+        }
+        lassign [entry_device $entry] model nodes params
+        lassign [corner $model $params] dx dy width height
+        set bottom [expr {$line - $up($entry)}]
+        if {!$mos} { set x [expr {$x + 0.4}] }
+        lappend pins {*}[draw_device $model $nodes $params [expr {$x + $dx}] [expr {$bottom + $dy}]]
+        set ceiling [expr {max($ceiling, $bottom + $height)}]
+        set x [expr {$x + $width + ($mos ? 0 : 0.4)}]
+    }
+
+    # tie strip under the bulk track, broken where the gate stubs pass
+    if {$mos} {
+        set type [dict get {pmos hvntap nmos hvptap} $kind]
+        set stubs {}
+        foreach pin $pins {
+            if {[lindex $pin 3] eq "top"} { lappend stubs [lindex $pin 1] }
+        }
+        set from 0.3
+        foreach stub [concat [lsort -real $stubs] [expr {$x + 0.15}]] {
+            set to [expr {$stub - 0.45}]
+            if {$to - $from >= 0.6} {
+                tie $type $from [expr {$line + 0.75}] $to [expr {$line + 1.35}]
+                rect m2c [expr {$from + 0.1}] [expr {$line + 0.85}] [expr {$to - 0.1}] [expr {$line + 1.25}]
+            }
+            set from [expr {$stub + 0.45}]
+        }
+        set w [net_width $track_width $bulk 0.3]
+        lappend tracks [list $bulk [expr {$line + 1.05}] $w 0 $x]
+        set ceiling [expr {max($ceiling, $line + 1.05 + $w / 2.0)}]
+        if {$kind eq "pmos"} {
+            rect nwell -0.7 $base [expr {$x + 0.7}] [expr {$line + 1.35 + 0.7}]
+        }
+    }
+
+    # top channel, clear of the outlines and of every top terminal
+    foreach pin $pins {
+        if {[lindex $pin 3] eq "top"} { set ceiling [expr {max($ceiling, [lindex $pin 2])}] }
+    }
+    set y [expr {$ceiling + $margin}]
+    if {$mos} { set track_y($bulk,top) [expr {$line + 1.05}] }
+    foreach net $top_nets {
+        set w [net_width $track_width $net 0.3]
+        set track_y($net,top) [expr {$y + $w / 2.0}]
+        set y [expr {$y + $w + $track_space}]
+    }
+    set top [expr {$y + $margin - $track_space}]
+
+    # stubs from each terminal to its track
+    foreach pin $pins {
+        lassign $pin net px py side layer w
+        set ty $track_y($net,$side)
+        rect $layer [expr {$px - $w / 2.0}] [expr {min($py, $ty)}] [expr {$px + $w / 2.0}] [expr {max($py, $ty)}]
+        contact [expr {$layer eq "metal1" ? "m2c" : "m3c"}] $px $ty
+        if {!($mos && $side eq "top" && $net eq $bulk)} { lappend span($net,$side) $px }
+    }
+    foreach key [array names span] {
+        lassign [split $key ,] net side
+        set xs [lsort -real $span($key)]
+        lappend tracks [list $net $track_y($key) [net_width $track_width $net 0.3] \
+            [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]]
+    }
+    return $top
+}
+
+# Metal3 spine for every port and every net on more than one track; ports labelled at the top
+proc draw_spines {x0 top} {
+    global tracks ports spine_width spine_space
+    foreach track $tracks { incr count([lindex $track 0]) }
+    set spines $ports(bias)
+    foreach net [lsort [array names count]] {
+        if {$count($net) > 1 && $net ni $spines} { lappend spines $net }
+    }
+
+    set x $x0
+    foreach net $spines {
+        set w [net_width $spine_width $net 0.6]
+        set spine($net) [list $x [expr {$x + $w}]]
+        set x [expr {$x + $w + $spine_space}]
+    }
+
+    foreach track $tracks {
+        lassign $track net y w x1 x2
+        set y1 [expr {$y - $w / 2.0}]
+        set y2 [expr {$y + $w / 2.0}]
+        if {![info exists spine($net)]} {
+            rect metal2 $x1 $y1 $x2 $y2
+            continue
+        }
+        lassign $spine($net) s1 s2
+        rect metal2 $x1 $y1 $s2 $y2
+        rect m3c [expr {$s1 + 0.05}] [expr {$y1 + 0.05}] [expr {$s2 - 0.05}] [expr {$y2 - 0.05}]
+        lappend reach($net) $y1 $y2
+    }
+
+    foreach net $spines {
+        lassign $spine($net) s1 s2
+        set ys [lsort -real $reach($net)]
+        set y2 [expr {$net in $ports(bias) ? $top : [lindex $ys end]}]
+        rect metal3 $s1 [lindex $ys 0] $s2 $y2
+        if {$net in $ports(bias)} {
+            pin $net metal3 $s1 [expr {$top - 1.0}] $s2 $top
+        }
+    }
+    return $x
+}
+
+# groups -------------------------------------------------------------------
+
+proc matching {pattern {model *}} {
+    global order device
+    set names {}
+    foreach name [lsearch -all -inline -glob $order $pattern] {
+        if {[string match $model [lindex $device($name) 0]]} { lappend names $name }
+    }
+    return $names
+}
+
+# control inverters, trim gate switches and power-down clamps share two bands
+proc group_logic {} {
+    add logic_n xipdn xit0n xit1n xit2n xit3n
+    add logic_p xipdp xit0p xit1p xit2p xit3p
+    add logic_n {*}[matching xg?n]
+    set switches {}
+    foreach n [matching xg?p] { lappend switches $n [string replace $n end end u] }
+    add logic_p {*}$switches
+    add logic_n {*}[matching xpd* *nmos]
+    add logic_p {*}[matching xpd* *pmos]
+}
+
+# DAC: point-symmetric pairs about the array centre, dummies all round
+proc group_dac {} {
+    global device
+    set classes {}
+    foreach name [concat [matching xmu*] [matching xmb*]] {
+        set class [expr {[regexp {^xmb(\d+)_} $name -> bit] ? "bit$bit" : "fixed"}]
+        dict lappend classes $class $name
+    }
+    set count 0
+    foreach units [dict values $classes] { incr count [llength $units] }
+
+    # smallest odd by odd array, about twice as wide as high
+    for {set rows 1} {$rows * (2 * $rows + 1) < $count + 1} {incr rows 2} {}
+    set cols [expr {2 * $rows - 1}]
+    while {$rows * $cols < $count + 1} { incr cols 2 }
+    set mid_r [expr {$rows / 2}]
+    set mid_c [expr {$cols / 2}]
+
+    # pairs about the centre, nearest first
+    set pairs {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set mate [list [expr {2 * $mid_r - $r}] [expr {2 * $mid_c - $c}]]
+            if {[list $r $c] eq [list $mid_r $mid_c] || [lindex [lsort [list [list $r $c] $mate]] 0] ne [list $r $c]} continue
+            set d [expr {hypot(($r - $mid_r) * 1.0, ($c - $mid_c) * 1.2)}]
+            lappend pairs [list $d [list $r $c] $mate]
+        }
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    set free [llength $pairs]
+    for {set i 0} {$i < $free} {incr i} { set taken($i) 0 }
+
+    # the smallest odd class takes the centre; each class spreads its pairs evenly
+    set spare {}
+    foreach class [lsort -dictionary [dict keys $classes]] {
+        set units [dict get $classes $class]
+        if {[llength $units] % 2} {
+            if {![info exists slot($mid_r,$mid_c)]} {
+                set slot($mid_r,$mid_c) [lindex $units 0]
+            } else {
+                lappend spare [lindex $units 0]
+            }
+            set units [lrange $units 1 end]
+        }
+        set n [expr {[llength $units] / 2}]
+        if {$class eq "fixed"} continue
+        for {set i 0} {$i < $n} {incr i} {
+            set want [expr {int(($i + 0.5) * $free / $n)}]
+            while {$taken($want)} { set want [expr {($want + 1) % $free}] }
+            set taken($want) 1
+            lassign [lindex $pairs $want] - a b
+            set slot([join $a ,]) [lindex $units [expr {2 * $i}]]
+            set slot([join $b ,]) [lindex $units [expr {2 * $i + 1}]]
+        }
+    }
+    set units [dict get $classes fixed]
+    if {[llength $units] % 2} { set units [lrange $units 1 end] }
+    lappend units {*}$spare
+    set i 0
+    foreach pair $pairs {
+        if {$taken([lsearch -exact $pairs $pair])} continue
+        lassign $pair - a b
+        foreach at [list $a $b] {
+            set slot([join $at ,]) [expr {$i < [llength $units] ? [lindex $units $i] : "dummy"}]
+            incr i
+        }
+    }
+    if {$i < [llength $units]} { error "DAC array too small for [llength $units] fixed units" }
+
+    set unit [lindex [dict get $classes fixed] 0]
+    set dummy [list dummy $unit vcc]
+    band dac_edge_low pmos
+    add dac_edge_low {*}[lrepeat [expr {$cols + 2}] $dummy]
+    for {set r 0} {$r < $rows} {incr r} {
+        set entries [list $dummy]
+        for {set c 0} {$c < $cols} {incr c} {
+            set name $slot($r,$c)
+            lappend entries [expr {$name eq "dummy" ? $dummy : $name}]
+        }
+        lappend entries $dummy
+        band dac_$r pmos
+        add dac_$r {*}$entries
+    }
+    band dac_edge_high pmos
+    add dac_edge_high {*}[lrepeat [expr {$cols + 2}] $dummy]
+}
+
+# reference diode and copy, line driver
+proc group_reference {} {
+    lassign [matching xmref*] a b
+    lassign [matching xmcopy*] c d
+    add mirror_p [list dummy $a vcc] $a $c $d $b [list dummy $a vcc]
+    add line_p xmline
+    set big [matching xmnbig*]
+    set half [expr {[llength $big] / 2}]
+    add mirror_n [list dummy xmncopy gnd] {*}[lrange $big 0 [expr {$half - 1}]] xmncopy \
+        {*}[lrange $big $half end] [list dummy xmncopy gnd]
+}
+
+# base-current buffer, compensation switches and the VCAS branch
+proc group_buffer {} {
+    add mirror_p xmsen xmpu xcsp
+    add mirror_n xmnd xmnout xcsn
+}
+
+proc group_vcas {} {
+    add mirror_p xmhdr xmvr
+    add mirror_n xmns xmsink
+    add resistors xrcas
+}
+
+# replica cascode: R_B units between dummies, HBTs side by side between dummies
+proc group_replica {} {
+    set rb [matching xrb*]
+    add resistors [list dummy [lindex $rb 0] gnd] {*}$rb [list dummy [lindex $rb 0] gnd] xrz
+    add replica [list dummy xqref gnd] xqref xqcas [list dummy xqref gnd] xcc
+}
+
+# band order, bottom to top: hot and switching devices low, the replica at the top
+band logic_n nmos
+band logic_p pmos
+group_logic
+group_dac
+band mirror_p pmos
+band line_p pmos
+band mirror_n nmos
+band resistors res
+band replica npn
+group_reference
+group_buffer
+group_vcas
+group_replica
+
+# draw -----------------------------------------------------------------------
+
+load bias
+set y 0
+foreach name $bands {
+    if {[llength $band($name,entries)]} { set y [draw_band $name $y] }
+}
+box values 0 0 0 0
+set right 0
+foreach track $tracks { set right [expr {max($right, [lindex $track 4])}] }
+draw_spines [expr {$right + 2.0}] $y
+
+set unplaced {}
+foreach name $order {
+    set seen 0
+    foreach b $bands { if {$name in $band($b,entries)} { set seen 1 } }
+    if {!$seen} { lappend unplaced $name }
+}
+if {[llength $unplaced]} { error "not placed: $unplaced" }
+
+file mkdir build/gds
+gds write build/gds/bias.gds
+puts "bias: [llength $order] devices, [llength $bands] bands"
+quit -noprompt
