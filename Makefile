@@ -1,4 +1,4 @@
-# Fielna: benches, tests and sign-off
+# Fielna: benches, tests, layout and sign-off
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -19,7 +19,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: pending
+signoff: pending layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -45,6 +45,8 @@ clean:
 	rm -rf build
 
 # drawn cells, from their netlists; GDS and PCells under build/
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/gds/bias.gds

@@ -53,6 +53,9 @@ xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vcc vccf1 0 stage_returns
 xret2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 cbb2 cbd2 vcc vccf2 0 stage_returns
 xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vcc vccf3 0 stage_returns
 
+* start the operating point near the running state; with the drawn bias cell at fast_cold the
+* default path fails gmin and source stepping and settles elsewhere
+.nodeset v(feed)=0.95 v(drive)=0.95 v(vcas)=1.9
 .control
 op
 ac dec 20 1k 10G

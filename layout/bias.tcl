@@ -246,10 +246,15 @@ proc draw_band {name y0} {
 proc draw_spines {x0 top} {
     global tracks ports spine_width spine_space
     foreach track $tracks { incr count([lindex $track 0]) }
-    set spines $ports(bias)
+    # inner nets nearest the bands, to keep the loop nodes short; supplies outermost
+    set spines {}
     foreach net [lsort [array names count]] {
-        if {$count($net) > 1 && $net ni $spines} { lappend spines $net }
+        if {$count($net) > 1 && $net ni $ports(bias)} { lappend spines $net }
     }
+    foreach net $ports(bias) {
+        if {$net ni {vcc gnd}} { lappend spines $net }
+    }
+    lappend spines vcc gnd
 
     set x $x0
     foreach net $spines {
@@ -295,7 +300,7 @@ proc matching {pattern {model *}} {
     return $names
 }
 
-# control inverters, trim gate switches and power-down clamps share two bands
+# control inverters and trim gate switches
 proc group_logic {} {
     add logic_n xipdn xit0n xit1n xit2n xit3n
     add logic_p xipdp xit0p xit1p xit2p xit3p
@@ -303,8 +308,39 @@ proc group_logic {} {
     set switches {}
     foreach n [matching xg?p] { lappend switches $n [string replace $n end end u] }
     add logic_p {*}$switches
-    add logic_n {*}[matching xpd* *nmos]
-    add logic_p {*}[matching xpd* *pmos]
+}
+
+# power-down clamps beside the nodes that they clamp
+proc group_clamps {} {
+    add mirror_n {*}[matching xpd* *nmos]
+    add mirror_p {*}[matching xpd* *pmos]
+}
+
+# Free pair farthest from the units that a bit already holds, less half its own distance from
+# the centre so that a bit does not end up all round the edge. A bit's first pair sits at the
+# middle distance. The set held is point-symmetric, so one end of a pair is enough to test.
+proc spread {pairs takenvar placed} {
+    upvar $takenvar taken
+    set radii [lmap pair $pairs {lindex $pair 0}]
+    set middle [lindex $radii [expr {[llength $radii] / 2}]]
+    set best -1
+    set score -1e9
+    for {set i 0} {$i < [llength $pairs]} {incr i} {
+        if {$taken($i)} continue
+        lassign [lindex $pairs $i] radius a b
+        if {![llength $placed]} {
+            set value [expr {-abs($radius - $middle)}]
+        } else {
+            set value 1e9
+            foreach at $placed {
+                set d [expr {hypot(1.5 * ([lindex $a 0] - [lindex $at 0]), [lindex $a 1] - [lindex $at 1])}]
+                set value [expr {min($value, $d)}]
+            }
+            set value [expr {$value - 0.5 * $radius}]
+        }
+        if {$value > $score} { set score $value; set best $i }
+    }
+    return $best
 }
 
 # DAC: point-symmetric pairs about the array centre, dummies all round
@@ -331,7 +367,7 @@ proc group_dac {} {
         for {set c 0} {$c < $cols} {incr c} {
             set mate [list [expr {2 * $mid_r - $r}] [expr {2 * $mid_c - $c}]]
             if {[list $r $c] eq [list $mid_r $mid_c] || [lindex [lsort [list [list $r $c] $mate]] 0] ne [list $r $c]} continue
-            set d [expr {hypot(($r - $mid_r) * 1.0, ($c - $mid_c) * 1.2)}]
+            set d [expr {hypot(1.5 * ($r - $mid_r), $c - $mid_c)}]
             lappend pairs [list $d [list $r $c] $mate]
         }
     }
@@ -353,11 +389,12 @@ proc group_dac {} {
         }
         set n [expr {[llength $units] / 2}]
         if {$class eq "fixed"} continue
+        set placed {}
         for {set i 0} {$i < $n} {incr i} {
-            set want [expr {int(($i + 0.5) * $free / $n)}]
-            while {$taken($want)} { set want [expr {($want + 1) % $free}] }
-            set taken($want) 1
-            lassign [lindex $pairs $want] - a b
+            set pick [spread $pairs taken $placed]
+            set taken($pick) 1
+            lassign [lindex $pairs $pick] - a b
+            lappend placed $a $b
             set slot([join $a ,]) [lindex $units [expr {2 * $i}]]
             set slot([join $b ,]) [lindex $units [expr {2 * $i + 1}]]
         }
@@ -375,6 +412,16 @@ proc group_dac {} {
         }
     }
     if {$i < [llength $units]} { error "DAC array too small for [llength $units] fixed units" }
+
+    # print the array, bit number or F for fixed, D for a dummy
+    for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
+        set map {}
+        for {set c 0} {$c < $cols} {incr c} {
+            set name $slot($r,$c)
+            lappend map [expr {[regexp {^xmb(\d+)_} $name -> bit] ? $bit : ($name eq "dummy" ? "D" : "F")}]
+        }
+        puts "dac: [join $map { }]"
+    }
 
     set unit [lindex [dict get $classes fixed] 0]
     set dummy [list dummy $unit vcc]
@@ -430,14 +477,15 @@ band logic_n nmos
 band logic_p pmos
 group_logic
 group_dac
-band mirror_p pmos
 band line_p pmos
+band mirror_p pmos
 band mirror_n nmos
 band resistors res
 band replica npn
 group_reference
 group_buffer
 group_vcas
+group_clamps
 group_replica
 
 # draw -----------------------------------------------------------------------
