@@ -4,8 +4,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPARAM_TT := build/signoff/fielna.sim.sparam/spec/sparam/tt_iref_spread_1.0
 CORNERS := tt slow_cold slow_hot fast_hot fast_cold
+DRAWN := bias
+KIT := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sparam test pytest signoff pending stage plots clean layout
+.PHONY: all sparam test pytest signoff pending stage plots layout images clean
 
 all: sparam
 
@@ -41,17 +44,20 @@ plots: sparam
 	signoff sim signoff/fielna.toml wake --corner tt
 	$(PYTHON) tools/plots.py
 
+
+# drawn cells: kit PCells from each netlist, then the Magic script of the cell
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: cells/%.spice layout/%.tcl layout/draw.tcl layout/devices.py
+	@mkdir -p build/layout build/gds
+	KLAYOUT_PATH=$(KIT)/klayout $(KLAYOUT_PYTHON) layout/devices.py $< build/layout/$*.devices.gds build/layout/$*.devices.tcl
+	magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc layout/$*.tcl > build/layout/$*.magic.log 2>&1 || { tail -20 build/layout/$*.magic.log; rm -f $@; exit 1; }
+
+# pictures of the drawn cells for the design notes
+images: layout
+	@for cell in $(DRAWN); do \
+		klayout -zz -r layout/snapshot.py -rd gds=build/gds/$$cell.gds -rd png=doc/img/$$cell.png || exit 1; \
+	done
+
 clean:
 	rm -rf build
-
-# drawn cells, from their netlists; GDS and PCells under build/
-PYTHON_EXE ?= python3
-export PYTHON_EXE
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-
-layout: build/gds/bias.gds
-
-build/gds/bias.gds: layout/bias.tcl layout/kit.tcl layout/pcells.py cells/bias.spice
-	rm -f $@
-	$(MAGIC) layout/bias.tcl </dev/null
-	test -s $@

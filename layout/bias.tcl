@@ -1,13 +1,9 @@
 # Fielna bias cell. Devices sit in horizontal bands, each group adding its own devices to
 # the bands it uses, and nets between bands meet on a field of Metal3 spines at the right.
 
-source [file join [file dirname [info script]] kit.tcl]
+source [file join [file dirname [info script]] draw.tcl]
 
-set netlist cells/bias.spice
-if {[info exists env(BIAS_SPICE)]} { set netlist $env(BIAS_SPICE) }
-read_subckt $netlist bias
-
-# rules and widths, um
+# widths and spaces, um
 set margin 0.6
 set track_space 0.4
 set spine_space 0.6
@@ -17,6 +13,18 @@ set spine_width {vcc 2.0 gnd 2.0 sense 1.0}
 proc net_width {table net default} {
     if {[dict exists $table $net]} { return [dict get $table $net] }
     return $default
+}
+
+proc square {x y size} {
+    set h [expr {$size / 2.0}]
+    return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+# substrate or well tie: diffusion, contacts 0.07 inside it, and Metal1 over them
+proc tie {type x1 y1 x2 y2} {
+    rect $type $x1 $y1 $x2 $y2
+    rect ${type}c [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect metal1 $x1 $y1 $x2 $y2
 }
 
 # bands, bottom to top
@@ -38,92 +46,93 @@ proc bulk_net {kind} {
     return [expr {$kind eq "pmos" ? "vcc" : "gnd"}]
 }
 
-# model, nodes and parameters of an entry; a dummy copies a device with every node on one net
+# device table entry of a band entry; a dummy copies a device with every node on one net
 proc entry_device {entry} {
-    global device
+    global devices
     if {[lindex $entry 0] eq "dummy"} {
         lassign $entry - ref net
-        lassign $device($ref) model nodes params
-        return [list $model [lrepeat [llength $nodes] $net] $params]
+        set copy [dict get $devices $ref]
+        dict set copy nets [dict map {terminal node} [dict get $copy nets] {set net}]
+        return $copy
     }
-    return $device($entry)
+    return [dict get $devices $entry]
 }
 
-# nets met at the bottom and top edge of a device
-proc edge_nets {model nodes} {
-    switch -glob -- $model {
-        *mos { return [list [list [lindex $nodes 0] [lindex $nodes 2]] [list [lindex $nodes 1]]] }
-        rppd - rsil - rhigh { return [list [list [lindex $nodes 0]] [list [lindex $nodes 1]]] }
-        npn13g2 { return [list [list [lindex $nodes 1] [lindex $nodes 2]] [list [lindex $nodes 0]]] }
-        cap_cmim { return [list [list [lindex $nodes 1]] [list [lindex $nodes 0]]] }
-    }
-    error "no layout for model $model"
+proc is_mos {model} {
+    return [string match sg13_*mos $model]
 }
 
-# Place one device with its active or body corner at x y. Returns its terminals as
-# {net x y side layer width}, where side is the channel that the terminal reaches.
-proc draw_device {model nodes params x y} {
-    set cell [pcell $model $params]
-    place $cell $x $y
-    switch -glob -- $model {
-        *mos {
-            lassign $nodes drain gate source
-            set ng [dict get $params ng]
-            set wf [expr {[um [dict get $params w]] / $ng}]
-            set pitch [expr {[um [dict get $params l]] + 0.38}]
-            set aw [expr {$ng * $pitch + 0.3}]
+# nets met at the bottom and the top edge of a device
+proc edge_nets {model nets} {
+    set bottom [dict get {sg13_hv_nmos {s d} sg13_hv_pmos {s d} rppd 1 rsil 1 npn13G2 {b e} cap_cmim bottom} $model]
+    set top [dict get {sg13_hv_nmos g sg13_hv_pmos g rppd 2 rsil 2 npn13G2 c cap_cmim top} $model]
+    return [list [lmap t $bottom {dict get $nets $t}] [lmap t $top {dict get $nets $t}]]
+}
 
+# Place one device with the lower left corner of its outline at x y. Returns its terminals
+# as {net x y side layer width}, where side is the channel that the terminal reaches.
+proc draw_device {dev x y} {
+    set outline [dict get $dev outline]
+    set ox [on_grid [expr {$x - [left $outline]}]]
+    set oy [on_grid [expr {$y - [bottom $outline]}]]
+    box values 0 0 0 0
+    getcell [dict get $dev cell] child 0 0 parent ${ox}um ${oy}um
+    set nets [dict get $dev nets]
+    foreach {name items} [dict get $dev terminals] {
+        set term($name) [lmap item $items {shift_box [lindex $item 1] $ox $oy}]
+    }
+
+    switch -- [dict get $dev model] {
+        sg13_hv_nmos - sg13_hv_pmos {
             # gate strap above the fingers
-            rect poly [expr {$x + 0.34}] [expr {$y + $wf + 0.18}] [expr {$x + $aw - 0.34}] [expr {$y + $wf + 0.55}]
-            rect pc [expr {$x + 0.41}] [expr {$y + $wf + 0.32}] [expr {$x + $aw - 0.41}] [expr {$y + $wf + 0.48}]
-            rect metal1 [expr {$x + 0.36}] [expr {$y + $wf + 0.27}] [expr {$x + $aw - 0.36}] [expr {$y + $wf + 0.53}]
-            set pins [list [list $gate [expr {$x + $aw / 2.0}] [expr {$y + $wf + 0.53}] top metal1 0.3]]
-
-            # source on even stripes, drain on odd ones
-            for {set k 0} {$k <= $ng} {incr k} {
-                set net [expr {$k % 2 ? $drain : $source}]
-                lappend pins [list $net [expr {$x + 0.15 + $k * $pitch}] $y bottom metal1 0.16]
+            set gx1 [left [lindex $term(g) 0]]
+            set gx2 [right [lindex $term(g) end]]
+            set top [top [lindex $term(activ) 0]]
+            rect poly $gx1 [expr {$top + 0.18}] $gx2 [expr {$top + 0.55}]
+            rect pc [expr {$gx1 + 0.07}] [expr {$top + 0.32}] [expr {$gx2 - 0.07}] [expr {$top + 0.48}]
+            rect metal1 [expr {$gx1 + 0.02}] [expr {$top + 0.27}] [expr {$gx2 - 0.02}] [expr {$top + 0.53}]
+            set pins [list [list [dict get $nets g] [expr {($gx1 + $gx2) / 2.0}] [expr {$top + 0.53}] top metal1 0.3]]
+            foreach t {s d} {
+                foreach strip $term($t) {
+                    lappend pins [list [dict get $nets $t] [middle_x $strip] [bottom $strip] bottom metal1 0.16]
+                }
             }
             return $pins
         }
-        rppd - rsil - rhigh {
-            set w [um [dict get $params w]]
-            set l [um [dict get $params l]]
-            return [list [list [lindex $nodes 0] [expr {$x + $w / 2.0}] [expr {$y - 0.43}] bottom metal1 0.3] \
-                         [list [lindex $nodes 1] [expr {$x + $w / 2.0}] [expr {$y + $l + 0.43}] top metal1 0.3]]
+        rppd - rsil {
+            set low [lindex $term(1) 0]
+            set high [lindex $term(2) 0]
+            return [list [list [dict get $nets 1] [middle_x $low] [bottom $low] bottom metal1 0.3] \
+                         [list [dict get $nets 2] [middle_x $high] [top $high] top metal1 0.3]]
         }
-        npn13g2 {
-            lassign $nodes collector base emitter
-            contact m3c [expr {$x + 0.5}] $y
-            return [list [list $collector $x [expr {$y + 1.25}] top metal1 0.3] \
-                         [list $base [expr {$x - 0.6}] [expr {$y - 1.26}] bottom metal1 0.3] \
-                         [list $emitter [expr {$x + 0.5}] $y bottom metal3 0.4]]
+        npn13G2 {
+            set collector [lindex $term(c) 0]
+            set base [lindex $term(b) 0]
+            set emitter [lindex $term(e) 0]
+            set ex [expr {[middle_x $emitter] + 0.5}]
+            stack [square $ex [middle_y $emitter] 0.4] metal2 metal3
+            return [list [list [dict get $nets c] [middle_x $collector] [top $collector] top metal1 0.3] \
+                         [list [dict get $nets b] [expr {[middle_x $base] - 0.6}] [bottom $base] bottom metal1 0.3] \
+                         [list [dict get $nets e] $ex [middle_y $emitter] bottom metal3 0.4]]
         }
         cap_cmim {
-            lassign $nodes top bottom
-            set w [um [dict get $params w]]
-            set l [um [dict get $params l]]
-            set cx [expr {$x + $w / 2.0}]
+            set plate [lindex $term(top) 0]
+            set bottom_plate [lindex $term(bottom) 0]
+            set cx [middle_x $bottom_plate]
 
             # top plate: TopMetal1 out past the bottom plate, down to Metal3 beside it
-            set vy [expr {$y + $l + 2.8}]
-            rect metal6 [expr {$cx - 0.82}] [expr {$y + $l - 1.0}] [expr {$cx + 0.82}] [expr {$vy + 0.63}]
-            rect via5 [expr {$cx - 0.31}] [expr {$vy - 0.31}] [expr {$cx + 0.31}] [expr {$vy + 0.31}]
-            stack $cx $vy 3 5
+            set vy [expr {[top $bottom_plate] + 2.2}]
+            rect metal6 [expr {$cx - 0.82}] [expr {[top $plate] - 1.0}] [expr {$cx + 0.82}] [expr {$vy + 0.82}]
+            stack [square $cx $vy 1.64] metal3 metal6
 
             # bottom plate from the Metal5 margin below the MIM
-            stack $cx [expr {$y - 0.35}] 3 5
-            return [list [list $top $cx $vy top metal3 0.4] [list $bottom $cx [expr {$y - 0.35}] bottom metal3 0.4]]
+            set by [expr {[bottom $bottom_plate] + 0.3}]
+            stack [square $cx $by 0.4] metal3 metal5
+            return [list [list [dict get $nets top] $cx $vy top metal3 0.4] \
+                         [list [dict get $nets bottom] $cx $by bottom metal3 0.4]]
         }
     }
-}
-
-# device corner relative to the lower left of its cell outline
-proc corner {model params} {
-    global kit
-    set cell [pcell $model $params]
-    lassign $kit(bbox,$cell) left bottom right top
-    return [list [expr {-$left}] [expr {-$bottom}] [expr {$right - $left}] [expr {$top - $bottom}]]
+    error "no layout for model [dict get $dev model]"
 }
 
 set tracks {}
@@ -142,15 +151,16 @@ proc draw_band {name y0} {
     set rise 0
     foreach entry $band($name,entries) {
         if {$entry eq "tap"} continue
-        lassign [entry_device $entry] model nodes params
-        if {[string match *mos $model] && [lindex $nodes 3] ne $bulk} {
-            error "$entry: bulk [lindex $nodes 3] in a band tied to $bulk"
+        set dev [entry_device $entry]
+        set model [dict get $dev model]
+        if {[is_mos $model] && [dict get $dev nets b] ne $bulk} {
+            error "$entry: bulk [dict get $dev nets b] in a band tied to $bulk"
         }
-        lassign [edge_nets $model $nodes] below above
+        lassign [edge_nets $model [dict get $dev nets]] below above
         lappend bottom_nets {*}$below
         lappend top_nets {*}$above
-        lassign [corner $model $params] dx dy width height
-        set up($entry) [expr {$mos ? $dy + [um [dict get $params w]] / [dict get $params ng] : 0}]
+        set outline [dict get $dev outline]
+        set up($entry) [expr {$mos ? [top [lindex [dict get $dev terminals activ] 0 1]] - [bottom $outline] : 0}]
         set rise [expr {max($rise, $up($entry))}]
     }
     set bottom_nets [lsort -unique $bottom_nets]
@@ -179,13 +189,13 @@ proc draw_band {name y0} {
             set x [expr {$x + 1.4}]
             continue
         }
-        lassign [entry_device $entry] model nodes params
-        lassign [corner $model $params] dx dy width height
+        set dev [entry_device $entry]
+        set outline [dict get $dev outline]
         set bottom [expr {$line - $up($entry)}]
         if {!$mos} { set x [expr {$x + 0.4}] }
-        lappend pins {*}[draw_device $model $nodes $params [expr {$x + $dx}] [expr {$bottom + $dy}]]
-        set ceiling [expr {max($ceiling, $bottom + $height)}]
-        set x [expr {$x + $width + ($mos ? 0 : 0.4)}]
+        lappend pins {*}[draw_device $dev $x $bottom]
+        set ceiling [expr {max($ceiling, $bottom + [top $outline] - [bottom $outline])}]
+        set x [expr {$x + [right $outline] - [left $outline] + ($mos ? 0 : 0.4)}]
     }
 
     # tie strip under the bulk track, broken where the gate stubs pass
@@ -200,7 +210,7 @@ proc draw_band {name y0} {
             set to [expr {$stub - 0.45}]
             if {$to - $from >= 0.6} {
                 tie $type $from [expr {$line + 0.75}] $to [expr {$line + 1.35}]
-                rect m2c [expr {$from + 0.1}] [expr {$line + 0.85}] [expr {$to - 0.1}] [expr {$line + 1.25}]
+                rect via1 [expr {$from + 0.1}] [expr {$line + 0.85}] [expr {$to - 0.1}] [expr {$line + 1.25}]
             }
             set from [expr {$stub + 0.45}]
         }
@@ -230,7 +240,11 @@ proc draw_band {name y0} {
         lassign $pin net px py side layer w
         set ty $track_y($net,$side)
         rect $layer [expr {$px - $w / 2.0}] [expr {min($py, $ty)}] [expr {$px + $w / 2.0}] [expr {max($py, $ty)}]
-        contact [expr {$layer eq "metal1" ? "m2c" : "m3c"}] $px $ty
+        if {$layer eq "metal1"} {
+            stack [square $px $ty 0.4] metal1 metal2
+        } else {
+            stack [square $px $ty 0.4] metal2 metal3
+        }
         if {!($mos && $side eq "top" && $net eq $bulk)} { lappend span($net,$side) $px }
     }
     foreach key [array names span] {
@@ -249,9 +263,9 @@ proc draw_spines {x0 top} {
     # inner nets nearest the bands, to keep the loop nodes short; supplies outermost
     set spines {}
     foreach net [lsort [array names count]] {
-        if {$count($net) > 1 && $net ni $ports(bias)} { lappend spines $net }
+        if {$count($net) > 1 && $net ni $ports} { lappend spines $net }
     }
-    foreach net $ports(bias) {
+    foreach net $ports {
         if {$net ni {vcc gnd}} { lappend spines $net }
     }
     lappend spines vcc gnd
@@ -273,17 +287,17 @@ proc draw_spines {x0 top} {
         }
         lassign $spine($net) s1 s2
         rect metal2 $x1 $y1 $s2 $y2
-        rect m3c [expr {$s1 + 0.05}] [expr {$y1 + 0.05}] [expr {$s2 - 0.05}] [expr {$y2 - 0.05}]
+        rect via2 [expr {$s1 + 0.05}] [expr {$y1 + 0.05}] [expr {$s2 - 0.05}] [expr {$y2 - 0.05}]
         lappend reach($net) $y1 $y2
     }
 
     foreach net $spines {
         lassign $spine($net) s1 s2
         set ys [lsort -real $reach($net)]
-        set y2 [expr {$net in $ports(bias) ? $top : [lindex $ys end]}]
+        set y2 [expr {$net in $ports ? $top : [lindex $ys end]}]
         rect metal3 $s1 [lindex $ys 0] $s2 $y2
-        if {$net in $ports(bias)} {
-            pin $net metal3 $s1 [expr {$top - 1.0}] $s2 $top
+        if {$net in $ports} {
+            pin $net metal3 [list $s1 [expr {$top - 1.0}] $s2 $top]
         }
     }
     return $x
@@ -291,11 +305,14 @@ proc draw_spines {x0 top} {
 
 # groups -------------------------------------------------------------------
 
+# devices of the netlist by name pattern, in netlist order
 proc matching {pattern {model *}} {
-    global order device
+    global devices
     set names {}
-    foreach name [lsearch -all -inline -glob $order $pattern] {
-        if {[string match $model [lindex $device($name) 0]]} { lappend names $name }
+    foreach name [dict keys $devices] {
+        if {$name ne "tap" && [string match $pattern $name] && [string match $model [dict get $devices $name model]]} {
+            lappend names $name
+        }
     }
     return $names
 }
@@ -472,43 +489,36 @@ proc group_replica {} {
     add replica [list dummy xqref gnd] xqref xqcas [list dummy xqref gnd] xcc
 }
 
-# band order, bottom to top: hot and switching devices low, the replica at the top
-band logic_n nmos
-band logic_p pmos
-group_logic
-group_dac
-band line_p pmos
-band mirror_p pmos
-band mirror_n nmos
-band resistors res
-band replica npn
-group_reference
-group_buffer
-group_vcas
-group_clamps
-group_replica
+build bias {
+    # band order, bottom to top: switching devices low, the replica at the top
+    band logic_n nmos
+    band logic_p pmos
+    group_logic
+    group_dac
+    band line_p pmos
+    band mirror_p pmos
+    band mirror_n nmos
+    band resistors res
+    band replica npn
+    group_reference
+    group_buffer
+    group_vcas
+    group_clamps
+    group_replica
 
-# draw -----------------------------------------------------------------------
+    set unplaced [matching *]
+    foreach name $bands {
+        foreach entry $band($name,entries) {
+            set unplaced [lsearch -all -inline -not -exact $unplaced $entry]
+        }
+    }
+    if {[llength $unplaced]} { error "not placed: $unplaced" }
 
-load bias
-set y 0
-foreach name $bands {
-    if {[llength $band($name,entries)]} { set y [draw_band $name $y] }
+    set y 0
+    foreach name $bands {
+        if {[llength $band($name,entries)]} { set y [draw_band $name $y] }
+    }
+    set right 0
+    foreach track $tracks { set right [expr {max($right, [lindex $track 4])}] }
+    draw_spines [expr {$right + 2.0}] $y
 }
-box values 0 0 0 0
-set right 0
-foreach track $tracks { set right [expr {max($right, [lindex $track 4])}] }
-draw_spines [expr {$right + 2.0}] $y
-
-set unplaced {}
-foreach name $order {
-    set seen 0
-    foreach b $bands { if {$name in $band($b,entries)} { set seen 1 } }
-    if {!$seen} { lappend unplaced $name }
-}
-if {[llength $unplaced]} { error "not placed: $unplaced" }
-
-file mkdir build/gds
-gds write build/gds/bias.gds
-puts "bias: [llength $order] devices, [llength $bands] bands"
-quit -noprompt
