@@ -317,14 +317,14 @@ proc matching {pattern {model *}} {
     return $names
 }
 
-# control inverters and trim gate switches
+# control inverters and trim gate switches, beside the line driver and its NMOS mirror
 proc group_logic {} {
-    add logic_n xipdn xit0n xit1n xit2n xit3n
-    add logic_p xipdp xit0p xit1p xit2p xit3p
-    add logic_n {*}[matching xg?n]
+    add mirror_n xipdn xit0n xit1n xit2n xit3n
+    add line_p xipdp xit0p xit1p xit2p xit3p
+    add mirror_n {*}[matching xg?n]
     set switches {}
     foreach n [matching xg?p] { lappend switches $n [string replace $n end end u] }
-    add logic_p {*}$switches
+    add line_p {*}$switches
 }
 
 # power-down clamps beside the nodes that they clamp
@@ -470,12 +470,20 @@ proc group_reference {} {
         {*}[lrange $big $half end] [list dummy xmncopy gnd]
 }
 
-# base-current buffer, compensation switches and the VCAS branch
+# base-current buffer
 proc group_buffer {} {
-    add mirror_p xmsen xmpu xcsp
-    add mirror_n xmnd xmnout xcsn
+    add mirror_p xmsen xmpu
+    add mirror_n xmnd xmnout
 }
 
+# loop compensation: switches beside the buffer, the capacitor and its resistor by the replica
+proc group_compensation {} {
+    add mirror_p xcsp
+    add mirror_n xcsn
+    add replica xcc xrz
+}
+
+# VCAS branch
 proc group_vcas {} {
     add mirror_p xmhdr xmvr
     add mirror_n xmns xmsink
@@ -485,23 +493,22 @@ proc group_vcas {} {
 # replica cascode: R_B units between dummies, HBTs side by side between dummies
 proc group_replica {} {
     set rb [matching xrb*]
-    add resistors [list dummy [lindex $rb 0] gnd] {*}$rb [list dummy [lindex $rb 0] gnd] xrz
-    add replica [list dummy xqref gnd] xqref xqcas [list dummy xqref gnd] xcc
+    add resistors [list dummy [lindex $rb 0] gnd] {*}$rb [list dummy [lindex $rb 0] gnd]
+    add replica [list dummy xqref gnd] xqref xqcas [list dummy xqref gnd]
 }
 
 build bias {
-    # band order, bottom to top: switching devices low, the replica at the top
-    band logic_n nmos
-    band logic_p pmos
-    group_logic
+    # band order, bottom to top: the DAC low, the replica at the top
     group_dac
     band line_p pmos
     band mirror_p pmos
     band mirror_n nmos
     band resistors res
     band replica npn
+    group_logic
     group_reference
     group_buffer
+    group_compensation
     group_vcas
     group_clamps
     group_replica
@@ -516,7 +523,11 @@ build bias {
 
     set y 0
     foreach name $bands {
-        if {[llength $band($name,entries)]} { set y [draw_band $name $y] }
+        if {[llength $band($name,entries)]} {
+            set y0 $y
+            set y [draw_band $name $y]
+            puts [format "band %-14s %7.2f to %7.2f" $name $y0 $y]
+        }
     }
     set right 0
     foreach track $tracks { set right [expr {max($right, [lindex $track 4])}] }
