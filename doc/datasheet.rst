@@ -151,4 +151,4 @@ Known limitations
 - The bias draws about 3.05 mA against a budget of about 2 mA.
 - Every bench feeds IREF flat over temperature, and no PTAT share is built.
 - The summed stage current spreads by about 11.5 % sigma over the kit's HBT mismatch, and the trim range covers this with little margin at the ends of the reference spread.
-- No layout, extraction or behavioural model exists yet.
+- The figures here predate the layout of the bias cell, and the behavioural model is not built yet.

@@ -36,3 +36,50 @@ Production trim
 The tester reads the DC supply current at 27 C and 2.0 V at each of the 16 codes and runs the procedure in ``fielna.trim`` (``python3 -m fielna.trim READINGS --target AMPS``). It returns the code whose reading is nearest the target, and ties go to the lower code. It refuses to return a code for a missing, duplicated or garbled reading, for readings that do not rise by at least half the mean step from each code to the next, and for a target more than half a step beyond the readings. The target is the typical part's mid-scale supply current, the mean of codes 7 and 8, which the datasheet gives.
 
 The trim sets current density at 27 C only. It cannot see device speed, so the gain still moves with the HBT corner after trim (see the datasheet for the trimmed S21 spread).
+
+Bias cell layout
+----------------
+
+The bias cell is drawn in Magic by ``layout/bias.tcl`` from the kit's PCells, which ``layout/devices.py`` writes from ``cells/bias.spice``, so every device size comes from the netlist and a changed value redraws with ``make layout``. The devices sit in horizontal bands. A MOS band hangs its devices from one line at the top of their active areas, with the gate straps above that line, a well or substrate tie strip above the straps, and the bulk track on top of the strip. Sources and drains drop to Metal2 tracks in a channel under the band and gates rise to tracks in a channel over it. Every track runs to the right, where each net that crosses bands, and each port, has a Metal3 spine. The ports are labelled at the top ends of their spines.
+
+Each group of the netlist is placed by one procedure, which adds its devices to the bands it uses (group_dac, group_reference, group_logic, group_buffer, group_compensation, group_vcas, group_clamps, group_replica). A new group, such as the summed-current servo, gets a procedure of its own and either joins existing bands or declares new ones, and the channels and spines follow from its nets.
+
+From the bottom up, the cell holds the DAC array, the line driver with the control inverters and trim switches, the PMOS band of the reference, buffer, compensation switch, VCAS header and clamps, the NMOS band below them in the same order, the R_B units, and the replica HBTs with the compensation capacitor and its resistor. The power-down clamps sit beside the nodes they clamp, because clamps drawn with the logic at the far end of the cell made long spines on the loop nodes and cost 2 degrees of phase margin. The cell is 51,843 um2 (bounding box), against a budget of 55,000 um2.
+
+The DAC is an array of 5 by 9 units inside a ring of dummy units, all tied to VCC. Bit 0 takes the centre, and every other bit takes pairs of units placed point-symmetrically about it, so the centroid of each bit is the centre of the array. The pairs of each bit are picked one at a time as far as possible from the units that bit already holds, less half their distance from the centre, so that no bit ends up along one edge. The 29 fixed units are odd in number, so one fixed unit has a dummy as its mirror. The layout script prints the array (top row first, F fixed, D dummy):
+
+.. code-block:: text
+
+   D F F F F 3 2 F F
+   3 2 F F 3 F F 1 F
+   F F F 3 0 3 F F F
+   F 1 F F 3 F F 2 3
+   F F 2 3 F F F F F
+
+The reference diodes and their copies are placed A B B A between dummy PMOS, and the NMOS copy sits in the middle of the four line-driver NMOS, between dummy NMOS. The four R_B units of the replica are in one row between dummy resistors, and the two replica HBTs sit side by side between dummy HBTs, at the top of the cell, as far as it allows from the line driver, the VCAS sink and the DAC. Every dummy has all its terminals on one supply, so LVS drops it and the schematic carries none.
+
+The extracted wiring lowers the phase margin of the base-current buffer loop. The sense node, which collects the drains of the whole DAC, carries about 0.41 pF of wiring, and the other loop nodes 50 to 100 fF each (ndrv, vbias, rbase, zero, comp). The margin still clears the 45 degree limit at every corner run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, tt unless named
+     - Schematic
+     - Extracted
+   * - bias_loop phase margin
+     - 75.5 deg
+     - 63.9 deg
+   * - bias_loop phase margin, fast_cold
+     - 70.5 deg
+     - 56.2 deg
+   * - bias_loop unity-gain frequency
+     - 143 MHz
+     - 109 MHz
+   * - trim_step, trim_span_down, trim_span_up
+     - 2.73 %, 20.43 %, 20.34 %
+     - 2.73 %, 20.43 %, 20.34 %
+   * - trim_step_mismatch, worst of 20 samples
+     - 2.81 %
+     - 2.83 %
+
+Note that the extracted netlist has one device for each finger, so its mismatch samples draw differently from the schematic's.

@@ -2,7 +2,7 @@
 
 Fielna is a three-stage 135 to 160 GHz low-noise amplifier hard macro in IHP SG13G2. Each stage is an npn13G2 cascode, and the networks between the stages copy the response of a doubly-tuned transformer as a T-equivalent of lumped lines, with a series L-C tank resonant in band as the DC break. A 4-bit bias trim, set once at production test from the supply current at 27 C, centres the stage current density, and a power-down input removes the bias in every transmit slot of a time-division radio. It runs from 1.9 to 2.1 V over -20 to 85 C.
 
-This is the first cut: every block is transistors and every row of the specification has its bench, but the amplifier is simulated from its schematic only. The layout and the behavioural model are not built yet, and several rows are still missed (see the results and signoff/pending).
+This is the first cut: every block is transistors and every row of the specification has its bench. The bias cell is drawn, and every bench simulates it from its extraction. The stage cells are still simulated from their schematics, the behavioural model is not built yet, and several rows are still missed (see the results and signoff/pending).
 
 ```
           MN1          MN3          MN4          MN5
@@ -57,14 +57,14 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 
 ## Getting started
 
-The project needs ngspice 45, the IHP SG13G2 PDK (ihp-sg13g2 under `$PDK_ROOT`), `signoff`, GNU make and Python 3.11 with the packages in requirements.txt.
+The project needs ngspice 45, the IHP SG13G2 PDK (ihp-sg13g2 under `$PDK_ROOT`), Magic, KLayout with its Python module (`$PYTHON_EXE`), `signoff`, GNU make and Python 3.11 with the packages in requirements.txt.
 
 ```
 make        # S21, S11 and NF across the band at typical, after the 27 C trim
 make test   # the Python tests, then signoff run on every configuration in signoff/
 ```
 
-`make stage` runs the one-stage S21 bench at the five corners and `make plots` redraws the datasheet's curves. Neither runs in CI.
+`make layout` draws the bias cell into build/gds (make test does this first), and `make images` redraws its picture in doc/img. `make stage` runs the one-stage S21 bench at the five corners and `make plots` redraws the datasheet's curves. Neither runs in CI.
 
 ## Ports
 
@@ -86,6 +86,7 @@ make test   # the Python tests, then signoff run on every configuration in signo
 | benches/ | ngspice decks and the two command benches (sparam, amplify) |
 | fielna/ | the trim procedure and the measurements that the benches use (Python) |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted circuit fault in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the Magic script of the bias cell, the PCell writer and the shared drawing procedures |
+| signoff/ | the configurations (fielna, and bias for the drawn cell alone), the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review and design failures |
 | tools/ | the generators of the README's results table and the datasheet's curves |
