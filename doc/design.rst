@@ -42,6 +42,10 @@ Bias cell layout
 
 The bias cell is drawn in Magic by ``layout/bias.tcl`` from the kit's PCells, which ``layout/devices.py`` writes from ``cells/bias.spice``, so every device size comes from the netlist and a changed value redraws with ``make layout``. The devices sit in horizontal bands. A MOS band hangs its devices from one line at the top of their active areas, with the gate straps above that line, a well or substrate tie strip above the straps, and the bulk track on top of the strip. Sources and drains drop to Metal2 tracks in a channel under the band and gates rise to tracks in a channel over it. Every track runs to the right, where each net that crosses bands, and each port, has a Metal3 spine. The ports are labelled at the top ends of their spines.
 
+.. figure:: img/bias.png
+
+   The bias cell, drawn by ``make images`` from the built GDS: the DAC array at the bottom, the replica and the compensation capacitor at the top left, and the spine field at the right.
+
 Each group of the netlist is placed by one procedure, which adds its devices to the bands it uses (group_dac, group_reference, group_logic, group_buffer, group_compensation, group_vcas, group_clamps, group_replica). A new group, such as the summed-current servo, gets a procedure of its own and either joins existing bands or declares new ones, and the channels and spines follow from its nets.
 
 From the bottom up, the cell holds the DAC array, the line driver with the control inverters and trim switches, the PMOS band of the reference, buffer, compensation switch, VCAS header and clamps, the NMOS band below them in the same order, the R_B units, and the replica HBTs with the compensation capacitor and its resistor. The power-down clamps sit beside the nodes they clamp, because clamps drawn with the logic at the far end of the cell made long spines on the loop nodes and cost 2 degrees of phase margin. The cell is 51,843 um2 (bounding box), against a budget of 55,000 um2.
