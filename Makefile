@@ -1,4 +1,4 @@
-# Fielna: benches, tests, layout and sign-off
+# Fielna: benches, tests and sign-off
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,7 +13,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 all: sparam
 
 # S21, S11 and NF across the band at typical, after the 27 C trim
-sparam:
+sparam: layout
 	signoff sim signoff/fielna.toml sparam --corner tt --samples 0 --at iref_spread=1.0
 	$(PYTHON) tools/band.py $(SPARAM_TT)
 
@@ -33,7 +33,7 @@ pending:
 	@cat signoff/pending
 
 # one stage's S21 at 145 GHz over the corners; no row uses it, so CI skips it
-stage:
+stage: layout
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/fielna.toml stage --corner $$corner || exit 1; \
 	done
@@ -43,7 +43,6 @@ plots: sparam
 	signoff sim signoff/fielna.toml trim_dac --corner tt --samples 0
 	signoff sim signoff/fielna.toml wake --corner tt
 	$(PYTHON) tools/plots.py
-
 
 # drawn cells: kit PCells from each netlist, then the Magic script of the cell
 layout: $(DRAWN:%=build/gds/%.gds)
