@@ -188,6 +188,9 @@ def small_signal_deck(header, netlist, code, title, root=PROJECT_ROOT):
     return (
         f"{title}\n"
         + dut_body(header, netlist, code=code, root=root)
+        + "* Start the operating point near the running bias. From the extracted bias cell,\n"
+        + "* some parts fail gmin and source stepping without it and end in NaN.\n"
+        + ".nodeset v(xdut.vbias)=0.9 v(xdut.vcas)=1.8\n"
         + "\n.control\n"
         + f"sp lin {BAND_POINTS} {BAND_START:g} {BAND_STOP:g}\n"
         + "wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2\n"
