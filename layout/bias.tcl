@@ -362,7 +362,6 @@ proc spread {pairs takenvar placed} {
 
 # DAC: point-symmetric pairs about the array centre, dummies all round
 proc group_dac {} {
-    global device
     set classes {}
     foreach name [concat [matching xmu*] [matching xmb*]] {
         set class [expr {[regexp {^xmb(\d+)_} $name -> bit] ? "bit$bit" : "fixed"}]
@@ -392,7 +391,7 @@ proc group_dac {} {
     set free [llength $pairs]
     for {set i 0} {$i < $free} {incr i} { set taken($i) 0 }
 
-    # the smallest odd class takes the centre; each class spreads its pairs evenly
+    # the first odd class (bit 0) takes the centre, and each bit spreads its pairs
     set spare {}
     foreach class [lsort -dictionary [dict keys $classes]] {
         set units [dict get $classes $class]
@@ -420,9 +419,9 @@ proc group_dac {} {
     if {[llength $units] % 2} { set units [lrange $units 1 end] }
     lappend units {*}$spare
     set i 0
-    foreach pair $pairs {
-        if {$taken([lsearch -exact $pairs $pair])} continue
-        lassign $pair - a b
+    for {set k 0} {$k < $free} {incr k} {
+        if {$taken($k)} continue
+        lassign [lindex $pairs $k] - a b
         foreach at [list $a $b] {
             set slot([join $at ,]) [expr {$i < [llength $units] ? [lindex $units $i] : "dummy"}]
             incr i
