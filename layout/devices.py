@@ -56,10 +56,16 @@ def read_netlist(path):
     for line in lines:
         words = line.split()
         head = words[0].lower()
-        if head == ".subckt":
-            name, ports = words[1], words[2:]
-        elif head.startswith(".ends") or head.startswith("*"):
+        if head.startswith("*"):
             continue
+        elif head == ".subckt":
+            if name is not None:
+                raise ValueError(f"{path}: more than one .subckt")
+            name, ports = words[1], words[2:]
+        elif head.startswith(".ends"):
+            continue
+        elif name is None:
+            raise ValueError(f"{path}: cannot read line outside the subcircuit: {line}")
         elif name and head.startswith("x"):
             params = dict(word.split("=", 1) for word in words if "=" in word)
             plain = [word for word in words[1:] if "=" not in word]

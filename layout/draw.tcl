@@ -9,9 +9,10 @@ proc on_grid {value} {
 
 # device table written by layout/devices.py
 proc read_devices {cell} {
-    global devices placed ports
+    global devices placed ports pinned
     set devices [dict create]
     set placed [dict create]
+    set pinned {}
     source build/layout/$cell.devices.tcl
     gds readonly true
     gds read build/layout/$cell.devices.gds
@@ -24,10 +25,8 @@ proc turn {orient x y} {
     switch -- $orient {
         N {return [list $x $y]}
         v {return [list $x [expr {-$y}]]}
-        h {return [list [expr {-$x}] $y]}
         90 {return [list $y [expr {-$x}]]}
         270 {return [list [expr {-$y}] $x]}
-        180 {return [list [expr {-$x}] [expr {-$y}]]}
     }
     error "orientation $orient"
 }
@@ -121,9 +120,9 @@ proc stack {box from to} {
     for {set level $first} {$level <= $last} {incr level} {
         fill [lindex $metals $level] $box
     }
-    # Magic puts the outer cuts of an array almost on the metal edge, under the 0.05 um end cap
-    # that the kit asks for at corners, and as little as 0.1 um inside topmetal1 where 0.42 um is needed,
-    # so the cuts are kept further inside wherever there is room
+    # Magic's cut arrays come almost to the metal edge, under the 0.05 um end cap that the kit
+    # asks for at corners, and 0.37 um inside topmetal1 on a 2 um pad where 0.42 um is needed.
+    # So the cuts are drawn further inside wherever there is room.
     for {set level $first} {$level < $last} {incr level} {
         set cut [lindex $cuts $level]
         set inset [expr {$cut eq "via5" ? 0.33 : 0.05}]
@@ -150,6 +149,7 @@ proc riser {path what from to width} {
 }
 
 proc pin {name layer box} {
+    lappend ::pinned $name
     fill $layer $box
     box values {*}[lmap value $box {on_grid $value}]
     label $name center $layer
@@ -161,6 +161,11 @@ proc build {cell script} {
     if {[catch {
         read_devices $cell
         uplevel #0 $script
+        foreach port $::ports {
+            if {$port ni $::pinned} {
+                error "port $port has no pin"
+            }
+        }
         select top cell
         gds write build/gds/$cell.gds
         set handle [open build/layout/$cell.paths w]
