@@ -1,0 +1,534 @@
+# Fielna bias cell. Devices sit in horizontal bands, each group adding its own devices to
+# the bands it uses, and nets between bands meet on a field of Metal3 spines at the right.
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# widths and spaces, um
+set margin 0.6
+set track_space 0.4
+set spine_space 0.6
+set track_width {vcc 1.0 gnd 1.0 sense 0.6}
+set spine_width {vcc 2.0 gnd 2.0 sense 1.0}
+
+proc net_width {table net default} {
+    if {[dict exists $table $net]} { return [dict get $table $net] }
+    return $default
+}
+
+proc square {x y size} {
+    set h [expr {$size / 2.0}]
+    return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+# substrate or well tie: diffusion, contacts 0.07 inside it, and Metal1 over them
+proc tie {type x1 y1 x2 y2} {
+    rect $type $x1 $y1 $x2 $y2
+    rect ${type}c [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# bands, bottom to top
+set bands {}
+proc band {name kind} {
+    global bands band
+    lappend bands $name
+    set band($name,kind) $kind
+    set band($name,entries) {}
+}
+
+# a group's entries, behind a tap of their own
+proc add {name args} {
+    global band
+    lappend band($name,entries) tap {*}$args
+}
+
+proc bulk_net {kind} {
+    return [expr {$kind eq "pmos" ? "vcc" : "gnd"}]
+}
+
+# device table entry of a band entry; a dummy copies a device with every node on one net
+proc entry_device {entry} {
+    global devices
+    if {[lindex $entry 0] eq "dummy"} {
+        lassign $entry - ref net
+        set copy [dict get $devices $ref]
+        dict set copy nets [dict map {terminal node} [dict get $copy nets] {set net}]
+        return $copy
+    }
+    return [dict get $devices $entry]
+}
+
+proc is_mos {model} {
+    return [string match sg13_*mos $model]
+}
+
+# nets met at the bottom and the top edge of a device
+proc edge_nets {model nets} {
+    set bottom [dict get {sg13_hv_nmos {s d} sg13_hv_pmos {s d} rppd 1 rsil 1 npn13G2 {b e} cap_cmim bottom} $model]
+    set top [dict get {sg13_hv_nmos g sg13_hv_pmos g rppd 2 rsil 2 npn13G2 c cap_cmim top} $model]
+    return [list [lmap t $bottom {dict get $nets $t}] [lmap t $top {dict get $nets $t}]]
+}
+
+# Place one device with the lower left corner of its outline at x y. Returns its terminals
+# as {net x y side layer width}, where side is the channel that the terminal reaches.
+proc draw_device {dev x y} {
+    set outline [dict get $dev outline]
+    set ox [on_grid [expr {$x - [left $outline]}]]
+    set oy [on_grid [expr {$y - [bottom $outline]}]]
+    box values 0 0 0 0
+    getcell [dict get $dev cell] child 0 0 parent ${ox}um ${oy}um
+    set nets [dict get $dev nets]
+    foreach {name items} [dict get $dev terminals] {
+        set term($name) [lmap item $items {shift_box [lindex $item 1] $ox $oy}]
+    }
+
+    switch -- [dict get $dev model] {
+        sg13_hv_nmos - sg13_hv_pmos {
+            # gate strap above the fingers
+            set gx1 [left [lindex $term(g) 0]]
+            set gx2 [right [lindex $term(g) end]]
+            set top [top [lindex $term(activ) 0]]
+            rect poly $gx1 [expr {$top + 0.18}] $gx2 [expr {$top + 0.55}]
+            rect pc [expr {$gx1 + 0.07}] [expr {$top + 0.32}] [expr {$gx2 - 0.07}] [expr {$top + 0.48}]
+            rect metal1 [expr {$gx1 + 0.02}] [expr {$top + 0.27}] [expr {$gx2 - 0.02}] [expr {$top + 0.53}]
+            set pins [list [list [dict get $nets g] [expr {($gx1 + $gx2) / 2.0}] [expr {$top + 0.53}] top metal1 0.3]]
+            foreach t {s d} {
+                foreach strip $term($t) {
+                    lappend pins [list [dict get $nets $t] [middle_x $strip] [bottom $strip] bottom metal1 0.16]
+                }
+            }
+            return $pins
+        }
+        rppd - rsil {
+            set low [lindex $term(1) 0]
+            set high [lindex $term(2) 0]
+            return [list [list [dict get $nets 1] [middle_x $low] [bottom $low] bottom metal1 0.3] \
+                         [list [dict get $nets 2] [middle_x $high] [top $high] top metal1 0.3]]
+        }
+        npn13G2 {
+            set collector [lindex $term(c) 0]
+            set base [lindex $term(b) 0]
+            set emitter [lindex $term(e) 0]
+            set ex [expr {[middle_x $emitter] + 0.5}]
+            stack [square $ex [middle_y $emitter] 0.4] metal2 metal3
+            return [list [list [dict get $nets c] [middle_x $collector] [top $collector] top metal1 0.3] \
+                         [list [dict get $nets b] [expr {[middle_x $base] - 0.6}] [bottom $base] bottom metal1 0.3] \
+                         [list [dict get $nets e] $ex [middle_y $emitter] bottom metal3 0.4]]
+        }
+        cap_cmim {
+            set plate [lindex $term(top) 0]
+            set bottom_plate [lindex $term(bottom) 0]
+            set cx [middle_x $bottom_plate]
+
+            # top plate: TopMetal1 out past the bottom plate, down to Metal3 beside it
+            set vy [expr {[top $bottom_plate] + 2.2}]
+            rect metal6 [expr {$cx - 0.82}] [expr {[top $plate] - 1.0}] [expr {$cx + 0.82}] [expr {$vy + 0.82}]
+            stack [square $cx $vy 1.64] metal3 metal6
+
+            # bottom plate from the Metal5 margin below the MIM
+            set by [expr {[bottom $bottom_plate] + 0.3}]
+            stack [square $cx $by 0.4] metal3 metal5
+            return [list [list [dict get $nets top] $cx $vy top metal3 0.4] \
+                         [list [dict get $nets bottom] $cx $by bottom metal3 0.4]]
+        }
+    }
+    error "no layout for model [dict get $dev model]"
+}
+
+set tracks {}
+
+# Draw one band from height y0 and return its top. MOS devices hang from one line at the top
+# of their active areas, with a well or substrate tie strip above their gate straps.
+proc draw_band {name y0} {
+    global band tracks margin track_space track_width
+    set kind $band($name,kind)
+    set bulk [bulk_net $kind]
+    set mos [expr {$kind in {pmos nmos}}]
+
+    # outlines, the height of each up to the line, and the nets of each channel
+    set bottom_nets [list $bulk]
+    set top_nets {}
+    set rise 0
+    foreach entry $band($name,entries) {
+        if {$entry eq "tap"} continue
+        set dev [entry_device $entry]
+        set model [dict get $dev model]
+        if {[is_mos $model] && [dict get $dev nets b] ne $bulk} {
+            error "$entry: bulk [dict get $dev nets b] in a band tied to $bulk"
+        }
+        lassign [edge_nets $model [dict get $dev nets]] below above
+        lappend bottom_nets {*}$below
+        lappend top_nets {*}$above
+        set outline [dict get $dev outline]
+        set up($entry) [expr {$mos ? [top [lindex [dict get $dev terminals activ] 0 1]] - [bottom $outline] : 0}]
+        set rise [expr {max($rise, $up($entry))}]
+    }
+    set bottom_nets [lsort -unique $bottom_nets]
+    set top_nets [lsort -unique $top_nets]
+    if {$mos} { set top_nets [lsearch -all -inline -not -exact $top_nets $bulk] }
+
+    # bottom channel
+    set y [expr {$y0 + $margin}]
+    foreach net $bottom_nets {
+        set w [net_width $track_width $net 0.3]
+        set track_y($net,bottom) [expr {$y + $w / 2.0}]
+        set y [expr {$y + $w + $track_space}]
+    }
+    set base [expr {$y + $margin - $track_space}]
+    set line [expr {$base + $rise}]
+
+    # devices from left to right
+    set x 0
+    set pins {}
+    set ceiling $line
+    foreach entry $band($name,entries) {
+        if {$entry eq "tap"} {
+            if {$mos} continue
+            tie ptap [expr {$x + 0.2}] [expr {$base + 0.6}] [expr {$x + 1.2}] [expr {$base + 1.6}]
+            lappend pins [list $bulk [expr {$x + 0.7}] [expr {$base + 0.6}] bottom metal1 0.3]
+            set x [expr {$x + 1.4}]
+            continue
+        }
+        set dev [entry_device $entry]
+        set outline [dict get $dev outline]
+        set bottom [expr {$line - $up($entry)}]
+        if {!$mos} { set x [expr {$x + 0.4}] }
+        lappend pins {*}[draw_device $dev $x $bottom]
+        set ceiling [expr {max($ceiling, $bottom + [top $outline] - [bottom $outline])}]
+        set x [expr {$x + [right $outline] - [left $outline] + ($mos ? 0 : 0.4)}]
+    }
+
+    # tie strip under the bulk track, broken where the gate stubs pass
+    if {$mos} {
+        set type [dict get {pmos hvntap nmos hvptap} $kind]
+        set stubs {}
+        foreach pin $pins {
+            if {[lindex $pin 3] eq "top"} { lappend stubs [lindex $pin 1] }
+        }
+        set from 0.3
+        foreach stub [concat [lsort -real $stubs] [expr {$x + 0.15}]] {
+            set to [expr {$stub - 0.45}]
+            if {$to - $from >= 0.6} {
+                tie $type $from [expr {$line + 0.75}] $to [expr {$line + 1.35}]
+                rect via1 [expr {$from + 0.1}] [expr {$line + 0.85}] [expr {$to - 0.1}] [expr {$line + 1.25}]
+            }
+            set from [expr {$stub + 0.45}]
+        }
+        set w [net_width $track_width $bulk 0.3]
+        lappend tracks [list $bulk [expr {$line + 1.05}] $w 0 $x]
+        set ceiling [expr {max($ceiling, $line + 1.05 + $w / 2.0)}]
+        if {$kind eq "pmos"} {
+            rect nwell -0.7 $base [expr {$x + 0.7}] [expr {$line + 1.35 + 0.7}]
+        }
+    }
+
+    # top channel, clear of the outlines and of every top terminal
+    foreach pin $pins {
+        if {[lindex $pin 3] eq "top"} { set ceiling [expr {max($ceiling, [lindex $pin 2])}] }
+    }
+    set y [expr {$ceiling + $margin}]
+    if {$mos} { set track_y($bulk,top) [expr {$line + 1.05}] }
+    foreach net $top_nets {
+        set w [net_width $track_width $net 0.3]
+        set track_y($net,top) [expr {$y + $w / 2.0}]
+        set y [expr {$y + $w + $track_space}]
+    }
+    set top [expr {$y + $margin - $track_space}]
+
+    # stubs from each terminal to its track
+    foreach pin $pins {
+        lassign $pin net px py side layer w
+        set ty $track_y($net,$side)
+        rect $layer [expr {$px - $w / 2.0}] [expr {min($py, $ty)}] [expr {$px + $w / 2.0}] [expr {max($py, $ty)}]
+        if {$layer eq "metal1"} {
+            stack [square $px $ty 0.4] metal1 metal2
+        } else {
+            stack [square $px $ty 0.4] metal2 metal3
+        }
+        if {!($mos && $side eq "top" && $net eq $bulk)} { lappend span($net,$side) $px }
+    }
+    foreach key [array names span] {
+        lassign [split $key ,] net side
+        set xs [lsort -real $span($key)]
+        lappend tracks [list $net $track_y($key) [net_width $track_width $net 0.3] \
+            [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]]
+    }
+    return $top
+}
+
+# Metal3 spine for every port and every net on more than one track; ports labelled at the top
+proc draw_spines {x0 top} {
+    global tracks ports spine_width spine_space
+    foreach track $tracks { incr count([lindex $track 0]) }
+    # inner nets nearest the bands, to keep the loop nodes short; supplies outermost
+    set spines {}
+    foreach net [lsort [array names count]] {
+        if {$count($net) > 1 && $net ni $ports} { lappend spines $net }
+    }
+    foreach net $ports {
+        if {$net ni {vcc gnd}} { lappend spines $net }
+    }
+    lappend spines vcc gnd
+
+    set x $x0
+    foreach net $spines {
+        set w [net_width $spine_width $net 0.6]
+        set spine($net) [list $x [expr {$x + $w}]]
+        set x [expr {$x + $w + $spine_space}]
+    }
+
+    foreach track $tracks {
+        lassign $track net y w x1 x2
+        set y1 [expr {$y - $w / 2.0}]
+        set y2 [expr {$y + $w / 2.0}]
+        if {![info exists spine($net)]} {
+            rect metal2 $x1 $y1 $x2 $y2
+            continue
+        }
+        lassign $spine($net) s1 s2
+        rect metal2 $x1 $y1 $s2 $y2
+        rect via2 [expr {$s1 + 0.05}] [expr {$y1 + 0.05}] [expr {$s2 - 0.05}] [expr {$y2 - 0.05}]
+        lappend reach($net) $y1 $y2
+    }
+
+    foreach net $spines {
+        lassign $spine($net) s1 s2
+        set ys [lsort -real $reach($net)]
+        set y2 [expr {$net in $ports ? $top : [lindex $ys end]}]
+        rect metal3 $s1 [lindex $ys 0] $s2 $y2
+        if {$net in $ports} {
+            pin $net metal3 [list $s1 [expr {$top - 1.0}] $s2 $top]
+        }
+    }
+    return $x
+}
+
+# groups -------------------------------------------------------------------
+
+# devices of the netlist by name pattern, in netlist order
+proc matching {pattern {model *}} {
+    global devices
+    set names {}
+    foreach name [dict keys $devices] {
+        if {$name ne "tap" && [string match $pattern $name] && [string match $model [dict get $devices $name model]]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# control inverters and trim gate switches, beside the line driver and its NMOS mirror
+proc group_logic {} {
+    add mirror_n xipdn xit0n xit1n xit2n xit3n
+    add line_p xipdp xit0p xit1p xit2p xit3p
+    add mirror_n {*}[matching xg?n]
+    set switches {}
+    foreach n [matching xg?p] { lappend switches $n [string replace $n end end u] }
+    add line_p {*}$switches
+}
+
+# power-down clamps beside the nodes that they clamp
+proc group_clamps {} {
+    add mirror_n {*}[matching xpd* *nmos]
+    add mirror_p {*}[matching xpd* *pmos]
+}
+
+# Free pair farthest from the units that a bit already holds, less half its own distance from
+# the centre so that a bit does not end up all round the edge. A bit's first pair sits at the
+# middle distance. The set held is point-symmetric, so one end of a pair is enough to test.
+proc spread {pairs takenvar placed} {
+    upvar $takenvar taken
+    set radii [lmap pair $pairs {lindex $pair 0}]
+    set middle [lindex $radii [expr {[llength $radii] / 2}]]
+    set best -1
+    set score -1e9
+    for {set i 0} {$i < [llength $pairs]} {incr i} {
+        if {$taken($i)} continue
+        lassign [lindex $pairs $i] radius a b
+        if {![llength $placed]} {
+            set value [expr {-abs($radius - $middle)}]
+        } else {
+            set value 1e9
+            foreach at $placed {
+                set d [expr {hypot(1.5 * ([lindex $a 0] - [lindex $at 0]), [lindex $a 1] - [lindex $at 1])}]
+                set value [expr {min($value, $d)}]
+            }
+            set value [expr {$value - 0.5 * $radius}]
+        }
+        if {$value > $score} { set score $value; set best $i }
+    }
+    return $best
+}
+
+# DAC: point-symmetric pairs about the array centre, dummies all round
+proc group_dac {} {
+    set classes {}
+    foreach name [concat [matching xmu*] [matching xmb*]] {
+        set class [expr {[regexp {^xmb(\d+)_} $name -> bit] ? "bit$bit" : "fixed"}]
+        dict lappend classes $class $name
+    }
+    set count 0
+    foreach units [dict values $classes] { incr count [llength $units] }
+
+    # smallest odd by odd array, about twice as wide as high
+    for {set rows 1} {$rows * (2 * $rows + 1) < $count + 1} {incr rows 2} {}
+    set cols [expr {2 * $rows - 1}]
+    while {$rows * $cols < $count + 1} { incr cols 2 }
+    set mid_r [expr {$rows / 2}]
+    set mid_c [expr {$cols / 2}]
+
+    # pairs about the centre, nearest first
+    set pairs {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set mate [list [expr {2 * $mid_r - $r}] [expr {2 * $mid_c - $c}]]
+            if {[list $r $c] eq [list $mid_r $mid_c] || [lindex [lsort [list [list $r $c] $mate]] 0] ne [list $r $c]} continue
+            set d [expr {hypot(1.5 * ($r - $mid_r), $c - $mid_c)}]
+            lappend pairs [list $d [list $r $c] $mate]
+        }
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    set free [llength $pairs]
+    for {set i 0} {$i < $free} {incr i} { set taken($i) 0 }
+
+    # the first odd class (bit 0) takes the centre, and each bit spreads its pairs
+    set spare {}
+    foreach class [lsort -dictionary [dict keys $classes]] {
+        set units [dict get $classes $class]
+        if {[llength $units] % 2} {
+            if {![info exists slot($mid_r,$mid_c)]} {
+                set slot($mid_r,$mid_c) [lindex $units 0]
+            } else {
+                lappend spare [lindex $units 0]
+            }
+            set units [lrange $units 1 end]
+        }
+        set n [expr {[llength $units] / 2}]
+        if {$class eq "fixed"} continue
+        set placed {}
+        for {set i 0} {$i < $n} {incr i} {
+            set pick [spread $pairs taken $placed]
+            set taken($pick) 1
+            lassign [lindex $pairs $pick] - a b
+            lappend placed $a $b
+            set slot([join $a ,]) [lindex $units [expr {2 * $i}]]
+            set slot([join $b ,]) [lindex $units [expr {2 * $i + 1}]]
+        }
+    }
+    set units [dict get $classes fixed]
+    if {[llength $units] % 2} { set units [lrange $units 1 end] }
+    lappend units {*}$spare
+    set i 0
+    for {set k 0} {$k < $free} {incr k} {
+        if {$taken($k)} continue
+        lassign [lindex $pairs $k] - a b
+        foreach at [list $a $b] {
+            set slot([join $at ,]) [expr {$i < [llength $units] ? [lindex $units $i] : "dummy"}]
+            incr i
+        }
+    }
+    if {$i < [llength $units]} { error "DAC array too small for [llength $units] fixed units" }
+
+    # print the array, bit number or F for fixed, D for a dummy
+    for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
+        set map {}
+        for {set c 0} {$c < $cols} {incr c} {
+            set name $slot($r,$c)
+            lappend map [expr {[regexp {^xmb(\d+)_} $name -> bit] ? $bit : ($name eq "dummy" ? "D" : "F")}]
+        }
+        puts "dac: [join $map { }]"
+    }
+
+    set unit [lindex [dict get $classes fixed] 0]
+    set dummy [list dummy $unit vcc]
+    band dac_edge_low pmos
+    add dac_edge_low {*}[lrepeat [expr {$cols + 2}] $dummy]
+    for {set r 0} {$r < $rows} {incr r} {
+        set entries [list $dummy]
+        for {set c 0} {$c < $cols} {incr c} {
+            set name $slot($r,$c)
+            lappend entries [expr {$name eq "dummy" ? $dummy : $name}]
+        }
+        lappend entries $dummy
+        band dac_$r pmos
+        add dac_$r {*}$entries
+    }
+    band dac_edge_high pmos
+    add dac_edge_high {*}[lrepeat [expr {$cols + 2}] $dummy]
+}
+
+# reference diode and copy, line driver
+proc group_reference {} {
+    lassign [matching xmref*] a b
+    lassign [matching xmcopy*] c d
+    add mirror_p [list dummy $a vcc] $a $c $d $b [list dummy $a vcc]
+    add line_p xmline
+    set big [matching xmnbig*]
+    set half [expr {[llength $big] / 2}]
+    add mirror_n [list dummy xmncopy gnd] {*}[lrange $big 0 [expr {$half - 1}]] xmncopy \
+        {*}[lrange $big $half end] [list dummy xmncopy gnd]
+}
+
+# base-current buffer
+proc group_buffer {} {
+    add mirror_p xmsen xmpu
+    add mirror_n xmnd xmnout
+}
+
+# loop compensation: switches beside the buffer, the capacitor and its resistor by the replica
+proc group_compensation {} {
+    add mirror_p xcsp
+    add mirror_n xcsn
+    add replica xcc xrz
+}
+
+# VCAS branch
+proc group_vcas {} {
+    add mirror_p xmhdr xmvr
+    add mirror_n xmns xmsink
+    add resistors xrcas
+}
+
+# replica cascode: R_B units between dummies, HBTs side by side between dummies
+proc group_replica {} {
+    set rb [matching xrb*]
+    add resistors [list dummy [lindex $rb 0] gnd] {*}$rb [list dummy [lindex $rb 0] gnd]
+    add replica [list dummy xqref gnd] xqref xqcas [list dummy xqref gnd]
+}
+
+build bias {
+    # band order, bottom to top: the DAC low, the replica at the top
+    group_dac
+    band line_p pmos
+    band mirror_p pmos
+    band mirror_n nmos
+    band resistors res
+    band replica npn
+    group_logic
+    group_reference
+    group_buffer
+    group_compensation
+    group_vcas
+    group_clamps
+    group_replica
+
+    set unplaced [matching *]
+    foreach name $bands {
+        foreach entry $band($name,entries) {
+            set unplaced [lsearch -all -inline -not -exact $unplaced $entry]
+        }
+    }
+    if {[llength $unplaced]} { error "not placed: $unplaced" }
+
+    set y 0
+    foreach name $bands {
+        if {[llength $band($name,entries)]} {
+            set y0 $y
+            set y [draw_band $name $y]
+            puts [format "band %-14s %7.2f to %7.2f" $name $y0 $y]
+        }
+    }
+    set right 0
+    foreach track $tracks { set right [expr {max($right, [lindex $track 4])}] }
+    draw_spines [expr {$right + 2.0}] $y
+}
