@@ -8,6 +8,8 @@ CROSSINGS := slow_cold_high fast_hot_low hbt_slow_passive_fast hbt_fast_passive_
 DRAWN := bias
 KIT := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# devices drawn as parallel PCells, each half of the servo's input pair in eight
+SPLIT_bias := xmea1=8 xmea2=8
 
 .PHONY: all sparam test pytest signoff pending stage crossings plots layout images clean
 
@@ -58,7 +60,7 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: cells/%.spice layout/%.tcl layout/draw.tcl layout/devices.py
 	@mkdir -p build/layout build/gds
-	KLAYOUT_PATH=$(KIT)/klayout $(KLAYOUT_PYTHON) layout/devices.py $< build/layout/$*.devices.gds build/layout/$*.devices.tcl
+	KLAYOUT_PATH=$(KIT)/klayout $(KLAYOUT_PYTHON) layout/devices.py $< build/layout/$*.devices.gds build/layout/$*.devices.tcl $(SPLIT_$*)
 	magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc layout/$*.tcl > build/layout/$*.magic.log 2>&1 || { tail -20 build/layout/$*.magic.log; rm -f $@; exit 1; }
 
 # pictures of the drawn cells for the design notes

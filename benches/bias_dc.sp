@@ -1,11 +1,18 @@
-Fielna bias cell alone, DAC headroom and supply current at code 8
-* The cell drives only its own replica here: vfeed is tied to vbias as in the top level.
+Fielna bias cell driving its three stages, DAC headroom and the cell's own supply current at code 8
+* The cell alone oscillates, because its buffer loop is only stable with the stages' base feeds
+* and decouplers on vbias. The stages are therefore the top level's, and their summed current
+* is read in the vstage feed and taken off the supply current.
+.include cells/fielna.spice
+.include cells/cascode_in.spice
+.include cells/cascode.spice
 
 * supply ramped over 20 ns to spare the start-up a step of vdd
 vsup vcc 0 pwl(0 0 20n {vdd})
 vpd pdin 0 0
 rpd pdin pd 1k
 iref iref 0 pwl(0 0 20n 0 30n {100u*iref_spread})
+rsrc rfin 0 50
+rload rfout 0 50
 
 * code 8
 vt0 tin0 0 0
@@ -18,22 +25,43 @@ rt2 tin2 trim2 1k
 rt3 tin3 trim3 1k
 
 xdut vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vstage g1 g2 g3 bias
+vstages vstage vstage_s 0
 
-* the stages' summed current through the sense resistor, and each gain output into 10 kohm at vcas
-istage vstage 0 20m
-rg1 g1 vcas 10k
-rg2 g2 vcas 10k
-rg3 g3 vcas 10k
+* stages
+xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 vbias vcas g1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 0 cascode_in
+xs2 b2 coll2 tank_a2 tank_b2 feed2 sup2 vccf2 cbb2 cbd2 vbias vcas g2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 0 cascode
+xs3 b3 coll3 tank_a3 tank_b3 feed3 sup3 vccf3 cbb3 cbd3 vbias vcas g3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 0 cascode
+
+* networks
+xmn1 rfin in_tank_a in_tank_b feed1 b1 0 input_network
+xmn3a coll1 na1 tank_a1 0 interstage_a
+xmn3b tank_b1 feed2 b2 0 interstage_b
+xmn4a coll2 na2 tank_a2 0 interstage_a
+xmn4b tank_b2 feed3 b3 0 interstage_b
+xmn5 coll3 na3 tank_a3 tank_b3 rfout 0 output_network
+
+* supply stubs
+lsup1 na1 lsup1_q {l_sup}
+rsup1 lsup1_q sup1 {l_sup*ohm_per_h}
+lsup2 na2 lsup2_q {l_sup}
+rsup2 lsup2_q sup2 {l_sup*ohm_per_h}
+lsup3 na3 lsup3_q {l_sup_out}
+rsup3 lsup3_q sup3 {l_sup_out*ohm_per_h}
+
+* returns, CB-base paths and supply feeds
+xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vstage_s vccf1 0 stage_returns
+xret2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 cbb2 cbd2 vstage_s vccf2 0 stage_returns
+xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vstage_s vccf3 0 stage_returns
 
 .option method=gear
 .control
 * uic, because an operating point with the HBTs off stalls on self-heating
-tran 0.1n 300n 0 10n uic
+tran 0.1n 600n 0 10n uic
 let vsd = v(vcc) - v(xdut.sense)
-let isup = -i(vsup)
-meas tran dac_vsd_v avg vsd from=250n to=300n
-meas tran isup_a avg isup from=250n to=300n
-let idd_ma = isup_a * 1000
+let icell = -i(vsup) - i(vstages)
+meas tran dac_vsd_v avg vsd from=500n to=600n
+meas tran icell_a avg icell from=500n to=600n
+let idd_ma = icell_a * 1000
 echo "idd_ma = $&idd_ma"
 .endc
 .end

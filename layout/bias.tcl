@@ -8,11 +8,22 @@ set margin 0.6
 set track_space 0.4
 set spine_space 0.6
 set track_width {vcc 1.0 gnd 1.0 sense 0.6}
-set spine_width {vcc 2.0 gnd 2.0 sense 1.0}
+set spine_width {vcc 10.0 gnd 2.0 sense 1.0 vstage 10.0}
+
+# The stages' summed current, about 20 mA, runs from vcc through the sense units to vstage.
+# Their terminals are strapped over the full width of each end, on wide tracks.
+set heavy {vcc vstage}
 
 proc net_width {table net default} {
     if {[dict exists $table $net]} { return [dict get $table $net] }
     return $default
+}
+
+# track width in one band, which may widen a net for itself
+proc band_width {name net} {
+    global band track_width
+    if {[dict exists $band($name,widths) $net]} { return [dict get $band($name,widths) $net] }
+    return [net_width $track_width $net 0.3]
 }
 
 proc square {x y size} {
@@ -29,11 +40,12 @@ proc tie {type x1 y1 x2 y2} {
 
 # bands, bottom to top
 set bands {}
-proc band {name kind} {
+proc band {name kind {widths {}}} {
     global bands band
     lappend bands $name
     set band($name,kind) $kind
     set band($name,entries) {}
+    set band($name,widths) $widths
 }
 
 # a group's entries, behind a tap of their own
@@ -46,16 +58,34 @@ proc bulk_net {kind} {
     return [expr {$kind eq "pmos" ? "vcc" : "gnd"}]
 }
 
-# device table entry of a band entry; a dummy copies a device with every node on one net
+# Device table entry of a band entry. A dummy copies a device with every node on one net, and
+# a turned resistor lies along the band, its first terminal at the left.
 proc entry_device {entry} {
     global devices
-    if {[lindex $entry 0] eq "dummy"} {
-        lassign $entry - ref net
-        set copy [dict get $devices $ref]
-        dict set copy nets [dict map {terminal node} [dict get $copy nets] {set net}]
-        return $copy
+    switch -- [lindex $entry 0] {
+        dummy {
+            lassign $entry - ref net
+            set copy [dict get $devices $ref]
+            dict set copy nets [dict map {terminal node} [dict get $copy nets] {set net}]
+            return $copy
+        }
+        turn {
+            set dev [dict get $devices [lindex $entry 1]]
+            dict set dev outline [turn_box 90 [dict get $dev outline]]
+            dict set dev orient 90
+            return $dev
+        }
     }
     return [dict get $devices $entry]
+}
+
+# netlist instance of a band entry, if it is one
+proc entry_name {entry} {
+    switch -- [lindex $entry 0] {
+        dummy { return "" }
+        turn { return [lindex $entry 1] }
+    }
+    return $entry
 }
 
 proc is_mos {model} {
@@ -72,14 +102,15 @@ proc edge_nets {model nets} {
 # Place one device with the lower left corner of its outline at x y. Returns its terminals
 # as {net x y side layer width}, where side is the channel that the terminal reaches.
 proc draw_device {dev x y} {
+    set orient [expr {[dict exists $dev orient] ? [dict get $dev orient] : "N"}]
     set outline [dict get $dev outline]
     set ox [on_grid [expr {$x - [left $outline]}]]
     set oy [on_grid [expr {$y - [bottom $outline]}]]
     box values 0 0 0 0
-    getcell [dict get $dev cell] child 0 0 parent ${ox}um ${oy}um
+    getcell [dict get $dev cell] {*}[expr {$orient eq "N" ? "" : $orient}] child 0 0 parent ${ox}um ${oy}um
     set nets [dict get $dev nets]
     foreach {name items} [dict get $dev terminals] {
-        set term($name) [lmap item $items {shift_box [lindex $item 1] $ox $oy}]
+        set term($name) [lmap item $items {shift_box [turn_box $orient [lindex $item 1]] $ox $oy}]
     }
 
     switch -- [dict get $dev model] {
@@ -102,8 +133,13 @@ proc draw_device {dev x y} {
         rppd - rsil {
             set low [lindex $term(1) 0]
             set high [lindex $term(2) 0]
-            return [list [list [dict get $nets 1] [middle_x $low] [bottom $low] bottom metal1 0.3] \
-                         [list [dict get $nets 2] [middle_x $high] [top $high] top metal1 0.3]]
+            set pins {}
+            foreach {t end side y} [list 1 $low bottom [bottom $low] 2 $high top [top $high]] {
+                set net [dict get $nets $t]
+                set w [expr {$net in $::heavy ? [right $end] - [left $end] : 0.3}]
+                lappend pins [list $net [middle_x $end] $y $side metal1 $w]
+            }
+            return $pins
         }
         npn13G2 {
             set collector [lindex $term(c) 0]
@@ -170,7 +206,7 @@ proc draw_band {name y0} {
     # bottom channel
     set y [expr {$y0 + $margin}]
     foreach net $bottom_nets {
-        set w [net_width $track_width $net 0.3]
+        set w [band_width $name $net]
         set track_y($net,bottom) [expr {$y + $w / 2.0}]
         set y [expr {$y + $w + $track_space}]
     }
@@ -214,7 +250,7 @@ proc draw_band {name y0} {
             }
             set from [expr {$stub + 0.45}]
         }
-        set w [net_width $track_width $bulk 0.3]
+        set w [band_width $name $bulk]
         lappend tracks [list $bulk [expr {$line + 1.05}] $w 0 $x]
         set ceiling [expr {max($ceiling, $line + 1.05 + $w / 2.0)}]
         if {$kind eq "pmos"} {
@@ -229,51 +265,88 @@ proc draw_band {name y0} {
     set y [expr {$ceiling + $margin}]
     if {$mos} { set track_y($bulk,top) [expr {$line + 1.05}] }
     foreach net $top_nets {
-        set w [net_width $track_width $net 0.3]
+        set w [band_width $name $net]
         set track_y($net,top) [expr {$y + $w / 2.0}]
         set y [expr {$y + $w + $track_space}]
     }
     set top [expr {$y + $margin - $track_space}]
+    set band($name,width) $x
 
     # stubs from each terminal to its track
     foreach pin $pins {
         lassign $pin net px py side layer w
         set ty $track_y($net,$side)
         rect $layer [expr {$px - $w / 2.0}] [expr {min($py, $ty)}] [expr {$px + $w / 2.0}] [expr {max($py, $ty)}]
+        set cut [square $px $ty 0.4]
+        if {$w > 0.4} {
+            set half [expr {max([band_width $name $net], 0.4) / 2.0}]
+            set cut [list [expr {$px - $w / 2.0}] [expr {$ty - $half}] [expr {$px + $w / 2.0}] [expr {$ty + $half}]]
+        }
         if {$layer eq "metal1"} {
-            stack [square $px $ty 0.4] metal1 metal2
+            stack $cut metal1 metal2
         } else {
-            stack [square $px $ty 0.4] metal2 metal3
+            stack $cut metal2 metal3
         }
         if {!($mos && $side eq "top" && $net eq $bulk)} { lappend span($net,$side) $px }
     }
     foreach key [array names span] {
         lassign [split $key ,] net side
         set xs [lsort -real $span($key)]
-        lappend tracks [list $net $track_y($key) [net_width $track_width $net 0.3] \
+        lappend tracks [list $net $track_y($key) [band_width $name $net] \
             [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]]
     }
     return $top
 }
 
-# Metal3 spine for every port and every net on more than one track; ports labelled at the top
+# Metal3 spine for every port and every net on more than one track; ports labelled at the top.
+# Spines whose spans are apart share a column, the longest spans placed first.
 proc draw_spines {x0 top} {
     global tracks ports spine_width spine_space
-    foreach track $tracks { incr count([lindex $track 0]) }
-    # inner nets nearest the bands, to keep the loop nodes short; supplies outermost
-    set spines {}
+    foreach track $tracks {
+        lassign $track net y w
+        incr count($net)
+        lappend reach($net) [expr {$y - $w / 2.0}] [expr {$y + $w / 2.0}]
+    }
+    set nets {}
     foreach net [lsort [array names count]] {
-        if {$count($net) > 1 && $net ni $ports} { lappend spines $net }
+        if {$count($net) > 1 || $net in $ports} { lappend nets $net }
     }
     foreach net $ports {
-        if {$net ni {vcc gnd}} { lappend spines $net }
+        if {![info exists reach($net)]} { error "port $net reaches no device" }
     }
-    lappend spines vcc gnd
+    set by_length {}
+    foreach net $nets {
+        set ys [lsort -real $reach($net)]
+        set span($net) [list [lindex $ys 0] [expr {$net in $ports ? $top : [lindex $ys end]}]]
+        lappend by_length [list [expr {[lindex $span($net) 1] - [lindex $span($net) 0]}] $net]
+    }
 
+    set columns {}
+    foreach item [lsort -real -decreasing -index 0 [lsort -index 1 $by_length]] {
+        set net [lindex $item 1]
+        lassign $span($net) y1 y2
+        set found -1
+        for {set c 0} {$c < [llength $columns]} {incr c} {
+            set free 1
+            foreach other [lindex $columns $c] {
+                lassign $span($other) o1 o2
+                if {$y1 < $o2 + 2.0 && $o1 < $y2 + 2.0} { set free 0; break }
+            }
+            if {$free} { set found $c; break }
+        }
+        if {$found < 0} {
+            lappend columns [list $net]
+        } else {
+            lset columns $found [concat [lindex $columns $found] [list $net]]
+        }
+    }
+
+    # short inner spans nearest the bands, to keep the loop nodes short
     set x $x0
-    foreach net $spines {
-        set w [net_width $spine_width $net 0.6]
-        set spine($net) [list $x [expr {$x + $w}]]
+    foreach column [lreverse $columns] {
+        set w 0
+        foreach net $column { set w [expr {max($w, [net_width $spine_width $net 0.6])}] }
+        foreach net $column { set spine($net) [list $x [expr {$x + [net_width $spine_width $net 0.6]}]] }
         set x [expr {$x + $w + $spine_space}]
     }
 
@@ -288,14 +361,12 @@ proc draw_spines {x0 top} {
         lassign $spine($net) s1 s2
         rect metal2 $x1 $y1 $s2 $y2
         rect via2 [expr {$s1 + 0.05}] [expr {$y1 + 0.05}] [expr {$s2 - 0.05}] [expr {$y2 - 0.05}]
-        lappend reach($net) $y1 $y2
     }
 
-    foreach net $spines {
+    foreach net $nets {
         lassign $spine($net) s1 s2
-        set ys [lsort -real $reach($net)]
-        set y2 [expr {$net in $ports ? $top : [lindex $ys end]}]
-        rect metal3 $s1 [lindex $ys 0] $s2 $y2
+        lassign $span($net) y1 y2
+        rect metal3 $s1 $y1 $s2 $y2
         if {$net in $ports} {
             pin $net metal3 [list $s1 [expr {$top - 1.0}] $s2 $top]
         }
@@ -363,7 +434,7 @@ proc spread {pairs takenvar placed} {
 # DAC: point-symmetric pairs about the array centre, dummies all round
 proc group_dac {} {
     set classes {}
-    foreach name [concat [matching xmu*] [matching xmb*]] {
+    foreach name [concat [matching xmu*] [matching xmb?_*]] {
         set class [expr {[regexp {^xmb(\d+)_} $name -> bit] ? "bit$bit" : "fixed"}]
         dict lappend classes $class $name
     }
@@ -457,7 +528,7 @@ proc group_dac {} {
     add dac_edge_high {*}[lrepeat [expr {$cols + 2}] $dummy]
 }
 
-# reference diode and copy, line driver
+# reference diode and copy, line driver and its boost
 proc group_reference {} {
     lassign [matching xmref*] a b
     lassign [matching xmcopy*] c d
@@ -467,6 +538,7 @@ proc group_reference {} {
     set half [expr {[llength $big] / 2}]
     add mirror_n [list dummy xmncopy gnd] {*}[lrange $big 0 [expr {$half - 1}]] xmncopy \
         {*}[lrange $big $half end] [list dummy xmncopy gnd]
+    add mirror_n xmboost
 }
 
 # base-current buffer
@@ -475,35 +547,139 @@ proc group_buffer {} {
     add mirror_n xmnd xmnout
 }
 
-# loop compensation: switches beside the buffer, the capacitor and its resistor by the replica
+# loop compensation: switches beside the buffer, the capacitor with the others, the long
+# resistor along a band of its own
 proc group_compensation {} {
     add mirror_p xcsp
     add mirror_n xcsn
-    add replica xcc xrz
+    add passives xcc
+    add long_2 [list turn xrz]
 }
 
-# VCAS branch
+# VCAS: header with the PMOS, the stack beside the replica
 proc group_vcas {} {
-    add mirror_p xmhdr xmvr
-    add mirror_n xmns xmsink
-    add resistors xrcas
+    add mirror_p xmhdr
+    add passives xrcas xroff
+    add hbt xqv1 xqv2 [list dummy xqref gnd]
 }
 
 # replica cascode: R_B units between dummies, HBTs side by side between dummies
 proc group_replica {} {
+    add mirror_p xmrf
     set rb [matching xrb*]
-    add resistors [list dummy [lindex $rb 0] gnd] {*}$rb [list dummy [lindex $rb 0] gnd]
-    add replica [list dummy xqref gnd] xqref xqcas [list dummy xqref gnd]
+    add passives [list dummy [lindex $rb 0] gnd] {*}$rb [list dummy [lindex $rb 0] gnd] xre
+    add hbt [list dummy xqref gnd] xqref xqcas [list dummy xqref gnd]
+}
+
+# Sense and reference rsil in one array of 5 by 7 with a ring of dummies. Each column holds one
+# sense unit, on rows that put the sense centroid on the array centre, and the reference chain
+# runs through the other slots row by row, turning at each end.
+proc group_servo {} {
+    set sense [matching xrs*]
+    set chain [matching xrr*]
+    set rows 5
+    set cols 7
+    set sense_rows {1 3 0 2 4 1 3}
+    if {[llength $sense] != $cols || [llength $chain] != $rows * $cols - $cols} {
+        error "servo array is 5 by 7 for 7 sense and 28 reference units"
+    }
+    set dummy [list dummy [lindex $sense 0] gnd]
+    set wide {vcc 6.0 vstage 6.0}
+    set next 0
+    band sense_edge_low res
+    add sense_edge_low {*}[lrepeat [expr {$cols + 2}] $dummy]
+    for {set r 0} {$r < $rows} {incr r} {
+        set row {}
+        for {set c 0} {$c < $cols} {incr c} {
+            if {[lindex $sense_rows $c] == $r} {
+                lappend row [lindex $sense $c]
+            } else {
+                lappend row "chain"
+            }
+        }
+        set order [expr {$r % 2 ? [lreverse [lsearch -all $row chain]] : [lsearch -all $row chain]}]
+        foreach c $order {
+            lset row $c [lindex $chain $next]
+            incr next
+        }
+        band sense_$r res $wide
+        add sense_$r $dummy {*}$row $dummy
+        puts "servo: [join [lmap name $row {expr {[string match xrs* $name] ? "S" : "R"}}] { }]"
+    }
+    band sense_edge_high res
+    add sense_edge_high {*}[lrepeat [expr {$cols + 2}] $dummy]
+    add passives xcvs
+
+    # DAC copy, the reference unit in the middle of the four diodes
+    lassign [matching xmdd*] a b c d
+    add servo_n [list dummy $a gnd] $a $b xmdc $c $d [list dummy $a gnd]
+}
+
+# Error amplifier. Each side of the input pair is drawn as eight PCells, in four rows of
+# A B B A and B A A B so that both sides share one centroid.
+proc group_error_amp {} {
+    set a [matching xmea1_*]
+    set b [matching xmea2_*]
+    if {[llength $a] != 8 || [llength $b] != 8} { error "input pair needs eight pieces a side" }
+    set dummy [list dummy [lindex $a 0] gnd]
+    foreach r {0 1 2 3} pattern {{A B B A} {B A A B} {B A A B} {A B B A}} {
+        set row {}
+        foreach side $pattern {
+            if {$side eq "A"} {
+                set a [lassign $a name]
+            } else {
+                set b [lassign $b name]
+            }
+            lappend row $name
+        }
+        add pair_$r $dummy {*}$row $dummy
+    }
+    add servo_n xmet xmetb xmets xmem1 xmem2 xmecs xmsa xmsb xmst
+    add servo_p xmec1 xmec2 xmecb xmsrc
+    add long_0 [list turn xrt1]
+    add long_1 [list turn xrt2]
+    add long_2 [list turn xrtb]
+    add passives xcd
+}
+
+# servo hold and power-on RC with their NOR, and the cascode-gate diode
+proc group_hold {} {
+    set logic {}
+    foreach pattern {xih* xis* xh* xvpc*} {
+        lappend logic {*}[matching $pattern]
+    }
+    add servo_p {*}[lmap name $logic {expr {[dict get $::devices $name model] eq "sg13_hv_pmos" ? $name : [continue]}}]
+    add servo_n {*}[lmap name $logic {expr {[dict get $::devices $name model] eq "sg13_hv_nmos" ? $name : [continue]}}]
+    add passives xrhold
+    add long_3 [list turn xrpor]
+    add passives xchold xcpor
+}
+
+# speed monitor: the copy DAC beside the DAC rows, its HBTs at the far end of the replica band
+proc group_monitor {} {
+    add dac_2 xmoc_fix
+    add dac_1 xmoc_b3 xmoc_b2
+    add dac_3 xmoc_b1 xmoc_b0
+    add servo_p {*}[matching xmop_*]
+    add mirror_n {*}[matching xmon_*]
+    add hbt xqmon xqmcas [list dummy xqref gnd]
 }
 
 build bias {
-    # band order, bottom to top: the DAC low, the replica at the top
+    # Band order, bottom to top. The HBTs sit between the DAC and the sense array, which both
+    # dissipate, and the sense array is at the top beside the vcc and vstage pins.
     group_dac
     band line_p pmos
     band mirror_p pmos
     band mirror_n nmos
-    band resistors res
-    band replica npn
+    band servo_n nmos
+    band servo_p pmos
+    foreach r {0 1 2 3} { band pair_$r nmos }
+    band hbt npn
+    foreach r {0 1 2 3} { band long_$r res }
+    band passives res
+    group_servo
+    group_error_amp
     group_logic
     group_reference
     group_buffer
@@ -511,11 +687,13 @@ build bias {
     group_vcas
     group_clamps
     group_replica
+    group_hold
+    group_monitor
 
     set unplaced [matching *]
     foreach name $bands {
         foreach entry $band($name,entries) {
-            set unplaced [lsearch -all -inline -not -exact $unplaced $entry]
+            set unplaced [lsearch -all -inline -not -exact $unplaced [entry_name $entry]]
         }
     }
     if {[llength $unplaced]} { error "not placed: $unplaced" }
@@ -525,7 +703,7 @@ build bias {
         if {[llength $band($name,entries)]} {
             set y0 $y
             set y [draw_band $name $y]
-            puts [format "band %-14s %7.2f to %7.2f" $name $y0 $y]
+            puts [format "band %-16s %7.2f to %7.2f, %6.1f wide" $name $y0 $y $band($name,width)]
         }
     }
     set right 0

@@ -1,6 +1,9 @@
 """Draw every device of one cell's SPICE netlist as a kit PCell, and list its outline and terminals.
 
-usage: devices.py CELL.spice OUT.gds OUT.tcl
+usage: devices.py CELL.spice OUT.gds OUT.tcl [INSTANCE=PIECES ...]
+
+A MOS instance given as INSTANCE=PIECES is drawn as that many equal PCells in parallel,
+named INSTANCE_1 and on, which LVS merges back into the one instance of the netlist.
 """
 import atexit
 import os
@@ -82,6 +85,24 @@ def read_netlist(path):
     return name, ports, devices
 
 
+def split(devices, pieces):
+    """Replace each MOS named in pieces by equal parallel copies, with w and ng divided."""
+    result = []
+    for instance, model, nodes, params in devices:
+        count = pieces.pop(instance, 1)
+        if count == 1:
+            result.append((instance, model, nodes, params))
+            continue
+        if not model.startswith("sg13_") or int(params.get("ng", 1)) % count:
+            raise ValueError(f"{instance}: cannot draw as {count} pieces")
+        part = dict(params, w="%gu" % round(number(params["w"]) * 1e6 / count, 4),
+                    ng=str(int(params["ng"]) // count))
+        result.extend((f"{instance}_{index}", model, nodes, part) for index in range(1, count + 1))
+    if pieces:
+        raise ValueError(f"no such instance to split: {' '.join(pieces)}")
+    return result
+
+
 def load_library():
     # imported here, so that the netlist reader runs without KLayout
     global pya
@@ -149,10 +170,17 @@ def tcl_box(box):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) < 3:
         raise SystemExit(__doc__)
-    netlist, gds, table = argv
+    netlist, gds, table = argv[:3]
     name, ports, devices = read_netlist(netlist)
+    pieces = {}
+    for word in argv[3:]:
+        instance, _, count = word.partition("=")
+        if not count.isdigit() or int(count) < 1:
+            raise SystemExit(f"bad split {word}")
+        pieces[instance] = int(count)
+    devices = split(devices, pieces)
     library = load_library()
 
     layout = pya.Layout()

@@ -30,3 +30,19 @@ def test_pmos_parameters_keep_their_values():
 def test_pmos_without_length_fails():
     with pytest.raises(ValueError):
         devices.pcell_params("sg13_hv_pmos", {"w": "40u", "ng": "4"})
+
+
+def test_split_divides_width_and_fingers():
+    found = [("xm1", "sg13_hv_nmos", ["d", "g", "s", "gnd"], {"w": "400u", "l": "20u", "ng": "16"})]
+    pieces = devices.split(found, {"xm1": 8})
+    assert [p[0] for p in pieces] == [f"xm1_{i}" for i in range(1, 9)]
+    assert pieces[0][3]["w"] == "50u" and pieces[0][3]["ng"] == "2"
+    assert pieces[0][2] == ["d", "g", "s", "gnd"]
+
+
+def test_split_refuses_uneven_fingers_and_unknown_names():
+    found = [("xm1", "sg13_hv_nmos", ["d", "g", "s", "gnd"], {"w": "40u", "l": "2u", "ng": "3"})]
+    with pytest.raises(ValueError):
+        devices.split(found, {"xm1": 2})
+    with pytest.raises(ValueError):
+        devices.split(found, {"xm9": 2})
