@@ -3,7 +3,7 @@ Fielna datasheet
 
 Fielna is a three-stage cascode low-noise amplifier for 135 to 160 GHz in IHP SG13G2, with a 4-bit production bias trim and a power-down input. It is delivered as a hard macro with 50 ohm RF ports.
 
-Every figure on this page is from the schematic (the transistor netlists with estimated wire loads and lumped inductances), because no layout is drawn yet. None is from an extracted layout or from the behavioural model, which is not built yet. Each table names the run that made it.
+Every figure on this page is from the schematic (the transistor netlists with estimated wire loads and lumped inductances), from runs made before the bias cell was drawn. None is from an extracted layout or from the behavioural model, which is not built yet. Each table names the run that made it.
 
 Operating conditions
 --------------------

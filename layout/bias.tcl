@@ -11,7 +11,8 @@ set track_width {vcc 1.0 gnd 1.0 sense 0.6}
 set spine_width {vcc 10.0 gnd 2.0 sense 1.0 vstage 10.0}
 
 # The stages' summed current, about 20 mA, runs from vcc through the sense units to vstage.
-# Their terminals are strapped over the full width of each end, on wide tracks.
+# Their terminals are strapped over the full width of each end, on wide tracks, and their
+# spines are doubled in Metal4.
 set heavy {vcc vstage}
 
 proc net_width {table net default} {
@@ -366,7 +367,11 @@ proc draw_spines {x0 top} {
     foreach net $nets {
         lassign $spine($net) s1 s2
         lassign $span($net) y1 y2
-        rect metal3 $s1 $y1 $s2 $y2
+        if {$net in $::heavy} {
+            stack [list $s1 $y1 $s2 $y2] metal3 metal4
+        } else {
+            rect metal3 $s1 $y1 $s2 $y2
+        }
         if {$net in $ports} {
             pin $net metal3 [list $s1 [expr {$top - 1.0}] $s2 $top]
         }
@@ -586,6 +591,7 @@ proc group_servo {} {
     set dummy [list dummy [lindex $sense 0] gnd]
     set wide {vcc 6.0 vstage 6.0}
     set next 0
+    set map {}
     band sense_edge_low res
     add sense_edge_low {*}[lrepeat [expr {$cols + 2}] $dummy]
     for {set r 0} {$r < $rows} {incr r} {
@@ -604,8 +610,9 @@ proc group_servo {} {
         }
         band sense_$r res $wide
         add sense_$r $dummy {*}$row $dummy
-        puts "servo: [join [lmap name $row {expr {[string match xrs* $name] ? "S" : "R"}}] { }]"
+        lappend map "servo: [join [lmap name $row {expr {[string match xrs* $name] ? "S" : "R"}}] { }]"
     }
+    puts [join [lreverse $map] "\n"]
     band sense_edge_high res
     add sense_edge_high {*}[lrepeat [expr {$cols + 2}] $dummy]
     add passives xcvs
