@@ -59,15 +59,25 @@ The trim sets current density at 27 C only. It cannot see device speed, so the g
 Bias cell layout
 ----------------
 
-The bias cell is drawn in Magic by ``layout/bias.tcl`` from the kit's PCells, which ``layout/devices.py`` writes from ``cells/bias.spice``, so every device size comes from the netlist and a changed value redraws with ``make layout``. The devices sit in horizontal bands. A MOS band hangs its devices from one line at the top of their active areas, with the gate straps above that line, a well or substrate tie strip above the straps, and the bulk track on top of the strip. Sources and drains drop to Metal2 tracks in a channel under the band and gates rise to tracks in a channel over it. Every track runs to the right, where each net that crosses bands, and each port, has a Metal3 spine. The ports are labelled at the top ends of their spines.
+The bias cell is drawn in Magic by ``layout/bias.tcl`` from the kit's PCells, which ``layout/devices.py`` writes from ``cells/bias.spice``, so every device size comes from the netlist and a changed value redraws with ``make layout``. The devices sit in horizontal bands. A MOS band hangs its devices from one line at the top of their active areas, with the gate straps above that line, a well or substrate tie strip above the straps, and the bulk track on top of the strip. Sources and drains drop to Metal2 tracks in a channel under the band and gates rise to tracks in a channel over it. Every track runs to the right, where each net that crosses bands, and each port, has a Metal3 spine. Spines whose spans do not overlap share a column. The ports are labelled at the top ends of their spines.
 
 .. figure:: img/bias.png
 
-   The bias cell, drawn by ``make images`` from the built GDS: the DAC array at the bottom, the replica and the compensation capacitor at the top left, and the spine field at the right.
+   The bias cell, drawn by ``make images`` from the built GDS: the DAC array at the bottom, the error amplifier's input pair in the middle, the sense array at the top and the spine field at the right.
 
-Each group of the netlist is placed by one procedure, which adds its devices to the bands it uses (group_dac, group_reference, group_logic, group_buffer, group_compensation, group_vcas, group_clamps, group_replica). A new group, such as the summed-current servo, gets a procedure of its own and either joins existing bands or declares new ones, and the channels and spines follow from its nets.
+Each group of the netlist is placed by one procedure, which adds its devices to the bands it uses (group_dac, group_reference, group_logic, group_buffer, group_compensation, group_vcas, group_clamps, group_replica, group_servo, group_error_amp, group_hold, group_monitor). A device that no group places stops the build with its name, so a device added to the netlist, for example to the servo's hold logic, must be given a place. The hold logic is picked by name (xih, xis, xh and xvpc), so a new gate of that family joins its bands by itself.
 
-From the bottom up, the cell holds the DAC array, the line driver with the control inverters and trim switches, the PMOS band of the reference, buffer, compensation switch, VCAS header and clamps, the NMOS band below them in the same order, the R_B units, and the replica HBTs with the compensation capacitor and its resistor. The power-down clamps sit beside the nodes they clamp, because clamps drawn with the logic at the far end of the cell made long spines on the loop nodes and cost 2 degrees of phase margin. The cell is 51,843 um2 (bounding box), against a budget of 55,000 um2.
+From the bottom up, the cell holds:
+
+- the DAC array, with the monitor's copy DAC beside its middle rows so that it sees the same gradients,
+- the line driver with the control inverters and trim switches,
+- the PMOS band of the reference, buffer, compensation switch, VCAS header, replica feed and clamps, and the NMOS band below them in the same order with the monitor's mirrors,
+- the servo's NMOS band (DAC copy, tail, mirror, steering pair, hold logic) and PMOS band (fold cascodes, monitor outputs, hold logic),
+- four rows of the error amplifier's input pair,
+- the HBTs of the replica, the VCAS stack and the monitor,
+- four bands of long rppd laid along the band (the fold tops, the cascode bias top, the zero resistor and the power-on resistor),
+- the MIMs with R_B and the shorter resistors,
+- the sense array, at the top next to the vcc and vstage pins.
 
 The DAC is an array of 5 by 9 units inside a ring of dummy units, all tied to VCC. Bit 0 takes the centre, and every other bit takes pairs of units placed point-symmetrically about it, so the centroid of each bit is the centre of the array. The pairs of each bit are picked one at a time as far as possible from the units that bit already holds, less half their distance from the centre, so that no bit ends up along one edge. The 29 fixed units are odd in number, so one fixed unit has a dummy as its mirror. The layout script prints the array (top row first, F fixed, D dummy):
 
@@ -79,9 +89,25 @@ The DAC is an array of 5 by 9 units inside a ring of dummy units, all tied to VC
    F 1 F F 3 F F 2 3
    F F 2 3 F F F F F
 
-The reference diodes and their copies are placed A B B A between dummy PMOS, and the NMOS copy sits in the middle of the four line-driver NMOS, between dummy NMOS. The four R_B units of the replica are in one row between dummy resistors, and the two replica HBTs sit side by side between dummy HBTs, at the top of the cell, as far as it allows from the line driver, the VCAS sink and the DAC. Every dummy has all its terminals on one supply, so LVS drops it and the schematic carries none.
+The sense and reference rsil units of the servo form one array of 5 by 7 inside a ring of dummy units tied to ground. Each column holds one sense unit (S), on rows chosen so that the sense units are point-symmetric about the centre of the array, and the reference chain (R) runs through the other slots row by row, turning at each end. A sense unit therefore has reference units on every side, and the two groups share one centroid. The script prints the array, top row first:
 
-The extracted wiring lowers the phase margin of the base-current buffer loop. The sense node, which collects the drains of the whole DAC, carries about 0.41 pF of wiring, and the other loop nodes 50 to 100 fF each (ndrv, vbias, rbase, zero, comp). The margin still clears the 45 degree limit at every corner run.
+.. code-block:: text
+
+   R R R R S R R
+   R S R R R R S
+   R R R S R R R
+   S R R R R S R
+   R R S R R R R
+
+The stages' summed current (about 20 mA) comes in at the vcc pin, runs down the vcc spine to the sense rows, through the seven sense units, and back up the vstage spine to its pin. The sense units' ends are strapped over their full 10 um width onto 6 um Metal2 tracks, and the vcc and vstage spines are 10 um of Metal3 with Metal4 over them. The current density in these straps is not checked by any run, so they should be measured against the kit's rule before tape-out.
+
+One side of the input pair (400u/20u, 16 fingers) would be a PCell 327 um wide, so the Makefile asks ``layout/devices.py`` for eight PCells a side (50u/20u, two fingers each). LVS merges them into the one instance of the netlist, as it merges the fingers of every device, so the schematic keeps its single instance. The sixteen pieces sit in four rows of A B B A and B A A B with a dummy NMOS at each end of a row, so both sides share one centroid.
+
+The reference diodes and their copies are placed A B B A between dummy PMOS, the NMOS copy sits in the middle of the four line-driver NMOS, and the reference unit of the DAC copy sits in the middle of its four diodes, between dummy NMOS. The seven R_B units of the replica are in one row between dummy resistors. The replica HBTs sit side by side between dummy HBTs, in the middle of the cell, about 110 um from the sense array and 320 um from the DAC, which both dissipate. The monitor's HBTs are in the same band, at its far end. Every dummy has all its terminals on one supply, so LVS drops it and the schematic carries none.
+
+The cell is 247,427 um2 (bounding box), against a budget of 260,000 um2. The device outlines take about 46,000 um2 of it. The bands are as wide as the input pair's rows (250 um), so the narrow bands leave much of the box empty, and a second column of bands is the obvious way to recover it.
+
+The extracted cell holds the same operating point as the schematic (the 18 bias nodes printed from the loop bench at fast_cold agree within microvolts), but its wiring slows both loops. The loop nodes carry 140 to 300 fF each (sense 281 fF, rbase 238 fF, vbias 222 fF, servo 203 fF, ndrv 181 fF, zero 163 fF, comp 136 fF), mostly on Metal3 spines of 150 to 330 um, and the replica base is the worst of them, because R_B (58 kohm) feeds it. The figures below are from ``signoff sim signoff/fielna.toml BENCH --corner tt`` on the schematic and on the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -89,20 +115,31 @@ The extracted wiring lowers the phase margin of the base-current buffer loop. Th
    * - Bench, tt unless named
      - Schematic
      - Extracted
-   * - bias_loop phase margin
-     - 75.5 deg
-     - 63.9 deg
+   * - trim_dac step, span down, span up
+     - 2.96 %, 21.42 %, 21.93 %
+     - 3.16 %, 21.96 %, 23.19 %
+   * - trim_dac step, worst of 20 samples
+     - 3.07 %
+     - 3.32 %
+   * - bias_loop phase margin, unity-gain frequency
+     - 72.6 deg, 70.2 MHz
+     - no figure (T is not real at 1 kHz)
    * - bias_loop phase margin, fast_cold
-     - 70.5 deg
-     - 56.2 deg
-   * - bias_loop unity-gain frequency
-     - 143 MHz
-     - 109 MHz
-   * - trim_step, trim_span_down, trim_span_up
-     - 2.73 %, 20.43 %, 20.34 %
-     - 2.73 %, 20.43 %, 20.34 %
-   * - trim_step_mismatch, worst of 20 samples
-     - 2.81 %
-     - 2.83 %
+     - 54.1 deg, 102 MHz
+     - 1.0 deg, 74 MHz
+   * - servo_loop phase margin, unity-gain frequency
+     - 65.5 deg, 1.27 MHz
+     - 66.7 deg, 1.06 MHz
+   * - servo_loop balance, sense drop
+     - 7.1 mV, 22.6 mV
+     - 7.1 mV, 22.6 mV
+   * - wake
+     - no figure (supply current still drifts at the end of the record)
+     - no figure (the same)
+   * - headroom at code 15 and 2.1 V: vce_cb_max, vsd_dac, servo_balance
+     - 0.939 V, 0.810 V, 42.0 mV
+     - 0.939 V, 0.810 V, 40.6 mV (scratch copy of the bench without its branch-current probes)
 
-Note that the extracted netlist has one device for each finger, so its mismatch samples draw differently from the schematic's.
+The headroom bench reads the bias cell's branch currents from its devices by name, which the extraction does not keep, so on the drawn cell it stops before printing. Its voltages hold to within a few millivolts of the schematic's.
+
+The operating point is unchanged, so the larger extracted step and spans point at settling. Each trim reading is the mean over the last 100 ns of a 600 ns code, and the slower loops have likely not settled by then. The bias loop is the real problem: at fast_cold the extracted wiring leaves it with almost no margin. The loop nodes must be brought together (the replica, its feed and sense devices, R_B, the compensation network and the servo's steering pair in adjacent bands), and the loop bench must read the inner loop apart from the servo. At its lowest frequency (1 kHz) the servo still turns the loop gain away from the real axis, by about 7 degrees on the schematic and 15 degrees on the extraction, which the bench's reading refuses.
