@@ -123,7 +123,7 @@ The extracted cell holds the same operating point as the schematic (the 18 bias 
      - 3.32 %
    * - bias_loop phase margin, unity-gain frequency
      - 72.6 deg, 70.2 MHz
-     - no figure (T is not real at 1 kHz)
+     - no figure (T is not real at 1 kHz), about 32 deg at 50 MHz read from the bench's output
    * - bias_loop phase margin, fast_cold
      - 54.1 deg, 102 MHz
      - 1.0 deg, 74 MHz
@@ -142,4 +142,4 @@ The extracted cell holds the same operating point as the schematic (the 18 bias 
 
 The headroom bench reads the bias cell's branch currents from its devices by name, which the extraction does not keep, so on the drawn cell it stops before printing. Its voltages hold to within a few millivolts of the schematic's.
 
-The operating point is unchanged, so the larger extracted step and spans point at settling. Each trim reading is the mean over the last 100 ns of a 600 ns code, and the slower loops have likely not settled by then. The bias loop is the real problem: at fast_cold the extracted wiring leaves it with almost no margin. The loop nodes must be brought together (the replica, its feed and sense devices, R_B, the compensation network and the servo's steering pair in adjacent bands), and the loop bench must read the inner loop apart from the servo. At its lowest frequency (1 kHz) the servo still turns the loop gain away from the real axis, by about 7 degrees on the schematic and 15 degrees on the extraction, which the bench's reading refuses.
+The operating point is unchanged, so the larger extracted step and spans point at settling. Each trim reading is the mean over the last 100 ns of a 600 ns code, and the slower loops have likely not settled by then. The bias loop is the real problem: at fast_cold the extracted wiring leaves it with almost no margin. A trial floorplan with the replica, R_B, the compensation capacitor and the servo's steering pair in adjacent bands did worse (about 15 deg at tt read the same way), so the margin is not lost to spine length alone, and the coupling that costs it is not found yet. The loop bench must also read the inner loop apart from the servo. At its lowest frequency (1 kHz) the servo still turns the loop gain away from the real axis, by about 7 degrees on the schematic and 15 degrees on the extraction, which the bench's reading refuses.
