@@ -5,9 +5,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPARAM_TT := build/signoff/fielna.sim.sparam/spec/sparam/tt_iref_spread_1.0
 CORNERS := tt slow_cold slow_hot fast_hot fast_cold
 CROSSINGS := slow_cold_high fast_hot_low hbt_slow_passive_fast hbt_fast_passive_slow
-DRAWN := cascode cascode_in
+STAGES := cascode cascode_in
+DRAWN := $(STAGES) bias
 KIT := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# devices drawn as parallel PCells, each half of the servo's input pair in eight
+SPLIT_bias := xmea1=8 xmea2=8
 
 .PHONY: all sparam test pytest signoff pending stage crossings plots layout images inductance clean
 
@@ -34,7 +37,7 @@ pending:
 	@cat signoff/pending
 
 # one stage's S21 at 145 GHz over the corners; no row uses it, so CI skips it
-stage:
+stage: layout
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/fielna.toml stage --corner $$corner || exit 1; \
 	done
@@ -58,12 +61,12 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: cells/%.spice layout/%.tcl layout/draw.tcl layout/stage.tcl layout/devices.py
 	@mkdir -p build/layout build/gds
-	KLAYOUT_PATH=$(KIT)/klayout $(KLAYOUT_PYTHON) layout/devices.py $< build/layout/$*.devices.gds build/layout/$*.devices.tcl
+	KLAYOUT_PATH=$(KIT)/klayout $(KLAYOUT_PYTHON) layout/devices.py $< build/layout/$*.devices.gds build/layout/$*.devices.tcl $(SPLIT_$*)
 	magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc layout/$*.tcl > build/layout/$*.magic.log 2>&1 || { tail -20 build/layout/$*.magic.log; rm -f $@; exit 1; }
 
-# partial inductance of each cell's drawn returns and CB-base path
+# partial inductance of each stage cell's drawn returns and CB-base path
 inductance: layout
-	@for cell in $(DRAWN); do \
+	@for cell in $(STAGES); do \
 		echo "== $$cell"; \
 		$(PYTHON) layout/inductance.py build/layout/$$cell.paths || exit 1; \
 	done

@@ -3,7 +3,7 @@ Fielna datasheet
 
 Fielna is a three-stage cascode low-noise amplifier for 135 to 160 GHz in IHP SG13G2, with a 4-bit production bias trim and a power-down input. It is delivered as a hard macro with 50 ohm RF ports.
 
-Every figure on this page is from the schematic (the transistor netlists with estimated wire loads and lumped inductances), because no layout is drawn yet. None is from an extracted layout or from the behavioural model, which is not built yet. Each table names the run that made it.
+Every figure on this page is from the schematic (the transistor netlists with estimated wire loads and lumped inductances), from runs made before the bias cell was drawn. None is from an extracted layout or from the behavioural model, which is not built yet. Each table names the run that made it.
 
 Operating conditions
 --------------------
@@ -151,4 +151,4 @@ Known limitations
 - The bias draws about 3.05 mA against a budget of about 2 mA.
 - Every bench feeds IREF flat over temperature, and no PTAT share is built.
 - The summed stage current spreads by about 11.5 % sigma over the kit's HBT mismatch, and the trim range covers this with little margin at the ends of the reference spread.
-- No layout, extraction or behavioural model exists yet.
+- The figures here predate the layout of the bias cell, and the behavioural model is not built yet.

@@ -1,10 +1,16 @@
 """Draw every device of one cell's SPICE netlist as a kit PCell, and list its outline and terminals.
 
-usage: devices.py CELL.spice OUT.gds OUT.tcl
+usage: devices.py CELL.spice OUT.gds OUT.tcl [INSTANCE=PIECES ...]
+
+A MOS instance given as INSTANCE=PIECES is drawn as that many equal PCells in parallel,
+named INSTANCE_1 and on, which LVS merges back into the one instance of the netlist.
 """
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
@@ -15,6 +21,7 @@ MODELS = {
     "rsil": ("rsil", ["w", "l"], ["1", "2", "body"]),
     "cap_cmim": ("cmim", ["w", "l"], ["top", "bottom"]),
     "sg13_hv_nmos": ("nmosHV", ["w", "l", "ng"], ["d", "g", "s", "b"]),
+    "sg13_hv_pmos": ("pmosHV", ["w", "l", "ng"], ["d", "g", "s", "b"]),
     "ptap1": ("ptap1", ["w", "l"], ["sub"]),
 }
 
@@ -78,12 +85,34 @@ def read_netlist(path):
     return name, ports, devices
 
 
+def split(devices, pieces):
+    """Replace each MOS named in pieces by equal parallel copies, with w and ng divided."""
+    result = []
+    for instance, model, nodes, params in devices:
+        count = pieces.pop(instance, 1)
+        if count == 1:
+            result.append((instance, model, nodes, params))
+            continue
+        if not model.startswith("sg13_") or int(params.get("ng", 1)) % count:
+            raise ValueError(f"{instance}: cannot draw as {count} pieces")
+        part = dict(params, w="%gu" % round(number(params["w"]) * 1e6 / count, 4),
+                    ng=str(int(params["ng"]) // count))
+        result.extend((f"{instance}_{index}", model, nodes, part) for index in range(1, count + 1))
+    if pieces:
+        raise ValueError(f"no such instance to split: {' '.join(pieces)}")
+    return result
+
+
 def load_library():
     # imported here, so that the netlist reader runs without KLayout
     global pya
     import pya
     base = os.path.join(os.environ["KLAYOUT_PATH"], "python")
     sys.path[0:0] = [base, os.path.join(base, "pycell4klayout-api", "source", "python")]
+    # The library writes preprocessed modules under the temporary folder and deletes them, so
+    # two builds at once race for the same files. Each run gets a folder of its own.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="devices.")
+    atexit.register(shutil.rmtree, tempfile.tempdir, True)
     import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
     return pya.Library.library_by_name("SG13_dev")
 
@@ -125,7 +154,7 @@ def terminals(layout, cell, model):
     if model == "cap_cmim":
         return {"top": [("topmetal1", b) for b in shapes(layout, cell, "topmetal1")],
                 "bottom": [("metal5", b) for b in shapes(layout, cell, "metal5")]}
-    if model == "sg13_hv_nmos":
+    if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
         strips = sorted(shapes(layout, cell, "metal1"), key=lambda b: b.left)
         return {"s": [("metal1", b) for b in strips[0::2]],
                 "d": [("metal1", b) for b in strips[1::2]],
@@ -141,10 +170,17 @@ def tcl_box(box):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) < 3:
         raise SystemExit(__doc__)
-    netlist, gds, table = argv
+    netlist, gds, table = argv[:3]
     name, ports, devices = read_netlist(netlist)
+    pieces = {}
+    for word in argv[3:]:
+        instance, _, count = word.partition("=")
+        if not count.isdigit() or int(count) < 1:
+            raise SystemExit(f"bad split {word}")
+        pieces[instance] = int(count)
+    devices = split(devices, pieces)
     library = load_library()
 
     layout = pya.Layout()

@@ -2,7 +2,7 @@
 
 Fielna is a three-stage 135 to 160 GHz low-noise amplifier hard macro in IHP SG13G2. Each stage is an npn13G2 cascode, and the networks between the stages copy the response of a doubly-tuned transformer as a T-equivalent of lumped lines, with a series L-C tank resonant in band as the DC break. The stages are designed for the slow, hot device. A gain control in every stage steers part of the stage current past the common-base device, and an on-chip speed monitor sets it from the base current of a device at the stages' density, so that the gain holds over the kit's corners. A 4-bit bias trim, set once at production test from the supply current at 27 C, centres the stage current, and a servo holds the summed stage current against the trimmed DAC. A power-down input removes the bias in every transmit slot of a time-division radio. It runs from 1.9 to 2.1 V over -20 to 85 C.
 
-Every block is transistors. The stage cells are drawn in Magic where the results say so, and the rest is simulated from the schematic. The behavioural model is not built yet, and the rows still missed stand in signoff/pending.
+Every block is transistors. The bias cell is drawn in Magic and simulated from its extraction, while the stage cells are still simulated from their schematics. The behavioural model is not built yet, and the rows still missed stand in signoff/pending.
 
 ```
           MN1             MN3            MN4            MN5
@@ -68,9 +68,9 @@ make test   # the Python tests, then signoff run on every configuration in signo
 make layout # the drawn cells, into build/gds
 ```
 
-`make inductance` prints the estimated inductance of each drawn cell's returns and CB-base path, and `make images` redraws the pictures of the cells in doc/img.
+`make inductance` prints the estimated inductance of each stage cell's returns and CB-base path, and `make images` redraws the pictures of the cells in doc/img. `make crossings` runs each block's shortest bench at the crossed corners.
 
-`make stage` runs the one-stage S21 bench at the five corners and `make plots` redraws the datasheet's curves. Neither runs in CI.
+`make stage` runs the one-stage S21 bench at the five corners and `make plots` redraws the datasheet's curves. None of these runs in CI.
 
 ## Ports
 
