@@ -2,6 +2,10 @@
 * so its own stubs, decouplers, ground returns and CB-base path are all in the loop.
 .param code=8 full_loss=0
 
+* A 1 Tohm shunt on every node lets the operating point converge at slow_hot, where
+* gmin and source stepping failed on the servo's integrator. It moves mu by under 1e-4.
+.option method=gear rshunt=1e12
+
 * supply, reference, power-down and trim
 vcc vcc 0 {vdd}
 iref iref 0 {100u*iref_spread}
