@@ -333,12 +333,12 @@ xqmon cmon bmon emon gnd npn13G2 Nx=1
 xqmcas vcc vcas cmon gnd npn13G2 Nx=1
 * base current read by a weakly inverted diode, so that the emitter keeps its headroom
 xmop_b bmon bmon vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-* copy at 10 and then 20 a stage, 200 times the base current: the map's second value
+* copy at 10 and then 21.5 a stage, 215 times the base current: the map's second value
 xmop_k kb bmon vcc vcc sg13_hv_pmos w=100u l=2u ng=10 as=24.0p ad=24.0p ps=109.6u pd=109.6u
 xmon_k kb kb gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=40u l=4u ng=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u
-xmon_k2 g2 kb gnd gnd sg13_hv_nmos w=40u l=4u ng=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u
-xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=40u l=4u ng=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u
+xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=43u l=4u ng=1 as=10.32p ad=10.32p ps=43.96u pd=43.96u
+xmon_k2 g2 kb gnd gnd sg13_hv_nmos w=43u l=4u ng=1 as=10.32p ad=10.32p ps=43.96u pd=43.96u
+xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=43u l=4u ng=1 as=10.32p ad=10.32p ps=43.96u pd=43.96u
 
 * power-down
 * The copy DAC turns off with the mirror line and gate lines. The base-current reader
