@@ -8,15 +8,15 @@
 
 * MN1, 50 ohm to the noise match of stage 1, around the tank capacitor of cascode_in
 .subckt input_network rfin tank_a tank_b feed base gnd
-lin_a rfin lin_a_q 3.04p
-rin_a lin_a_q tank_a {3.04p*ohm_per_h}
+lin_a rfin lin_a_q 2.5p
+rin_a lin_a_q tank_a {2.5p*ohm_per_h}
 lin_b tank_b lin_b_q 5.09p
 rin_b lin_b_q node {5.09p*ohm_per_h}
 * The shunt stub ends as an RF choke, and the tank and lin_c make the noise match.
 lfeed node lfeed_q 2154.5p
 rfeed lfeed_q feed {2154.5p*ohm_per_h}
-lin_c node lin_c_q 48.0p
-rin_c lin_c_q base {48.0p*ohm_per_h}
+lin_c node lin_c_q 49.0p
+rin_c lin_c_q base {49.0p*ohm_per_h}
 cw node gnd 5f
 .ends input_network
 
