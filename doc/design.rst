@@ -27,6 +27,23 @@ The speed monitor in the bias cell reads the base current of an Nx = 1 npn13G2 h
 
 The method relies on the kit pairing low beta with low speed. A part whose beta and speed move apart is trimmed only as well as that pairing holds, and the grid shows that temperature does not follow it exactly. The plan's temperature input (a VBE) is not built yet.
 
+Crossings
+---------
+
+The map was chosen on a grid, and the sign-off corners pair slow HBTs with slow passives and a low supply. The crossed corners try the points in between, outside CI, with ``make crossings`` (configuration crossings/fielna.toml, which adds four corners to the amplifier's). Each runs the small-signal bench after the 27 C trim at both ends of the reference spread. The figures below are from that run on the drawn stage cells and the schematic bias cell.
+
+======================= ============================= ========= ========= ========= ===============
+Crossing                Corner                        S21 min   S11 max   NF max    S21 at 145 GHz
+                                                      (dB)      (dB)      (dB)      from typical (dB)
+======================= ============================= ========= ========= ========= ===============
+slow_cold_high          ss, wcs, 2.1 V, -20 C         17.85     -8.77     8.40      2.15
+fast_hot_low            ff, bcs, 1.9 V, 85 C          20.74     -7.82     7.47      0.63
+hbt_slow_passive_fast   tt MOS, HBT wcs, R and C bcs  20.06     -9.98     9.48      0.84
+hbt_fast_passive_slow   tt MOS, HBT bcs, R and C wcs  22.31     -7.15     6.57      2.09
+======================= ============================= ========= ========= ========= ===============
+
+Every crossing holds S21, S11 and the spread. The noise figure misses at the slow HBT with fast passives, for the reason that nf_band misses at slow_hot (the slow device's first stage), and the case is listed in signoff/pending.
+
 Bias and trim
 -------------
 
