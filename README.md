@@ -2,7 +2,7 @@
 
 Fielna is a three-stage 135 to 160 GHz low-noise amplifier hard macro in IHP SG13G2. Each stage is an npn13G2 cascode, and the networks between the stages copy the response of a doubly-tuned transformer as a T-equivalent of lumped lines, with a series L-C tank resonant in band as the DC break. The stages are designed for the slow, hot device. A gain control in every stage steers part of the stage current past the common-base device, and an on-chip speed monitor sets it from the base current of a device at the stages' density, so that the gain holds over the kit's corners. A 4-bit bias trim, set once at production test from the supply current at 27 C, centres the stage current, and a servo holds the summed stage current against the trimmed DAC. A power-down input removes the bias in every transmit slot of a time-division radio. It runs from 1.9 to 2.1 V over -20 to 85 C.
 
-Every block is transistors. The bias cell is drawn in Magic and simulated from its extraction, while the stage cells are still simulated from their schematics. The behavioural model is not built yet, and the rows still missed stand in signoff/pending.
+Every block is transistors. All three leaf cells are drawn in Magic, DRC-clean and LVS-matched, each with a configuration of its own. The amplifier's runs simulate the two stage cells from their extraction and the bias cell from its schematic, because the bias cell's extraction does not yet hold the base-current buffer loop stable. Signoff therefore labels every row of the amplifier "on the schematic", since one of its cells is. The behavioural model is not built yet, and the rows still missed stand in signoff/pending.
 
 ```
           MN1             MN3            MN4            MN5
@@ -94,5 +94,6 @@ make layout # the drawn cells, into build/gds
 | fielna/ | the trim procedure and the measurements that the benches use (Python) |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted circuit and layout faults in tests/faults/ |
 | signoff/ | the configurations (the whole amplifier, and one for each drawn cell), the locked limits and the pending list |
+| crossings/ | the configuration of the crossed corners, run outside CI by `make crossings` |
 | doc/ | datasheet, design notes, design review and design failures |
 | tools/ | the generators of the README's results table and the datasheet's curves |
