@@ -1,9 +1,9 @@
 Fielna datasheet
 ================
 
-Fielna is a three-stage cascode low-noise amplifier for 135 to 160 GHz in IHP SG13G2, with a 4-bit production bias trim and a power-down input. It is delivered as a hard macro with 50 ohm RF ports.
+Fielna is a three-stage cascode low-noise amplifier for 135 to 160 GHz in IHP SG13G2, with a 4-bit production bias trim, a summed-current servo, an on-chip speed monitor that sets a gain control in every stage, and a power-down input. It is delivered as a hard macro with 50 ohm RF ports.
 
-Every figure on this page is from the schematic (the transistor netlists with estimated wire loads and lumped inductances), from runs made before the bias cell was drawn. None is from an extracted layout or from the behavioural model, which is not built yet. Each table names the run that made it.
+All three leaf cells are drawn. In the figures below the two stage cells are simulated from their Magic extraction (capacitance only), with the ground returns and CB-base paths as lumped inductors estimated from the drawn cells, and the bias cell from its schematic. Signoff labels such rows "on the schematic", because one cell is. No figure is from the behavioural model, which is not built yet. Each table names the run that made it.
 
 Operating conditions
 --------------------
@@ -27,7 +27,7 @@ The corners are tt (2.0 V, 27 C), slow_cold and slow_hot (ss MOS, wcs resistors,
 Performance
 -----------
 
-The figures below are from the CI run (``.ci/run``, which calls ``signoff run signoff/fielna.toml``) on a clean clone of commit 684af70, on the schematic. "Typical" is the tt corner with the nominal reference. "Worst" is the worst over the five corners and both ends of the reference spread, after trim.
+The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` on every configuration in signoff/) on a clean clone of commit dcecfcf. "Typical" is the tt corner with the reference at 0.85 and 1.15 of nominal. "Worst" is the worst over the five corners and both ends of the reference spread, after the trim that the tester would pick at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -39,78 +39,83 @@ The figures below are from the CI run (``.ci/run``, which calls ``signoff run si
      - Status
    * - S21, 135 to 160 GHz, after trim
      - at least 17 dB
-     - 18.4 dB
-     - 1.35 dB (slow_hot)
-     - missed at slow_cold and slow_hot
-   * - S21, 10 mismatch samples at typical, after trim
+     - 20.46 dB
+     - 16.03 dB (slow_hot)
+     - missed at slow_hot, met at the other four corners
+   * - S21, mismatch samples at both ends of the reference spread
      - at least 17 dB
-     - 17.01 to 18.90 dB
-     - 17.01 dB
-     - met
+     - 
+     - 
+     - one sample at the low end cannot be trimmed (see signoff/pending)
    * - Noise figure, 135 to 160 GHz, 290 K source
      - at most 8.5 dB
-     - 8.21 dB
-     - 14.9 dB (slow_hot)
-     - missed at slow_cold and slow_hot
+     - 7.65 dB
+     - 11.66 dB (slow_hot)
+     - missed at slow_hot, 8.50 dB at slow_cold
    * - S11, 135 to 160 GHz
      - at most -7 dB
-     - -7.83 dB
-     - -6.08 dB (fast_cold)
-     - missed at fast_cold
+     - -8.15 dB
+     - -7.08 dB (fast_cold)
+     - met
    * - S21 at 145 GHz against typical, after trim
      - at most 2.5 dB
-     - 0.10 dB
-     - 12.1 dB (slow_hot)
-     - missed at every corner but tt
+     - 0.12 dB
+     - 2.29 dB (slow_cold)
+     - met
    * - S21 at 145 GHz against typical, before trim (reported)
      - none
-     - 0.76 dB
-     - 12.4 dB (slow_hot)
+     - 1.08 dB
+     - 3.17 dB (fast_cold)
      - reported
-   * - Transient gain at 145 GHz after power-down release, after trim
+   * - Transient gain at 145 GHz, tone from 200 ns after power-down release
      - at least 17 dB
-     - 18.2 dB
-     - 5.0 dB (slow_hot)
-     - met at tt, missed at the slow corners
-   * - mu of each stage, 1 to 300 GHz, every trim code
+     - 13.88 dB
+     - -2.14 dB (slow_hot)
+     - missed at every corner, because of the slow wake-up
+   * - mu of each stage, 1 to 300 GHz, every trim code, G set and at its largest loss
      - above 1
-     - 1.010
-     - 1.008 (fast_cold)
+     - 1.014
+     - 1.010 (fast_cold)
      - met
-   * - Supply current within 5 % of final after PD falls
+   * - The same with every return and CB-base path 1.5 times its estimate
+     - above 1
+     - 0.992
+     - 0.968 (fast_hot)
+     - missed at tt and fast_hot (stage 1, G set)
+   * - Supply current within 5 % of final after power-down release
      - at most 200 ns
-     - 83.9 ns
-     - 93.4 ns (slow_cold)
-     - met
+     - 
+     - 629 ns (fast_cold)
+     - missed; still drifting 1 us after release at tt, slow_cold and slow_hot
    * - Supply current in power-down, 85 C, 2.1 V
      - at most 5 uA
-     - 0.8 nA
-     - 2.6 nA (fast_hot)
+     - 0.11 uA
+     - 0.17 uA (slow_cold process at 85 C and 2.1 V)
      - met
    * - DC power
      - at most 90 mW
-     - 45.6 mW
+     - 44.2 mW
      - 
      - met
    * - CB device VCE at 2.1 V
      - at most 1.5 V
-     - 1.08 V
-     - 1.12 V (slow_cold)
+     - 0.90 V
+     - 0.98 V (slow_hot)
      - met
    * - Base-current buffer phase margin
      - at least 45 deg
-     - 75.5 deg
-     - 70.5 deg (fast_cold)
+     - 72.7 deg
+     - 54.2 deg (fast_cold)
      - met
    * - Trim step, largest, of mid-scale
      - at most 3 %
-     - 2.73 %
-     - 2.80 % (20 mismatch samples)
+     - 2.70 %
+     - 2.83 % (20 mismatch samples)
      - met
    * - Trim span below and above mid-scale
      - at least 20 %
-     - 20.4 % and 20.3 %
-     - 20.4 % (slow_hot) and 20.3 % (fast_hot)
+     - 20.2 % and 20.2 %
+     - 20.1 % and 20.1 % (slow_hot)
      - met
    * - Model S21 against the transistors
      - at most 1 dB
@@ -118,9 +123,8 @@ The figures below are from the CI run (``.ci/run``, which calls ``signoff run si
      - 
      - model not built
 
-The one-stage bench (``make stage``, outside CI, stage 2 between its networks with 50 ohm ports, at the nominal reference and code 8) gives S21 at 145 GHz of 2.76 dB at tt, 1.33 dB at slow_cold, -1.30 dB at slow_hot, 3.46 dB at fast_hot and 5.27 dB at fast_cold, a spread of 6.6 dB against the 0.7 dB that the plan budgeted for one stage.
-
-At typical and code 8 the three stages draw 19.8 mA and the bias 3.05 mA, and each stage carries 1.009 times four times the replica current (``signoff sim signoff/fielna.toml headroom --corner tt --at vdd=2.0``). At slow_cold, 1.9 V and code 15 the CE devices keep at least 0.74 V of VCE, the CB devices see at most 1.12 V, the DAC units keep 0.93 V of VSD, about 0.6 V above saturation, and VCAS sits 0.19 V below VCC (``signoff sim signoff/fielna.toml headroom --corner slow_cold --at vdd=1.9``).
+The amplify bench took 114 to 152 s of CPU time a corner in that run. The crossed corners (``make crossings``, outside CI) are given in the design notes: every one holds S21, S11 and the spread, and the noise figure misses (9.47 dB) where slow HBTs meet fast resistors and capacitors.
+At typical, 2.1 V and code 8 the three stages draw 20.19 mA and the bias cell 2.10 mA, and the servo holds the summed stage current at 1.0000 times its target (``headroom`` in the CI run above). At 1.9 V and code 15 the CE devices keep at least 0.91 V of VCE and the DAC units 0.62 V of VSD at slow_cold, and the CE collector-base junction is forward biased by at most 0.051 V at slow_cold and 0.023 V at slow_hot (the same run). VCAS sits about 0.1 V below VCC.
 
 Curves
 ------
@@ -140,15 +144,20 @@ Curves
 Production trim
 ---------------
 
-The tester measures the DC supply current at 27 C and 2.0 V at each trim code 0 to 15 and runs ``python3 -m fielna.trim READINGS --target AMPS``, where READINGS holds one ``code amps`` line a code. The target is 22.53 mA, the supply current of the typical part at mid-scale (the mean of codes 7 and 8), from the trim sweep of the sparam bench at typical. The procedure prints the code nearest the target, and ties go to the lower code. It prints no code and exits non-zero when a reading is missing, duplicated or unreadable, when the readings do not rise by at least half the mean step from one code to the next, or when the target lies more than half a step outside them. The code is then fused into trim0 to trim3.
+The tester measures the DC supply current at 27 C and 2.0 V at each trim code 0 to 15 and runs ``python3 -m fielna.trim READINGS --target AMPS``, where READINGS holds one ``code amps`` line a code. The target is 21.92 mA, the supply current of the nominal typical part with no mismatch draw at mid-scale (the mean of codes 7 and 8), from the trim sweep of the sparam bench in the CI run above. Every part is trimmed against this one figure. The procedure prints the code nearest the target, and ties go to the lower code. It prints no code and exits non-zero when a reading is missing, duplicated or unreadable, when the readings do not rise by at least half the mean step from one code to the next, or when the target lies more than half a step outside them. The code is then fused into trim0 to trim3.
+
+Gain control and speed monitor
+------------------------------
+
+The supply-current trim sets the stage current and cannot see device speed, so a gain control in every stage takes the excess gain out at the faster corners. It steers part of each stage's current past the common-base device into the supply, so the supply current, and with it the trim, does not depend on its setting. An on-chip monitor sets it from the base current of a device held at the replica's density, under a cascode at about a stage device's VCE. The monitor's currents come from a copy of the trim DAC, so they follow the trimmed current. The method relies on the kit pairing low current gain with low speed: a part whose beta and speed move apart is corrected only as well as that pairing holds. The monitor reads base current alone (its temperature input is not built), and on a grid of HBT corner and temperature it leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low.
 
 Known limitations
 -----------------
 
-- Gain follows the HBT corner much more than the trim can correct. After trim, S21 at 145 GHz is 12.1 dB below typical at slow_hot and 8.3 dB above it at fast_cold. At slow_hot the stage device's fT falls from 333 to 240 GHz and its fmax from 414 to 262 GHz, which costs about 4 dB a stage, and more current does not help because the stages already sit at the peak of fT. The trim sets current density at 27 C and cannot see device speed.
-- Noise figure exceeds 8.5 dB at the slow corners, and S11 exceeds -7 dB at fast_cold.
-- On wake-up the supply current rises about 35 ns after PD falls and overshoots to about 40 mA for some 20 ns before it settles at 22.8 mA (typical). The supply must carry that pulse in every receive slot.
-- The bias draws about 3.05 mA against a budget of about 2 mA.
-- Every bench feeds IREF flat over temperature, and no PTAT share is built.
-- The summed stage current spreads by about 11.5 % sigma over the kit's HBT mismatch, and the trim range covers this with little margin at the ends of the reference spread.
-- The figures here predate the layout of the bias cell, and the behavioural model is not built yet.
+- The supply current settles 0.5 to 0.9 us after power-down release instead of within 200 ns, because the servo restarts far from its running point. A radio must allow about 1 us before the first receive symbol. This is the largest open item.
+- S21 at slow_hot is 16.0 dB at 160 GHz (17 dB needed) and the noise figure at slow_hot is 11.7 dB (8.5 dB needed). The slow, hot device's first stage alone has a noise figure of at least 7.4 dB at 145 GHz.
+- The gain control does not rest at its largest loss on wake-up: for about 30 ns after release it is off.
+- With every return 1.5 times its estimate, stage 1 is not unconditionally stable at tt and fast_hot (mu 0.99 and 0.97).
+- One mismatch sample in ten at the low end of the reference spread cannot be trimmed to the target.
+- The bias cell's extraction does not yet hold the base-current buffer loop stable, so the amplifier's figures use the bias schematic.
+- The behavioural model is not built yet.

@@ -25,7 +25,7 @@ With the emitter, the feed decoupler and the supply decoupler of a stage all ret
 Fix: each stage cell brings out three RF ground pins (emitter and CB-base decoupler, base-feed decoupler, supply decoupler and load), each with its own return inductance in the top netlist. A few ohms of rsil in each supply feed damp what remains of the resonance.
 
 The CB-base decoupler on the emitter's return made gain follow device speed
--------------------------------------------------------------------------
+---------------------------------------------------------------------------
 
 With the CB-base decoupler and the CE emitter on one 10 pH return, the return coupled the CB base to the emitter. A bare stage showed S12 of -18 dB and an MSG of 11.2 dB at 145 GHz, the chain was not unconditionally stable at fast_cold (mu 0.37 at 148 GHz) and S21 at typical reached only 17.3 dB after a retune for gain.
 
@@ -166,21 +166,46 @@ The trimmed S21 spread, try by try
 
 The row asks S21 at 145 GHz within 2.5 dB of the trimmed typical value at every corner and both ends of the reference spread. Each try below gives the distance from typical at 0.85 and 1.15 of the nominal reference, in dB, from ``signoff sim signoff/fielna.toml sparam --corner CORNER --samples 0`` on the commit named.
 
-============================================== ========== ========== ========== ========== ==========
-Try                                            tt         slow_cold  slow_hot   fast_hot   fast_cold
-============================================== ========== ========== ========== ========== ==========
-1: monitor on the first-cut bias, one push for  0.45, 0.08 1.71, 2.12 0.01, 0.67 1.48, 0.03 4.55, 1.31
-all stages, Nx = 2 steering (a753240)
-2: servo and two-VBE VCAS, Nx = 4 steering in  0.13, 0.15 1.34, 1.33 0.09, 0.10 1.47, 1.75 0.94, 1.29
-stages 2 and 3, stage 1 at 0.4 of the push
-3: networks retuned with the monitor in the     0.12, 0.14 1.70, 1.70 0.74, 0.74 0.72, 0.98 1.29, 1.00
-loop over five corners (1b5027b)
-4: drawn stage cells (extracted) and drawn      0.11, 0.12 2.26, 2.28 0.15, 0.14 0.04, 0.28 2.66, 2.43
-returns, networks retuned on them
-5: as 4, base-current gain of the map 215       see the datasheet
-instead of 200
-============================================== ========== ========== ========== ========== ==========
+.. list-table::
+   :header-rows: 1
 
-Tries 1 to 3 are on the schematic. Try 1 missed at fast_cold, because the monitor's emitter sink ran out of headroom at 1.9 V and the push out of headroom near VCC (see the notes above). Tries 2 and 3 met the row. Try 4 missed at fast_cold by 0.16 dB. The extracted midpoint carries 8.7 to 10.5 fF against the 5 fF estimate, and the drawn supply-decoupler return is 1 pH against the 10 pH the networks had been tuned with, so the networks were retuned, and the map, chosen on the grid, then left the fast, cold device high. In try 5 the map's base-current gain was raised, so that G takes less out at the typical and slow points, which brings the fast and slow corners closer to typical (scratch chain runs gave 2.19 dB at fast_cold and 2.28 dB at slow_cold).
+   * - Try
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - 1: monitor on the first-cut bias, one push for all stages, Nx = 2 steering (a753240)
+     - 0.45, 0.08
+     - 1.71, 2.12
+     - 0.01, 0.67
+     - 1.48, 0.03
+     - 4.55, 1.31
+   * - 2: servo and two-VBE VCAS, Nx = 4 steering in stages 2 and 3, stage 1 at 0.4 of the push
+     - 0.13, 0.15
+     - 1.34, 1.33
+     - 0.09, 0.10
+     - 1.47, 1.75
+     - 0.94, 1.29
+   * - 3: networks retuned with the monitor in the loop over five corners (1b5027b)
+     - 0.12, 0.14
+     - 1.70, 1.70
+     - 0.74, 0.74
+     - 0.72, 0.98
+     - 1.29, 1.00
+   * - 4: drawn stage cells (extracted) and drawn returns, networks retuned on them
+     - 0.11, 0.12
+     - 2.26, 2.28
+     - 0.15, 0.14
+     - 0.04, 0.28
+     - 2.66, 2.43
+   * - 5: as 4, base-current gain of the map 215 instead of 200 (dcecfcf, CI run)
+     - 0.11, 0.12
+     - 2.27, 2.29
+     - 0.84, 0.83
+     - 0.11, 0.35
+     - 2.20, 1.97
+
+Tries 1 to 3 are on the schematic, and tries 4 and 5 on the extracted stage cells. Try 1 missed at fast_cold, because the monitor's emitter sink ran out of headroom at 1.9 V and the push out of headroom near VCC (see the notes above). Tries 2 and 3 met the row. Try 4 missed at fast_cold by 0.16 dB. The extracted midpoint carries 8.7 to 10.5 fF against the 5 fF estimate, and the drawn supply-decoupler return is 1 pH against the 10 pH the networks had been tuned with, so the networks were retuned, and the map, chosen on the grid, then left the fast, cold device high. In try 5 the map's base-current gain was raised, so that G takes less out at the typical and slow points, which brings the fast and slow corners closer to typical, and the row is met (2.29 dB at slow_cold). Try 5 is from the CI run of dcecfcf, with the stage cells extracted and the bias cell on its schematic.
 
 What limits the row is the monitor's map at -20 C. On the grid of HBT corner and temperature, reading base current alone leaves the fast device high and the slow device low at -20 C, by 2 to 3 dB on the drawn cells. A temperature input, which the plan gives the monitor, is the fix that is not built yet.
