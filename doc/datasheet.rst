@@ -131,15 +131,15 @@ Curves
 
 .. figure:: img/band.png
 
-   S-parameters and noise figure at typical after trim (``make plots``, schematic).
+   S-parameters and noise figure at typical after trim (``make plots`` on commit dcecfcf, stage cells extracted, bias cell schematic).
 
 .. figure:: img/trim.png
 
-   Summed stage current against trim code at typical (``make plots``, schematic).
+   Summed stage current against trim code at typical (the same run).
 
 .. figure:: img/wake.png
 
-   Supply current after power-down is released at typical (``make plots``, schematic).
+   Supply current and the stage 2 steer offset after power-down is released at typical (the same run). The current sits near 10 mA until the servo has slewed, which is the missed wake row.
 
 Production trim
 ---------------

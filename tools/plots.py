@@ -31,7 +31,7 @@ def band_plot(run, out):
     ax.axhline(8.5, color="grey", lw=0.8, ls="-.")
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("dB")
-    ax.set_title(f"Typical corner, trim code {code}, schematic")
+    ax.set_title(f"Typical corner, trim code {code}, stage cells extracted, bias cell schematic", fontsize=10)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8, ncol=2)
     fig.tight_layout()
@@ -44,19 +44,24 @@ def trim_plot(run, out):
     ax.plot(np.arange(16), np.abs(current) * 1e3, "o-")
     ax.set_xlabel("trim code")
     ax.set_ylabel("stage current (mA)")
-    ax.set_title("Summed stage current against trim code, typical, schematic")
+    ax.set_title("Summed stage current against trim code, typical, stage cells extracted, bias cell schematic", fontsize=10)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
 
 
 def wake_plot(run, out):
-    time, (supply, pd) = read_wrdata(Path(run) / "wake.txt", 2)
+    time, (supply, pd, offset) = read_wrdata(Path(run) / "wake.txt", 3)
+    # release: the first fall of PD through half its high level
+    high = int(np.argmax(pd > 0.5 * pd.max()))
+    release = time[high + int(np.argmax(pd[high:] < 0.5 * pd.max()))]
+    shown = time > release - 50e-9
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    ax.plot(time * 1e9, supply * 1e3, label="supply current (mA)")
-    ax.plot(time * 1e9, pd * 10, label="PD (V x 10)")
-    ax.set_xlabel("time (ns)")
-    ax.set_title("Wake-up from power-down, typical, schematic")
+    ax.plot((time[shown] - release) * 1e9, supply[shown] * 1e3, label="supply current (mA)")
+    ax.plot((time[shown] - release) * 1e9, pd[shown] * 10, label="PD (V x 10)")
+    ax.plot((time[shown] - release) * 1e9, offset[shown] * 100, label="stage 2 steer offset (V x 100)")
+    ax.set_xlabel("time after PD release (ns)")
+    ax.set_title("Wake-up from power-down, typical")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
