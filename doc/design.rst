@@ -19,7 +19,7 @@ Gain over corners
 
 The kit's HBT corners move a stage's available gain far more than any bias current can. At the stage's 6.5 mA an Nx = 4 cascode holds about 18 dB of MAG at 145 GHz at typical and only 11.5 dB with wcs devices at 85 C, and at fast_cold it is only conditionally stable. So the stages are designed for the slow, hot device, and a gain control G in every stage takes the excess out at the faster corners.
 
-For slow_hot the returns and the CB-base path are drawn as short as the cells allow (see "Layout"), the CB base has 3.4 ohm of rsil in series, and no fixed load resistor sits at the collector. The networks were retuned with slow_hot as the design corner, first for gain with G off, then with the monitor in the loop over five corners at once (tt, slow_hot, slow_cold, fast_hot and fast_cold, trimmed as a tester would), weighing the band minimum of S21, S11 and the noise figure at typical and slow_cold, and the spread of S21 at 145 GHz.
+For slow_hot the returns and the CB-base path are drawn as short as the cells allow (see "Layout"), the CB base has 3.4 ohm of rsil in series, and no fixed load resistor sits at the collector. The networks were retuned with slow_hot as the design corner, first for gain with G off, then with the monitor in the loop over five corners at once, and last on the extracted stage cells with the drawn returns (tt, slow_hot, slow_cold, fast_hot and fast_cold, trimmed as a tester would), weighing the band minimum of S21, S11 and the noise figure at typical and slow_cold, and the spread of S21 at 145 GHz.
 
 G is an npn13G2 beside the CB device whose emitter shares the midpoint. When its base rises above VCAS it steers part of the CE current into the stage's supply node, so the CB device and the load see less of the signal while the supply current stays the same. The trim, which reads supply current, is therefore blind to G. The midpoint is a node of a few ohms, so G costs little when off (about 0.5 dB a stage at slow_hot for Nx = 2). Its base is decoupled and damped like the CB base, and 10 kohm of rppd inside the cell tie it to VCAS. Stages 2 and 3 steer with Nx = 4, so that the offset they need above VCAS stays under about 50 mV (VCAS sits only 0.09 to 0.13 V below VCC). Stage 1 steers with Nx = 1 and gets 0.4 of the monitor's push, because lower gain in stage 1 lets the later stages' noise through.
 
@@ -122,7 +122,7 @@ tank_b     5              3.8              3.9
 
 Mid carries twice its estimate. In the stage 2 and 3 cell 3.1 fF of it is to the substrate, 2.6 fF to the emitter plate (gnd_rf), 1.2 fF to out, and 1.0 fF each to the CB base and the G base. The cell drawn before G was added gave mid 6.7 fF, so the bridge and the G emitter add about 3.8 fF. The collector itself carries less than its estimate, because the load DC block is gone.
 
-With the return values of the top netlist held as they were before the layout (scratch runs, stages extracted), the band minimum S21 at typical is 16.9 dB against 18.0 dB on the schematic with the estimates, so the extraction costs about 1 dB. The drawn returns (below) cost far more. With them the band minimum S21 at typical is 11.3 dB extracted and 12.8 dB on the schematic with the estimates. Most of it is the supply decoupler's return, which falls from the 10 pH that the networks were tuned with to 1 pH. With only that return put back to 10 pH the schematic gives 17.4 dB. The networks have not been retuned to the drawn cells yet.
+With the return values of the top netlist held as they were before the layout (scratch runs, stages extracted), the band minimum S21 at typical is 16.9 dB against 18.0 dB on the schematic with the estimates, so the extraction costs about 1 dB. The drawn returns (below) cost far more. With them the band minimum S21 at typical is 11.3 dB extracted and 12.8 dB on the schematic with the estimates. Most of it is the supply decoupler's return, which falls from the 10 pH that the networks were tuned with to 1 pH. With only that return put back to 10 pH the schematic gives 17.4 dB. The networks were then retuned on the extracted cells with the drawn returns and the monitor in the loop (see Gain over corners), and the band minimum S21 at typical is 20.46 dB in the CI run of dcecfcf.
 
 Return and CB-base inductance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
