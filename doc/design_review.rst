@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit was drawn, by reading it against the specification and working concrete cases by hand. Nothing was simulated in either review. The first review's eleven findings were fixed in the plan before the first circuit. The second review raised four cases, which were checked against the first circuits. The table keeps each failing case, how serious it is, what was done, and the bench or test that now covers it.
+The plan was reviewed twice before any circuit was drawn, and once more after its revision, by reading it against the specification and working concrete cases by hand. Nothing was simulated in the reviews. The first review's eleven findings were fixed in the plan before the first circuit. The second review raised four cases, which were checked against the first circuits. The table keeps each failing case, how serious it is, what was done, and the bench or test that now covers it.
 
 Severity is *serious* where the case would miss a binding row or stop the amplifier working in some part, and *moderate* where it would mislead a bench or a budget.
 
@@ -40,8 +40,8 @@ First review
    * - 5
      - With gain set by device speed, slow_hot and fast_cold move S21 at 145 GHz by about -8 and +9 dB over three stages at trimmed current.
      - serious
-     - Not fixed. Stages 2 and 3 were to take most of their gain from gm times a resistive load R_L, but an R_L low enough to set the gain left each stage about 6 dB of MAG with the estimated parasitics, so R_L is now only a stability load. After trim, S21 at 145 GHz is 12.1 dB below typical at slow_hot and 8.3 dB above it at fast_cold. The architecture must change before layout.
-     - ``stage`` bench (one stage's S21 at 145 GHz: 6.6 dB spread over the five corners); rows ``s21_trimmed_spread`` and ``s21_untrimmed_spread`` at both reference ends; listed in signoff/pending.
+     - The resistive-load fix did not work (an R_L low enough to set the gain left each stage about 6 dB of MAG). The stages are now designed for the slow, hot device, and a gain control in every stage, set by an on-chip speed monitor, takes the excess out at the faster corners (design notes, "Gain over corners").
+     - Rows ``s21_trimmed_spread`` (met, 2.29 dB at worst in the CI run of dcecfcf) and ``s21_untrimmed_spread`` at both reference ends.
    * - 6
      - With 29 fixed units no code gives 36.5 units, so a single mid-scale code gives 18.9 % up or 19.4 % down.
      - moderate
@@ -51,7 +51,7 @@ First review
      - Magic extracts no inductance, so a stability bench on extracted cells is blind to the CB-base and ground-return inductance that sets mu near 300 GHz.
      - moderate
      - CB-base and ground-return inductances stay in the top netlist as lumped elements, and stages 2 and 3 have rppd in series with the CB base.
-     - Row ``stability`` at every corner and code. A scratch copy with every return, CB-base path and supply feed at 1.5 times its estimate gives mu_min 1.011 at tt but 0.50 at fast_cold (stage 1, code 15), so the margin against the estimates is not there yet; listed in signoff/pending.
+     - Row ``stability`` at every corner and code, and the project row ``stability_inductance_margin`` with every return and CB-base path 1.5 times its drawn estimate, which misses at tt and fast_hot (0.992 and 0.968) and is listed in signoff/pending.
    * - 8
      - With IREF missing every reading ties, and code 0 is returned as a success. With the reference 22 % low, code 15 reads 0.94 of target and is returned.
      - moderate
@@ -93,18 +93,18 @@ Second review
    * - A2
      - With the stage current set by HBT area matching, the replica's 10 % draw and the stages' 5.8 % average give about 11.5 % sigma on the total. With the reference 15 % low, more than a third of parts cannot reach the target within the trim range, and the trim returns no code.
      - serious
-     - Not fixed. Emitter degeneration was tried and dropped, because 12.6 ohm of R_E only took the spread from 10 % to 4.8 % a device and cost about 4 dB of gain (see the failure notes). The fix is to regulate the summed stage current against the DAC current. It is not built yet.
-     - Row ``s21_band_mismatch`` (10 samples, each trimmed, where a sample the trim cannot reach fails its run); listed in signoff/pending.
+     - A summed-current servo holds the stages' current against the trimmed DAC (residual about 1.4 % sigma). Emitter degeneration was tried first and dropped (see the failure notes).
+     - Row ``s21_band_mismatch`` (10 samples at each end of the reference spread, each trimmed); one sample at the low end still cannot be trimmed and is listed in signoff/pending.
    * - A3
      - R_L tracks the slow HBT only while resistors and HBTs are slow together. With HBT wcs and resistors bcs the two R_L-loaded stages lose nearly 5 dB.
      - serious
-     - See the datasheet for the one-stage S21 at the crossed corners.
-     - ``stage`` bench run outside CI at the crossed corners; listed in signoff/pending until a crossed corner is a row.
+     - Gain no longer rests on R_L. The crossed corners, with HBTs and passives on opposite sides, are run by ``make crossings``.
+     - ``make crossings`` outside CI (design notes, "Crossings"): every crossing holds S21, S11 and the spread; the noise figure at slow HBTs with fast passives is listed in signoff/pending.
    * - A4
      - The plan relies on a PTAT share of the bias to hold gm over temperature, but no block generates one. A bench IREF with a slope would hide this.
      - serious
-     - Every bench feeds IREF flat over temperature, and the port table says so. The PTAT generator is not built yet.
-     - Rows ``s21_trimmed_spread`` at slow_hot and fast_hot; listed in signoff/pending.
+     - Every bench feeds IREF flat over temperature, and the port table says so. The revised plan drops the PTAT share, because the speed monitor covers temperature; the monitor's own temperature input is not built yet.
+     - Rows ``s21_trimmed_spread`` at slow_hot and fast_hot (met); listed in signoff/pending as the monitor's missing temperature input.
 
 Review of the revised plan
 --------------------------
@@ -129,7 +129,7 @@ After the first landing the plan was revised (stages for the slow device, gain c
      - A 10 pH estimate on every emitter return is heavy degeneration at 145 GHz. Moving it to 4 pH gave 2.1 dB at typical.
      - moderate
      - Every return and CB-base path is estimated from the drawn cells, and stability must hold with all of them 1.5 times higher.
-     - Project row ``stability_inductance_margin`` at every corner (bench ``stability_margin``); ``make inductance``.
+     - Project row ``stability_inductance_margin`` at every corner (bench ``stability_margin``), missed at tt and fast_hot and listed in signoff/pending; ``make inductance``.
    * - 14
      - The plan text still described the regenerative buffer.
      - serious (text only)
@@ -138,7 +138,7 @@ After the first landing the plan was revised (stages for the slow device, gain c
    * - 15
      - One slope of gain against base current misses the corners by about 4 dB, and slow_cold and 85 C at typical do not even fall in order.
      - serious
-     - The monitor's map is designed on a grid of HBT corner and temperature, never on the sign-off corners. The monitor built so far reads base current alone, without the temperature input, and the grid leaves about 1 dB high at bcs and -20 C and 1.7 dB low at wcs and -20 C.
+     - The monitor's map is designed on a grid of HBT corner and temperature, never on the sign-off corners. The monitor built so far reads base current alone, without the temperature input, and on the drawn stages the grid leaves about 3 dB high at bcs and -20 C and 2.7 dB low at wcs and -20 C.
      - Row ``s21_trimmed_spread`` at every corner and both reference ends; ``make crossings`` on points the map was not designed on.
    * - 16
      - Two VBEs need about 1.85 V at -20 C, so a plain two-diode VCAS leaves no room at 1.9 V.
