@@ -3,6 +3,19 @@
 set gap 1.0
 set margin 3.0
 
+# A base resistor, centred over its device's base just above the device and strapped
+# to it on metal1. Returns the resistor's outline, the base, the resistor's far end and
+# the pad over that end, which reaches 1 um past the resistor.
+proc base_resistor {device resistor} {
+    set body [dict get $::devices $resistor outline]
+    set base [term $device b]
+    set x [expr {[middle_x $base] - ([right $body] + [left $body]) / 2.0}]
+    set placed [place $resistor $x [expr {[top [outline $device]] + 0.4}]]
+    fill metal1 [list [left $base] [bottom $base] [right $base] [top [term $resistor 1]]]
+    set far [term $resistor 2]
+    return [list $placed $base $far [list [left $far] [bottom $far] [right $far] [expr {[top $placed] + 1.0}]]]
+}
+
 proc draw_stage {} {
     global gap margin
 
@@ -53,22 +66,12 @@ proc draw_stage {} {
     pin out metal6 $out_stack
 
     # CB base to R_CB, then R_CB to the cbb pad under the CB-base decoupler
-    set rcb_x [expr {[middle_x [term xqcb b]] - ([right [dict get $::devices xrcb outline]] + [left [dict get $::devices xrcb outline]]) / 2.0}]
-    set rcb [place xrcb $rcb_x [expr {[top $cb] + 0.4}]]
-    set cb_base [term xqcb b]
-    fill metal1 [list [left $cb_base] [bottom $cb_base] [right $cb_base] [top [term xrcb 1]]]
-    set cbb_end [term xrcb 2]
-    set cbb [list [left $cbb_end] [bottom $cbb_end] [right $cbb_end] [expr {[top $rcb] + 1.0}]]
+    lassign [base_resistor xqcb xrcb] rcb cb_base cbb_end cbb
     stack $cbb metal1 metal5
     pin cbb metal5 [list [expr {[left $cbb] - 1.0}] [bottom $cbb] [left $cbb] [top $cbb]]
 
     # G base to its series resistor in the same way, the far end stacked up as vgain
-    set rsteer_x [expr {[middle_x [term xqg b]] - ([right [dict get $::devices xrsteer outline]] + [left [dict get $::devices xrsteer outline]]) / 2.0}]
-    set rsteer [place xrsteer $rsteer_x [expr {[top $qg] + 0.4}]]
-    set g_base [term xqg b]
-    fill metal1 [list [left $g_base] [bottom $g_base] [right $g_base] [top [term xrsteer 1]]]
-    set vgain_end [term xrsteer 2]
-    set vgain_pad [list [left $vgain_end] [bottom $vgain_end] [right $vgain_end] [expr {[top $rsteer] + 1.0}]]
+    lassign [base_resistor xqg xrsteer] rsteer g_base vgain_end vgain_pad
     stack $vgain_pad metal1 metal6
 
     # the two base decouplers side by side, bottom plates joined under the one gnd_cb pin
