@@ -57,9 +57,9 @@ The servo loop is measured by its own bench (servo_loop), broken in the stages' 
 
 After power-down the servo output is tied to its balance point for about 25 ns, and after power-on for about 100 ns, so that it does not wind up while the inner loop brings the stages up. During the hold two more NMOS copies pull the DAC line and the error amplifier's tail runs at four times its current, so that the DAC copy and the amplifier are settled when the servo starts. A MIM at vstage takes the shared feed back to ground at RF.
 
-VCAS is two VBEs of an Nx = 1 stack plus the drop of 1.6 kohm of rppd under it, fed from VCC through 220 ohm of rppd behind the PMOS power-down header. The stack runs far below the stage density, so its VBEs sit below the stage pair's and the resistor lifts them back. At 1.9 V and -20 C the supply clips VCAS, and the CE collector-base junction is then forward biased by 0.084 V with the CB device out of saturation (0.95 V of VCE). At 85 C and 1.9 V the CE junction stays reverse biased (by 11 mV at code 15), and no CB device sees more than 0.98 V of VCE at 2.1 V.
+VCAS is two VBEs of an Nx = 1 stack plus the drop of 1.6 kohm of rppd under it, fed from VCC through 220 ohm of rppd behind the PMOS power-down header. The stack runs far below the stage density, so its VBEs sit below the stage pair's and the resistor lifts them back. In the headroom bench of the CI run of dcecfcf, at 1.9 V and code 15, the CE collector-base junction is forward biased by at most 0.051 V at slow_cold and 0.023 V at slow_hot, with the CB devices out of saturation, and no CB device sees more than 0.98 V of VCE at 2.1 V.
 
-The bias cell draws 1.89 mA at the typical corner, code 8 and 2.1 V (in mA): IREF 0.10, its copy 0.10, the DAC line 0.20, the DAC 0.41 and its copy 0.10, the replica 0.40, the buffer 0.22, VCAS 0.28 and the servo amplifier 0.08.
+The bias cell draws 2.10 mA at the typical corner, code 8 and 2.1 V in the same run. Before the speed monitor was added, scratch runs of the headroom bench split 1.89 mA of it as (in mA): IREF 0.10, its copy 0.10, the DAC line 0.20, the DAC 0.41 and its copy 0.10, the replica 0.40, the buffer 0.22, VCAS 0.28 and the servo amplifier 0.08. The monitor adds about 0.2 mA.
 
 Power-down
 ----------
