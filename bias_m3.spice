@@ -1,348 +1,0 @@
-* Fielna bias, trim and power-down cell
-
-.subckt bias vcc gnd iref pd trim0 trim1 trim2 trim3 vbias vfeed vcas vstage g1 g2 g3
-
-* control inverters
-xipdp pdb pd vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xipdn pdb pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xit0p trimb0 trim0 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xit0n trimb0 trim0 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xit1p trimb1 trim1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xit1n trimb1 trim1 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xit2p trimb2 trim2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xit2n trimb2 trim2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xit3p trimb3 trim3 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xit3n trimb3 trim3 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-
-* reference diode and copy
-* Kept small (72 um2 a side) so that the iref line settles within a few ns of wake-up.
-xmref1 iref iref vcc vcc sg13_hv_pmos w=18u l=1u ng=2 as=4.32p ad=4.32p ps=20u pd=20u
-xmref2 iref iref vcc vcc sg13_hv_pmos w=18u l=1u ng=2 as=4.32p ad=4.32p ps=20u pd=20u
-xmcopy1 ncopy iref vcc vcc sg13_hv_pmos w=18u l=1u ng=2 as=4.32p ad=4.32p ps=20u pd=20u
-xmcopy2 ncopy iref vcc vcc sg13_hv_pmos w=18u l=1u ng=2 as=4.32p ad=4.32p ps=20u pd=20u
-xmncopy ncopy ncopy gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=17.9u pd=17.9u
-
-* mirror line driver
-* The DAC gates hold about 11 pF, which IREF alone needs over 100 ns to pull down
-* after power-down. The line diode runs at 2 IREF from two NMOS copies.
-xmnbig1 mirror ncopy gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=17.9u pd=17.9u
-xmnbig2 mirror ncopy gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=17.9u pd=17.9u
-* 360u/5u, eighteen units wide, so that a unit carries IREF/9 (11.1 uA)
-xmline mirror mirror vcc vcc sg13_hv_pmos w=360u l=5u ng=36 as=86.4p ad=86.4p ps=198u pd=198u
-* Two more copies pull the line during the servo hold after wake-up, so that the DAC
-* copy is up before the servo is released. The line then settles back within about
-* 10 ns, because its diode is strongly on.
-xmnbig3 boost ncopy gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=17.9u pd=17.9u
-xmnbig4 boost ncopy gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=17.9u pd=17.9u
-xmboost mirror holds boost gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-
-* DAC fixed units
-* 20u/5u, 100 um2 of gate for about 0.3 % current mismatch a unit, at a quarter of
-* the density of a 40u/2.5u unit. Each unit is its own instance so that it draws its
-* own mismatch.
-xmu01 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu02 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu03 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu04 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu05 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu06 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu07 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu08 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu09 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu10 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu11 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu12 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu13 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu14 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu15 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu16 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu17 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu18 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu19 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu20 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu21 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu22 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu23 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu24 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu25 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu26 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu27 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu28 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmu29 dac mirror vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-
-* bit 0
-xmb0_1 dac gate0 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-
-* bit 1
-xmb1_1 dac gate1 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmb1_2 dac gate1 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-
-* bit 2
-xmb2_1 dac gate2 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmb2_2 dac gate2 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmb2_3 dac gate2 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmb2_4 dac gate2 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-
-* bit 3
-xmb3_1 dac gate3 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmb3_2 dac gate3 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmb3_3 dac gate3 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmb3_4 dac gate3 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmb3_5 dac gate3 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmb3_6 dac gate3 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmb3_7 dac gate3 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmb3_8 dac gate3 vcc vcc sg13_hv_pmos w=20u l=5u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-
-* trim gate switches
-* A unit is switched at its gate, to the mirror line or to vcc, so that its drain keeps the headroom.
-xg0n mirror trim0 gate0 gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=2.4p ad=2.4p ps=12u pd=12u
-xg0p gate0 trimb0 mirror vcc sg13_hv_pmos w=10u l=0.45u ng=2 as=2.4p ad=2.4p ps=12u pd=12u
-xg0u gate0 trim0 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xg1n mirror trim1 gate1 gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=2.4p ad=2.4p ps=12u pd=12u
-xg1p gate1 trimb1 mirror vcc sg13_hv_pmos w=10u l=0.45u ng=2 as=2.4p ad=2.4p ps=12u pd=12u
-xg1u gate1 trim1 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xg2n mirror trim2 gate2 gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=2.4p ad=2.4p ps=12u pd=12u
-xg2p gate2 trimb2 mirror vcc sg13_hv_pmos w=10u l=0.45u ng=2 as=2.4p ad=2.4p ps=12u pd=12u
-xg2u gate2 trim2 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xg3n mirror trim3 gate3 gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=2.4p ad=2.4p ps=12u pd=12u
-xg3p gate3 trimb3 mirror vcc sg13_hv_pmos w=10u l=0.45u ng=2 as=2.4p ad=2.4p ps=12u pd=12u
-xg3u gate3 trim3 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-
-* DAC copy for the servo
-* The DAC current is turned round in four NMOS units, and a fifth unit draws a quarter
-* of it from vcc through the reference resistor. The copy's own mismatch is a gain
-* error, which the trim takes out. 4u long, so that the copy at 1.9 V of VDS stays
-* within about 1 % of the diodes.
-xmdd1 dac dac gnd gnd sg13_hv_nmos w=20u l=4u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmdd2 dac dac gnd gnd sg13_hv_nmos w=20u l=4u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmdd3 dac dac gnd gnd sg13_hv_nmos w=20u l=4u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmdd4 dac dac gnd gnd sg13_hv_nmos w=20u l=4u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xmdc ref dac gnd gnd sg13_hv_nmos w=20u l=4u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-
-* sense resistors
-* Equal 10u/10u rsil units (8.35 ohm), so that their ratio holds over corners and
-* temperature. Seven in parallel carry the stages' summed current (24 mV at 19.9 mA),
-* and twenty-eight in series carry the DAC copy, so the servo holds the stages at
-* 49 times the DAC current.
-xrs1 vcc vstage gnd rsil w=10u l=10u
-xrs2 vcc vstage gnd rsil w=10u l=10u
-xrs3 vcc vstage gnd rsil w=10u l=10u
-xrs4 vcc vstage gnd rsil w=10u l=10u
-xrs5 vcc vstage gnd rsil w=10u l=10u
-xrs6 vcc vstage gnd rsil w=10u l=10u
-xrs7 vcc vstage gnd rsil w=10u l=10u
-* The sense resistor puts 1.2 ohm in the supply feed that the three stages share, which
-* coupled them in band (S21 fell 5 dB at the band edge). This MIM takes vstage back to
-* ground at RF.
-xcvs vstage gnd cap_cmim w=50u l=50u
-xrr01 vcc rr01 gnd rsil w=10u l=10u
-xrr02 rr01 rr02 gnd rsil w=10u l=10u
-xrr03 rr02 rr03 gnd rsil w=10u l=10u
-xrr04 rr03 rr04 gnd rsil w=10u l=10u
-xrr05 rr04 rr05 gnd rsil w=10u l=10u
-xrr06 rr05 rr06 gnd rsil w=10u l=10u
-xrr07 rr06 rr07 gnd rsil w=10u l=10u
-xrr08 rr07 rr08 gnd rsil w=10u l=10u
-xrr09 rr08 rr09 gnd rsil w=10u l=10u
-xrr10 rr09 rr10 gnd rsil w=10u l=10u
-xrr11 rr10 rr11 gnd rsil w=10u l=10u
-xrr12 rr11 rr12 gnd rsil w=10u l=10u
-xrr13 rr12 rr13 gnd rsil w=10u l=10u
-xrr14 rr13 rr14 gnd rsil w=10u l=10u
-xrr15 rr14 rr15 gnd rsil w=10u l=10u
-xrr16 rr15 rr16 gnd rsil w=10u l=10u
-xrr17 rr16 rr17 gnd rsil w=10u l=10u
-xrr18 rr17 rr18 gnd rsil w=10u l=10u
-xrr19 rr18 rr19 gnd rsil w=10u l=10u
-xrr20 rr19 rr20 gnd rsil w=10u l=10u
-xrr21 rr20 rr21 gnd rsil w=10u l=10u
-xrr22 rr21 rr22 gnd rsil w=10u l=10u
-xrr23 rr22 rr23 gnd rsil w=10u l=10u
-xrr24 rr23 rr24 gnd rsil w=10u l=10u
-xrr25 rr24 rr25 gnd rsil w=10u l=10u
-xrr26 rr25 rr26 gnd rsil w=10u l=10u
-xrr27 rr26 rr27 gnd rsil w=10u l=10u
-xrr28 rr27 ref gnd rsil w=10u l=10u
-
-* servo error amplifier
-* NMOS pair folded into PMOS cascodes, with rppd tops. The inputs sit 24 mV below
-* vcc, which leaves no room for a PMOS pair or for PMOS mirror loads under an NMOS
-* pair. 8000 um2 a side gives about 0.08 mV of VT mismatch a device.
-xmea1 x1 vstage tail gnd sg13_hv_nmos w=400u l=20u ng=16 as=96p ad=96p ps=420u pd=420u
-xmea2 x2 ref tail gnd sg13_hv_nmos w=400u l=20u ng=16 as=96p ad=96p ps=420u pd=420u
-* IREF/5, long for a narrow-width-free ratio to ncopy
-xmet tail ncopy gnd gnd sg13_hv_nmos w=12u l=8u ng=1 as=2.88p ad=2.88p ps=12.96u pd=12.96u
-* The pair's sources hold tens of pF and start about 0.2 V high after power-down, so
-* they get four times the tail current during the hold.
-xmetb tailb ncopy gnd gnd sg13_hv_nmos w=36u l=8u ng=3 as=8.64p ad=8.64p ps=38.9u pd=38.9u
-xmets tail holds tailb gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-* 25 kohm, 0.5 V at the pair's and the fold's 10 uA each, which puts a cascode's
-* VT mismatch at the input divided by about 7. The cascodes are wide and weakly
-* inverted, so that most of a change in the pair's current goes into the fold.
-xrt1 vcc x1 gnd rppd w=2u l=188u
-xrt2 vcc x2 gnd rppd w=2u l=188u
-xmec1 y1 vpc x1 vcc sg13_hv_pmos w=40u l=5u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
-xmec2 servo vpc x2 vcc sg13_hv_pmos w=40u l=5u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
-* 100 um2 each, small so that the mirror node comes up within the wake-up hold. Their
-* mismatch, about 0.2 mV at the input, is the largest part of the offset.
-xmem1 y1 y1 gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-xmem2 servo y1 gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-* Cascode bias at four times a cascode's current and width, so that the gates settle
-* within about 15 ns through half the top resistance.
-xrtb vcc xb gnd rppd w=2u l=94u
-xmecb vpc vpc xb vcc sg13_hv_pmos w=160u l=5u ng=16 as=38.4p ad=38.4p ps=88u pd=88u
-xmecs vpc ncopy gnd gnd sg13_hv_nmos w=24u l=8u ng=2 as=5.76p ad=5.76p ps=25.9u pd=25.9u
-* dominant pole of the servo, 1 pF for 0.6 to 2.1 MHz of loop bandwidth over corners
-xcd servo gnd cap_cmim w=26u l=26u
-
-* servo output
-* The error amplifier steers a small tail current between the replica base and vcc.
-* What reaches the replica base raises vbias through the replica's base resistors, and
-* so sets the stage current against the replica's. The pair is weakly inverted at
-* 1.25 uA a side, so that it steers over about 0.1 V.
-xmsa rbase servo steer gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xmsb vcc y1 steer gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-* 2.5 uA steered against 0.5 uA fed into the replica base from the iref line, so that
-* the servo starts from the middle of its range and ends within 16 mV of it at every
-* corner
-xmst steer ncopy gnd gnd sg13_hv_nmos w=4.3u l=20u ng=1 as=1.03p ad=1.03p ps=5.26u pd=5.26u
-xmsrc rbase iref vcc vcc sg13_hv_pmos w=0.8u l=4u ng=1 as=0.38p ad=0.38p ps=2.56u pd=2.56u
-
-* servo hold after wake-up and power-on
-* The servo output is tied to its balance point until about 25 ns after PD falls or
-* vcc comes up, so that it does not wind up while the replica loop brings the stages
-* up. The capacitor returns to vcc, which lifts the hold node with the supply.
-xrhold pd hold gnd rppd w=0.5u l=35u
-xchold vcc hold cap_cmim w=36u l=36u
-* At power-on a second RC, which power-down does not charge, stretches the hold to about
-* 100 ns, because the replica loop then starts from nothing and overshoots.
-xrpor por gnd gnd rppd w=0.5u l=190u
-xcpor vcc por cap_cmim w=32u l=32u
-* holdb is the NOR of the two
-xihp holdm hold vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xihq holdb por holdm vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xihn holdb hold gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xiho holdb por gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xisp holds holdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xisn holds holdb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-* 20u, to tie the output to the mirror node within a few ns
-xhn y1 holds servo gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xhp y1 holdb servo vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-* In power-down the cascode gates are parked at vcc, which keeps the tops off. After
-* power-down and at power-on this diode takes them down to one VT within a few ns,
-* which the bias alone would take over 100 ns to do, and is off at their running 0.4 V.
-xhvpc vpc pdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xvpcd vpc vpc vpcs gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xvpcs vpcs pdb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-
-* replica cascode
-* Nx=1 at a quarter of a stage emitter's current (4 IREF from the iref line), which
-* saves 1.2 mA against a replica at stage density. Its base resistance, seven 8.4 kohm
-* units, is more than the sixteen R_B of a matched IB drop, because at a quarter of the
-* density the replica's beta is higher. The 78 ohm emitter resistor stands in for the
-* stage device's larger ohmic drops. Both keep the servo near the middle of its range
-* over the corners.
-xmrf sense iref vcc vcc sg13_hv_pmos w=144u l=1u ng=16 as=34.6p ad=34.6p ps=160u pd=160u
-xrb1 vfeed feed1 gnd rppd w=1u l=32u
-xrb2 feed1 feed2 gnd rppd w=1u l=32u
-xrb3 feed2 feed3 gnd rppd w=1u l=32u
-xrb4 feed3 feed4 gnd rppd w=1u l=32u
-xrb5 feed4 feed5 gnd rppd w=1u l=32u
-xrb6 feed5 feed6 gnd rppd w=1u l=32u
-xrb7 feed6 rbase gnd rppd w=1u l=32u
-xqref rmid rbase remit gnd npn13G2 Nx=1
-xre remit gnd gnd rsil w=2u l=21u
-xqcas sense vcas rmid gnd npn13G2 Nx=1
-
-* loop compensation
-* Miller capacitor from the sense node to the replica base, 0.3 pF, with 33.6 kohm in
-* series, the network of the full-density replica scaled by four in impedance. The
-* switch opens in power-down and the capacitor is parked at 0 V, close to its running
-* voltage, so the replica base does not have to slew it on wake-up.
-xcsn sense pdb zero gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
-xcsp zero pd sense vcc sg13_hv_pmos w=40u l=0.45u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
-xrz zero comp gnd rppd w=1u l=128u
-xcc comp rbase cap_cmim w=14u l=14u
-
-* base-current buffer
-* The sense PMOS adds the inversion that makes the loop negative, and its wide,
-* weakly inverted gate holds the sense node one VSG below vcc.
-xmsen ndrv sense vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
-* 1:8 mirror, so the sense PMOS runs at a few tens of uA and its VSG stays low
-xmnd ndrv ndrv gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xmnout vbias ndrv gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=17.9u pd=17.9u
-* Standing pull-up of 2 IREF, above the four base currents (about 110 uA at slow_hot
-* and code 15). It hangs on the small iref line so that vbias rises while the DAC
-* line still settles.
-xmpu vbias iref vcc vcc sg13_hv_pmos w=72u l=1u ng=8 as=17.3p ad=17.3p ps=80u pd=80u
-
-* vcas
-xmhdr hdr pd vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 as=24p ad=24p ps=55u pd=55u
-* VCAS is two VBEs of a small Nx=1 stack plus the drop of a fixed resistor under it.
-* The stack runs well below the stage density, so its two VBEs sit about 0.1 V under
-* the stage pair's and the resistor lifts them back.
-* 220 ohm from the header, about 0.4 mA at 2 V, and 1.6 kohm under the stack: the CE
-* junction stays reverse biased at 85 C, and at -20 C and 1.9 V the supply clips VCAS
-* with the CE junction about 0.1 V forward.
-xrcas hdr vcas gnd rppd w=5u l=4u
-xqv1 vcas vcas vstk gnd npn13G2 Nx=1
-xqv2 vstk vstk voff gnd npn13G2 Nx=1
-xroff voff gnd gnd rppd w=2u l=12u
-
-* power-down clamps
-xpdref iref pdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xpdline mirror pdb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xpdsen sense pdb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xpdcopy ncopy pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xpdnd ndrv pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xpdcc comp pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xpdy y1 pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xpdvb vbias pd gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xpdvc vcas pd gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-
-
-* speed monitor
-* The monitor reads the base current of an Nx=1 device held at the replica's emitter density,
-* which the kit ties to device speed, and turns it into one current for each stage's gain
-* control: a fixed push less a copy of the base current. Each stage turns its current into
-* the steer base's offset from vcas across 10 kohm. Until the base current is read, the push
-* alone sets every stage to its largest loss.
-
-* copy of the trim DAC at 0.22 of a unit, 89 uA at mid-scale, so that the push and the
-* emitter current follow the trimmed current and not the reference spread
-xmoc_fix ncp mirror vcc vcc sg13_hv_pmos w=127.6u l=5u ng=16 as=30.6p ad=30.6p ps=143u pd=143u
-xmoc_b0 ncp gate0 vcc vcc sg13_hv_pmos w=4.4u l=5u ng=1 as=1.06p ad=1.06p ps=5.36u pd=5.36u
-xmoc_b1 ncp gate1 vcc vcc sg13_hv_pmos w=8.8u l=5u ng=1 as=2.11p ad=2.11p ps=9.76u pd=9.76u
-xmoc_b2 ncp gate2 vcc vcc sg13_hv_pmos w=17.6u l=5u ng=2 as=4.22p ad=4.22p ps=19.52u pd=19.52u
-xmoc_b3 ncp gate3 vcc vcc sg13_hv_pmos w=35.2u l=5u ng=4 as=8.45p ad=8.45p ps=39.04u pd=39.04u
-* wide and weakly inverted, to leave the emitter sink 0.3 V at 1.9 V and -20 C
-xmon_d ncp ncp gnd gnd sg13_hv_nmos w=64u l=2u ng=16 as=15.36p ad=15.36p ps=79.36u pd=79.36u
-xmon_e emon ncp gnd gnd sg13_hv_nmos w=64u l=2u ng=16 as=15.36p ad=15.36p ps=79.36u pd=79.36u
-* the push, 28 uA a stage (stage 1 gets 0.4 of it); its width is one of the two values of the map
-xmon_a na ncp gnd gnd sg13_hv_nmos w={mon_wa*4e-6} l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
-* wide, because the push lands 0.1 to 0.3 V below vcc
-xmop_a na na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
-* Stage 1 gets less push, because its steering adds noise at the input. Stages 2 and 3
-* take the rest of the gain out.
-xmop_a1 g1 na vcc vcc sg13_hv_pmos w={40e-6*mon_s1} l=1u ng=2 as=3.84p ad=3.84p ps=17.92u pd=17.92u
-xmop_a2 g2 na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
-xmop_a3 g3 na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
-* speed sensor, at about the stage's collector-emitter voltage through a cascode on vcas.
-* A collector on vcc gave weak avalanche and ten times the real beta at -20 C.
-xqmon cmon bmon emon gnd npn13G2 Nx=1
-xqmcas vcc vcas cmon gnd npn13G2 Nx=1
-* base current read by a weakly inverted diode, so that the emitter keeps its headroom
-xmop_b bmon bmon vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-* copy at 10 and then 20 a stage, 200 times the base current: the map's second value
-xmop_k kb bmon vcc vcc sg13_hv_pmos w=100u l=2u ng=10 as=24.0p ad=24.0p ps=109.6u pd=109.6u
-xmon_k kb kb gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xmon_k1 g1 kb gnd gnd sg13_hv_nmos w={mon_wk*mon_k1*1e-6} l=4u ng=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u
-xmon_k2 g2 kb gnd gnd sg13_hv_nmos w={mon_wk*1e-6} l=4u ng=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u
-xmon_k3 g3 kb gnd gnd sg13_hv_nmos w={mon_wk*1e-6} l=4u ng=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u
-
-* power-down
-* The copy DAC turns off with the mirror line and gate lines. The base-current reader
-* is parked at vcc so that the monitor starts from no reading, which is the largest loss.
-xpdmb bmon pdb vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-
-.ends
