@@ -38,7 +38,7 @@ foreach run 15 8 19
     alterparam code = $run
   end
   reset
-  save all @q.xdut.xbias.xqref.qnpn13g2[ic] @n.xdut.xbias.xmref1.nsg13_hv_pmos[ids] @n.xdut.xbias.xmref2.nsg13_hv_pmos[ids] @n.xdut.xbias.xmcopy1.nsg13_hv_pmos[ids] @n.xdut.xbias.xmcopy2.nsg13_hv_pmos[ids] @n.xdut.xbias.xmline.nsg13_hv_pmos[ids] @n.xdut.xbias.xmrf.nsg13_hv_pmos[ids] @n.xdut.xbias.xmpu.nsg13_hv_pmos[ids] @n.xdut.xbias.xmsen.nsg13_hv_pmos[ids] @n.xdut.xbias.xmhdr.nsg13_hv_pmos[ids] @n.xdut.xbias.xmdd1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdd2.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdd3.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdd4.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdc.nsg13_hv_nmos[ids] @n.xdut.xbias.xmet.nsg13_hv_nmos[ids] @n.xdut.xbias.xmecs.nsg13_hv_nmos[ids] @n.xdut.xbias.xmem1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmem2.nsg13_hv_nmos[ids] @n.xdut.xbias.xmst.nsg13_hv_nmos[ids]
+  save all @q.xdut.xbias.xqref.qnpn13g2[ic] @n.xdut.xbias.xmref1.nsg13_hv_pmos[ids] @n.xdut.xbias.xmref2.nsg13_hv_pmos[ids] @n.xdut.xbias.xmcopy1.nsg13_hv_pmos[ids] @n.xdut.xbias.xmcopy2.nsg13_hv_pmos[ids] @n.xdut.xbias.xmline.nsg13_hv_pmos[ids] @n.xdut.xbias.xmrf.nsg13_hv_pmos[ids] @n.xdut.xbias.xmpu.nsg13_hv_pmos[ids] @n.xdut.xbias.xmsen.nsg13_hv_pmos[ids] @n.xdut.xbias.xmhdr.nsg13_hv_pmos[ids] @n.xdut.xbias.xmdd1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdd2.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdd3.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdd4.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdc.nsg13_hv_nmos[ids] @n.xdut.xbias.xmet.nsg13_hv_nmos[ids] @n.xdut.xbias.xmecs.nsg13_hv_nmos[ids] @n.xdut.xbias.xmem1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmem2.nsg13_hv_nmos[ids] @n.xdut.xbias.xmst.nsg13_hv_nmos[ids] @n.xdut.xbias.xmcopy3.nsg13_hv_pmos[ids] @n.xdut.xbias.xmym1.nsg13_hv_pmos[ids]
   * 1.5 us, because the summed-current servo settles in about 1 us from power-on
   tran 0.1n 1500n 0 10n uic
   let last = length(time) - 1
@@ -70,13 +70,13 @@ foreach run 15 8 19
   let vds_buffer_v = v(xdut.vbias)[last]
   let vds_dac_copy_v = v(xdut.xbias.ref)[last]
   let vds_servo_pair_v = v(xdut.xbias.x1)[last] - v(xdut.xbias.tail)[last]
-  let vsd_servo_cascode_v = v(xdut.xbias.x2)[last] - v(xdut.xbias.servo)[last]
+  let vsd_servo_cascode_v = v(xdut.xbias.x2)[last] - v(xdut.xbias.aout)[last]
   let vds_servo_steer_v = v(xdut.xbias.rbase)[last] - v(xdut.xbias.steer)[last]
   let vce_ref_cb_v = v(xdut.xbias.sense)[last] - v(xdut.xbias.rmid)[last]
   let vce_ref_ce_v = v(xdut.xbias.rmid)[last]
   let vcas_drop_v = vcc_v - v(xdut.vcas)[last]
   let sense_drop_v = vcc_v - v(xdut.vstage)[last]
-  let servo_balance_v = v(xdut.xbias.servo)[last] - v(xdut.xbias.y1)[last]
+  let servo_balance_v = v(xdut.xbias.servo)[last] - v(xdut.xbias.ymid)[last]
 
   * branch currents
   let istage = abs(i(l.xdut.xret1.lvcc)[last]) + abs(i(l.xdut.xret2.lvcc)[last]) + abs(i(l.xdut.xret3.lvcc)[last])
@@ -94,7 +94,7 @@ foreach run 15 8 19
   let i_replica_ma = 1e3 * @n.xdut.xbias.xmrf.nsg13_hv_pmos[ids][last]
   let i_buffer_ma = 1e3 * (@n.xdut.xbias.xmpu.nsg13_hv_pmos[ids][last] + @n.xdut.xbias.xmsen.nsg13_hv_pmos[ids][last])
   let i_vcas_ma = 1e3 * @n.xdut.xbias.xmhdr.nsg13_hv_pmos[ids][last]
-  let i_servo_ma = 1e3 * (@n.xdut.xbias.xmet.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmecs.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmem1.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmem2.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmst.nsg13_hv_nmos[ids][last])
+  let i_servo_ma = 1e3 * (@n.xdut.xbias.xmet.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmecs.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmem1.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmem2.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmst.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmcopy3.nsg13_hv_pmos[ids][last] + @n.xdut.xbias.xmym1.nsg13_hv_pmos[ids][last])
   let i_rest_ma = i_bias_ma - i_iref_ma - i_iref_copy_ma - i_line_ma - i_dac_ma - i_dac_copy_ma - i_replica_ma - i_buffer_ma - i_vcas_ma - i_servo_ma
 
   * Design ratios: 48 from three stages of four emitters at four times the replica's

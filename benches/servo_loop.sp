@@ -57,7 +57,7 @@ xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 feed vccf3 0 stage_returns
 .control
 op
 * where the servo sits in its steering range, and the stage current it holds
-let servo_balance_v = v(xbias.servo) - v(xbias.y1)
+let servo_balance_v = v(xbias.servo) - v(xbias.ymid)
 let sense_drop_v = v(vcc) - v(drive)
 let ref_drop_v = v(vcc) - v(xbias.ref)
 print servo_balance_v sense_drop_v ref_drop_v

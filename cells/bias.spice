@@ -20,7 +20,18 @@ xmref1 iref iref vcc vcc sg13_hv_pmos w=18u l=1u ng=2 as=4.32p ad=4.32p ps=20u p
 xmref2 iref iref vcc vcc sg13_hv_pmos w=18u l=1u ng=2 as=4.32p ad=4.32p ps=20u pd=20u
 xmcopy1 ncopy iref vcc vcc sg13_hv_pmos w=18u l=1u ng=2 as=4.32p ad=4.32p ps=20u pd=20u
 xmcopy2 ncopy iref vcc vcc sg13_hv_pmos w=18u l=1u ng=2 as=4.32p ad=4.32p ps=20u pd=20u
+* For about 60 ns after wake-up a third IREF drives the copy line, whose NMOS gates
+* would take IREF alone about 30 ns to charge, and the line diodes pull the DAC line
+* down at three times their running current.
+xmcopyk ncopyk iref vcc vcc sg13_hv_pmos w=36u l=1u ng=4 as=8.64p ad=8.64p ps=40u pd=40u
+xmcopys ncopy kickb ncopyk vcc sg13_hv_pmos w=40u l=0.45u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
 xmncopy ncopy ncopy gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=17.9u pd=17.9u
+
+* second copy line
+* It biases the servo amplifier and the steer tail, which must not see the kick.
+xmcopy3 ncopy2 iref vcc vcc sg13_hv_pmos w=18u l=1u ng=2 as=4.32p ad=4.32p ps=20u pd=20u
+xmncopy2 ncopy2 ncopy2 gnd gnd sg13_hv_nmos w=8u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xpdcopy2 ncopy2 pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * mirror line driver
 * The DAC gates hold about 11 pF, which IREF alone needs over 100 ns to pull down
@@ -29,12 +40,6 @@ xmnbig1 mirror ncopy gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=1
 xmnbig2 mirror ncopy gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=17.9u pd=17.9u
 * 360u/5u, eighteen units wide, so that a unit carries IREF/9 (11.1 uA)
 xmline mirror mirror vcc vcc sg13_hv_pmos w=360u l=5u ng=36 as=86.4p ad=86.4p ps=198u pd=198u
-* Two more copies pull the line during the servo hold after wake-up, so that the DAC
-* copy is up before the servo is released. The line then settles back within about
-* 10 ns, because its diode is strongly on.
-xmnbig3 boost ncopy gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=17.9u pd=17.9u
-xmnbig4 boost ncopy gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=17.9u pd=17.9u
-xmboost mirror holds boost gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
 
 * DAC fixed units
 * 20u/5u, 100 um2 of gate for about 0.3 % current mismatch a unit, at a quarter of
@@ -167,57 +172,61 @@ xrr28 rr27 ref gnd rsil w=10u l=10u
 * servo error amplifier
 * NMOS pair folded into PMOS cascodes, with rppd tops. The inputs sit 24 mV below
 * vcc, which leaves no room for a PMOS pair or for PMOS mirror loads under an NMOS
-* pair. 8000 um2 a side gives about 0.08 mV of VT mismatch a device.
-xmea1 x1 vstage tail gnd sg13_hv_nmos w=400u l=20u ng=16 as=96p ad=96p ps=420u pd=420u
-xmea2 x2 ref tail gnd sg13_hv_nmos w=400u l=20u ng=16 as=96p ad=96p ps=420u pd=420u
+* pair. 8000 um2 a side gives about 0.08 mV of VT mismatch a device. The pair is wide
+* and weakly inverted, because at 400u/20u its gate capacitance on the tail took
+* several hundred ns to settle after wake-up.
+xmea1 x1 vstage tail gnd sg13_hv_nmos w=1600u l=5u ng=64 as=384p ad=384p ps=1680u pd=1680u
+xmea2 x2 ref tail gnd sg13_hv_nmos w=1600u l=5u ng=64 as=384p ad=384p ps=1680u pd=1680u
 * IREF/5, long for a narrow-width-free ratio to ncopy
-xmet tail ncopy gnd gnd sg13_hv_nmos w=12u l=8u ng=1 as=2.88p ad=2.88p ps=12.96u pd=12.96u
-* The pair's sources hold tens of pF and start about 0.2 V high after power-down, so
-* they get four times the tail current during the hold.
-xmetb tailb ncopy gnd gnd sg13_hv_nmos w=36u l=8u ng=3 as=8.64p ad=8.64p ps=38.9u pd=38.9u
-xmets tail holds tailb gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+xmet tail ncopy2 gnd gnd sg13_hv_nmos w=12u l=8u ng=1 as=2.88p ad=2.88p ps=12.96u pd=12.96u
 * 25 kohm, 0.5 V at the pair's and the fold's 10 uA each, which puts a cascode's
 * VT mismatch at the input divided by about 7. The cascodes are wide and weakly
 * inverted, so that most of a change in the pair's current goes into the fold.
 xrt1 vcc x1 gnd rppd w=2u l=188u
 xrt2 vcc x2 gnd rppd w=2u l=188u
 xmec1 y1 vpc x1 vcc sg13_hv_pmos w=40u l=5u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
-xmec2 servo vpc x2 vcc sg13_hv_pmos w=40u l=5u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
-* 100 um2 each, small so that the mirror node comes up within the wake-up hold. Their
-* mismatch, about 0.2 mV at the input, is the largest part of the offset.
+xmec2 aout vpc x2 vcc sg13_hv_pmos w=40u l=5u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
+* 100 um2 each. Their mismatch is the largest part of the offset.
 xmem1 y1 y1 gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-xmem2 servo y1 gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+xmem2 aout y1 gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
 * Cascode bias at four times a cascode's current and width, so that the gates settle
 * within about 15 ns through half the top resistance.
 xrtb vcc xb gnd rppd w=2u l=94u
 xmecb vpc vpc xb vcc sg13_hv_pmos w=160u l=5u ng=16 as=38.4p ad=38.4p ps=88u pd=88u
-xmecs vpc ncopy gnd gnd sg13_hv_nmos w=24u l=8u ng=2 as=5.76p ad=5.76p ps=25.9u pd=25.9u
-* dominant pole of the servo, 1 pF for 0.6 to 2.1 MHz of loop bandwidth over corners
+xmecs vpc ncopy2 gnd gnd sg13_hv_nmos w=24u l=8u ng=2 as=5.76p ad=5.76p ps=25.9u pd=25.9u
+* dominant pole of the servo, 1 pF for 1.0 to 3.7 MHz of loop bandwidth over corners
 xcd servo gnd cap_cmim w=26u l=26u
 
 * servo output
-* The error amplifier steers a small tail current between the replica base and vcc.
-* What reaches the replica base raises vbias through the replica's base resistors, and
-* so sets the stage current against the replica's. The pair is weakly inverted at
-* 1.25 uA a side, so that it steers over about 0.1 V.
+* The error amplifier steers a small tail current between the replica base and vcc,
+* against the fixed reference ymid. What reaches the replica base raises vbias through
+* the replica's base resistors, and so sets the stage current against the replica's.
+* The pair is weakly inverted at 1.25 uA a side, so that it steers over about 0.1 V.
 xmsa rbase servo steer gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xmsb vcc y1 steer gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xmsb vcc ymid steer gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 * 2.5 uA steered against 0.5 uA fed into the replica base from the iref line, so that
 * the servo starts from the middle of its range and ends within 16 mV of it at every
 * corner
-xmst steer ncopy gnd gnd sg13_hv_nmos w=4.3u l=20u ng=1 as=1.03p ad=1.03p ps=5.26u pd=5.26u
+xmst steer ncopy2 gnd gnd sg13_hv_nmos w=4.3u l=20u ng=1 as=1.03p ad=1.03p ps=5.26u pd=5.26u
 xmsrc rbase iref vcc vcc sg13_hv_pmos w=0.8u l=4u ng=1 as=0.38p ad=0.38p ps=2.56u pd=2.56u
 
 * servo hold after wake-up and power-on
-* The servo output is tied to its balance point until about 25 ns after PD falls or
-* vcc comes up, so that it does not wind up while the replica loop brings the stages
-* up. The capacitor returns to vcc, which lifts the hold node with the supply.
-xrhold pd hold gnd rppd w=0.5u l=35u
+* The servo capacitor is preset to ymid until 100 to 150 ns after PD falls or vcc comes
+* up, while the replica loop brings the stages up and the DAC line and the amplifier
+* settle. The capacitor returns to vcc, which lifts the hold node with the supply.
+xrhold pd hold gnd rppd w=0.5u l=160u
 xchold vcc hold cap_cmim w=36u l=36u
 * At power-on a second RC, which power-down does not charge, stretches the hold to about
 * 100 ns, because the replica loop then starts from nothing and overshoots.
 xrpor por gnd gnd rppd w=0.5u l=190u
 xcpor vcc por cap_cmim w=32u l=32u
+* wake-up kick, about 60 ns
+xrkick pd kick gnd rppd w=0.5u l=70u
+xckick vcc kick cap_cmim w=36u l=36u
+xikp kickb kick vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xikn kickb kick gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xiksp kicks kickb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xiksn kicks kickb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 * holdb is the NOR of the two
 xihp holdm hold vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xihq holdb por holdm vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
@@ -225,9 +234,19 @@ xihn holdb hold gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96
 xiho holdb por gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xisp holds holdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xisn holds holdb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-* 20u, to tie the output to the mirror node within a few ns
-xhn y1 holds servo gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xhp y1 holdb servo vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
+* servo reference and preset
+* A diode at the density of the amplifier's mirror, so the steer pair balances with
+* the servo near ymid. 36 uA, to charge the servo capacitor within the hold.
+xmym1 ymid iref vcc vcc sg13_hv_pmos w=14.4u l=1u ng=2 as=3.46p ad=3.46p ps=16u pd=16u
+xmymd ymid ymid gnd gnd sg13_hv_nmos w=16u l=4u ng=2 as=3.84p ad=3.84p ps=18u pd=18u
+* During the hold the amplifier's output is parked on its mirror node, apart from the
+* servo capacitor, so that it settles without dragging the preset.
+xhn ymid holds servo gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
+xhp ymid holdb servo vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
+xan y1 holds aout gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xap y1 holdb aout vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xrn aout holdb servo gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xrp aout holds servo vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * In power-down the cascode gates are parked at vcc, which keeps the tops off. After
 * power-down and at power-on this diode takes them down to one VT within a few ns,
 * which the bias alone would take over 100 ns to do, and is off at their running 0.4 V.
