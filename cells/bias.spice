@@ -20,9 +20,9 @@ xmref1 iref iref vcc vcc sg13_hv_pmos w=18u l=1u ng=2 as=4.32p ad=4.32p ps=20u p
 xmref2 iref iref vcc vcc sg13_hv_pmos w=18u l=1u ng=2 as=4.32p ad=4.32p ps=20u pd=20u
 xmcopy1 ncopy iref vcc vcc sg13_hv_pmos w=18u l=1u ng=2 as=4.32p ad=4.32p ps=20u pd=20u
 xmcopy2 ncopy iref vcc vcc sg13_hv_pmos w=18u l=1u ng=2 as=4.32p ad=4.32p ps=20u pd=20u
-* For about 60 ns after wake-up a third IREF drives the copy line, whose NMOS gates
+* For about 60 ns after wake-up a second IREF drives the copy line, whose NMOS gates
 * would take IREF alone about 30 ns to charge, and the line diodes pull the DAC line
-* down at three times their running current.
+* down at twice their running current.
 xmcopyk ncopyk iref vcc vcc sg13_hv_pmos w=36u l=1u ng=4 as=8.64p ad=8.64p ps=40u pd=40u
 xmcopys ncopy kickb ncopyk vcc sg13_hv_pmos w=40u l=0.45u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
 xmncopy ncopy ncopy gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=17.9u pd=17.9u
