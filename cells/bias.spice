@@ -261,7 +261,16 @@ xvpcs vpcs pdb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u
 * density the replica's beta is higher. The 78 ohm emitter resistor stands in for the
 * stage device's larger ohmic drops. Both keep the servo near the middle of its range
 * over the corners.
-xmrf sense iref vcc vcc sg13_hv_pmos w=144u l=1u ng=16 as=34.6p ad=34.6p ps=160u pd=160u
+* The replica current is a copy of the DAC current (4 IREF at mid-scale), so that the
+* servo's balance stays near ymid at every code.
+xmdr rcopy dac gnd gnd sg13_hv_nmos w=80u l=4u ng=8 as=19.2p ad=19.2p ps=84.8u pd=84.8u
+xmrd rcopy rcopy vcc vcc sg13_hv_pmos w=144u l=1u ng=16 as=34.6p ad=34.6p ps=160u pd=160u
+* During the kick the copy line pulls the replica feed as well, because the DAC copy is
+* up only about 50 ns after release and the buffer loop winds up without it.
+xmrk rkick ncopy gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=17.9u pd=17.9u
+xmrks rcopy kicks rkick gnd sg13_hv_nmos w=8u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xmrf sense rcopy vcc vcc sg13_hv_pmos w=144u l=1u ng=16 as=34.6p ad=34.6p ps=160u pd=160u
+xpdrd rcopy pdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xrb1 vfeed feed1 gnd rppd w=1u l=32u
 xrb2 feed1 feed2 gnd rppd w=1u l=32u
 xrb3 feed2 feed3 gnd rppd w=1u l=32u
@@ -351,17 +360,19 @@ xmop_a3 g3 na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=
 xqmon cmon bmon emon gnd npn13G2 Nx=1
 xqmcas vcc vcas cmon gnd npn13G2 Nx=1
 * base current read by a weakly inverted diode, so that the emitter keeps its headroom
-xmop_b bmon bmon vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+xmop_b bmon bmon vcc vcc sg13_hv_pmos w=5u l=1u ng=1 as=1.2p ad=1.2p ps=5.96u pd=5.96u
 * copy at 10 and then 21.5 a stage, 215 times the base current: the map's second value
-xmop_k kb bmon vcc vcc sg13_hv_pmos w=100u l=2u ng=10 as=24.0p ad=24.0p ps=109.6u pd=109.6u
-xmon_k kb kb gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=43u l=4u ng=1 as=10.32p ad=10.32p ps=43.96u pd=43.96u
-xmon_k2 g2 kb gnd gnd sg13_hv_nmos w=43u l=4u ng=1 as=10.32p ad=10.32p ps=43.96u pd=43.96u
-xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=43u l=4u ng=1 as=10.32p ad=10.32p ps=43.96u pd=43.96u
+xmop_k kb bmon vcc vcc sg13_hv_pmos w=50u l=1u ng=5 as=12p ad=12p ps=54.8u pd=54.8u
+xmon_k kb kb gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=43u l=1u ng=1 as=10.32p ad=10.32p ps=43.96u pd=43.96u
+xmon_k2 g2 kb gnd gnd sg13_hv_nmos w=43u l=1u ng=1 as=10.32p ad=10.32p ps=43.96u pd=43.96u
+xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=43u l=1u ng=1 as=10.32p ad=10.32p ps=43.96u pd=43.96u
 
 * power-down
 * The copy DAC turns off with the mirror line and gate lines. The base-current reader
 * is parked at vcc so that the monitor starts from no reading, which is the largest loss.
 xpdmb bmon pdb vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xmbk bmon kicks bkick gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xmbks bkick ncopy2 gnd gnd sg13_hv_nmos w=1u l=4u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 .ends
