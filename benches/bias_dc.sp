@@ -49,7 +49,7 @@ lsup3 na3 lsup3_q {l_sup_out}
 rsup3 lsup3_q sup3 {l_sup_out*ohm_per_h}
 
 * returns, CB-base paths and supply feeds
-xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vstage_s vccf1 0 stage_returns
+xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vstage_s vccf1 0 stage_returns l_cb={l_cb_in}
 xret2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 cbb2 cbd2 vstage_s vccf2 0 stage_returns
 xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vstage_s vccf3 0 stage_returns
 

@@ -43,7 +43,7 @@ xmn3a coll1 na1 tank_a1 0 interstage_a
 xmn3b tank_b1 fnext1 p2 0 interstage_b
 lsup1 na1 lsup1_q {l_sup}
 rsup1 lsup1_q sup1 {l_sup*ohm_per_h}
-xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vstage vccf1 0 stage_returns
+xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vstage vccf1 0 stage_returns l_cb={l_cb_in}
 * feed decoupler of stage 2, as in its cell
 xcfnext1 fnext1 dnext1 cap_cmim w=20u l=20u
 xrdnext1 dnext1 gnext1 0 rsil w=2u l=0.5u

@@ -12,10 +12,12 @@ xrb vbias feed gnd rppd w=1u l=8u
 xcfeed feed damp cap_cmim w=20u l=20u
 xrdamp damp gnd_feed gnd rsil w=2u l=0.5u
 
-* CB base, damped as in the cascode cell
+* CB base
 * The decoupler has a ground return of its own. On the emitter return it coupled
 * the CB base to the CE emitter, a regenerative path that grows with device speed.
-xrcb base_cb cbb gnd rsil w=6u l=1.6u
+* R_CB is wider and shorter than in the cascode cell, which shortens the drawn CB-base
+* path to 1.8 pH. That inductance, more than the damping, sets mu at high current.
+xrcb base_cb cbb gnd rsil w=10u l=0.8u
 xrcas vcas cbd gnd rppd w=1u l=2u
 xccb cbd gnd_cb cap_cmim w=20u l=20u
 
@@ -30,7 +32,8 @@ xcsup supply gnd_sup cap_cmim w=20u l=20u
 * current stays the same whatever its setting. Its base is decoupled and damped like
 * the CB base, because a base left inductive makes a negative resistance at the midpoint.
 xqg supply steer mid gnd npn13G2 Nx=1
-xrsteer steer vgain gnd rsil w=6u l=1.6u
+* R_steer is as short as R_CB, because the base decouplers sit above the taller of the two.
+xrsteer steer vgain gnd rsil w=6u l=0.8u
 xcsteer vgain gnd_cb cap_cmim w=20u l=20u
 * 10 kohm, so that the monitor's current into vgain sets the steer base above vcas
 xrshift vcas vgain gnd rppd w=0.5u l=19u

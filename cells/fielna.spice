@@ -5,6 +5,8 @@
 .param ohm_per_h={2*3.14159265*145e9/25}
 .param l_scale=1
 .param l_sup=43.6p l_sup_out=43.7p
+* drawn CB-base path of stage 1, shared with the benches like the supply stubs
+.param l_cb_in=1.8p
 
 * MN1, 50 ohm to the noise match of stage 1, around the tank capacitor of cascode_in
 .subckt input_network rfin tank_a tank_b feed base gnd
@@ -58,21 +60,22 @@ cw2 node gnd 5f
 .ends output_network
 
 * ground returns, CB-base path and supply feed of one stage
-* Each return is the estimate from the drawn cells (the same in both) plus an allowance for the
-* way from its pin to the ground plane of the level above. We take that way as a stack of cuts as
-* wide as the pin from its own metal up to TopMetal2, the longest climb the plane can ask for:
-* 2 pH from the Metal3 emitter pin, 1 pH from the Metal5 decoupler plates and 6 pH from the
-* Metal1 end of the damping resistor. A sideways run at the level above is not in it.
+* Each return is the estimate from the drawn cells plus an allowance for the way from its pin
+* to the ground plane of the level above. We take that way as a stack of cuts as wide as the pin
+* from its own metal up to TopMetal2, the longest climb the plane can ask for: 2 pH from the
+* Metal3 emitter pin, 1 pH from the Metal5 decoupler plates and 6 pH from the Metal1 end of the
+* damping resistor. A sideways run at the level above is not in it.
 * The CB-base path lies within the cell and already counts the TopVia1 that the level above
-* places. The supply feed is wiring of the level above and keeps its own estimate.
+* places. It is the one estimate that differs between the cells (2.4 pH in cascode, l_cb_in in
+* cascode_in). The supply feed is wiring of the level above and keeps its own estimate.
 * Left lossless, the pessimistic case for stability.
 * l_scale lets the stability margin run take every one of them 1.5 times higher.
-.subckt stage_returns gnd_rf gnd_feed gnd_sup gnd_cb cbb cbd vcc vcc_feed gnd
+.subckt stage_returns gnd_rf gnd_feed gnd_sup gnd_cb cbb cbd vcc vcc_feed gnd l_cb=2.4p
 lgnd gnd_rf gnd {2.5p*l_scale}
 lgfeed gnd_feed gnd {9p*l_scale}
 lgsup gnd_sup gnd {1p*l_scale}
 lgcb gnd_cb gnd {1p*l_scale}
-lcb cbb cbd {2.4p*l_scale}
+lcb cbb cbd {l_cb*l_scale}
 lvcc vcc vcc_feed {30p*l_scale}
 .ends stage_returns
 
@@ -103,7 +106,7 @@ lsup3 na3 lsup3_q {l_sup_out}
 rsup3 lsup3_q sup3 {l_sup_out*ohm_per_h}
 
 * returns, CB-base paths and supply feeds
-xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vstage vccf1 gnd stage_returns
+xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vstage vccf1 gnd stage_returns l_cb={l_cb_in}
 xret2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 cbb2 cbd2 vstage vccf2 gnd stage_returns
 xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vstage vccf3 gnd stage_returns
 .ends fielna

@@ -209,3 +209,82 @@ The row asks S21 at 145 GHz within 2.5 dB of the trimmed typical value at every 
 Tries 1 to 3 are on the schematic, and tries 4 and 5 on the extracted stage cells. Try 1 missed at fast_cold, because the monitor's emitter sink ran out of headroom at 1.9 V and the push out of headroom near VCC (see the notes above). Tries 2 and 3 met the row. Try 4 missed at fast_cold by 0.16 dB. The extracted midpoint carries 8.7 to 10.5 fF against the 5 fF estimate, and the drawn supply-decoupler return is 1 pH against the 10 pH the networks had been tuned with, so the networks were retuned, and the map, chosen on the grid, then left the fast, cold device high. In try 5 the map's base-current gain was raised, so that G takes less out at the typical and slow points, which brings the fast and slow corners closer to typical, and the row is met (2.29 dB at slow_cold). Try 5 is from the CI run of dcecfcf, with the stage cells extracted and the bias cell on its schematic.
 
 What limits the row is the monitor's map at -20 C. On the grid of HBT corner and temperature, reading base current alone leaves the fast device high and the slow device low at -20 C, by 2 to 3 dB on the drawn cells. A temperature input, which the plan gives the monitor, is the fix that is not built yet.
+
+Stage 1 lost its stability margin to the CB-base path
+-----------------------------------------------------
+
+With every return and the CB-base path at 1.5 times its estimate, stage 1 at code 15 with G as the monitor sets it showed mu of 0.992 at 144.5 GHz at tt and 0.968 at 147.9 GHz at fast_hot. That is the highest stage current the trim can reach, on the fast device. Everywhere else the lowest mu is the 1 GHz value of 1.010 to 1.019, which none of the returns moves.
+
+In a scratch copy of the margin bench at fast_hot we set each inductor of stage_returns back to its estimate in turn and left the others at 1.5 times. The CB-base path alone brought mu to 1.083 and the CB-base decoupler's return to 1.014. The supply and feed returns, the supply feed and the next stage's feed return moved it by less than 0.005, and the emitter return at its estimate made it worse (0.925), because it degenerates the CE device. The steer base plays no part: R_steer twice as long moved mu by less than 0.001, and G off took it down to 0.71. The minimum comes from the inductive CB base, whose negative resistance at the CB emitter grows with fT.
+
+Each try trades some of that regeneration for margin, so every one was checked on the chain as well, with the small-signal decks of the sparam bench rerun at their trimmed codes on the extracted stage cells. The table gives mu of stage 1 at fast_hot and code 15 (scratch, one stage) and the change in the band minimum of S21 and in the largest noise figure over the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - mu
+     - S21 band minimum (dB)
+     - NF (dB)
+   * - 1: R_CB twice as long (6u x 3.2u)
+     - 1.002
+     - -0.22 to -0.67
+     - +0.09 to +0.34 (8.68 at slow_cold)
+   * - 2: CB-base decoupler 14 um instead of 20 um square
+     - 1.128
+     - -0.26 to -0.43
+     - +0.07 to +0.10
+   * - 3: CB-base path 10 % shorter, R_CB unchanged
+     - 1.005
+     - -0.03 to -0.05
+     - +0.01 (8.505 at slow_cold)
+   * - 4: R_CB 10u x 0.8u and R_steer 0.8u long, path drawn at 1.78 pH
+     - 1.031
+     - +0.03 to +0.51
+     - -0.05 to -0.28
+
+Tries 1 and 2 damp the base and cost gain and noise everywhere. A shorter path needs less damping, and R_CB is both a noise source and a series loss in the CB base, so try 4 shortens the path and lowers R_CB together.
+
+Fix: R_CB in the stage 1 cell is 10u x 0.8u of rsil (1.46 ohm against 3.36 ohm), so its far end, the cbb stack and the TopMetal1 tab over it are 10 um wide. R_steer is 0.8u long (2.43 ohm), because the base decouplers sit above the taller of the two resistors and would otherwise lengthen the tab. The drawn CB-base path is then 1.78 pH against 2.42 pH, and the top netlist gives stage 1 its own value (l_cb_in, 1.8 pH). The cascode cell is unchanged. The runs below are ``signoff sim signoff/fielna.toml BENCH --corner CORNER -j 2`` with ``--samples 0`` for sparam, stage cells extracted and the bias cell on its schematic. The small-signal figures are the worse of the two reference ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mu, 1.5 times (above 10 GHz)
+     - S21 band minimum (dB)
+     - NF (dB)
+     - S11 (dB)
+     - S21 spread at 145 GHz (dB)
+   * - tt
+     - 1.014 (1.075)
+     - 20.49
+     - 7.56
+     - -8.41
+     - 0.12
+   * - slow_cold
+     - 1.015 (1.093)
+     - 17.83
+     - 8.38
+     - -8.94
+     - 2.24
+   * - slow_hot
+     - 1.019 (1.082)
+     - 16.52
+     - 11.39
+     - -10.00
+     - 0.60
+   * - fast_hot
+     - 1.012 (1.026)
+     - 20.05
+     - 7.40
+     - -7.96
+     - 0.35
+   * - fast_cold
+     - 1.010 (1.068)
+     - 22.36
+     - 5.92
+     - -7.20
+     - 2.19
+
+The stability row at the estimates keeps its 1 GHz values (1.010 to 1.019). S21 at slow_hot still misses 17 dB at the 160 GHz edge, and the noise figure at slow_hot still misses 8.5 dB.
