@@ -363,10 +363,10 @@ xqmcas vcc vcas cmon gnd npn13G2 Nx=1
 xmop_b bmon bmon vcc vcc sg13_hv_pmos w=5u l=1u ng=1 as=1.2p ad=1.2p ps=5.96u pd=5.96u
 * copy at 10 and then 21.5 a stage, 215 times the base current: the map's second value
 xmop_k kb bmon vcc vcc sg13_hv_pmos w=50u l=1u ng=5 as=12p ad=12p ps=54.8u pd=54.8u
-xmon_k kb kb gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=43u l=1u ng=1 as=10.32p ad=10.32p ps=43.96u pd=43.96u
-xmon_k2 g2 kb gnd gnd sg13_hv_nmos w=43u l=1u ng=1 as=10.32p ad=10.32p ps=43.96u pd=43.96u
-xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=43u l=1u ng=1 as=10.32p ad=10.32p ps=43.96u pd=43.96u
+xmon_k kb kb gnd gnd sg13_hv_nmos w=4u l=2u ng=2 as=0.96p ad=0.96p ps=5u pd=5u
+xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=86u l=2u ng=43 as=20.64p ad=20.64p ps=107.5u pd=107.5u
+xmon_k2 g2 kb gnd gnd sg13_hv_nmos w=86u l=2u ng=43 as=20.64p ad=20.64p ps=107.5u pd=107.5u
+xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=86u l=2u ng=43 as=20.64p ad=20.64p ps=107.5u pd=107.5u
 
 * power-down
 * The copy DAC turns off with the mirror line and gate lines. The base-current reader
@@ -374,5 +374,7 @@ xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=43u l=1u ng=1 as=10.32p ad=10.32p ps=43.96u
 xpdmb bmon pdb vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xmbk bmon kicks bkick gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xmbks bkick ncopy2 gnd gnd sg13_hv_nmos w=1u l=4u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xmkb kbk iref vcc vcc sg13_hv_pmos w=1u l=1u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xmkbs kb kickb kbk vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 .ends
