@@ -6,6 +6,10 @@
 * gmin and source stepping failed on the servo's integrator. It moves mu by under 1e-4.
 .option method=gear rshunt=1e12
 
+* The operating point also starts near the running bias. Without it gmin and source
+* stepping gave up at one code at slow_hot.
+.nodeset v(vbias)=0.9 v(vcas)=1.8
+
 * supply, reference, power-down and trim
 vcc vcc 0 {vdd}
 iref iref 0 {100u*iref_spread}
