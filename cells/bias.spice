@@ -255,14 +255,13 @@ xvpcd vpc vpc vpcs gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd
 xvpcs vpcs pdb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * replica cascode
-* Nx=1 at a quarter of a stage emitter's current (4 IREF from the iref line), which
-* saves 1.2 mA against a replica at stage density. Its base resistance, seven 8.4 kohm
-* units, is more than the sixteen R_B of a matched IB drop, because at a quarter of the
-* density the replica's beta is higher. The 78 ohm emitter resistor stands in for the
-* stage device's larger ohmic drops. Both keep the servo near the middle of its range
-* over the corners.
-* The replica current is a copy of the DAC current (4 IREF at mid-scale), so that the
-* servo's balance stays near ymid at every code.
+* Nx=1 at a quarter of a stage emitter's current, which saves 1.2 mA against a replica
+* at stage density. Its base resistance, seven 8.4 kohm units, is more than the sixteen
+* R_B of a matched IB drop, because at a quarter of the density the replica's beta is
+* higher. The 78 ohm emitter resistor stands in for the stage device's larger ohmic
+* drops. Both keep the servo near the middle of its range over the corners.
+* Its current is a copy of the DAC current (4 IREF at mid-scale), so the servo
+* balances near ymid at every code and starts from the right place after wake-up.
 xmdr rcopy dac gnd gnd sg13_hv_nmos w=80u l=4u ng=8 as=19.2p ad=19.2p ps=84.8u pd=84.8u
 xmrd rcopy rcopy vcc vcc sg13_hv_pmos w=144u l=1u ng=16 as=34.6p ad=34.6p ps=160u pd=160u
 * During the kick the copy line pulls the replica feed as well, because the DAC copy is
@@ -362,6 +361,8 @@ xqmcas vcc vcas cmon gnd npn13G2 Nx=1
 * base current read by a weakly inverted diode, so that the emitter keeps its headroom
 xmop_b bmon bmon vcc vcc sg13_hv_pmos w=5u l=1u ng=1 as=1.2p ad=1.2p ps=5.96u pd=5.96u
 * copy at 10 and then 21.5 a stage, 215 times the base current: the map's second value
+* Short devices keep the reading node fast. The second mirror is built from equal 2 um
+* fingers, because at 1 um its ratio moved with temperature and shifted the map.
 xmop_k kb bmon vcc vcc sg13_hv_pmos w=50u l=1u ng=5 as=12p ad=12p ps=54.8u pd=54.8u
 xmon_k kb kb gnd gnd sg13_hv_nmos w=4u l=2u ng=2 as=0.96p ad=0.96p ps=5u pd=5u
 xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=86u l=2u ng=43 as=20.64p ad=20.64p ps=107.5u pd=107.5u
@@ -372,6 +373,8 @@ xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=86u l=2u ng=43 as=20.64p ad=20.64p ps=107.5
 * The copy DAC turns off with the mirror line and gate lines. The base-current reader
 * is parked at vcc so that the monitor starts from no reading, which is the largest loss.
 xpdmb bmon pdb vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+* The base current alone would take microseconds to bring both mirror nodes from their
+* parked levels, so the wake-up kick pulls about 3 uA from each.
 xmbk bmon kicks bkick gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xmbks bkick ncopy2 gnd gnd sg13_hv_nmos w=1u l=4u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xmkb kbk iref vcc vcc sg13_hv_pmos w=1u l=1u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
