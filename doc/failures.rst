@@ -288,3 +288,41 @@ Fix: R_CB in the stage 1 cell is 10u x 0.8u of rsil (1.46 ohm against 3.36 ohm),
      - 2.19
 
 The stability row at the estimates keeps its 1 GHz values (1.010 to 1.019). S21 at slow_hot still misses 17 dB at the 160 GHz edge, and the noise figure at slow_hot still misses 8.5 dB.
+
+The servo restarted from its unpowered mirror node
+--------------------------------------------------
+
+After power-down the servo hold tied the servo output to the error amplifier's mirror node, which was still at 0 V when the hold ended. The servo then slewed at about 1 V/us to its running 1.03 V, and the supply current sat near 10 mA for about 0.6 us: 530 and 628 ns at the fast corners, and still drifting 1 us after release at tt and at both slow corners (CI run of dcecfcf).
+
+Three fixes were tried before the one that holds:
+
+- The servo capacitor returned to the mirror node, with a 50 ns hold. Wake took 136 to 379 ns (met at tt only), and the trim span at slow_hot fell to 18.5 and 19.1 %.
+- A replica at the stage density fed from a DAC copy. Wake took 126 to 193 ns at every corner, but the servo kept too little range for the trim (13.1 % up at slow_hot). Four times the steering restored the range, and wake then took 175 to 267 ns, because the DAC line needed about 90 ns to come down from vcc and the end of the hold moved the mirror node by 0.3 V.
+- A transmission gate that kept the servo capacitor's charge through power-down gave 358 ns, and it cannot help the first wake-up after power-on.
+
+Fix: the steer pair compares the servo with a fixed reference, ymid, a diode at the density of the amplifier's mirror, and the hold presets the servo capacitor to ymid. During the hold the amplifier's output is parked on its own mirror node, apart from the capacitor, so its settling cannot drag the preset. The error pair is now 1600u/5u instead of 400u/20u and weakly inverted, because the old pair's gate capacitance on the tail took several hundred ns to settle. The amplifier's tail, its cascode bias and the steer tail hang on a second copy line. For about 60 ns after release a second IREF drives the first copy line, which then pulls the DAC line down at twice its running current. The hold lasts 100 to 150 ns. With these changes wake took 77 to 104 ns at code 8 (``signoff sim signoff/fielna.toml wake``, schematic bias cell, commit 370d583).
+
+The servo's balance moved with the trim code
+--------------------------------------------
+
+With the replica on the iref line, the servo supplied the whole trim, so its balance point sat away from ymid at the ends of the code range (46 mV at slow_cold and code 14). The amplify bench, which powers up at code 14 there, saw the current 15 % low 200 ns after release.
+
+Fix: the replica current is a copy of the DAC current (an NMOS copy of the DAC diodes into a PMOS diode, 4 IREF at mid-scale), so the balance stays within a few mV of ymid at every code. The copy is up only about 50 ns after release, and without current the replica's buffer loop wound up and drove the stages to 56 mA. Two ways of bridging that time failed: a transmission gate that switched the replica's gate from the iref line to the copy made the operating point fail to converge at some codes, and a 10 kohm resistor in place of the second switch loaded the iref line during the kick (main fell to 8.7 dB at slow_cold). The kick now also pulls the copy's diode from the first copy line.
+
+The speed monitor took microseconds to read
+-------------------------------------------
+
+With wake met, the transient gain of the main row was still 11.3 dB at tt, against 20.4 dB in an AC run of the same part at the same code. The tone itself settled within 0.15 ns, and trapezoidal integration gave the same figure, so the gap was in the circuit. The operating point and the transient disagreed on G: the monitor's reading node starts at vcc after power-down, and only the monitor device's base current, 0.04 to 0.5 uA, pulled it down through about 1.1 pF of mirror gates. The node took about 3 us to reach its reading, and until then G stayed at its largest loss. The bench's tone starts 200 ns after release.
+
+Fix: the reading diode and its first copy are 5u/1u and 50u/1u instead of 10u/2u and 100u/2u, and the wake-up kick pulls about 3 uA from the reading node and pushes about 3 uA into the sink mirror's gate. The sink mirror needed three tries, because the map depends on its ratio over temperature:
+
+- 2u/1u into 43u/1u (same ratio) read about 18 % less than the old 2u/4u into 43u/4u at tt, and after a width correction slow_cold still fell 2.75 dB below typical (row limit 2.5 dB).
+- The old 4 um long mirror kept the map, but its gate node still took over 1 us to settle, so the wake bench found the steer offset drifting at the end of its record.
+- Equal 2u/2u fingers, two in the diode and 43 in each sink, read within 1 % of the old mirror at tt and slow_cold and 1.6 % high at fast_cold.
+
+The last one is in the cell. The trimmed S21 spread is 2.28 dB at worst (fast_cold), main reads 18.6 to 27.0 dB, wake 102 to 140 ns and G settles 460 to 525 ns after release (``signoff sim signoff/fielna.toml sparam wake amplify --samples 0``, stage cells extracted, schematic bias cell, commit 8459e95).
+
+Operating points failed at random codes
+---------------------------------------
+
+After these changes gmin and source stepping gave up at one or two of the 32 operating points of the stability bench, and at one code of the S-parameter bench, each time at a different code when the netlist changed slightly. The decks that build a part in ``fielna/spice.py`` now carry a 1 Tohm shunt on every node, as the stability body already did, and the stability body also starts its operating point near the running bias (vbias 0.9 V, vcas 1.8 V).
