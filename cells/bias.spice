@@ -260,13 +260,14 @@ xvpcs vpcs pdb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u
 * R_B of a matched IB drop, because at a quarter of the density the replica's beta is
 * higher. The 78 ohm emitter resistor stands in for the stage device's larger ohmic
 * drops. Both keep the servo near the middle of its range over the corners.
-* Its current is a copy of the DAC current (4 IREF at mid-scale), so the servo
-* balances near ymid at every code and starts from the right place after wake-up.
-xmdr rcopy dac gnd gnd sg13_hv_nmos w=80u l=4u ng=8 as=19.2p ad=19.2p ps=84.8u pd=84.8u
-xmrd rcopy rcopy vcc vcc sg13_hv_pmos w=144u l=1u ng=16 as=34.6p ad=34.6p ps=160u pd=160u
+* Its current is the DAC current (4 IREF at mid-scale), copied at a quarter into a
+* PMOS diode and mirrored up by four, so the servo balances near ymid at every code and
+* starts from the right place after wake-up.
+xmdr rcopy dac gnd gnd sg13_hv_nmos w=20u l=4u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
+xmrd rcopy rcopy vcc vcc sg13_hv_pmos w=36u l=1u ng=4 as=8.64p ad=8.64p ps=40u pd=40u
 * During the kick the copy line pulls the replica feed as well, because the DAC copy is
 * up only about 50 ns after release and the buffer loop winds up without it.
-xmrk rkick ncopy gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.84p ad=3.84p ps=17.9u pd=17.9u
+xmrk rkick ncopy gnd gnd sg13_hv_nmos w=4u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xmrks rcopy kicks rkick gnd sg13_hv_nmos w=8u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xmrf sense rcopy vcc vcc sg13_hv_pmos w=144u l=1u ng=16 as=34.6p ad=34.6p ps=160u pd=160u
 xpdrd rcopy pdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
