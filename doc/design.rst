@@ -49,24 +49,24 @@ Bias and trim
 
 The reference current IREF (100 uA, ±15 %, flat over temperature) is drawn out of the iref pin through a diode-connected sg13_hv PMOS. A copy of it drives an NMOS mirror that sinks twice IREF from the line diode of the DAC. The DAC is 29 fixed units and 1, 2, 4 and 8 switched units, each unit one sg13_hv PMOS of 100 um2 of gate (20u/5u) carrying about 11.1 uA. A switched unit has its gate taken to the mirror line or to VCC, so that its drain keeps the full headroom. Mid-scale is the mean of codes 7 and 8 (36.5 units), which gives a step of 2.74 % and a span of ±20.5 %.
 
-The kit draws the area of every npn13G2 instance with 10 % sigma, so a replica alone sets the summed stage current only to about 11.5 %. A servo therefore holds the summed current of the three stages at 49 times the DAC current. The stages are fed from VCC through seven rsil units in parallel inside the bias cell (pin vstage, 1.19 ohm, about 23 mV at mid-scale), and a quarter of the DAC current, turned round in NMOS units, flows from VCC through 28 of the same units in series. An error amplifier compares the two drops. Its NMOS pair (400u/20u a side) sits on the sense nodes, which are too close to VCC for a PMOS pair, and is folded into PMOS cascodes under rppd tops into a small NMOS mirror. Its output node carries 1 pF, the servo's own dominant pole, and steers a 2.5 uA tail between the replica base and VCC.
+The kit draws the area of every npn13G2 instance with 10 % sigma, so a replica alone sets the summed stage current only to about 11.5 %. A servo therefore holds the summed current of the three stages at 49 times the DAC current. The stages are fed from VCC through seven rsil units in parallel inside the bias cell (pin vstage, 1.19 ohm, about 23 mV at mid-scale), and a quarter of the DAC current, turned round in NMOS units, flows from VCC through 28 of the same units in series. An error amplifier compares the two drops. Its NMOS pair (1600u/5u a side, weakly inverted) sits on the sense nodes, which are too close to VCC for a PMOS pair, and is folded into PMOS cascodes under rppd tops into a small NMOS mirror. Its output node carries 1 pF, the servo's own dominant pole, and steers a 2.5 uA tail between the replica base and VCC against a fixed reference, ymid. ymid is an NMOS diode at the density of the amplifier's mirror, so the steer pair balances with the servo node close to it.
 
-The replica is an Nx = 1 npn13G2 at a quarter of a stage emitter's current (0.4 mA, fed from the iref line) under an Nx = 1 CB device on VCAS, with 58 kohm of rppd between VBIAS and its base and 80 ohm of rsil in its emitter. The steered current raises VBIAS above the replica's base through that resistance, so it sets the stage current against the replica's, and a fixed 0.5 uA fed into the replica base puts the servo at the middle of its range at every corner. The emitter resistor stands in for the stage device's larger ohmic drops, and the base resistance is larger than a matched IB drop would need, because at a quarter of the density the replica's beta is higher. The base-current buffer is unchanged: a PMOS senses the replica collector and drives an NMOS mirror that pulls VBIAS down against a PMOS pull-up of 2 IREF. The replica and buffer loop is the fast inner loop. Its Miller compensation (0.3 pF with 33.6 kohm) is the first cut's network scaled by four in impedance.
+The replica is an Nx = 1 npn13G2 at a quarter of a stage emitter's current under an Nx = 1 CB device on VCAS. Its 0.4 mA at mid-scale is a copy of the DAC current (a quarter-size NMOS copy of the DAC diodes into a PMOS diode, mirrored up by four), so the replica follows the code and the servo only corrects what the replica and the stages do not share. It sits with 58 kohm of rppd between VBIAS and its base and 80 ohm of rsil in its emitter. The steered current raises VBIAS above the replica's base through that resistance, so it sets the stage current against the replica's, and a fixed 0.5 uA fed into the replica base puts the servo at the middle of its range at every corner. The emitter resistor stands in for the stage device's larger ohmic drops, and the base resistance is larger than a matched IB drop would need, because at a quarter of the density the replica's beta is higher. The base-current buffer is unchanged: a PMOS senses the replica collector and drives an NMOS mirror that pulls VBIAS down against a PMOS pull-up of 2 IREF. The replica and buffer loop is the fast inner loop. Its Miller compensation (0.3 pF with 33.6 kohm) is the first cut's network scaled by four in impedance.
 
-The servo loop is measured by its own bench (servo_loop), broken in the stages' supply feed. The bench also prints where the servo sits in its steering range (servo_balance_v) and the two sense drops. The error amplifier's offset is set by its input pair (about 0.08 mV a device) and, more, by its small mirror (about 0.2 mV referred to the input), which has to be small so that its node comes up within the wake-up hold. In the trim runs the residual spread of the summed current over mismatch samples is about 1.4 % sigma, against about 11.5 % with the replica alone.
+The servo loop is measured by its own bench (servo_loop), broken in the stages' supply feed. The bench also prints where the servo sits in its steering range (servo_balance_v) and the two sense drops. The error amplifier's offset is set by its input pair (about 0.08 mV a device) and, more, by its small mirror (about 0.2 mV referred to the input). The offset is a fixed gain error of each part, which the trim takes out, so it costs trim range rather than accuracy. In the trim runs the residual spread of the summed current over mismatch samples is about 1.4 % sigma, against about 11.5 % with the replica alone.
 
-After power-down the servo output is tied to its balance point for about 25 ns, and after power-on for about 100 ns, so that it does not wind up while the inner loop brings the stages up. During the hold two more NMOS copies pull the DAC line and the error amplifier's tail runs at four times its current, so that the DAC copy and the amplifier are settled when the servo starts. A MIM at vstage takes the shared feed back to ground at RF.
+After power-down the servo capacitor is preset to ymid for 100 to 150 ns, and longer after power-on, while the inner loop brings the stages up and the DAC line and the error amplifier settle. During the hold the amplifier's output is parked on its own mirror node, apart from the capacitor, so its settling does not drag the preset. A kick of about 60 ns after release speeds up the slow nodes: a second IREF drives the NMOS copy line, which then pulls the DAC line down at twice its running current and feeds the replica until the DAC copy is up, and about 3 uA pulls each of the monitor's two mirror nodes from its parked level. The error amplifier's tail, its cascode bias and the steer tail hang on a second copy line that the kick leaves alone. A MIM at vstage takes the shared feed back to ground at RF.
 
 VCAS is two VBEs of an Nx = 1 stack plus the drop of 1.6 kohm of rppd under it, fed from VCC through 220 ohm of rppd behind the PMOS power-down header. The stack runs far below the stage density, so its VBEs sit below the stage pair's and the resistor lifts them back. In the headroom bench of the CI run of dcecfcf, at 1.9 V and code 15, the CE collector-base junction is forward biased by at most 0.051 V at slow_cold and 0.023 V at slow_hot, with the CB devices out of saturation, and no CB device sees more than 0.98 V of VCE at 2.1 V.
 
-The bias cell draws 2.10 mA at the typical corner, code 8 and 2.1 V in the same run. Before the speed monitor was added, scratch runs of the headroom bench split 1.89 mA of it as (in mA): IREF 0.10, its copy 0.10, the DAC line 0.20, the DAC 0.41 and its copy 0.10, the replica 0.40, the buffer 0.22, VCAS 0.28 and the servo amplifier 0.08. The monitor adds about 0.2 mA.
+The bias cell draws 2.37 mA at the typical corner, code 8 and 2.1 V (``signoff sim signoff/fielna.toml headroom --corner tt``, commit 0e7b71a, schematic bias cell), against 2.10 mA in the CI run of dcecfcf. The wake-up changes added the replica's DAC copy (0.1 mA), the second copy line (0.05 mA) and ymid (0.04 mA), which takes the cell about 0.2 mA over the plan's 2.2 mA. Before the speed monitor was added, scratch runs of the headroom bench split 1.89 mA of it as (in mA): IREF 0.10, its copy 0.10, the DAC line 0.20, the DAC 0.41 and its copy 0.10, the replica 0.40, the buffer 0.22, VCAS 0.28 and the servo amplifier 0.08. The monitor adds about 0.2 mA.
 
 Power-down
 ----------
 
 PD is active high at VCC level. It pulls every PMOS mirror and buffer gate to VCC, opens the VCAS header, pulls VBIAS and VCAS to ground, parks the error amplifier's cascode gates at VCC and its mirror at ground, and opens the compensation capacitor, which is parked at 0 V so that the replica base need not slew it through its series resistor on wake-up. The reference that feeds iref is expected to share PD. The monitor's base-current reader is parked at VCC, so the monitor starts with no reading.
 
-Wake-up is not good enough yet. After PD falls the inner loop brings the stages up within about 30 ns, but the servo hold presets the servo output to the error amplifier's mirror node before that node is up, so the servo restarts near 0 V and slews to its running value at about 1 V/us. The supply current then settles 0.5 to 0.9 us after release instead of within 200 ns, and a tone 200 ns after release sees too little gain. Two fixes were tried (see the failure notes): a servo capacitor returned to the mirror node, which met the row at tt only, and a replica at the stage density fed from the DAC, as the plan has it, which met wake at every corner but left the servo too little range for the trim span. The gain control also does not rest at its largest loss: the steer bases start about 0.5 V below VCAS, because VCAS rises before the monitor's push, and reach their setting in about 130 ns.
+After PD falls the inner loop brings the stages up within about 30 ns, the servo starts from its preset and the supply current is within 5 % of its final value 102 to 161 ns after release at the five corners. The monitor's reading takes longer, and G reaches its setting (within 3 mV) 460 to 525 ns after release. It approaches from the side of less loss, because the kick overshoots the monitor's mirror nodes, so G does not rest at its largest loss on wake-up. A tone 200 ns after release sees 18.6 to 27.0 dB of gain, above the small-signal figure at every corner. These figures come from ``signoff sim signoff/fielna.toml wake amplify --samples 0`` on commit 0e7b71a, with the stage cells extracted and the bias cell on its schematic. The failure notes give the three tries before this design and why each part is there.
 
 Production trim
 ---------------
