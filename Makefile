@@ -9,8 +9,8 @@ STAGES := cascode cascode_in
 DRAWN := $(STAGES) bias
 KIT := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-# devices drawn as parallel PCells, each half of the servo's input pair in eight
-SPLIT_bias := xmea1=8 xmea2=8
+# devices drawn as parallel PCells, each half of the servo's input pair in sixteen
+SPLIT_bias := xmea1=16 xmea2=16
 
 .PHONY: all sparam test pytest signoff pending stage crossings plots layout images inductance clean
 

@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # widths and spaces, um
 set margin 0.6
 set track_space 0.4
-set spine_space 0.6
+set spine_space 0.4
 set track_width {vcc 1.0 gnd 1.0 sense 0.6}
 set spine_width {vcc 10.0 gnd 2.0 sense 1.0 vstage 10.0}
 
@@ -47,6 +47,30 @@ proc band {name kind {widths {}}} {
     set band($name,kind) $kind
     set band($name,entries) {}
     set band($name,widths) $widths
+    set band($name,align) left
+    set band($name,x0) 0
+}
+
+# A band set to the right ends at the widest band, so its tracks to the spines stay short.
+proc align_right {args} {
+    global band
+    foreach name $args { set band($name,align) right }
+}
+
+# width that draw_band will give a band
+proc band_span {name} {
+    global band
+    set mos [expr {$band($name,kind) in {pmos nmos}}]
+    set x 0
+    foreach entry $band($name,entries) {
+        if {$entry eq "tap"} {
+            if {!$mos} { set x [expr {$x + 1.4}] }
+            continue
+        }
+        set outline [dict get [entry_device $entry] outline]
+        set x [expr {$x + [right $outline] - [left $outline] + ($mos ? 0 : 0.8)}]
+    }
+    return $x
 }
 
 # a group's entries, behind a tap of their own
@@ -215,7 +239,8 @@ proc draw_band {name y0} {
     set line [expr {$base + $rise}]
 
     # devices from left to right
-    set x 0
+    set x0 $band($name,x0)
+    set x $x0
     set pins {}
     set ceiling $line
     foreach entry $band($name,entries) {
@@ -242,7 +267,7 @@ proc draw_band {name y0} {
         foreach pin $pins {
             if {[lindex $pin 3] eq "top"} { lappend stubs [lindex $pin 1] }
         }
-        set from 0.3
+        set from [expr {$x0 + 0.3}]
         foreach stub [concat [lsort -real $stubs] [expr {$x + 0.15}]] {
             set to [expr {$stub - 0.45}]
             if {$to - $from >= 0.6} {
@@ -255,7 +280,7 @@ proc draw_band {name y0} {
         lappend tracks [list $bulk [expr {$line + 1.05}] $w 0 $x]
         set ceiling [expr {max($ceiling, $line + 1.05 + $w / 2.0)}]
         if {$kind eq "pmos"} {
-            rect nwell -0.7 $base [expr {$x + 0.7}] [expr {$line + 1.35 + 0.7}]
+            rect nwell [expr {$x0 - 0.7}] $base [expr {$x + 0.7}] [expr {$line + 1.35 + 0.7}]
         }
     }
 
@@ -271,7 +296,7 @@ proc draw_band {name y0} {
         set y [expr {$y + $w + $track_space}]
     }
     set top [expr {$y + $margin - $track_space}]
-    set band($name,width) $x
+    set band($name,width) [expr {$x - $x0}]
 
     # stubs from each terminal to its track
     foreach pin $pins {
@@ -346,8 +371,8 @@ proc draw_spines {x0 top} {
     set x $x0
     foreach column [lreverse $columns] {
         set w 0
-        foreach net $column { set w [expr {max($w, [net_width $spine_width $net 0.6])}] }
-        foreach net $column { set spine($net) [list $x [expr {$x + [net_width $spine_width $net 0.6]}]] }
+        foreach net $column { set w [expr {max($w, [net_width $spine_width $net 0.4])}] }
+        foreach net $column { set spine($net) [list $x [expr {$x + [net_width $spine_width $net 0.4]}]] }
         set x [expr {$x + $w + $spine_space}]
     }
 
@@ -403,10 +428,11 @@ proc group_logic {} {
     add line_p {*}$switches
 }
 
-# power-down clamps beside the nodes that they clamp
+# power-down clamps beside the nodes that they clamp, those of the buffer loop with it
 proc group_clamps {} {
-    add mirror_n {*}[matching xpd* *nmos]
-    add mirror_p {*}[matching xpd* *pmos]
+    set loop {xpdsen xpdnd xpdvb xpdcc}
+    add mirror_n {*}[lmap name [matching xpd* *nmos] {expr {$name in $loop ? [continue] : $name}}]
+    add mirror_p {*}[lmap name [matching xpd* *pmos] {expr {$name in $loop ? [continue] : $name}}]
 }
 
 # Free pair farthest from the units that a bit already holds, less half its own distance from
@@ -533,32 +559,32 @@ proc group_dac {} {
     add dac_edge_high {*}[lrepeat [expr {$cols + 2}] $dummy]
 }
 
-# reference diode and copy, line driver and its boost
+# reference diode and copies, the kick copy and its switch, the line driver
 proc group_reference {} {
     lassign [matching xmref*] a b
-    lassign [matching xmcopy*] c d
-    add mirror_p [list dummy $a vcc] $a $c $d $b [list dummy $a vcc]
+    add mirror_p [list dummy $a vcc] $a xmcopy1 xmcopy2 $b [list dummy $a vcc]
+    add mirror_p xmcopy3 xmcopyk xmcopys
     add line_p xmline
     set big [matching xmnbig*]
     set half [expr {[llength $big] / 2}]
     add mirror_n [list dummy xmncopy gnd] {*}[lrange $big 0 [expr {$half - 1}]] xmncopy \
         {*}[lrange $big $half end] [list dummy xmncopy gnd]
-    add mirror_n xmboost
+    add mirror_n xmncopy2
 }
 
 # base-current buffer
 proc group_buffer {} {
-    add mirror_p xmsen xmpu
-    add mirror_n xmnd xmnout
+    add loop_p xmsen xmpu xpdsen
+    add loop_n xmnd xmnout xpdnd xpdvb
 }
 
-# loop compensation: switches beside the buffer, the capacitor with the others, the long
-# resistor along a band of its own
+# loop compensation: switches beside the buffer, the capacitor beside R_B, the long
+# resistor along a band of its own next to them
 proc group_compensation {} {
-    add mirror_p xcsp
-    add mirror_n xcsn
-    add passives xcc
-    add long_2 [list turn xrz]
+    add loop_p xcsp
+    add loop_n xcsn xpdcc
+    add loop_r xcc
+    add loop_z [list turn xrz]
 }
 
 # VCAS: header with the PMOS, the stack beside the replica
@@ -570,9 +596,9 @@ proc group_vcas {} {
 
 # replica cascode: R_B units between dummies, HBTs side by side between dummies
 proc group_replica {} {
-    add mirror_p xmrf
+    add loop_p xmrf
     set rb [matching xrb*]
-    add passives [list dummy [lindex $rb 0] gnd] {*}$rb [list dummy [lindex $rb 0] gnd] xre
+    add loop_r [list dummy [lindex $rb 0] gnd] {*}$rb [list dummy [lindex $rb 0] gnd] xre
     add hbt [list dummy xqref gnd] xqref xqcas [list dummy xqref gnd]
 }
 
@@ -622,14 +648,16 @@ proc group_servo {} {
     add servo_n [list dummy $a gnd] $a $b xmdc $c $d [list dummy $a gnd]
 }
 
-# Error amplifier. Each side of the input pair is drawn as eight PCells, in four rows of
-# A B B A and B A A B so that both sides share one centroid.
+# Error amplifier. Each side of the input pair is drawn as sixteen PCells, in four rows of
+# A B B A A B B A and B A A B B A A B so that both sides share one centroid.
 proc group_error_amp {} {
     set a [matching xmea1_*]
     set b [matching xmea2_*]
-    if {[llength $a] != 8 || [llength $b] != 8} { error "input pair needs eight pieces a side" }
+    if {[llength $a] != 16 || [llength $b] != 16} { error "input pair needs sixteen pieces a side" }
     set dummy [list dummy [lindex $a 0] gnd]
-    foreach r {0 1 2 3} pattern {{A B B A} {B A A B} {B A A B} {A B B A}} {
+    set even {A B B A A B B A}
+    set odd {B A A B B A A B}
+    foreach r {0 1 2 3} pattern [list $even $odd $odd $even] {
         set row {}
         foreach side $pattern {
             if {$side eq "A"} {
@@ -641,25 +669,29 @@ proc group_error_amp {} {
         }
         add pair_$r $dummy {*}$row $dummy
     }
-    add servo_n xmet xmetb xmets xmem1 xmem2 xmecs xmsa xmsb xmst
-    add servo_p xmec1 xmec2 xmecb xmsrc
+    add servo_n xmet xmem1 xmem2 xmecs xmsb xmst
+    add servo_p xmec1 xmec2 xmecb
+    add loop_n xmsa
+    add loop_p xmsrc
     add long_0 [list turn xrt1]
     add long_1 [list turn xrt2]
     add long_2 [list turn xrtb]
     add passives xcd
 }
 
-# servo hold and power-on RC with their NOR, and the cascode-gate diode
+# servo hold, power-on and kick RCs with their gates, the servo reference, the hold
+# switches and the cascode-gate diode
 proc group_hold {} {
     set logic {}
-    foreach pattern {xih* xis* xh* xvpc*} {
+    foreach pattern {xik* xih* xis* xmym* xh* xa? xr? xvpc*} {
         lappend logic {*}[matching $pattern]
     }
     add servo_p {*}[lmap name $logic {expr {[dict get $::devices $name model] eq "sg13_hv_pmos" ? $name : [continue]}}]
     add servo_n {*}[lmap name $logic {expr {[dict get $::devices $name model] eq "sg13_hv_nmos" ? $name : [continue]}}]
-    add passives xrhold
     add long_3 [list turn xrpor]
-    add passives xchold xcpor
+    add long_4 [list turn xrhold]
+    add long_2 [list turn xrkick]
+    add passives xchold xcpor xckick
 }
 
 # speed monitor: the copy DAC beside the DAC rows, its HBTs at the far end of the replica band
@@ -682,9 +714,14 @@ build bias {
     band servo_n nmos
     band servo_p pmos
     foreach r {0 1 2 3} { band pair_$r nmos }
-    band hbt npn
-    foreach r {0 1 2 3} { band long_$r res }
+    foreach r {0 1 2 3 4} { band long_$r res }
     band passives res
+    band loop_p pmos
+    band loop_n nmos
+    band hbt npn
+    band loop_r res
+    band loop_z res
+    align_right loop_p loop_n hbt loop_r loop_z
     group_servo
     group_error_amp
     group_logic
@@ -704,6 +741,14 @@ build bias {
         }
     }
     if {[llength $unplaced]} { error "not placed: $unplaced" }
+
+    set widest 0
+    foreach name $bands { set widest [expr {max($widest, [band_span $name])}] }
+    foreach name $bands {
+        if {$band($name,align) eq "right"} {
+            set band($name,x0) [expr {$widest - [band_span $name]}]
+        }
+    }
 
     set y 0
     foreach name $bands {
