@@ -10,7 +10,8 @@ rout rfout 0 50
 
 vpd pdin 0 0
 rpd pdin pd 1k
-iref iref 0 pwl(0 0 20n 0 30n {100u*iref_spread})
+iref irefs 0 pwl(0 0 20n 0 30n {100u*iref_spread})
+viref iref irefs 0
 
 vt0 tin0 0 {supply*(code-2*floor(code/2))}
 vt1 tin1 0 {supply*(floor(code/2)-2*floor(code/4))}
@@ -28,8 +29,8 @@ xdut rfin rfout vcc 0 iref pd trim0 trim1 trim2 trim3 fielna
 * Code 15 at the corner's supply carries the most current, so its figures are the
 * worst case and are printed plainly. Code 8 is printed with the suffix _c8, and
 * code 15 at 1.9 V (run 19), the least headroom, with the suffix _1v9.
-* Branch currents are read from the devices at the end of the run. The devices keep
-* their names only in the schematic, so an extracted bias cell will need its own probes.
+* Branch currents come from the bench's own sources, the HBT probes and the drops on
+* named nodes, which an extracted bias cell keeps. Its MOS devices are renumbered.
 foreach run 15 8 19
   if $run = 19
     alterparam code = 15
@@ -38,7 +39,7 @@ foreach run 15 8 19
     alterparam code = $run
   end
   reset
-  save all @q.xdut.xbias.xqref.qnpn13g2[ic] @n.xdut.xbias.xmref1.nsg13_hv_pmos[ids] @n.xdut.xbias.xmref2.nsg13_hv_pmos[ids] @n.xdut.xbias.xmcopy1.nsg13_hv_pmos[ids] @n.xdut.xbias.xmcopy2.nsg13_hv_pmos[ids] @n.xdut.xbias.xmline.nsg13_hv_pmos[ids] @n.xdut.xbias.xmrf.nsg13_hv_pmos[ids] @n.xdut.xbias.xmpu.nsg13_hv_pmos[ids] @n.xdut.xbias.xmsen.nsg13_hv_pmos[ids] @n.xdut.xbias.xmhdr.nsg13_hv_pmos[ids] @n.xdut.xbias.xmdd1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdd2.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdd3.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdd4.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdc.nsg13_hv_nmos[ids] @n.xdut.xbias.xmet.nsg13_hv_nmos[ids] @n.xdut.xbias.xmecs.nsg13_hv_nmos[ids] @n.xdut.xbias.xmem1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmem2.nsg13_hv_nmos[ids] @n.xdut.xbias.xmst.nsg13_hv_nmos[ids] @n.xdut.xbias.xmcopy3.nsg13_hv_pmos[ids] @n.xdut.xbias.xmym1.nsg13_hv_pmos[ids]
+  save all @q.xdut.xbias.xqref.qnpn13g2[ic] @q.xdut.xbias.xqcas.qnpn13g2[ic] @q.xdut.xbias.xqv2.qnpn13g2[ie] @q.xdut.xbias.xqmon.qnpn13g2[ie]
   * 1.5 us, because the summed-current servo settles in about 1 us from power-on
   tran 0.1n 1500n 0 10n uic
   let last = length(time) - 1
@@ -83,22 +84,22 @@ foreach run 15 8 19
   let isup = -i(vsup)[last]
   let i_stage_ma = istage * 1e3
   let i_bias_ma = (isup - istage) * 1e3
-  let i_iref_ma = 1e3 * (@n.xdut.xbias.xmref1.nsg13_hv_pmos[ids][last] + @n.xdut.xbias.xmref2.nsg13_hv_pmos[ids][last])
-  let i_iref_copy_ma = 1e3 * (@n.xdut.xbias.xmcopy1.nsg13_hv_pmos[ids][last] + @n.xdut.xbias.xmcopy2.nsg13_hv_pmos[ids][last])
-  let i_line_ma = 1e3 * @n.xdut.xbias.xmline.nsg13_hv_pmos[ids][last]
-  let idac = @n.xdut.xbias.xmdd1.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmdd2.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmdd3.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmdd4.nsg13_hv_nmos[ids][last]
-  let i_dac_ma = 1e3 * idac
-  let idaccopy = @n.xdut.xbias.xmdc.nsg13_hv_nmos[ids][last]
+  let i_iref_ma = 1e3 * i(viref)[last]
+  * The DAC copy runs through 28 reference units, each taken at the resistance that
+  * the sense drop and the stage current give for one of the 7 sense units.
+  let r_unit = 7 * sense_drop_v / istage
+  let idaccopy = (vcc_v - v(xdut.xbias.ref)[last]) / (28 * r_unit)
   let i_dac_copy_ma = 1e3 * idaccopy
   let ireplica = @q.xdut.xbias.xqref.qnpn13g2[ic][last]
-  let i_replica_ma = 1e3 * @n.xdut.xbias.xmrf.nsg13_hv_pmos[ids][last]
-  let i_buffer_ma = 1e3 * (@n.xdut.xbias.xmpu.nsg13_hv_pmos[ids][last] + @n.xdut.xbias.xmsen.nsg13_hv_pmos[ids][last])
-  let i_vcas_ma = 1e3 * @n.xdut.xbias.xmhdr.nsg13_hv_pmos[ids][last]
-  let i_servo_ma = 1e3 * (@n.xdut.xbias.xmet.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmecs.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmem1.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmem2.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmst.nsg13_hv_nmos[ids][last] + @n.xdut.xbias.xmcopy3.nsg13_hv_pmos[ids][last] + @n.xdut.xbias.xmym1.nsg13_hv_pmos[ids][last])
-  let i_rest_ma = i_bias_ma - i_iref_ma - i_iref_copy_ma - i_line_ma - i_dac_ma - i_dac_copy_ma - i_replica_ma - i_buffer_ma - i_vcas_ma - i_servo_ma
+  let i_replica_ma = 1e3 * @q.xdut.xbias.xqcas.qnpn13g2[ic][last]
+  let i_vcas_stack_ma = 1e3 * abs(@q.xdut.xbias.xqv2.qnpn13g2[ie][last])
+  let i_monitor_ma = 1e3 * abs(@q.xdut.xbias.xqmon.qnpn13g2[ie][last])
+  * the mirror lines, the DAC, the buffer, the servo amplifier and the logic
+  let i_rest_ma = i_bias_ma - i_iref_ma - i_dac_copy_ma - i_replica_ma - i_vcas_stack_ma - i_monitor_ma
 
   * Design ratios: 48 from three stages of four emitters at four times the replica's
-  * density, 196 from the sense resistors' units.
+  * density, 196 from the sense resistors' units. The servo ratio comes to the sense
+  * drop over the reference drop.
   let stage_ratio = istage / (48 * ireplica)
   let servo_ratio = istage / (196 * idaccopy)
 
@@ -108,28 +109,24 @@ foreach run 15 8 19
     print vsd_dac_v vsd_replica_feed_v vsd_vcas_v vsd_pullup_v vds_buffer_v vds_dac_copy_v
     print vds_servo_pair_v vsd_servo_cascode_v vds_servo_steer_v vce_ref_cb_v vce_ref_ce_v
     print vcas_drop_v sense_drop_v servo_balance_v
-    print i_stage_ma i_bias_ma i_iref_ma i_iref_copy_ma i_line_ma i_dac_ma i_dac_copy_ma
-    print i_replica_ma i_buffer_ma i_vcas_ma i_servo_ma i_rest_ma stage_ratio servo_ratio
+    print i_stage_ma i_bias_ma i_iref_ma i_dac_copy_ma i_replica_ma i_vcas_stack_ma i_monitor_ma
+    print i_rest_ma stage_ratio servo_ratio
   end
   if $run = 8
     let i_stage_ma_c8 = i_stage_ma
     let i_bias_ma_c8 = i_bias_ma
     let i_iref_ma_c8 = i_iref_ma
-    let i_iref_copy_ma_c8 = i_iref_copy_ma
-    let i_line_ma_c8 = i_line_ma
-    let i_dac_ma_c8 = i_dac_ma
     let i_dac_copy_ma_c8 = i_dac_copy_ma
     let i_replica_ma_c8 = i_replica_ma
-    let i_buffer_ma_c8 = i_buffer_ma
-    let i_vcas_ma_c8 = i_vcas_ma
-    let i_servo_ma_c8 = i_servo_ma
+    let i_vcas_stack_ma_c8 = i_vcas_stack_ma
+    let i_monitor_ma_c8 = i_monitor_ma
     let i_rest_ma_c8 = i_rest_ma
     let stage_ratio_c8 = stage_ratio
     let servo_ratio_c8 = servo_ratio
     let vbc_ce_max_v_c8 = vbc_ce_max_v
     let vbc_cb_max_v_c8 = vbc_cb_max_v
-    print i_stage_ma_c8 i_bias_ma_c8 i_iref_ma_c8 i_iref_copy_ma_c8 i_line_ma_c8 i_dac_ma_c8 i_dac_copy_ma_c8
-    print i_replica_ma_c8 i_buffer_ma_c8 i_vcas_ma_c8 i_servo_ma_c8 i_rest_ma_c8 stage_ratio_c8 servo_ratio_c8
+    print i_stage_ma_c8 i_bias_ma_c8 i_iref_ma_c8 i_dac_copy_ma_c8 i_replica_ma_c8 i_vcas_stack_ma_c8
+    print i_monitor_ma_c8 i_rest_ma_c8 stage_ratio_c8 servo_ratio_c8
     print vbc_ce_max_v_c8 vbc_cb_max_v_c8
   end
   if $run = 19

@@ -15,6 +15,11 @@ set spine_width {vcc 10.0 gnd 2.0 sense 1.0 vstage 10.0}
 # spines are doubled in Metal4.
 set heavy {vcc vstage}
 
+# The buffer loop's high-impedance nodes keep clear of other wires, because a few fF between
+# them (ndrv to rbase, ndrv to sense) took about 12 degrees of phase margin at fast_cold.
+set quiet {ndrv}
+set quiet_space 1.6
+
 proc net_width {table net default} {
     if {[dict exists $table $net]} { return [dict get $table $net] }
     return $default
@@ -25,6 +30,11 @@ proc band_width {name net} {
     global band track_width
     if {[dict exists $band($name,widths) $net]} { return [dict get $band($name,widths) $net] }
     return [net_width $track_width $net 0.3]
+}
+
+# room to leave each side of a track or spine
+proc clearance {net} {
+    return [expr {$net in $::quiet ? $::quiet_space : 0.0}]
 }
 
 proc square {x y size} {
@@ -232,8 +242,9 @@ proc draw_band {name y0} {
     set y [expr {$y0 + $margin}]
     foreach net $bottom_nets {
         set w [band_width $name $net]
+        set y [expr {$y + [clearance $net]}]
         set track_y($net,bottom) [expr {$y + $w / 2.0}]
-        set y [expr {$y + $w + $track_space}]
+        set y [expr {$y + $w + $track_space + [clearance $net]}]
     }
     set base [expr {$y + $margin - $track_space}]
     set line [expr {$base + $rise}]
@@ -292,8 +303,9 @@ proc draw_band {name y0} {
     if {$mos} { set track_y($bulk,top) [expr {$line + 1.05}] }
     foreach net $top_nets {
         set w [band_width $name $net]
+        set y [expr {$y + [clearance $net]}]
         set track_y($net,top) [expr {$y + $w / 2.0}]
-        set y [expr {$y + $w + $track_space}]
+        set y [expr {$y + $w + $track_space + [clearance $net]}]
     }
     set top [expr {$y + $margin - $track_space}]
     set band($name,width) [expr {$x - $x0}]
@@ -371,9 +383,14 @@ proc draw_spines {x0 top} {
     set x $x0
     foreach column [lreverse $columns] {
         set w 0
-        foreach net $column { set w [expr {max($w, [net_width $spine_width $net 0.4])}] }
+        set gap 0
+        foreach net $column {
+            set w [expr {max($w, [net_width $spine_width $net 0.4])}]
+            set gap [expr {max($gap, [clearance $net])}]
+        }
+        set x [expr {$x + $gap}]
         foreach net $column { set spine($net) [list $x [expr {$x + [net_width $spine_width $net 0.4]}]] }
-        set x [expr {$x + $w + $spine_space}]
+        set x [expr {$x + $w + $spine_space + $gap}]
     }
 
     foreach track $tracks {
