@@ -54,8 +54,9 @@ xret2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 cbb2 cbd2 vstage vccf2 0 stage_returns
 xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vstage vccf3 0 stage_returns
 
 * start the operating point near the running state; with the drawn bias cell at fast_cold the
-* default path fails gmin and source stepping and settles elsewhere
-.nodeset v(feed)=0.95 v(drive)=0.95 v(vcas)=1.9
+* default path fails gmin and source stepping and settles elsewhere, and at slow_hot it needs
+* the loop's inner nodes too
+.nodeset v(feed)=0.95 v(drive)=0.95 v(vcas)=1.9 v(xbias.sense)=1.15 v(xbias.ndrv)=1.1 v(xbias.rbase)=0.85
 .control
 op
 * from 10 Hz, below the servo's integrator, which the break at vbias also sees, so that
