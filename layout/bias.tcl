@@ -15,8 +15,8 @@ set spine_width {vcc 10.0 gnd 2.0 sense 1.0 vstage 10.0}
 # spines are doubled in Metal4.
 set heavy {vcc vstage}
 
-# The buffer loop's high-impedance nodes keep clear of other wires, because a few fF between
-# them (ndrv to rbase, ndrv to sense) took about 12 degrees of phase margin at fast_cold.
+# ndrv keeps clear of other wires. Its 9 fF to rbase, on tracks side by side, took 11 degrees
+# of the buffer loop's phase margin at fast_cold.
 set quiet {ndrv}
 set quiet_space 1.6
 
@@ -722,8 +722,9 @@ proc group_monitor {} {
 }
 
 build bias {
-    # Band order, bottom to top. The HBTs sit between the DAC and the sense array, which both
-    # dissipate, and the sense array is at the top beside the vcc and vstage pins.
+    # Band order, bottom to top. The buffer loop, with the HBTs, sits in short bands at the
+    # right end just under the sense array, so that its nodes reach the spines in a few um.
+    # The sense array is at the top beside the vcc and vstage pins.
     group_dac
     band line_p pmos
     band mirror_p pmos
