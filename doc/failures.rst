@@ -153,16 +153,16 @@ Fix: ``.nodeset`` lines that start the operating point near the running bias. Th
 The drawn bias cell outgrew its area budget
 -------------------------------------------
 
-The first layout of the netlist with the wake-up kick and the second copy line passed DRC and LVS but came to 304,050 um2 against the budget of 260,000 um2. The new hold RC put a 160 um rppd upright in the passives band, which took that band to 187 um in height, and the wider, shorter input pair (1600u/5u a side, eight pieces of 200u) made its rows 263 um wide.
+The first layout of the netlist with the wake-up kick and the second copy line passed DRC and LVS but came to 304,050 um2 (``signoff run signoff/bias.toml``) against the budget of 260,000 um2. The new hold RC put a 160 um rppd upright in the passives band, which took that band to 187 um in height, and the wider, shorter input pair (1600u/5u a side, eight pieces of 200u) made its rows 263 um wide.
 
-Fix: the hold and kick resistors lie along the long-resistor bands, each side of the pair is drawn as sixteen pieces of 100u in rows of A B B A A B B A and B A A B B A A B, and the Metal3 spines are 0.4 um on a 0.8 um pitch. The cell is now 254,634 um2.
+Fix: the hold and kick resistors lie along the long-resistor bands, each side of the pair is drawn as sixteen pieces of 100u in rows of A B B A A B B A and B A A B B A A B, and the Metal3 spines are 0.4 um on a 0.8 um pitch. The same run now reads 254,634 um2.
 
 The buffer loop lost its margin on the extracted bias cell
 ----------------------------------------------------------
 
 With the extracted bias cell the bias_loop bench kept 1.0 degree of phase margin at fast_cold, against 54 on the schematic. The loop nodes (sense, ndrv, rbase, comp, zero) sat in the mirror bands, the passives band and the HBT band, and met on Metal3 spines 150 to 330 um long, with 140 to 300 fF each.
 
-The loop's devices were first gathered into bands of their own beside the HBT band, at the right end where the spines are, which brought those nodes to 40 to 90 fF and the margin to 40.1 degrees. What was left came from coupling rather than from load. Scratch runs on the extracted netlist, with one capacitor at a time removed, showed that the 9.4 fF between ndrv and rbase alone cost 11 degrees (51.4 degrees without it), while all of ndrv's 19 fF to ground cost 1. Both nets had tracks side by side in the same channels, 0.4 um apart. ndrv is the buffer's mirror gate, so a small charge there reaches the replica base through R_B's high impedance.
+The loop's devices were first gathered into bands of their own beside the HBT band, at the right end where the spines are, which brought those nodes to 40 to 90 fF and the margin to 40.1 degrees. What was left came from coupling rather than from load. Scratch runs on the extracted netlist, with one capacitor at a time removed, showed that the 9.4 fF between ndrv and rbase alone cost 11 degrees (51.4 degrees without it), while all of ndrv's 19 fF to ground cost 1. Both nets had tracks side by side in the same channels, 0.4 um apart, and rbase is fed through the 58 kohm of R_B, so a few fF are enough to move it.
 
 Fix: ndrv is drawn with 1.6 um of clearance on each side of its tracks and its spine, which takes its coupling to rbase to 2 fF. ``signoff sim signoff/fielna.toml bias_loop`` at the five corners then reads 50.5 to 101.3 degrees on the extracted cell (fast_cold lowest) and 63.2 to 109.0 with ``--schematic``.
 
