@@ -20,6 +20,10 @@ set heavy {vcc vstage}
 set quiet {ndrv}
 set quiet_space 1.6
 
+# The iref spine keeps clear of its neighbours too. IREF alone slews the line at wake-up, and
+# 150 fF to the trim3 and g1 spines beside it added about 80 ns to the wake at slow_cold.
+set quiet_spines {iref}
+
 proc net_width {table net default} {
     if {[dict exists $table $net]} { return [dict get $table $net] }
     return $default
@@ -32,9 +36,10 @@ proc band_width {name net} {
     return [net_width $track_width $net 0.3]
 }
 
-# room to leave each side of a track or spine
-proc clearance {net} {
-    return [expr {$net in $::quiet ? $::quiet_space : 0.0}]
+# room to leave each side of a track, or of a spine
+proc clearance {net {spine 0}} {
+    if {$net in $::quiet || ($spine && $net in $::quiet_spines)} { return $::quiet_space }
+    return 0.0
 }
 
 proc square {x y size} {
@@ -386,7 +391,7 @@ proc draw_spines {x0 top} {
         set gap 0
         foreach net $column {
             set w [expr {max($w, [net_width $spine_width $net 0.4])}]
-            set gap [expr {max($gap, [clearance $net])}]
+            set gap [expr {max($gap, [clearance $net 1])}]
         }
         set x [expr {$x + $gap}]
         foreach net $column { set spine($net) [list $x [expr {$x + [net_width $spine_width $net 0.4]}]] }
@@ -739,7 +744,7 @@ build bias {
     band hbt npn
     band loop_r res
     band loop_z res
-    align_right loop_p loop_n hbt loop_r loop_z
+    align_right mirror_p mirror_n servo_n servo_p loop_p loop_n hbt loop_r loop_z
     group_servo
     group_error_amp
     group_logic
