@@ -155,7 +155,7 @@ The drawn bias cell outgrew its area budget
 
 The first layout of the netlist with the wake-up kick and the second copy line passed DRC and LVS but came to 304,050 um2 (``signoff run signoff/bias.toml``) against the budget of 260,000 um2. The new hold RC put a 160 um rppd upright in the passives band, which took that band to 187 um in height, and the wider, shorter input pair (1600u/5u a side, eight pieces of 200u) made its rows 263 um wide.
 
-Fix: the hold and kick resistors lie along the long-resistor bands, each side of the pair is drawn as sixteen pieces of 100u in rows of A B B A A B B A and B A A B B A A B, and the Metal3 spines are 0.4 um on a 0.8 um pitch. The same run now reads 254,634 um2.
+Fix: the hold and kick resistors lie along the long-resistor bands, each side of the pair is drawn as sixteen pieces of 100u in rows of A B B A A B B A and B A A B B A A B, and the Metal3 spines are 0.4 um on a 0.8 um pitch. The same run then read 254,634 um2, and 257,500 um2 once the iref spine was given room (see the wake note below).
 
 The buffer loop lost its margin on the extracted bias cell
 ----------------------------------------------------------
@@ -164,7 +164,7 @@ With the extracted bias cell the bias_loop bench kept 1.0 degree of phase margin
 
 The loop's devices were first gathered into bands of their own beside the HBT band, at the right end where the spines are, which brought those nodes to 40 to 90 fF and the margin to 40.1 degrees. What was left came from coupling rather than from load. Scratch runs on the extracted netlist, with one capacitor at a time removed, showed that the 9.4 fF between ndrv and rbase alone cost 11 degrees (51.4 degrees without it), while all of ndrv's 19 fF to ground cost 1. Both nets had tracks side by side in the same channels, 0.4 um apart, and rbase is fed through the 58 kohm of R_B, so a few fF are enough to move it.
 
-Fix: ndrv is drawn with 1.6 um of clearance on each side of its tracks and its spine, which takes its coupling to rbase to 2 fF. ``signoff sim signoff/fielna.toml bias_loop`` at the five corners then reads 50.5 to 101.3 degrees on the extracted cell (fast_cold lowest) and 63.2 to 109.0 with ``--schematic``.
+Fix: ndrv is drawn with 1.6 um of clearance on each side of its tracks and its spine, which takes its coupling to rbase to 2 fF. ``signoff sim signoff/fielna.toml bias_loop`` at the five corners then reads 50.6 to 101.5 degrees on the extracted cell (fast_cold lowest) and 63.2 to 109.0 with ``--schematic``.
 
 The extracted loop bench failed its operating point at slow_hot
 ---------------------------------------------------------------
@@ -172,6 +172,13 @@ The extracted loop bench failed its operating point at slow_hot
 Once the loop bands moved, the bias_loop bench on the extracted cell at slow_hot failed gmin and source stepping and then the transient operating point, and was stopped after 16 minutes. The same deck on the schematic converges in seconds, and the extracted one converged before the bands moved, so the path depends on how the devices happen to be numbered.
 
 Fix: the bench's ``.nodeset`` also starts sense, ndrv and rbase near their running values (1.15, 1.1 and 0.85 V). The operating point then converges in about 25 s and agrees with the schematic's within a millivolt.
+
+Wake-up on the extracted bias cell took twice as long at slow_cold
+------------------------------------------------------------------
+
+With the loop bands in place, ``signoff sim signoff/fielna.toml wake`` read 185 ns at slow_cold on the extracted cell against 93 ns on the schematic (limit 200 ns). After release the supply current overshot to 48 mA and stayed there until about 70 ns, because the replica's sense node came down late and the buffer held vbias at its top. The iref line, which IREF alone pulls down at wake-up, carried 387 fF of wiring, half of it on its port spine between the trim3 and g1 spines and the rest on Metal2 tracks that ran 260 um from the mirror band to the spines. Scratch runs on the extracted netlist with the iref wiring scaled read 106 ns with none of it, 105 ns with 137 fF and 184 ns with 274 fF, so the start-up is a race whose outcome changes abruptly between the last two.
+
+Fix, in part: the iref spine keeps 1.6 um of clearance on each side, and the mirror and servo bands are set to the right end like the loop bands, which takes the iref line to 198 fF. The extracted cell now reads 177 ns at slow_cold (128 to 138 ns at tt and fast_cold), which meets the row with 23 ns to spare. Getting below the step needs the iref line faster or the kick longer, which is left for a change of the netlist.
 
 Drawing rules met while drawing the cells
 -----------------------------------------
