@@ -344,8 +344,8 @@ xmoc_b1 ncp gate1 vcc vcc sg13_hv_pmos w=8.8u l=5u ng=1 as=2.11p ad=2.11p ps=9.7
 xmoc_b2 ncp gate2 vcc vcc sg13_hv_pmos w=17.6u l=5u ng=2 as=4.22p ad=4.22p ps=19.52u pd=19.52u
 xmoc_b3 ncp gate3 vcc vcc sg13_hv_pmos w=35.2u l=5u ng=4 as=8.45p ad=8.45p ps=39.04u pd=39.04u
 * wide and weakly inverted, to leave the emitter sink 0.3 V at 1.9 V and -20 C
-xmon_d ncp ncp gnd gnd sg13_hv_nmos w=64u l=2u ng=16 as=15.36p ad=15.36p ps=79.36u pd=79.36u
-xmon_e emon ncp gnd gnd sg13_hv_nmos w=64u l=2u ng=16 as=15.36p ad=15.36p ps=79.36u pd=79.36u
+xmon_d ncp ncp gnd gnd sg13_hv_nmos w=64u l=2u ng=8 as=15.36p ad=15.36p ps=79.36u pd=79.36u
+xmon_e emon ncp gnd gnd sg13_hv_nmos w=64u l=2u ng=8 as=15.36p ad=15.36p ps=79.36u pd=79.36u
 * the push, 28 uA a stage (stage 1 gets 0.4 of it); its width is one of the two values of the map
 xmon_a na ncp gnd gnd sg13_hv_nmos w=20u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 * wide, because the push lands 0.1 to 0.3 V below vcc
@@ -365,10 +365,10 @@ xmop_b bmon bmon vcc vcc sg13_hv_pmos w=5u l=1u ng=1 as=1.2p ad=1.2p ps=5.96u pd
 * Short devices keep the reading node fast. The second mirror is built from equal 2 um
 * fingers, because at 1 um its ratio moved with temperature and shifted the map.
 xmop_k kb bmon vcc vcc sg13_hv_pmos w=50u l=1u ng=5 as=12p ad=12p ps=54.8u pd=54.8u
-xmon_k kb kb gnd gnd sg13_hv_nmos w=4u l=2u ng=2 as=0.96p ad=0.96p ps=5u pd=5u
-xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=86u l=2u ng=43 as=20.64p ad=20.64p ps=107.5u pd=107.5u
-xmon_k2 g2 kb gnd gnd sg13_hv_nmos w=86u l=2u ng=43 as=20.64p ad=20.64p ps=107.5u pd=107.5u
-xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=86u l=2u ng=43 as=20.64p ad=20.64p ps=107.5u pd=107.5u
+xmon_k kb kb gnd gnd sg13_hv_nmos w=4u l=2u ng=1 as=0.96p ad=0.96p ps=8.96u pd=8.96u
+xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
+xmon_k2 g2 kb gnd gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
+xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
 
 * power-down
 * The copy DAC turns off with the mirror line and gate lines. The base-current reader

@@ -619,6 +619,8 @@ proc group_vcas {} {
 # replica cascode: R_B units between dummies, HBTs side by side between dummies
 proc group_replica {} {
     add loop_p xmrf
+    add mirror_p xmrd
+    add mirror_n xmrk xmrks
     set rb [matching xrb*]
     add loop_r [list dummy [lindex $rb 0] gnd] {*}$rb [list dummy [lindex $rb 0] gnd] xre
     add hbt [list dummy xqref gnd] xqref xqcas [list dummy xqref gnd]
@@ -668,6 +670,7 @@ proc group_servo {} {
     # DAC copy, the reference unit in the middle of the four diodes
     lassign [matching xmdd*] a b c d
     add servo_n [list dummy $a gnd] $a $b xmdc $c $d [list dummy $a gnd]
+    add servo_n xmdr
 }
 
 # Error amplifier. Each side of the input pair is drawn as sixteen PCells, in four rows of
@@ -722,7 +725,9 @@ proc group_monitor {} {
     add dac_1 xmoc_b3 xmoc_b2
     add dac_3 xmoc_b1 xmoc_b0
     add servo_p {*}[matching xmop_*]
-    add mirror_n {*}[matching xmon_*]
+    add mirror_n {*}[matching xmon_k?] xmbk xmbks
+    add servo_n xmon_d xmon_e xmon_a xmon_k
+    add servo_p xmkb xmkbs
     add hbt xqmon xqmcas [list dummy xqref gnd]
 }
 
