@@ -362,8 +362,9 @@ xqmcas vcc vcas cmon gnd npn13G2 Nx=1
 * base current read by a weakly inverted diode, so that the emitter keeps its headroom
 xmop_b bmon bmon vcc vcc sg13_hv_pmos w=5u l=1u ng=1 as=1.2p ad=1.2p ps=5.96u pd=5.96u
 * copy at 10 and then 21.5 a stage, 215 times the base current: the map's second value
-* Short devices keep the reading node fast. The second mirror is built from equal 2 um
-* fingers, because at 1 um its ratio moved with temperature and shifted the map.
+* Short devices keep the reading node fast. The second mirror is built from equal 4u/2u
+* fingers (22 in a sink), because at 1 um long its ratio moved with temperature and
+* shifted the map.
 xmop_k kb bmon vcc vcc sg13_hv_pmos w=50u l=1u ng=5 as=12p ad=12p ps=54.8u pd=54.8u
 xmon_k kb kb gnd gnd sg13_hv_nmos w=4u l=2u ng=1 as=0.96p ad=0.96p ps=8.96u pd=8.96u
 xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u

@@ -348,11 +348,19 @@ Fix: the reading diode and its first copy are 5u/1u and 50u/1u instead of 10u/2u
 
 - 2u/1u into 43u/1u (same ratio) read about 18 % less than the old 2u/4u into 43u/4u at tt, and after a width correction slow_cold still fell 2.75 dB below typical (row limit 2.5 dB).
 - The old 4 um long mirror kept the map, but its gate node still took over 1 us to settle, so the wake bench found the steer offset drifting at the end of its record.
-- Equal 2u/2u fingers, two in the diode and 43 in each sink, read within 1 % of the old mirror at tt and slow_cold and 1.6 % high at fast_cold.
+- Equal 2u/2u fingers, two in the diode and 43 in each sink, read within 1 % of the old mirror at tt and slow_cold and 1.6 % high at fast_cold. The trimmed S21 spread was 2.28 dB at worst (fast_cold), main read 18.6 to 27.0 dB, wake 102 to 140 ns and G settled 460 to 525 ns after release (``signoff sim signoff/fielna.toml sparam wake amplify --samples 0``, stage cells extracted, schematic bias cell, commit 8459e95).
 
-The last one is in the cell. The trimmed S21 spread is 2.28 dB at worst (fast_cold), main reads 18.6 to 27.0 dB, wake 102 to 140 ns and G settles 460 to 525 ns after release (``signoff sim signoff/fielna.toml sparam wake amplify --samples 0``, stage cells extracted, schematic bias cell, commit 8459e95).
+Each 43-finger sink drew about 90 um wide, and the drawn bias cell grew to 460,000 um2 against its 260,000 um2 budget. The sinks are now 22 fingers of 4u/2u on a one-finger diode of the same size, a ratio of 22 instead of 21.5, which fits the existing bands (253,360 um2).
 
 Operating points failed at random codes
 ---------------------------------------
 
 After these changes gmin and source stepping gave up at one or two of the 32 operating points of the stability bench, and at one code of the S-parameter bench, each time at a different code when the netlist changed slightly. The decks that build a part in ``fielna/spice.py`` now carry a 1 Tohm shunt on every node, as the stability body already did, and the stability body also starts its operating point near the running bias (vbias 0.9 V, vcas 1.8 V).
+
+The monitor is slow on the extracted bias cell
+----------------------------------------------
+
+With the bias cell's layout key in the amplifier's configuration, the full run on the layout of commit aad96b6 (stopped during the trim mismatch samples) met the buffer loop (71 to 105 degrees) and wake at fast_cold (119 ns), but the wake bench found the steer offset still moving at the end of its 1 us record at the other four corners, and the amplify bench read 11.4 dB at tt, 9.0 dB at slow_cold, 0.7 dB at slow_hot, 12.6 dB at fast_hot and 18.4 dB at fast_cold. The monitor's reading and sink-mirror nodes run at 0.04 to 5 uA, so the wiring that the extraction adds to them slows G by far more than it slows the bias loops. Each amplify corner also took 760 to 920 s of CPU on the extraction, against 130 to 250 s with the schematic bias cell.
+
+Not fixed: the amplifier runs the bias cell from its schematic again, and the item stays in signoff/pending. The monitor's mirror nodes need short, dedicated wiring in the layout, or a reading that does not rest on sub-microampere nodes.
+
