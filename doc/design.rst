@@ -162,12 +162,12 @@ From the bottom up, the cell holds:
 
 - the DAC array, with the monitor's copy DAC beside its middle rows so that it sees the same gradients,
 - the line driver with the control inverters and trim switches,
-- the PMOS band of the reference, buffer, compensation switch, VCAS header, replica feed and clamps, and the NMOS band below them in the same order with the monitor's mirrors,
-- the servo's NMOS band (DAC copy, tail, mirror, steering pair, hold logic) and PMOS band (fold cascodes, monitor outputs, hold logic),
+- the PMOS band of the reference, its copies, the replica's DAC-copy diode and clamps, and the NMOS band of the copy lines, the kick devices and the monitor's sink mirrors,
+- the servo's NMOS band (DAC copy, the replica's DAC copy, tail, mirror, steering pair, hold logic and the monitor's copy diodes) and PMOS band (fold cascodes, monitor outputs, hold logic),
 - four rows of the error amplifier's input pair,
-- the HBTs of the replica, the VCAS stack and the monitor,
-- four bands of long rppd laid along the band (the fold tops, the cascode bias top, the zero resistor and the power-on resistor),
-- the MIMs with R_B and the shorter resistors,
+- five bands of long rppd laid along the band (the fold tops, the cascode bias top, the kick, power-on and hold resistors),
+- the MIMs and the shorter resistors,
+- the base-current buffer loop in short bands of its own at the right end (buffer PMOS and NMOS, the HBTs of the replica, the VCAS stack and the monitor, R_B and the zero resistor), so that its nodes reach the spines in a few um,
 - the sense array, at the top next to the vcc and vstage pins.
 
 The DAC is an array of 5 by 9 units inside a ring of dummy units, all tied to VCC. Bit 0 takes the centre, and every other bit takes pairs of units placed point-symmetrically about it, so the centroid of each bit is the centre of the array. The pairs of each bit are picked one at a time as far as possible from the units that bit already holds, less half their distance from the centre, so that no bit ends up along one edge. The 29 fixed units are odd in number, so one fixed unit has a dummy as its mirror. The layout script prints the array (top row first, F fixed, D dummy):
@@ -192,45 +192,12 @@ The sense and reference rsil units of the servo form one array of 5 by 7 inside 
 
 The stages' summed current (about 20 mA) comes in at the vcc pin, runs down the vcc spine to the sense rows, through the seven sense units, and back up the vstage spine to its pin. The sense units' ends are strapped over their full 10 um width onto 6 um Metal2 tracks, and the vcc and vstage spines are 10 um of Metal3 with Metal4 over them. The current density in these straps is not checked by any run, so they should be measured against the kit's rule before tape-out.
 
-One side of the input pair (400u/20u, 16 fingers) would be a PCell 327 um wide, so the Makefile asks ``layout/devices.py`` for eight PCells a side (50u/20u, two fingers each). LVS merges them into the one instance of the netlist, as it merges the fingers of every device, so the schematic keeps its single instance. The sixteen pieces sit in four rows of A B B A and B A A B with a dummy NMOS at each end of a row, so both sides share one centroid.
+One side of the input pair (1600u/5u, 64 fingers) would be one very wide PCell, so the Makefile asks ``layout/devices.py`` for sixteen PCells a side (100u/5u, four fingers each). LVS merges them into the one instance of the netlist, as it merges the fingers of every device, so the schematic keeps its single instance. The pieces sit in four rows of A B B A A B B A and B A A B B A A B with a dummy NMOS at each end of a row, so both sides share one centroid.
 
 The reference diodes and their copies are placed A B B A between dummy PMOS, the NMOS copy sits in the middle of the four line-driver NMOS, and the reference unit of the DAC copy sits in the middle of its four diodes, between dummy NMOS. The seven R_B units of the replica are in one row between dummy resistors. The replica HBTs sit side by side between dummy HBTs, in the middle of the cell, about 110 um from the sense array and 320 um from the DAC, which both dissipate. The monitor's HBTs are in the same band, at its far end. Every dummy has all its terminals on one supply, so LVS drops it and the schematic carries none.
 
-The cell is 247,427 um2 (bounding box), against a budget of 260,000 um2. The device outlines take about 46,000 um2 of it. The bands are as wide as the input pair's rows (250 um), so the narrow bands leave much of the box empty, and a second column of bands is the obvious way to recover it.
+The cell is 253,360 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commit aad96b6).
 
-The extracted cell holds the same operating point as the schematic (the 18 bias nodes printed from the loop bench at fast_cold agree within microvolts), but its wiring slows both loops. The loop nodes carry 140 to 300 fF each (sense 281 fF, rbase 238 fF, vbias 222 fF, servo 203 fF, ndrv 181 fF, zero 163 fF, comp 136 fF), mostly on Metal3 spines of 150 to 330 um, and the replica base is the worst of them, because R_B (58 kohm) feeds it. The figures below are from ``signoff sim signoff/fielna.toml BENCH --corner tt`` on the schematic and on the extraction.
+Two things on the loop nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop now holds 71 to 105 degrees at the five corners on the extraction. The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too. The speed monitor is the part that the extraction still breaks: its mirror nodes run at 0.04 to 5 uA, and their wiring holds G off its setting past the end of the wake record, so the amplifier's configuration still runs the bias cell from its schematic (see the failure notes and signoff/pending).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench, tt unless named
-     - Schematic
-     - Extracted
-   * - trim_dac step, span down, span up
-     - 2.96 %, 21.42 %, 21.93 %
-     - 3.16 %, 21.96 %, 23.19 %
-   * - trim_dac step, worst of 20 samples
-     - 3.07 %
-     - 3.32 %
-   * - bias_loop phase margin, unity-gain frequency
-     - 72.6 deg, 70.2 MHz
-     - no figure (T is not real at 1 kHz), about 32 deg at 50 MHz read from the bench's output
-   * - bias_loop phase margin, fast_cold
-     - 54.1 deg, 102 MHz
-     - 1.0 deg, 74 MHz
-   * - servo_loop phase margin, unity-gain frequency
-     - 65.5 deg, 1.27 MHz
-     - 66.7 deg, 1.06 MHz
-   * - servo_loop balance, sense drop
-     - 7.1 mV, 22.6 mV
-     - 7.1 mV, 22.6 mV
-   * - wake
-     - no figure (supply current still drifts at the end of the record)
-     - no figure (the same)
-   * - headroom at code 15 and 2.1 V: vce_cb_max, vsd_dac, servo_balance
-     - 0.939 V, 0.810 V, 42.0 mV
-     - 0.939 V, 0.810 V, 40.6 mV (scratch copy of the bench without its branch-current probes)
-
-The headroom bench reads the bias cell's branch currents from its devices by name, which the extraction does not keep, so on the drawn cell it stops before printing. Its voltages hold to within a few millivolts of the schematic's.
-
-The operating point is unchanged, so the larger extracted step and spans point at settling. Each trim reading is the mean over the last 100 ns of a 600 ns code, and the slower loops have likely not settled by then. The bias loop is the real problem: at fast_cold the extracted wiring leaves it with almost no margin. A trial floorplan with the replica, R_B, the compensation capacitor and the servo's steering pair in adjacent bands did worse (about 15 deg at tt read the same way), so the margin is not lost to spine length alone, and the coupling that costs it is not found yet. The loop bench must also read the inner loop apart from the servo. At its lowest frequency (1 kHz) the servo still turns the loop gain away from the real axis, by about 7 degrees on the schematic and 15 degrees on the extraction, which the bench's reading refuses.
+The headroom bench reads the branch currents that an extraction keeps: the iref pin through a 0 V source, the DAC copy from the drop across its reference units, and the replica, VCAS stack and monitor from their HBTs. The MOS-only branches are printed together.
