@@ -28,7 +28,9 @@ xdut rfin rfout vcc 0 iref pd trim0 trim1 trim2 trim3 fielna
 .option method=gear
 .control
 * uic, because an operating point with the HBTs off stalls on self-heating
-tran 0.1n 4u 0 2n uic
+* The record runs 2 us past the release, because at the fast corners G settles
+* with a tail that outlasts 1 us.
+tran 0.1n 5u 0 2n uic
 let isup = -i(vsup)
 let steer_offset = v(xdut.g2) - v(xdut.vcas)
 wrdata wake.txt isup v(pd) steer_offset

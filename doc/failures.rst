@@ -364,3 +364,10 @@ With the bias cell's layout key in the amplifier's configuration, the full run o
 
 Not fixed: the amplifier runs the bias cell from its schematic again, and the item stays in signoff/pending. The monitor's mirror nodes need short, dedicated wiring in the layout, or a reading that does not rest on sub-microampere nodes.
 
+The wake record ended inside G's settling tail
+----------------------------------------------
+
+With the sink mirror drawn as 22 fingers of 4 um, the wake bench refused a figure at fast_hot and fast_cold: the steer offset moved by about 0.8 mV between the last two 200 ns windows of the 1 us record, against its 0.75 mV guard, while the supply current had settled long before.
+
+Fix of the bench: the record runs 2 us past the release. G then settles 472 to 545 ns after release and the supply current 102 to 161 ns (``signoff sim signoff/fielna.toml wake``, schematic bias cell).
+
