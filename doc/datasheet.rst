@@ -139,7 +139,7 @@ Curves
 
 .. figure:: img/wake.png
 
-   Supply current and the stage 2 steer offset after power-down is released at typical (the same run). The current sits near 10 mA until the servo has slewed, which is the missed wake row.
+   Supply current and the stage 2 steer offset after power-down is released at typical (``make plots`` on commit 8bfea7f). The current is within 5 % of its final value about 115 ns after release, and the steer offset reaches its setting after about 500 ns, from the side of less loss.
 
 Production trim
 ---------------
@@ -154,10 +154,8 @@ The supply-current trim sets the stage current and cannot see device speed, so a
 Known limitations
 -----------------
 
-- The supply current settles 0.5 to 0.9 us after power-down release instead of within 200 ns, because the servo restarts far from its running point. A radio must allow about 1 us before the first receive symbol. This is the largest open item.
-- S21 at slow_hot is 16.0 dB at 160 GHz (17 dB needed) and the noise figure at slow_hot is 11.7 dB (8.5 dB needed). The slow, hot device's first stage alone has a noise figure of at least 7.4 dB at 145 GHz.
-- The gain control does not rest at its largest loss on wake-up: for about 30 ns after release it is off.
-- With every return 1.5 times its estimate, stage 1 is not unconditionally stable at tt and fast_hot (mu 0.99 and 0.97).
-- One mismatch sample in ten at the low end of the reference spread cannot be trimmed to the target.
-- The bias cell's extraction does not yet hold the base-current buffer loop stable, so the amplifier's figures use the bias schematic.
+- S21 at slow_hot is 16.5 dB at 160 GHz (17 dB needed) and the noise figure at slow_hot is 11.4 dB (8.5 dB needed). The slow, hot device's first stage alone has a noise figure of at least 7.4 dB at 145 GHz.
+- The gain control does not rest at its largest loss on wake-up. It starts on the side of less loss and reaches its setting about 0.5 us after release, so for that time the gain is up to a few dB above its trimmed value, and at fast_cold a stage with G fully off is not unconditionally stable (mu 0.92 to 0.97 in scratch runs).
+- The monitor has no temperature input yet (see above).
+- The bias cell's figures come from its schematic. On its extraction the monitor's mirror nodes are slow enough that the gain control is still moving 1 us after release.
 - The behavioural model is not built yet.
