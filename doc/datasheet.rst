@@ -27,7 +27,7 @@ The corners are tt (2.0 V, 27 C), slow_cold and slow_hot (ss MOS, wcs resistors,
 Performance
 -----------
 
-The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` on every configuration in signoff/) on a clean clone of commit dcecfcf. "Typical" is the tt corner with the reference at 0.85 and 1.15 of nominal. "Worst" is the worst over the five corners and both ends of the reference spread, after the trim that the tester would pick at 27 C.
+The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` on every configuration in signoff/) on a clean clone of commit 2c247e9, with the stage cells extracted and the bias cell on its schematic. "Typical" is the tt corner and "Worst" the worst over the five corners and both ends of the reference spread.
 
 .. list-table::
    :header-rows: 1
@@ -39,83 +39,83 @@ The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` 
      - Status
    * - S21, 135 to 160 GHz, after trim
      - at least 17 dB
-     - 20.46 dB
-     - 16.03 dB (slow_hot)
+     - 20.66 dB
+     - 16.50 dB (slow_hot)
      - missed at slow_hot, met at the other four corners
-   * - S21, mismatch samples at both ends of the reference spread
+   * - S21, mismatch samples at both ends of the reference spread (tt)
      - at least 17 dB
      - 
-     - 
-     - one sample at the low end cannot be trimmed (see signoff/pending)
+     - 18.15 dB
+     - met, all 20 samples trimmed
    * - Noise figure, 135 to 160 GHz, 290 K source
      - at most 8.5 dB
-     - 7.65 dB
-     - 11.66 dB (slow_hot)
-     - missed at slow_hot, 8.50 dB at slow_cold
+     - 7.53 dB
+     - 11.39 dB (slow_hot)
+     - missed at slow_hot, 8.35 dB at slow_cold
    * - S11, 135 to 160 GHz
      - at most -7 dB
-     - -8.15 dB
-     - -7.08 dB (fast_cold)
+     - -8.4 dB
+     - -7.20 dB (fast_cold)
      - met
    * - S21 at 145 GHz against typical, after trim
      - at most 2.5 dB
-     - 0.12 dB
-     - 2.29 dB (slow_cold)
+     - 0.11 dB
+     - 2.22 dB (slow_cold)
      - met
    * - S21 at 145 GHz against typical, before trim (reported)
      - none
-     - 1.08 dB
-     - 3.17 dB (fast_cold)
+     - 1.04 dB
+     - 3.09 dB
      - reported
    * - Transient gain at 145 GHz, tone from 200 ns after power-down release
      - at least 17 dB
-     - 13.88 dB
-     - -2.14 dB (slow_hot)
-     - missed at every corner, because of the slow wake-up
+     - 25.2 dB
+     - 19.0 dB (slow_cold)
+     - met
    * - mu of each stage, 1 to 300 GHz, every trim code, G set and at its largest loss
      - above 1
-     - 1.014
-     - 1.010 (fast_cold)
-     - met
+     - 
+     - 
+     - not measured: one operating point at slow_cold fails (1.0099 to 1.0188 in the other runs)
    * - The same with every return and CB-base path 1.5 times its estimate
      - above 1
-     - 0.992
-     - 0.968 (fast_hot)
-     - missed at tt and fast_hot (stage 1, G set)
+     - 
+     - 
+     - not measured, the same operating point
    * - Supply current within 5 % of final after power-down release
      - at most 200 ns
-     - 
-     - 629 ns (fast_cold)
-     - missed; still drifting 1 us after release at tt, slow_cold and slow_hot
+     - 115 ns
+     - 161 ns (slow_cold)
+     - met
    * - Supply current in power-down, 85 C, 2.1 V
      - at most 5 uA
-     - 0.11 uA
-     - 0.17 uA (slow_cold process at 85 C and 2.1 V)
+     - 0.13 uA
+     - 0.19 uA (slow_cold process)
      - met
    * - DC power
      - at most 90 mW
-     - 44.2 mW
+     - 44.8 mW
      - 
      - met
    * - CB device VCE at 2.1 V
      - at most 1.5 V
-     - 0.90 V
+     - 
      - 0.98 V (slow_hot)
      - met
    * - Base-current buffer phase margin
      - at least 45 deg
-     - 72.7 deg
-     - 54.2 deg (fast_cold)
+     - 
+     - 63.6 deg (fast_cold)
      - met
    * - Trim step, largest, of mid-scale
      - at most 3 %
-     - 2.70 %
-     - 2.83 % (20 mismatch samples)
+     - 2.73 %
+     - 2.79 % (20 mismatch samples)
      - met
    * - Trim span below and above mid-scale
      - at least 20 %
-     - 20.2 % and 20.2 %
-     - 20.1 % and 20.1 % (slow_hot)
+     - 
+     - 20.42 % and 20.39 %
      - met
    * - Model S21 against the transistors
      - at most 1 dB
@@ -123,15 +123,14 @@ The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` 
      - 
      - model not built
 
-The amplify bench took 114 to 152 s of CPU time a corner in that run. The crossed corners (``make crossings``, outside CI) are given in the design notes: every one holds S21, S11 and the spread, and the noise figure misses (9.47 dB) where slow HBTs meet fast resistors and capacitors.
-At typical, 2.1 V and code 8 the three stages draw 20.19 mA and the bias cell 2.10 mA, and the servo holds the summed stage current at 1.0000 times its target (``headroom`` in the CI run above). At 1.9 V and code 15 the CE devices keep at least 0.91 V of VCE and the DAC units 0.62 V of VSD at slow_cold, and the CE collector-base junction is forward biased by at most 0.051 V at slow_cold and 0.023 V at slow_hot (the same run). VCAS sits about 0.1 V below VCC.
+The amplify bench took 160 to 230 s of CPU time a corner in separate runs of the same circuit. The crossed corners (``make crossings``, outside CI) are given in the design notes: every one holds S21, S11 and the spread, and the noise figure misses (9.36 dB) where slow HBTs meet fast resistors and capacitors.
 
 Curves
 ------
 
 .. figure:: img/band.png
 
-   S-parameters and noise figure at typical after trim (``make plots`` on commit dcecfcf, stage cells extracted, bias cell schematic).
+   S-parameters and noise figure at typical after trim (``make plots`` on commit 8bfea7f, stage cells extracted, bias cell schematic).
 
 .. figure:: img/trim.png
 
@@ -144,7 +143,7 @@ Curves
 Production trim
 ---------------
 
-The tester measures the DC supply current at 27 C and 2.0 V at each trim code 0 to 15 and runs ``python3 -m fielna.trim READINGS --target AMPS``, where READINGS holds one ``code amps`` line a code. The target is 21.92 mA, the supply current of the nominal typical part with no mismatch draw at mid-scale (the mean of codes 7 and 8), from the trim sweep of the sparam bench in the CI run above. Every part is trimmed against this one figure. The procedure prints the code nearest the target, and ties go to the lower code. It prints no code and exits non-zero when a reading is missing, duplicated or unreadable, when the readings do not rise by at least half the mean step from one code to the next, or when the target lies more than half a step outside them. The code is then fused into trim0 to trim3.
+The tester measures the DC supply current at 27 C and 2.0 V at each trim code 0 to 15 and runs ``python3 -m fielna.trim READINGS --target AMPS``, where READINGS holds one ``code amps`` line a code. The target is the supply current of the nominal typical part with no mismatch draw at mid-scale (the mean of codes 7 and 8), from the trim sweep of the sparam bench in the CI run above. Every part is trimmed against this one figure. The procedure prints the code nearest the target, and ties go to the lower code. It prints no code and exits non-zero when a reading is missing, duplicated or unreadable, when the readings do not rise by at least half the mean step from one code to the next, or when the target lies more than half a step outside them. The code is then fused into trim0 to trim3.
 
 Gain control and speed monitor
 ------------------------------
