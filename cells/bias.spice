@@ -361,7 +361,7 @@ xqmon cmon bmon emon gnd npn13G2 Nx=1
 xqmcas vcc vcas cmon gnd npn13G2 Nx=1
 * base current read by a weakly inverted diode, so that the emitter keeps its headroom
 xmop_b bmon bmon vcc vcc sg13_hv_pmos w=5u l=1u ng=1 as=1.2p ad=1.2p ps=5.96u pd=5.96u
-* copy at 10 and then 21.5 a stage, 215 times the base current: the map's second value
+* copy at 10 and then 22 a stage, 220 times the base current: the map's second value
 * Short devices keep the reading node fast. The second mirror is built from equal 4u/2u
 * fingers (22 in a sink), because at 1 um long its ratio moved with temperature and
 * shifted the map.

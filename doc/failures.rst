@@ -357,6 +357,8 @@ Operating points failed at random codes
 
 After these changes gmin and source stepping gave up at one or two of the 32 operating points of the stability bench, and at one code of the S-parameter bench, each time at a different code when the netlist changed slightly. The decks that build a part in ``fielna/spice.py`` now carry a 1 Tohm shunt on every node, as the stability body already did, and the stability body also starts its operating point near the running bias (vbias 0.9 V, vcas 1.8 V).
 
+Not fixed: after the monitor's sink mirror was redrawn, the CI run of 2c247e9 found one of the 32 operating points of the stability benches at slow_cold failing again (code 9 with G at its largest loss). Scratch runs of those 32 points at the five corners with more start values (22 bias nodes), a 10 Gohm shunt, 50 gmin and source steps, a gmin of 1e-11 and 500 iterations each still left one or two points failing somewhere. The rows stability and stability_inductance_margin stand in signoff/pending.
+
 The monitor is slow on the extracted bias cell
 ----------------------------------------------
 
