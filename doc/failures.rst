@@ -357,7 +357,9 @@ Operating points failed at random codes
 
 After these changes gmin and source stepping gave up at one or two of the 32 operating points of the stability bench, and at one code of the S-parameter bench, each time at a different code when the netlist changed slightly. The decks that build a part in ``fielna/spice.py`` now carry a 1 Tohm shunt on every node, as the stability body already did, and the stability body also starts its operating point near the running bias (vbias 0.9 V, vcas 1.8 V).
 
-Not fixed: after the monitor's sink mirror was redrawn, the CI run of 2c247e9 found one of the 32 operating points of the stability benches at slow_cold failing again (code 9 with G at its largest loss). Scratch runs of those 32 points at the five corners with more start values (22 bias nodes), a 10 Gohm shunt, 50 gmin and source steps, a gmin of 1e-11 and 500 iterations each still left one or two points failing somewhere. The rows stability and stability_inductance_margin stand in signoff/pending.
+After the monitor's sink mirror was redrawn, the CI run of 2c247e9 found one of the 32 operating points of the stability benches at slow_cold failing again (code 9 with G at its largest loss). Scratch runs of those 32 points at the five corners with more start values (22 bias nodes), a 10 Gohm shunt, 50 gmin and source steps, a gmin of 1e-11 and 500 iterations each still left one or two points failing somewhere. Every failure was at the largest loss, where the bench cut the monitor's outputs off and drove the steer bases from vcas plus 0.15 V through 1 kohm. The open outputs ran to a rail at the pA level, and with a 10 kohm load on them, as the stages give, codes 1 and 3 at slow_hot still failed.
+
+Fix of the bench: the monitor's outputs see 10 kohm to vcas, and the drive is written as its Norton equivalent, 150 uA across 1 kohm from vcas, which is the same circuit without a source branch. All 32 points then converge at the five corners in both stability benches, and mu is 1.0099 (fast_cold) to 1.0188 (slow_hot), as before (``signoff sim signoff/fielna.toml stability stability_margin --samples 0``, stage cells extracted, schematic bias cell).
 
 The monitor is slow on the extracted bias cell
 ----------------------------------------------
