@@ -129,7 +129,7 @@ After the first landing the plan was revised (stages for the slow device, gain c
      - A 10 pH estimate on every emitter return is heavy degeneration at 145 GHz. Moving it to 4 pH gave 2.1 dB at typical.
      - moderate
      - Every return and CB-base path is estimated from the drawn cells, and stability must hold with all of them 1.5 times higher.
-     - Project row ``stability_inductance_margin`` at every corner (bench ``stability_margin``), missed at tt and fast_hot and listed in signoff/pending; ``make inductance``.
+     - Project row ``stability_inductance_margin`` at every corner (bench ``stability_margin``), met after stage 1's CB base was shortened (see the failure notes); ``make inductance``.
    * - 14
      - The plan text still described the regenerative buffer.
      - serious (text only)
