@@ -4,7 +4,7 @@
 * stage currents, so their values are global parameters shared with the benches.
 .param ohm_per_h={2*3.14159265*145e9/25}
 .param l_scale=1
-.param l_sup=43.6p l_sup_out=43.7p
+.param l_sup=37.3p l_sup_out=43.7p
 * drawn CB-base path of stage 1, shared with the benches like the supply stubs
 .param l_cb_in=1.8p
 
@@ -17,27 +17,27 @@ rin_b lin_b_q node {5.09p*ohm_per_h}
 * The shunt stub ends as an RF choke, and the tank and lin_c make the noise match.
 lfeed node lfeed_q 2154.5p
 rfeed lfeed_q feed {2154.5p*ohm_per_h}
-lin_c node lin_c_q 49.0p
-rin_c lin_c_q base {49.0p*ohm_per_h}
+lin_c node lin_c_q 51.5p
+rin_c lin_c_q base {51.5p*ohm_per_h}
 cw node gnd 5f
 .ends input_network
 
 * MN3 and MN4, split at the series tank capacitor, which sits in the driving cell
 * collector half, with the supply-stub end brought out
 .subckt interstage_a coll supply_stub tank_a gnd
-la coll la_q 52.8p
-ra la_q supply_stub {52.8p*ohm_per_h}
-ls supply_stub ls_q 11.4p
-rs ls_q tank_a {11.4p*ohm_per_h}
+la coll la_q 44.4p
+ra la_q supply_stub {44.4p*ohm_per_h}
+ls supply_stub ls_q 18.2p
+rs ls_q tank_a {18.2p*ohm_per_h}
 cw supply_stub gnd 5f
 .ends interstage_a
 
 * base half, with the base feed stub
 .subckt interstage_b tank_b feed base gnd
-ls tank_b ls_q 11.4p
-rs ls_q node {11.4p*ohm_per_h}
-lfeed node lfeed_q 93.8p
-rfeed lfeed_q feed {93.8p*ohm_per_h}
+ls tank_b ls_q 12.7p
+rs ls_q node {12.7p*ohm_per_h}
+lfeed node lfeed_q 102.6p
+rfeed lfeed_q feed {102.6p*ohm_per_h}
 lc node lc_q 1.07p
 rc lc_q base {1.07p*ohm_per_h}
 cw node gnd 5f
