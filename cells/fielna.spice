@@ -4,29 +4,29 @@
 * stage currents, so their values are global parameters shared with the benches.
 .param ohm_per_h={2*3.14159265*145e9/25}
 .param l_scale=1
-.param l_sup=37.3p l_sup_out=43.7p
+.param l_sup=40.9p l_sup_out=42.4p
 * drawn CB-base path of stage 1, shared with the benches like the supply stubs
 .param l_cb_in=1.8p
 
 * MN1, 50 ohm to the noise match of stage 1, around the tank capacitor of cascode_in
 .subckt input_network rfin tank_a tank_b feed base gnd
-lin_a rfin lin_a_q 2.5p
-rin_a lin_a_q tank_a {2.5p*ohm_per_h}
-lin_b tank_b lin_b_q 5.09p
-rin_b lin_b_q node {5.09p*ohm_per_h}
+lin_a rfin lin_a_q 2.76p
+rin_a lin_a_q tank_a {2.76p*ohm_per_h}
+lin_b tank_b lin_b_q 4.61p
+rin_b lin_b_q node {4.61p*ohm_per_h}
 * The shunt stub ends as an RF choke, and the tank and lin_c make the noise match.
 lfeed node lfeed_q 2154.5p
 rfeed lfeed_q feed {2154.5p*ohm_per_h}
-lin_c node lin_c_q 51.5p
-rin_c lin_c_q base {51.5p*ohm_per_h}
+lin_c node lin_c_q 50.5p
+rin_c lin_c_q base {50.5p*ohm_per_h}
 cw node gnd 5f
 .ends input_network
 
 * MN3 and MN4, split at the series tank capacitor, which sits in the driving cell
 * collector half, with the supply-stub end brought out
 .subckt interstage_a coll supply_stub tank_a gnd
-la coll la_q 44.4p
-ra la_q supply_stub {44.4p*ohm_per_h}
+la coll la_q 47.5p
+ra la_q supply_stub {47.5p*ohm_per_h}
 ls supply_stub ls_q 18.2p
 rs ls_q tank_a {18.2p*ohm_per_h}
 cw supply_stub gnd 5f
@@ -34,27 +34,27 @@ cw supply_stub gnd 5f
 
 * base half, with the base feed stub
 .subckt interstage_b tank_b feed base gnd
-ls tank_b ls_q 12.7p
-rs ls_q node {12.7p*ohm_per_h}
-lfeed node lfeed_q 102.6p
-rfeed lfeed_q feed {102.6p*ohm_per_h}
-lc node lc_q 1.07p
-rc lc_q base {1.07p*ohm_per_h}
+ls tank_b ls_q 11.4p
+rs ls_q node {11.4p*ohm_per_h}
+lfeed node lfeed_q 93.8p
+rfeed lfeed_q feed {93.8p*ohm_per_h}
+lc node lc_q 1.14p
+rc lc_q base {1.14p*ohm_per_h}
 cw node gnd 5f
 .ends interstage_b
 
 * MN5, stage 3 to 50 ohm, around the tank capacitor of stage 3
 .subckt output_network coll supply_stub tank_a tank_b rfout gnd
-la coll la_q 19.9p
-ra la_q supply_stub {19.9p*ohm_per_h}
+la coll la_q 21.6p
+ra la_q supply_stub {21.6p*ohm_per_h}
 ls_a supply_stub ls_a_q 31.5p
 rs_a ls_a_q tank_a {31.5p*ohm_per_h}
-ls_b tank_b ls_b_q 31.5p
-rs_b ls_b_q node {31.5p*ohm_per_h}
-lout node lout_q 77.2p
-rout lout_q gnd {77.2p*ohm_per_h}
-lc node lc_q 1.7p
-rc lc_q rfout {1.7p*ohm_per_h}
+ls_b tank_b ls_b_q 28.5p
+rs_b ls_b_q node {28.5p*ohm_per_h}
+lout node lout_q 85.3p
+rout lout_q gnd {85.3p*ohm_per_h}
+lc node lc_q 1.87p
+rc lc_q rfout {1.87p*ohm_per_h}
 cw1 supply_stub gnd 5f
 cw2 node gnd 5f
 .ends output_network
