@@ -373,3 +373,130 @@ With the sink mirror drawn as 22 fingers of 4 um, the wake bench refused a figur
 
 Fix of the bench: the record runs 2 us past the release. G then settles 472 to 545 ns after release and the supply current 102 to 161 ns (``signoff sim signoff/fielna.toml wake``, schematic bias cell).
 
+
+S21 fell off at the 160 GHz edge at slow_hot
+--------------------------------------------
+
+With the CB-base path shortened, S21 at slow_hot was 19.8 dB at 145 GHz but 16.50 dB at 160 GHz, against 17 dB (``signoff sim signoff/fielna.toml sparam --corner slow_hot --samples 0`` on 1033953, stage cells extracted, bias cell on its schematic). The slow, hot device rolls off above 150 GHz, and the networks came from an optimisation weighted for noise at the middle of the band. The faster corners had 1 to 5 dB of band minimum to spare.
+
+We retuned the networks on a linear model of the chain. Each stage cell with the bias cell was measured as a multiport at the trimmed code of every corner (ports on the cell's RF pins, the DC fed through large chokes), and the lumped networks were solved around those blocks. The model gave the bench's S21 and S11 within 0.02 dB, and every candidate was then run on the bench's own small-signal decks, which also give the noise figure.
+
+Try 1 (f36e2ee) shortened the collector line of the interstage networks and lengthened their tank line, which moves the interstage peak up, and made lin_c 5 % longer to hold S11 at fast_cold. The band minimum at slow_hot rose to 17.62 dB and every small-signal row held, but with the returns at 1.5 times stage 1 at code 15 showed mu of 0.995 at 158 GHz at fast_hot. The interstages are shared by stages 1 and 2, so more edge gain for the slow device is also more regeneration in stage 1 of the fast one. In a scratch copy of the margin deck (stage 1, code 15, fast_hot, 1 GHz steps) the old values give 1.0155 at 153 GHz, and taking try 1's values one at a time showed that the shorter collector line (0.998) and the longer lin_c (1.010) cost most of it.
+
+Fix: try 2 (e359a28) was optimised with that mu as a constraint, and it takes part of the edge from the input and output networks. The table gives each inductance in pH. Only the changed ones are listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Before
+     - Try 1
+     - Try 2
+   * - input_network lin_a
+     - 2.5
+     - 2.5
+     - 2.76
+   * - input_network lin_b
+     - 5.09
+     - 5.09
+     - 4.61
+   * - input_network lin_c
+     - 49.0
+     - 51.5
+     - 50.5
+   * - interstage_a la
+     - 52.8
+     - 44.4
+     - 47.5
+   * - interstage_a ls
+     - 11.4
+     - 18.2
+     - 18.2
+   * - interstage_b ls
+     - 11.4
+     - 12.7
+     - 11.4
+   * - interstage_b lfeed
+     - 93.8
+     - 102.6
+     - 93.8
+   * - interstage_b lc
+     - 1.07
+     - 1.07
+     - 1.14
+   * - output_network la
+     - 19.9
+     - 19.9
+     - 21.6
+   * - output_network ls_b
+     - 31.5
+     - 31.5
+     - 28.5
+   * - output_network lout
+     - 77.2
+     - 77.2
+     - 85.3
+   * - output_network lc
+     - 1.7
+     - 1.7
+     - 1.87
+   * - l_sup
+     - 43.6
+     - 37.3
+     - 40.9
+   * - l_sup_out
+     - 43.7
+     - 43.7
+     - 42.4
+
+The runs below are ``signoff sim signoff/fielna.toml BENCH --corner CORNER -j 1`` with ``--samples 0`` for sparam, on e359a28, stage cells extracted and the bias cell on its schematic. The small-signal figures are the worse of the two reference ends, and mu is the lowest over stages, codes and both states of G.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 band minimum (dB)
+     - NF (dB)
+     - S11 (dB)
+     - S21 spread at 145 GHz (dB)
+     - mu
+     - mu, 1.5 times
+   * - tt
+     - 21.01 (137 GHz)
+     - 7.43
+     - -7.94
+     - 0.11
+     - 1.014
+     - 1.014
+   * - slow_cold
+     - 18.88 (160 GHz)
+     - 8.19
+     - -8.41
+     - 2.09
+     - 1.015
+     - 1.015
+   * - slow_hot
+     - 17.30 (160 GHz)
+     - 11.18
+     - -9.41
+     - 0.69
+     - 1.019 (31 of 32 points)
+     - 1.019 (31 of 32 points)
+   * - fast_hot
+     - 20.49 (139 GHz)
+     - 7.29
+     - -7.94
+     - 0.47
+     - 1.012
+     - 1.012
+   * - fast_cold
+     - 22.81 (140 GHz)
+     - 5.86
+     - -7.23
+     - 2.04
+     - 1.010
+     - 1.010
+
+The noise figure is lower at every corner (8.19 dB against 8.35 dB at slow_cold), and S11 at fast_cold and the spread at slow_cold are a little better than before. S11 is higher at the other corners, by up to 0.6 dB at slow_hot and slow_cold, and the spread at fast_hot grew from 0.33 to 0.47 dB. S21 at 145 GHz at slow_hot is 20.5 dB against 19.8 dB. Stage 1's lowest mu in band at fast_hot with the returns at 1.5 times is 1.015 at 155 GHz, and every other minimum in the table is the 1 GHz value.
+
+The operating point that fails in the stability benches has moved with the new values. At slow_cold all 32 points now converge, but at slow_hot code 10 with G at its largest loss fails in both benches, so those two rows are not measured there (see "Operating points failed at random codes"). The slow_hot figures in the table come from the other 31 points.
