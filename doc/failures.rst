@@ -482,8 +482,8 @@ The runs below are ``signoff sim signoff/fielna.toml BENCH --corner CORNER -j 1`
      - 11.18
      - -9.41
      - 0.69
-     - 1.019 (31 of 32 points)
-     - 1.019 (31 of 32 points)
+     - 1.019
+     - 1.019
    * - fast_hot
      - 20.49 (139 GHz)
      - 7.29
@@ -501,4 +501,4 @@ The runs below are ``signoff sim signoff/fielna.toml BENCH --corner CORNER -j 1`
 
 The noise figure is lower at every corner (8.19 dB against 8.35 dB at slow_cold), and S11 at fast_cold and the spread at slow_cold are a little better than before. S11 is higher at the other corners, by up to 0.6 dB at slow_hot and slow_cold, and the spread at fast_hot grew from 0.33 to 0.47 dB. S21 at 145 GHz at slow_hot is 20.5 dB against 19.8 dB. Stage 1's lowest mu in band at fast_hot with the returns at 1.5 times is 1.015 at 155 GHz, and every other minimum in the table is the 1 GHz value.
 
-The operating point that fails in the stability benches has moved with the new values. At slow_cold all 32 points now converge, but at slow_hot code 10 with G at its largest loss fails in both benches, so those two rows are not measured there (see "Operating points failed at random codes"). The slow_hot figures in the table come from the other 31 points.
+Before the stability benches' largest-loss drive was rewritten, code 10 with G at its largest loss failed to converge at slow_hot with these values. With the rewritten drive (see "Operating points failed at random codes") every point converges at the five corners, and the mu figures in the table are from ``signoff sim signoff/fielna.toml stability stability_margin --samples 0`` on df3c004.
