@@ -17,6 +17,7 @@ PD_RELEASE = 25e-9
 TONE_START = PD_RELEASE + 200e-9
 TONE_LENGTH = 1e-9
 PERIODS = 20
+MARK_LEAD = 10e-12
 
 
 def source_emf_amplitude():
@@ -25,9 +26,11 @@ def source_emf_amplitude():
 
 
 def amplify_deck(header, netlist, code):
-    # No maximum step and no breakpoints: the truncation-error control already takes
-    # about 25 points a period, and breakpoints at every few picoseconds made the step
-    # collapse at the first one.
+    # Without a maximum step ngspice takes a fiftieth of the saved span, about 8 ps, and
+    # held the whole wake-up to it. The step may grow to 1 ns before the tone instead, and
+    # two breakpoints 10 ps apart bring it down to a fraction of a period where the tone
+    # starts, which a large step would jump. Once the tone runs the truncation-error control
+    # takes about 25 points a period. Breakpoints inside the tone made the step collapse.
     stop = TONE_START + TONE_LENGTH
     emf = source_emf_amplitude()
     body = spice.dut_body(header, netlist, code=code, ramp=True, pd_release=PD_RELEASE,
@@ -35,9 +38,10 @@ def amplify_deck(header, netlist, code):
     return (
         "Fielna transient gain at 145 GHz\n"
         + body
+        + f"vmark mark 0 pwl(0 0 {TONE_START - MARK_LEAD:.9e} 0 {TONE_START:.9e} 0)\n"
         + "\n.control\n"
         + "save v(rfout)\n"
-        + f"tran 1n {stop:.9e} {stop - 3 * PERIODS / TONE_HZ:.9e} uic\n"
+        + f"tran 1n {stop:.9e} {stop - 3 * PERIODS / TONE_HZ:.9e} 1n uic\n"
         + "wrdata amplify.txt v(rfout)\n"
         + ".endc\n.end\n"
     )

@@ -214,7 +214,8 @@ xmsrc rbase iref vcc vcc sg13_hv_pmos w=0.8u l=4u ng=1 as=0.38p ad=0.38p ps=2.56
 * The servo capacitor is preset to ymid until 100 to 150 ns after PD falls or vcc comes
 * up, while the replica loop brings the stages up and the DAC line and the amplifier
 * settle. The capacitor returns to vcc, which lifts the hold node with the supply.
-xrhold pd hold gnd rppd w=0.5u l=160u
+* The resistor allows for the drawn hold node's wiring (about 0.12 pF).
+xrhold pd hold gnd rppd w=0.5u l=142u
 xchold vcc hold cap_cmim w=36u l=36u
 * At power-on a second RC, which power-down does not charge, stretches the hold to about
 * 100 ns, because the replica loop then starts from nothing and overshoots.
@@ -376,10 +377,11 @@ xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u 
 * is parked at vcc so that the monitor starts from no reading, which is the largest loss.
 xpdmb bmon pdb vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * The base current alone would take microseconds to bring both mirror nodes from their
-* parked levels, so the wake-up kick pulls about 3 uA from each.
+* parked levels, so the wake-up kick pulls about 3 uA from the reader and pushes about
+* twice that into the sink mirror's gate, which holds more charge.
 xmbk bmon kicks bkick gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xmbks bkick ncopy2 gnd gnd sg13_hv_nmos w=1u l=4u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xmkb kbk iref vcc vcc sg13_hv_pmos w=1u l=1u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xmkb kbk iref vcc vcc sg13_hv_pmos w=2u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xmkbs kb kickb kbk vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 .ends

@@ -362,9 +362,27 @@ Not fixed: after the monitor's sink mirror was redrawn, the CI run of 2c247e9 fo
 The monitor is slow on the extracted bias cell
 ----------------------------------------------
 
-With the bias cell's layout key in the amplifier's configuration, the full run on the layout of commit aad96b6 (stopped during the trim mismatch samples) met the buffer loop (71 to 105 degrees) and wake at fast_cold (119 ns), but the wake bench found the steer offset still moving at the end of its 1 us record at the other four corners, and the amplify bench read 11.4 dB at tt, 9.0 dB at slow_cold, 0.7 dB at slow_hot, 12.6 dB at fast_hot and 18.4 dB at fast_cold. The monitor's reading and sink-mirror nodes run at 0.04 to 5 uA, so the wiring that the extraction adds to them slows G by far more than it slows the bias loops. Each amplify corner also took 760 to 920 s of CPU on the extraction, against 130 to 250 s with the schematic bias cell.
+With the bias cell's layout key in the amplifier's configuration, the full run on the layout of commit aad96b6 (stopped during the trim mismatch samples) met the buffer loop (71 to 105 degrees) and wake at fast_cold (119 ns), but the wake bench found the steer offset still moving at the end of its 1 us record at the other four corners, and the amplify bench read 11.4 dB at tt, 9.0 dB at slow_cold, 0.7 dB at slow_hot, 12.6 dB at fast_hot and 18.4 dB at fast_cold.
 
-Not fixed: the amplifier runs the bias cell from its schematic again, and the item stays in signoff/pending. The monitor's mirror nodes need short, dedicated wiring in the layout, or a reading that does not rest on sub-microampere nodes.
+The reading node bmon was the slow one. Its devices sat in three bands, the clamp and kick in the copy bands, the reader and its copy in the servo band and the HBT at the top, so bmon ran on a Metal3 spine about 440 um long and carried 152 fF of wiring, 46 fF of it to pdb and 42 fF to rcopy. Both swing by a volt or more at release. In a wake run at tt on the commit 1033953 layout, bmon rose to 2.30 V, above vcc, as pdb came up, the kick spent most of its 60 ns bringing it back, and it stood at 1.58 V when the kick ended against 1.40 V settled. The base current alone then took about 700 ns to pull it the rest of the way, and G settled 1088 ns after release against 507 ns on the schematic. The sink mirror's node kb carried 190 fF, which mattered less, because its gates already hold several hundred fF.
+
+Fix: the reader, its first copy, its clamp and its kick are placed at the right ends of the buffer bands, just under the HBT band, which takes bmon to 46 fF with no large coupling. The sink mirror stays in the copy bands, so kb now runs from there to the reader's copy and carries 259 fF. At slow_cold and code 14, where the base current is small, kb then lagged (a tone 200 ns after release read 13.8 dB), so the kick into kb is twice as strong (its source 2u/1u instead of 1u/1u). The map is untouched, since the kick ends about 60 ns after release and no device of the copy chain changed. The servo spine keeps 1.6 um from its neighbours, see the next note.
+
+A try that also moved the sink mirror and its diode into the buffer NMOS band brought kb down to 205 fF, but the servo then overshot after the hold and wake read 229 ns at tt and 183 ns at fast_cold. We did not find which coupling did it. Among the changes, the steer spine ran beside the hdr spine (26 fF) without kb between them, and R_B's two ends gained 14 fF.
+
+The amplify transient held an 8 ps step
+---------------------------------------
+
+On the extracted bias cell each amplify corner took 760 to 920 s of CPU. The deck's tran line gave no maximum step, and ngspice then takes the smaller of the print step and a fiftieth of the span from the save start to the end, which with the save start 0.41 ns before the end is 8.3 ps. The whole 225 ns before the tone ran at that step, about 27,000 points, and the matrix load of the flat extracted cell (686 MOS, 1762 capacitors) made each point several times dearer than on the schematic.
+
+A maximum step of 1 ns alone let the run jump over the start of the tone and write one row. The deck now gives a maximum step of 1 ns and a source with two breakpoints, 10 ps before the tone start and at it, so the step is a fraction of a period when the tone begins. Scratch runs of the tt deck of commit 1033953 on the old extraction read 11.4477 dB in 907 s with the 8.3 ps step and 11.4487 dB in 119 s with the new settings. A whole amplify corner, with its two trim sweeps of about 65 s each, then takes 319 to 388 s of CPU on the extraction (``signoff sim signoff/fielna.toml amplify --samples 0 -j 1`` at the five corners, three runs at once on a shared machine).
+
+Wake-up at slow_cold on the extracted bias cell, again
+------------------------------------------------------
+
+The original extraction already read 200.4 ns at slow_cold (limit 200 ns), and moving the monitor's reader took it to 209 ns. After release the kick line, and the monitor's emitter before it, coupled 38 to 39 fF into the servo spine as they fell, which pulled the servo 60 mV below its preset, and the hold ended before the preset had won it back. The hold itself ended about 20 ns later than on the schematic, because the drawn hold node carries about 0.12 pF of wiring.
+
+Fix: the servo spine keeps 1.6 um from its neighbours, which takes its coupling to the kick line to 8 fF, and the hold resistor is 142 um instead of 160 um, so that the drawn hold ends 102 to 152 ns after release as the schematic's did. The wake bench then reads 188 ns at slow_cold and 104 to 150 ns at the other corners, with the monitor as it is now. The cell is 256,570 um2 (``signoff run signoff/bias.toml``).
 
 The wake record ended inside G's settling tail
 ----------------------------------------------

@@ -22,7 +22,9 @@ set quiet_space 1.6
 
 # The iref spine keeps clear of its neighbours too. IREF alone slews the line at wake-up, and
 # 150 fF to the trim3 and g1 spines beside it added about 80 ns to the wake at slow_cold.
-set quiet_spines {iref}
+# So does the servo spine, whose neighbours swing by a volt or more during the hold (the kick
+# line and the monitor's emitter) and left the preset 10 mV short of ymid when the hold ended.
+set quiet_spines {iref servo}
 
 proc net_width {table net default} {
     if {[dict exists $table $net]} { return [dict get $table $net] }
@@ -452,7 +454,7 @@ proc group_logic {} {
 
 # power-down clamps beside the nodes that they clamp, those of the buffer loop with it
 proc group_clamps {} {
-    set loop {xpdsen xpdnd xpdvb xpdcc}
+    set loop {xpdsen xpdnd xpdvb xpdcc xpdmb}
     add mirror_n {*}[lmap name [matching xpd* *nmos] {expr {$name in $loop ? [continue] : $name}}]
     add mirror_p {*}[lmap name [matching xpd* *pmos] {expr {$name in $loop ? [continue] : $name}}]
 }
@@ -719,15 +721,22 @@ proc group_hold {} {
     add passives xchold xcpor xckick
 }
 
-# speed monitor: the copy DAC beside the DAC rows, its HBTs at the far end of the replica band
+# Speed monitor: the copy DAC beside the DAC rows, its HBTs at the far end of the replica band.
+# The base-current reader, its first copy, its clamp and its kick sit at the right ends of the
+# buffer bands just under the HBTs. Their node runs at 0.04 to 0.5 uA, and a spine down to the
+# servo bands gave it 150 fF, most of it to pdb and rcopy, which held G off its setting for
+# several hundred ns after wake-up. The sink mirror stays in the copy bands, where its node's
+# spine also keeps the steer spine clear of hdr.
 proc group_monitor {} {
     add dac_2 xmoc_fix
     add dac_1 xmoc_b3 xmoc_b2
     add dac_3 xmoc_b1 xmoc_b0
-    add servo_p {*}[matching xmop_*]
-    add mirror_n {*}[matching xmon_k?] xmbk xmbks
+    add servo_p {*}[matching xmop_a*]
+    add mirror_n {*}[matching xmon_k?]
     add servo_n xmon_d xmon_e xmon_a xmon_k
     add servo_p xmkb xmkbs
+    add loop_p xpdmb xmop_b xmop_k
+    add loop_n xmbk xmbks
     add hbt xqmon xqmcas [list dummy xqref gnd]
 }
 
