@@ -366,7 +366,9 @@ With the bias cell's layout key in the amplifier's configuration, the full run o
 
 The reading node bmon was the slow one. Its devices sat in three bands, the clamp and kick in the copy bands, the reader and its copy in the servo band and the HBT at the top, so bmon ran on a Metal3 spine about 440 um long and carried 152 fF of wiring, 46 fF of it to pdb and 42 fF to rcopy. Both swing by a volt or more at release. In a wake run at tt on the commit 1033953 layout, bmon rose to 2.30 V, above vcc, as pdb came up, the kick spent most of its 60 ns bringing it back, and it stood at 1.58 V when the kick ended against 1.40 V settled. The base current alone then took about 700 ns to pull it the rest of the way, and G settled 1088 ns after release against 507 ns on the schematic. The sink mirror's node kb carried 190 fF, which mattered less, because its gates already hold several hundred fF.
 
-Fix: the reader, its first copy, its clamp and its kick are placed at the right ends of the buffer bands, just under the HBT band, which takes bmon to 46 fF with no large coupling. The sink mirror stays in the copy bands, so kb now runs from there to the reader's copy and carries 259 fF. At slow_cold and code 14, where the base current is small, kb then lagged (a tone 200 ns after release read 13.8 dB), so the kick into kb is twice as strong (its source 2u/1u instead of 1u/1u). The map is untouched, since the kick ends about 60 ns after release and no device of the copy chain changed. The servo spine keeps 1.6 um from its neighbours, see the next note.
+Fix: the reader, its first copy, its clamp and its kick are placed at the right ends of the buffer bands, just under the HBT band, which takes bmon to 46 fF with no large coupling. The sink mirror stays in the copy bands, so kb now runs from there to the reader's copy and carries 259 fF. At slow_cold and code 14, where the base current is small, kb then lagged (a tone 200 ns after release read 13.8 dB), so the kick into kb is twice as strong (its source 2u/1u instead of 1u/1u). The map is untouched, since the kick ends about 60 ns after release and no device of the copy chain changed. The servo spine keeps 1.6 um from its neighbours, see the note after the next.
+
+On the netlist and layout of commit 16c2f0a, with the bias cell extracted, G settles 598 to 662 ns after release, and a tone 200 ns after release reads 19.4 dB (slow_hot) to 31.7 dB (fast_hot). The stronger kick takes kb past its setting at the fast corners, so G approaches from the side of less loss by more than on the schematic, and the tone at fast_hot sees about 11 dB more gain than the settled part.
 
 A try that also moved the sink mirror and its diode into the buffer NMOS band brought kb down to 205 fF, but the servo then overshot after the hold and wake read 229 ns at tt and 183 ns at fast_cold. We did not find which coupling did it. Among the changes, the steer spine ran beside the hdr spine (26 fF) without kb between them, and R_B's two ends gained 14 fF.
 
@@ -375,7 +377,9 @@ The amplify transient held an 8 ps step
 
 On the extracted bias cell each amplify corner took 760 to 920 s of CPU. The deck's tran line gave no maximum step, and ngspice then takes the smaller of the print step and a fiftieth of the span from the save start to the end, which with the save start 0.41 ns before the end is 8.3 ps. The whole 225 ns before the tone ran at that step, about 27,000 points, and the matrix load of the flat extracted cell (686 MOS, 1762 capacitors) made each point several times dearer than on the schematic.
 
-A maximum step of 1 ns alone let the run jump over the start of the tone and write one row. The deck now gives a maximum step of 1 ns and a source with two breakpoints, 10 ps before the tone start and at it, so the step is a fraction of a period when the tone begins. Scratch runs of the tt deck of commit 1033953 on the old extraction read 11.4477 dB in 907 s with the 8.3 ps step and 11.4487 dB in 119 s with the new settings. A whole amplify corner, with its two trim sweeps of about 65 s each, then takes 319 to 388 s of CPU on the extraction (``signoff sim signoff/fielna.toml amplify --samples 0 -j 1`` at the five corners, three runs at once on a shared machine).
+A maximum step of 1 ns alone let the run jump over the start of the tone and write one row. The deck now gives a maximum step of 1 ns and a source with two breakpoints, 10 ps before the tone start and at it, so the step is a fraction of a period when the tone begins. Scratch runs of the tt deck of commit 1033953 on the old extraction read 11.4477 dB in 907 s with the 8.3 ps step and 11.4487 dB in 119 s with the new settings. A whole amplify corner, with its two trim sweeps of about 100 s each, then takes 319 to 388 s of CPU on the extraction (``signoff sim signoff/fielna.toml amplify --samples 0 -j 1`` at the five corners, three runs at once on a shared machine).
+
+Not fixed: every other run that simulates the bias cell pays the same price a point. The tester's trim sweep of the tt amplify run took 97 s of analysis on the extraction and 20 s on the schematic, with the same 2277 points and about 10,900 iterations, and 76 s of the 97 went to loading the matrix. A full run holds about 70 such sweeps (two in each sparam and amplify call, with the sparam mismatch samples), and the trim_dac bench runs 16 transients of its own in each of its 25 calls, so on 8 cores the run is likely to stay above 30 minutes until the extraction carries fewer devices. The extraction lists every finger as a device (686 MOS against 163 instances in the schematic), with the 110 dummies, the input pair's 128 fingers and the sink mirror's 66 among them. A scratch copy of the extraction with the parallel devices of each net set merged into one (123 MOS, every capacitor and junction area kept) ran the same sweep in 20 s and read the 16 codes within 0.02 % of the extraction. Signing off on such a netlist needs the cell's own extraction key and a look at what it does to the mismatch draws, since it merges separate instances such as the DAC units.
 
 Wake-up at slow_cold on the extracted bias cell, again
 ------------------------------------------------------
