@@ -388,6 +388,13 @@ The original extraction already read 200.4 ns at slow_cold (limit 200 ns), and m
 
 Fix: the servo spine keeps 1.6 um from its neighbours, which takes its coupling to the kick line to 8 fF, and the hold resistor is 142 um instead of 160 um, so that the drawn hold ends 102 to 152 ns after release as the schematic's did. The wake bench then reads 188 ns at slow_cold and 104 to 150 ns at the other corners, with the monitor as it is now. The cell is 256,570 um2 (``signoff run signoff/bias.toml``).
 
+Stage 1 lost its margin to the drawn gain-control lines
+-------------------------------------------------------
+
+With the extracted bias cell, the stability_margin bench at fast_hot reads mu of 0.983 at 151 GHz for stage 1 with G as the monitor sets it, at codes 12 to 15 (0.985 to 0.983), against 1.012 (1.026 above 10 GHz) with the schematic bias cell. With G held at its largest loss, where the bench drives the steer bases through 1 kohm and leaves the bias cell's lines off, the same run reads 1.012. The g1, g2 and g3 port spines run side by side for about 700 um and carry 172 to 234 fF each, 96 fF between g1 and g2 and 90 fF between g2 and g3. In a scratch copy of the fast_hot deck at code 15, taking out the couplings between the lines gave 1.001, and taking out every wiring capacitor of the three lines gave 1.012 (1.016 in band). The lines are the same as in the layout of commit 1033953, so the monitor's move did not cause it.
+
+Not fixed: the steer base sees the control line's wiring at RF through its decoupler. In the same scratch deck, 1 kohm in series with each line between the bias cell and the stage brought mu back to 1.012 (1.024 in band), so a resistor at each port, or more decoupling at the steer base in the stage cells, should isolate it. Such a resistor carries only the net current into the steer base's 10 kohm, about 10 uA at most, so 1 kohm moves the bias cell's side by about 10 mV, which the push devices' headroom (0.1 to 0.3 V below vcc) should take. The top level's own routing of these lines will add to the load.
+
 The wake record ended inside G's settling tail
 ----------------------------------------------
 
