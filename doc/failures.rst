@@ -377,7 +377,7 @@ The amplify transient held an 8 ps step
 
 On the extracted bias cell each amplify corner took 760 to 920 s of CPU. The deck's tran line gave no maximum step, and ngspice then takes the smaller of the print step and a fiftieth of the span from the save start to the end, which with the save start 0.41 ns before the end is 8.3 ps. The whole 225 ns before the tone ran at that step, about 27,000 points, and the matrix load of the flat extracted cell (686 MOS, 1762 capacitors) made each point several times dearer than on the schematic.
 
-A maximum step of 1 ns alone let the run jump over the start of the tone and write one row. The deck now gives a maximum step of 1 ns and a source with two breakpoints, 10 ps before the tone start and at it, so the step is a fraction of a period when the tone begins. Scratch runs of the tt deck of commit 1033953 on the old extraction read 11.4477 dB in 907 s with the 8.3 ps step and 11.4487 dB in 119 s with the new settings. A whole amplify corner, with its two trim sweeps of about 100 s each, then takes 319 to 388 s of CPU on the extraction (``signoff sim signoff/fielna.toml amplify --samples 0 -j 1`` at the five corners, three runs at once on a shared machine).
+A maximum step of 1 ns alone let the run jump over the start of the tone and write one row. The deck now gives a maximum step of 1 ns and a source with two breakpoints, 10 ps before the tone start and at it, so the step is a fraction of a period when the tone begins. Scratch runs of the tt deck of commit 1033953 on the old extraction read 11.4477 dB in 907 s with the 8.3 ps step and 11.4487 dB in 119 s with the new settings, and the slow_hot deck of commit 16c2f0a read 19.407 dB with the old step (924 s) against 19.396 dB with the new. A whole amplify corner, with its two trim sweeps of about 100 s each, then takes 319 to 388 s of CPU on the extraction (``signoff sim signoff/fielna.toml amplify --samples 0 -j 1`` at the five corners, three runs at once on a shared machine).
 
 Not fixed: every other run that simulates the bias cell pays the same price a point. The tester's trim sweep of the tt amplify run took 97 s of analysis on the extraction and 20 s on the schematic, with the same 2277 points and about 10,900 iterations, and 76 s of the 97 went to loading the matrix. A full run holds about 70 such sweeps (two in each sparam and amplify call, with the sparam mismatch samples), and the trim_dac bench runs 16 transients of its own in each of its 25 calls, so on 8 cores the run is likely to stay above 30 minutes until the extraction carries fewer devices. The extraction lists every finger as a device (686 MOS against 163 instances in the schematic), with the 110 dummies, the input pair's 128 fingers and the sink mirror's 66 among them. A scratch copy of the extraction with the parallel devices of each net set merged into one (123 MOS, every capacitor and junction area kept) ran the same sweep in 20 s and read the 16 codes within 0.02 % of the extraction. Signing off on such a netlist needs the cell's own extraction key and a look at what it does to the mismatch draws, since it merges separate instances such as the DAC units.
 
