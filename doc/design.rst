@@ -66,7 +66,7 @@ Power-down
 
 PD is active high at VCC level. It pulls every PMOS mirror and buffer gate to VCC, opens the VCAS header, pulls VBIAS and VCAS to ground, parks the error amplifier's cascode gates at VCC and its mirror at ground, and opens the compensation capacitor, which is parked at 0 V so that the replica base need not slew it through its series resistor on wake-up. The reference that feeds iref is expected to share PD. The monitor's base-current reader is parked at VCC, so the monitor starts with no reading.
 
-After PD falls the inner loop brings the stages up within about 30 ns, the servo starts from its preset and the supply current is within 5 % of its final value 102 to 161 ns after release at the five corners. The monitor's reading takes longer, and G reaches its setting (within 3 mV) 460 to 525 ns after release. It approaches from the side of less loss, because the kick overshoots the monitor's mirror nodes, so G does not rest at its largest loss on wake-up. A tone 200 ns after release sees 18.6 to 27.0 dB of gain, above the small-signal figure at every corner. These figures come from ``signoff sim signoff/fielna.toml wake amplify --samples 0`` on commit 0e7b71a, with the stage cells extracted and the bias cell on its schematic. The failure notes give the three tries before this design and why each part is there.
+After PD falls the inner loop brings the stages up within about 30 ns, the servo starts from its preset and the supply current is within 5 % of its final value 93 to 147 ns after release at the five corners. The monitor's reading takes longer, and G reaches its setting (within 3 mV) 561 to 589 ns after release. It approaches from the side of less loss, because the kick overshoots the monitor's mirror nodes, so G does not rest at its largest loss on wake-up. A tone 200 ns after release sees 20.0 to 31.6 dB of gain, up to about 10 dB above the trimmed small-signal figure. These figures come from ``signoff sim signoff/fielna.toml wake amplify --samples 0`` on the netlist of commit 35db458, with the stage cells extracted and the bias cell on its schematic. On the bias cell's extraction the same benches give 104 to 188 ns, 598 to 662 ns and 19.4 to 31.7 dB (commit 16c2f0a, the same netlist). The failure notes give the tries before this design and why each part is there.
 
 Production trim
 ---------------
@@ -196,8 +196,8 @@ One side of the input pair (1600u/5u, 64 fingers) would be one very wide PCell, 
 
 The reference diodes and their copies are placed A B B A between dummy PMOS, the NMOS copy sits in the middle of the four line-driver NMOS, and the reference unit of the DAC copy sits in the middle of its four diodes, between dummy NMOS. The seven R_B units of the replica are in one row between dummy resistors. The replica HBTs sit side by side between dummy HBTs, in the middle of the cell, about 110 um from the sense array and 320 um from the DAC, which both dissipate. The monitor's HBTs are in the same band, at its far end. Every dummy has all its terminals on one supply, so LVS drops it and the schematic carries none.
 
-The cell is 253,360 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commit aad96b6).
+The cell is 256,570 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commit 16c2f0a).
 
-Two things on the loop nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop now holds 71 to 105 degrees at the five corners on the extraction. The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too. The speed monitor is the part that the extraction still breaks: its mirror nodes run at 0.04 to 5 uA, and their wiring holds G off its setting past the end of the wake record, so the amplifier's configuration still runs the bias cell from its schematic (see the failure notes and signoff/pending).
+Several nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop holds 62.9 to 104.5 degrees at the five corners on the extraction. The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too, and so does the servo spine, whose neighbours swing by a volt at release. The monitor's reading node runs at 0.04 to 0.5 uA, so its reader, first copy, clamp and kick sit at the right ends of the buffer bands just under the HBT band, which keeps the node to 46 fF. The gain-control lines g1 to g3 still run side by side on their port spines, and with the returns at 1.5 times their coupling takes stage 1's mu at fast_hot to 0.983. That, and the CPU time of a whole run on the extraction, keep the amplifier's configuration on the bias cell's schematic (see the failure notes and signoff/pending).
 
 The headroom bench reads the branch currents that an extraction keeps: the iref pin through a 0 V source, the DAC copy from the drop across its reference units, and the replica, VCAS stack and monitor from their HBTs. The MOS-only branches are printed together.

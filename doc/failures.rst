@@ -397,6 +397,8 @@ With the extracted bias cell, the stability_margin bench at fast_hot reads mu of
 
 Not fixed: the steer base sees the control line's wiring at RF through its decoupler. In the same scratch deck, 1 kohm in series with each line between the bias cell and the stage brought mu back to 1.012 (1.024 in band), so a resistor at each port, or more decoupling at the steer base in the stage cells, should isolate it. Such a resistor carries only the net current into the steer base's 10 kohm, about 10 uA at most, so 1 kohm moves the bias cell's side by about 10 mV, which the push devices' headroom (0.1 to 0.3 V below vcc) should take. The top level's own routing of these lines will add to the load.
 
+A 1.6 um clearance around the g1 spine, tried in the layout, took the cell to 259,379 um2 and moved mu at fast_hot only from 0.983 to 0.985 (``signoff sim signoff/fielna.toml stability_margin --corner fast_hot --samples 0`` on the extraction), so it was not kept. The amplifier's configuration runs the bias cell from its schematic, where the row is met, and the item stands in signoff/pending with the rest of the extraction's figures.
+
 The wake record ended inside G's settling tail
 ----------------------------------------------
 
