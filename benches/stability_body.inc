@@ -92,6 +92,10 @@ rsup3 lsup3_q sup3 {l_sup_out*ohm_per_h}
 xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vstage vccf3 0 stage_returns
 
 .control
+* Where gmin and source stepping give up, the operating point comes from a transient that
+* ramps every source over 1 us and runs to 5 us, about a power-up and its settling. The
+* transient's default has no ramp and stalls at once on the HBTs' self-heating.
+optran 1 1 1 10n 5u 1u
 foreach state 0 1
   alterparam full_loss = $state
   if $state = 1

@@ -359,7 +359,9 @@ After these changes gmin and source stepping gave up at one or two of the 32 ope
 
 After the monitor's sink mirror was redrawn, the CI run of 2c247e9 found one of the 32 operating points of the stability benches at slow_cold failing again (code 9 with G at its largest loss). Scratch runs of those 32 points at the five corners with more start values (22 bias nodes), a 10 Gohm shunt, 50 gmin and source steps, a gmin of 1e-11 and 500 iterations each still left one or two points failing somewhere. Every failure was at the largest loss, where the bench cut the monitor's outputs off and drove the steer bases from vcas plus 0.15 V through 1 kohm. The open outputs ran to a rail at the pA level, and with a 10 kohm load on them, as the stages give, codes 1 and 3 at slow_hot still failed.
 
-Fix of the bench: the monitor's outputs see 10 kohm to vcas, and the drive is written as its Norton equivalent, 150 uA across 1 kohm from vcas, which is the same circuit without a source branch. All 32 points then converge at the five corners in both stability benches, and mu is 1.0099 (fast_cold) to 1.0188 (slow_hot), as before (``signoff sim signoff/fielna.toml stability stability_margin --samples 0``, stage cells extracted, schematic bias cell).
+Fix of the bench: the monitor's outputs see 10 kohm to vcas, and the drive is written as its Norton equivalent, 150 uA across 1 kohm from vcas, which is the same circuit without a source branch. All 32 points then converged at the five corners in both stability benches on the netlist of e55d00a and after the band-edge retune. With the monitor's layout changes merged (the netlist of 35db458), the CI run of e46aa65 found code 11 at its largest loss failing at tt, in the same way.
+
+Second fix of the bench: where gmin and source stepping give up, the operating point now comes from ngspice's transient operating point with its sources ramped over 1 us and a run of 5 us, about a power-up and its settling. Without the ramp the transient stalls at once on the HBTs' self-heating, as the first runs showed. At tt it is used once in each bench (code 11 at the largest loss), and that point's S21 at 145 GHz, 9.13 dB, lies between codes 10 and 12 (9.07 and 9.26 dB). mu is then 1.0099 (fast_cold) to 1.0188 (slow_hot) in both benches at the five corners (``signoff sim signoff/fielna.toml stability stability_margin --samples 0``, stage cells extracted, schematic bias cell). The bench still depends on a fallback at some point somewhere, so a netlist change can again move which point needs it.
 
 The monitor is slow on the extracted bias cell
 ----------------------------------------------
