@@ -3,7 +3,7 @@ Fielna datasheet
 
 Fielna is a three-stage cascode low-noise amplifier for 135 to 160 GHz in IHP SG13G2, with a 4-bit production bias trim, a summed-current servo, an on-chip speed monitor that sets a gain control in every stage, and a power-down input. It is delivered as a hard macro with 50 ohm RF ports.
 
-All three leaf cells are drawn. In the figures below the two stage cells are simulated from their Magic extraction (capacitance only), with the ground returns and CB-base paths as lumped inductors estimated from the drawn cells, and the bias cell from its schematic. Signoff labels such rows "on the schematic", because one cell is. No figure is from the behavioural model, which is not built yet. Each table names the run that made it.
+All three leaf cells are drawn. In the figures below the two stage cells are simulated from their Magic extraction (capacitance only), with the ground returns and CB-base paths as lumped inductors estimated from the drawn cells, and the bias cell from its schematic, for the reasons given under Known limitations. Signoff labels such rows "on the schematic", because one cell is. No figure is from the behavioural model, which is not built yet. Each table names the run that made it.
 
 Operating conditions
 --------------------
@@ -27,7 +27,7 @@ The corners are tt (2.0 V, 27 C), slow_cold and slow_hot (ss MOS, wcs resistors,
 Performance
 -----------
 
-The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` on every configuration in signoff/) on a clean clone of commit 2c247e9, with the stage cells extracted and the bias cell on its schematic. "Typical" is the tt corner and "Worst" the worst over the five corners and both ends of the reference spread.
+The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` on every configuration in signoff/) on a clean clone of commit 4b19a5d, with the stage cells extracted and the bias cell on its schematic. "Typical" is the tt corner and "Worst" the worst over the five corners and both ends of the reference spread.
 
 .. list-table::
    :header-rows: 1
@@ -39,57 +39,57 @@ The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` 
      - Status
    * - S21, 135 to 160 GHz, after trim
      - at least 17 dB
-     - 20.66 dB
-     - 16.50 dB (slow_hot)
-     - missed at slow_hot, met at the other four corners
+     - 21.01 dB
+     - 17.30 dB (slow_hot)
+     - met
    * - S21, mismatch samples at both ends of the reference spread (tt)
      - at least 17 dB
      - 
-     - 18.15 dB
+     - 18.02 dB
      - met, all 20 samples trimmed
    * - Noise figure, 135 to 160 GHz, 290 K source
      - at most 8.5 dB
-     - 7.53 dB
-     - 11.39 dB (slow_hot)
-     - missed at slow_hot, 8.35 dB at slow_cold
+     - 7.43 dB
+     - 11.18 dB (slow_hot)
+     - missed at slow_hot, 8.19 dB at slow_cold
    * - S11, 135 to 160 GHz
      - at most -7 dB
-     - -8.4 dB
-     - -7.20 dB (fast_cold)
+     - -7.94 dB
+     - -7.23 dB (fast_cold)
      - met
    * - S21 at 145 GHz against typical, after trim
      - at most 2.5 dB
      - 0.11 dB
-     - 2.22 dB (slow_cold)
+     - 2.09 dB (slow_cold)
      - met
    * - S21 at 145 GHz against typical, before trim (reported)
      - none
-     - 1.04 dB
-     - 3.09 dB
+     - 1.00 dB
+     - 2.96 dB
      - reported
    * - Transient gain at 145 GHz, tone from 200 ns after power-down release
      - at least 17 dB
-     - 25.2 dB
-     - 19.0 dB (slow_cold)
-     - met
+     - 30.7 dB
+     - 20.0 dB (slow_hot)
+     - met, with G still settling (see Known limitations)
    * - mu of each stage, 1 to 300 GHz, every trim code, G set and at its largest loss
      - above 1
-     - 
-     - 
-     - not measured: one operating point at slow_cold fails (1.0099 to 1.0188 in the other runs)
+     - 1.014
+     - 1.0099 (fast_cold)
+     - met
    * - The same with every return and CB-base path 1.5 times its estimate
      - above 1
-     - 
-     - 
-     - not measured, the same operating point
+     - 1.014
+     - 1.0099 (fast_cold)
+     - met
    * - Supply current within 5 % of final after power-down release
      - at most 200 ns
-     - 115 ns
-     - 161 ns (slow_cold)
+     - 112 ns
+     - 147 ns (slow_cold)
      - met
    * - Supply current in power-down, 85 C, 2.1 V
      - at most 5 uA
-     - 0.13 uA
+     - 0.14 uA
      - 0.19 uA (slow_cold process)
      - met
    * - DC power
@@ -99,12 +99,12 @@ The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` 
      - met
    * - CB device VCE at 2.1 V
      - at most 1.5 V
-     - 
+     - 0.93 V
      - 0.98 V (slow_hot)
      - met
    * - Base-current buffer phase margin
      - at least 45 deg
-     - 
+     - 79.3 deg
      - 63.6 deg (fast_cold)
      - met
    * - Trim step, largest, of mid-scale
@@ -123,14 +123,14 @@ The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` 
      - 
      - model not built
 
-The amplify bench took 160 to 230 s of CPU time a corner in separate runs of the same circuit. The crossed corners (``make crossings``, outside CI) are given in the design notes: every one holds S21, S11 and the spread, and the noise figure misses (9.36 dB) where slow HBTs meet fast resistors and capacitors.
+The amplify bench took 66 to 83 s of CPU time a corner (``signoff sim signoff/fielna.toml wake amplify --samples 0`` on the netlist of commit 35db458, schematic bias cell) and 319 to 388 s on the bias cell's extraction. The crossed corners (``make crossings``, outside CI) are given in the design notes.
 
 Curves
 ------
 
 .. figure:: img/band.png
 
-   S-parameters and noise figure at typical after trim (``make plots`` on commit 8bfea7f, stage cells extracted, bias cell schematic).
+   S-parameters and noise figure at typical after trim (``make plots`` on commit 4b19a5d, stage cells extracted, bias cell schematic).
 
 .. figure:: img/trim.png
 
@@ -138,7 +138,7 @@ Curves
 
 .. figure:: img/wake.png
 
-   Supply current and the stage 2 steer offset after power-down is released at typical (``make plots`` on commit 8bfea7f). The current is within 5 % of its final value about 115 ns after release, and the steer offset reaches its setting after about 500 ns, from the side of less loss.
+   Supply current and the stage 2 steer offset after power-down is released at typical (``make plots`` on commit 4b19a5d). The current is within 5 % of its final value about 112 ns after release, and the steer offset reaches its setting after about 560 ns, from the side of less loss.
 
 Production trim
 ---------------
@@ -153,8 +153,8 @@ The supply-current trim sets the stage current and cannot see device speed, so a
 Known limitations
 -----------------
 
-- S21 at slow_hot is 16.5 dB at 160 GHz (17 dB needed) and the noise figure at slow_hot is 11.4 dB (8.5 dB needed). The slow, hot device's first stage alone has a noise figure of at least 7.4 dB at 145 GHz.
-- The gain control does not rest at its largest loss on wake-up. It starts on the side of less loss and reaches its setting about 0.5 us after release, so for that time the gain is up to a few dB above its trimmed value, and at fast_cold a stage with G fully off is not unconditionally stable (mu 0.92 to 0.97 in scratch runs).
+- The noise figure at slow_hot is 11.2 dB (8.5 dB needed). The slow, hot device's first stage alone has a noise figure of at least 7.4 dB at 145 GHz.
+- The gain control does not rest at its largest loss on wake-up. It starts on the side of less loss and reaches its setting about 0.6 us after release, so for that time the gain is up to about 10 dB above its trimmed value, and at fast_cold a stage with G fully off is not unconditionally stable (mu 0.92 to 0.97 in scratch runs).
 - The monitor has no temperature input yet (see above).
-- The bias cell's figures come from its schematic. On its extraction the monitor's mirror nodes are slow enough that the gain control is still moving 1 us after release.
+- The bias cell's figures in the table come from its schematic. Single benches on its extraction meet wake (104 to 188 ns), the transient gain (19.4 to 31.7 dB), the loops, the trim and stability, but with every return at 1.5 times its estimate stage 1's mu at fast_hot is 0.983, because the drawn gain-control lines couple into the steer bases.
 - The behavioural model is not built yet.

@@ -30,19 +30,19 @@ The method relies on the kit pairing low beta with low speed. A part whose beta 
 Crossings
 ---------
 
-The map was chosen on a grid, and the sign-off corners pair slow HBTs with slow passives and a low supply. The crossed corners try the points in between, outside CI, with ``make crossings`` (configuration crossings/fielna.toml, which adds four corners to the amplifier's). Each runs the small-signal bench after the 27 C trim at both ends of the reference spread. The figures below are from that run on the drawn stage cells and the schematic bias cell.
+The map was chosen on a grid, and the sign-off corners pair slow HBTs with slow passives and a low supply. The crossed corners try the points in between, outside CI, with ``make crossings`` (configuration crossings/fielna.toml, which adds four corners to the amplifier's). Each runs the small-signal bench after the 27 C trim at both ends of the reference spread, and the stability and headroom benches. The figures below are from ``signoff sim crossings/fielna.toml sparam stability headroom --samples 0`` on commit 4b19a5d, with the drawn stage cells and the schematic bias cell.
 
 ======================= ============================= ========= ========= ========= ===============
 Crossing                Corner                        S21 min   S11 max   NF max    S21 at 145 GHz
                                                       (dB)      (dB)      (dB)      from typical (dB)
 ======================= ============================= ========= ========= ========= ===============
-slow_cold_high          ss, wcs, 2.1 V, -20 C         17.85     -8.77     8.40      2.15
-fast_hot_low            ff, bcs, 1.9 V, 85 C          20.74     -7.82     7.47      0.63
-hbt_slow_passive_fast   tt MOS, HBT wcs, R and C bcs  20.06     -9.98     9.48      0.84
-hbt_fast_passive_slow   tt MOS, HBT bcs, R and C wcs  22.31     -7.15     6.57      2.09
+slow_cold_high          ss, wcs, 2.1 V, -20 C         19.20     -8.45     8.10      1.83
+fast_hot_low            ff, bcs, 1.9 V, 85 C          21.13     -7.92     7.28      0.45
+hbt_slow_passive_fast   tt MOS, HBT wcs, R and C bcs  21.59     -9.71     9.18      1.05
+hbt_fast_passive_slow   tt MOS, HBT bcs, R and C wcs  22.59     -7.14     6.41      1.81
 ======================= ============================= ========= ========= ========= ===============
 
-Every crossing holds S21, S11 and the spread. The noise figure misses at the slow HBT with fast passives, for the reason that nf_band misses at slow_hot (the slow device's first stage), and the case is listed in signoff/pending.
+Every crossing holds S21, S11 and the spread, mu is 1.011 to 1.017 and no CB device sees more than 1.00 V. The noise figure misses at the slow HBT with fast passives, for the reason that nf_band misses at slow_hot (the slow device's first stage), and the case is listed in signoff/pending.
 
 Bias and trim
 -------------

@@ -148,8 +148,8 @@ After the first landing the plan was revised (stages for the slow device, gain c
    * - 17
      - Stability at fast_cold leans on G, which stage 1 lacked and which stays off during wake.
      - serious
-     - G in every stage, stage 1 included. Stability is measured with G as the monitor sets it and at its largest loss. G does not yet rest at its largest loss on wake-up (it starts off for about 30 ns), which stays open.
-     - Row ``stability`` (both gain-control states); ``wake`` prints ``gain_settle_ns``; listed in signoff/pending.
+     - G in every stage, stage 1 included. Stability is measured with G as the monitor sets it and at its largest loss. G does not yet rest at its largest loss on wake-up. It approaches its setting from the side of less loss for about 0.6 us after release, which stays open.
+     - Row ``stability`` (both gain-control states, met at every corner); ``wake`` prints ``gain_settle_ns``; the rest state is listed in signoff/pending.
    * - 18
      - The replica's CB device sits on VCAS with its collector-base junction forward biased.
      - moderate
