@@ -155,3 +155,68 @@ After the first landing the plan was revised (stages for the slow device, gain c
      - moderate
      - Kept, because the stage-to-replica ratio error stays small, and checked again with the new VCAS.
      - ``headroom`` prints ``stage_ratio`` and ``servo_ratio`` at every corner.
+
+Third review
+------------
+
+The second landing was read as netlists, logs and waveforms, and run again on a clean clone, with the stage cells extracted and the bias cell on its schematic. The revised plan was then read once more against the landed netlists and notes, which added findings 25 to 28. Nothing was simulated in that last reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - 200 ns after release the tone's gain was 7.6 to 10.9 dB above the part's settled S21 at 145 GHz at every corner but slow_hot (30.71 dB against 21.25 dB at tt), because G passed through off during wake-up. With G off at fast_cold the stages sit at mu 0.92 to 0.97.
+     - serious
+     - G rests at its largest loss through release and reaches its setting from that side (see findings 25 and 26).
+     - Project row ``wake_gain`` (amplify, tone gain 200 ns after release against the same part's S21 at 145 GHz, at most 1 dB) at every corner; row ``stability`` in both gain-control states.
+   * - 20
+     - The servo loop's phase margin was measured but no row read it, so CI never ran the bench.
+     - moderate
+     - Project row ``servo_loop``, at least 45 degrees.
+     - Row ``servo_loop`` at every corner.
+   * - 21
+     - MN1's 2.15 nH shunt stub is several wavelengths of line at 145 GHz, so it stands for a choke that no line can give and flatters S11 and NF at the band edges.
+     - moderate
+     - No line or stub above 150 pH. MN1 is retuned with its feed stub as a matching element.
+     - ``tests/test_spice.py`` (the longest line of the top netlist); rows ``s11_band`` and ``nf_band`` at every corner on the retuned MN1.
+   * - 22
+     - A whole run on the bias cell's finger-by-finger extraction costs about 415 CPU-minutes, so the amplifier was judged on the bias schematic. Every sparam and amplify call also simulated the nominal part only to find the trim target.
+     - serious
+     - The amplifier reads a reduced extraction of the bias cell (parallel fingers merged with their summed size, shorted dummies dropped, capacitors of 0.1 fF or more kept) through the ``extracted`` key. The trim target is a constant of the production code, held to the nominal part by a row at typical.
+     - The whole sign-off run with every cell extracted, inside CI's 30 minutes; the reduction's tests; the target row at typical.
+   * - 23
+     - The drawn g1 to g3 lines coupled 90 to 96 fF into one another, which took stage 1's mu at fast_hot to 0.983 with the returns at 1.5 times.
+     - serious
+     - Each steer feed in the stage cells carries about 1 kohm of rppd, which isolates the steer decoupler from the line.
+     - Project row ``stability_inductance_margin`` on the extraction of every cell.
+   * - 24
+     - The slow, hot device's own noise floor sits at the 8.5 dB limit at 160 GHz (a two-port noise fit of the bare cascode gives 7.86 dB at best, and the second stage adds about 0.7 dB).
+     - serious (row out of reach)
+     - None for the row. It carries its three recorded tries (design failure notes, "The noise figure at slow_hot, try by try") and stays printed as unmet.
+     - Row ``nf_band`` at every corner.
+   * - 25
+     - A monitor that reads afresh at every release cannot leave full loss in time: its reading node charges on 0.04 to 0.5 uA, so its last approach alone takes about 115 ns at fast_cold.
+     - serious
+     - See the design notes, "Power-down", for the design chosen.
+     - Project row ``wake_gain`` at every corner.
+   * - 26
+     - In power-down the push hung on the parked DAC line, so for about 90 ns after release G sat between its states, and at power-on with PD low it started off.
+     - serious
+     - G is held at its largest loss from release, and from power-on, until push and reading are valid.
+     - Project row ``wake_steer`` (how far each steer offset falls below its settled value once the supply current is at half its final value, after release and after power-on, at most 5 mV) at every corner.
+   * - 27
+     - The reduced extraction keeps the g-line coupling of finding 23.
+     - serious
+     - As finding 23.
+     - As finding 23.
+   * - 28
+     - A 150 pH lumped line stands for no real line: on 70 ohm it is 112 degrees at 145 GHz, and the 93.8 pH feed stubs read two to three times their lumped reactance as lines.
+     - moderate
+     - Kept as the specification's lumped abstraction, bounded at 150 pH. The datasheet states the limit (faithful to about 30 degrees at 160 GHz). A line-based view of the networks is later work.
+     - None yet; listed in signoff/pending.

@@ -38,6 +38,35 @@ After trim, S21 at 145 GHz is 6.5 dB at slow_hot against 18.6 dB at typical, and
 
 Fix: the stages are now designed for the slow, hot device and a gain control takes the excess out at the faster corners (see the next notes and the design notes, "Gain over corners"). VCAS comes from two VBEs of a small stack, so it no longer falls with the supply.
 
+The noise figure at slow_hot, try by try
+----------------------------------------
+
+The noise figure must stay at or under 8.5 dB from 135 to 160 GHz at every corner. At slow_hot it has missed in every design so far, and the three tries below are the records that the locked row carries. Each figure is the highest noise figure in band after trim, with the reference at 0.85 of nominal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - Design
+     - NF at slow_hot (dB)
+     - Run
+   * - 1
+     - First cut, every stage stabilised by a fixed resistive loss
+     - 14.89
+     - CI run of 1774f88
+   * - 2
+     - Stages designed for the slow, hot device, with the speed monitor and a gain control in every stage (see "Gain collapses at slow_hot" above)
+     - 11.1
+     - sparam bench on the schematic stage cells, before they were drawn (the run is not kept)
+   * - 3
+     - Networks retuned on the extracted stage cells, weighted for noise
+     - 11.18
+     - CI runs of 4b19a5d and 96782a9
+
+The floor is the slow device itself. The design review (finding 24) fitted the two-port noise parameters of the bare npn13G2 cascode, with no returns and ideal bias, from a sweep of source impedance, with wcs HBTs at 85 C. Its minimum noise figure at 160 GHz is 7.86 dB at best over Nx = 4 to 10 and 6.5 to 9 mA, and 8.25 dB for the Nx = 4 device at 6.5 mA that the stages use (7.16 dB at 145 GHz). The second stage adds about 0.7 dB behind a first stage with about 9 dB of available gain. So the chain sits at the 8.5 dB limit before any return, line or matching loss is counted. At typical the same fit gives 4.86 dB at best, and the chain reaches 7.43 dB there, which leaves about 2.5 dB for the embedding. The fit was made in that review and was not run again here. In our own scratch sweep of source impedance, stage 1 alone with its drawn returns has at least 7.4 dB at 145 GHz at slow_hot.
+
+No fix is planned for slow_hot. The row stays printed as unmet with its best figure, and the noise at the other corners is the design's to improve.
+
 Breakpoints collapsed the amplify transient
 -------------------------------------------
 
