@@ -12,12 +12,12 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # devices drawn as parallel PCells, each half of the servo's input pair in sixteen
 SPLIT_bias := xmea1=16 xmea2=16
 
-.PHONY: all sparam test pytest signoff pending stage crossings plots layout images inductance clean
+.PHONY: all sparam test pytest signoff pending stage crossings plots layout reduced images inductance clean
 
 all: sparam
 
 # S21, S11 and NF across the band at typical, after the 27 C trim
-sparam: layout
+sparam: layout reduced
 	signoff sim signoff/fielna.toml sparam --corner tt --samples 0 --at iref_spread=1.0
 	$(PYTHON) tools/band.py $(SPARAM_TT)
 
@@ -26,7 +26,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: pending layout
+signoff: pending layout reduced
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -37,13 +37,13 @@ pending:
 	@cat signoff/pending
 
 # one stage's S21 at 145 GHz over the corners; no row uses it, so CI skips it
-stage: layout
+stage: layout reduced
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/fielna.toml stage --corner $$corner || exit 1; \
 	done
 
 # each block's shortest bench at the crossed corners, outside CI (crossings/fielna.toml)
-crossings:
+crossings: layout reduced
 	@for corner in $(CROSSINGS); do \
 		for bench in sparam stability headroom; do \
 			signoff sim crossings/fielna.toml $$bench --corner $$corner --samples 0 || exit 1; \
@@ -63,6 +63,15 @@ build/gds/%.gds: cells/%.spice layout/%.tcl layout/draw.tcl layout/stage.tcl lay
 	@mkdir -p build/layout build/gds
 	KLAYOUT_PATH=$(KIT)/klayout $(KLAYOUT_PYTHON) layout/devices.py $< build/layout/$*.devices.gds build/layout/$*.devices.tcl $(SPLIT_$*)
 	magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc layout/$*.tcl > build/layout/$*.magic.log 2>&1 || { tail -20 build/layout/$*.magic.log; rm -f $@; exit 1; }
+
+# the bias cell as the amplifier simulates it: Magic's extraction with its fingers merged
+reduced: build/reduced/bias.spice
+
+build/extracted/bias.spice: build/gds/bias.gds signoff/bias.toml
+	signoff extract signoff/bias.toml bias
+
+build/reduced/bias.spice: build/extracted/bias.spice layout/reduction.py
+	$(PYTHON) layout/reduction.py $< $@
 
 # partial inductance of each stage cell's drawn returns and CB-base path
 inductance: layout

@@ -52,7 +52,7 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     corner = production.corner_label(runs, header_text)
-    code, _, _ = runs.trim_codes(header_text)
+    code = runs.trim_code(header_text)
 
     folder = spice.prepare_folder(runs.folder / "amplify", runs.spiceinit)
     spice.run_deck(amplify_deck(runs.header_path(corner), runs.netlist, code), folder, "amplify",

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from fielna import production, spice  # noqa: E402
+from fielna import production, spice, trim  # noqa: E402
 from fielna.measure import MeasureError, noise_figure_db  # noqa: E402
 
 UNTRIMMED_CODE = 8
@@ -48,7 +48,9 @@ def small_signal_figures(folder):
 def main():
     runs, header_text = production.runs_from_environment(Runs)
     corner = production.corner_label(runs, header_text)
-    code, code_typical, typical = runs.trim_codes(header_text)
+    code = runs.trim_code(header_text)
+    typical = runs.nominal_part(header_text)
+    code_typical = trim.NOMINAL_CODE
 
     results = runs.small_signal([(corner, code), (typical, code_typical),
                                  (corner, UNTRIMMED_CODE), (typical, UNTRIMMED_CODE)])

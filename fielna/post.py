@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import measure
+from . import measure, spice, trim
 from .measure import MeasureError
 from .wrdata import WrdataError, read_wrdata
 
@@ -81,11 +81,20 @@ def post_loop(folder):
 
 
 def post_trim(folder):
-    scale, (current,) = read_wrdata(folder / "trim.txt", 1)
-    if len(current) != 16:
-        raise PostError(f"trim.txt: {len(current)} points, need 16 (codes 0 to 15)")
-    figures = measure.trim_dac_figures(current)
-    return [(name, figures[name]) for name in ("step_max_pct", "span_down_pct", "span_up_pct")]
+    """Stage-current steps and spans, and the supply current at mid-scale against the trim target."""
+    time, (stage, supply) = read_wrdata(folder / "trim.txt", 2, min_rows=16)
+    if time[-1] < spice.trim_sweep_end() * (1 - 1e-6):
+        raise PostError(f"trim.txt ends at {time[-1]:.4g} s, before the last code ({spice.trim_sweep_end():.4g} s)")
+    stage_current = [measure.window_mean(time, stage, *spice.code_window(code)) for code in CODES]
+    supply_current = [measure.window_mean(time, supply, *spice.code_window(code)) for code in CODES]
+    figures = measure.trim_dac_figures(stage_current)
+    try:
+        distance = trim.target_distance_pct(supply_current[7], supply_current[8])
+    except trim.TrimError as error:
+        raise PostError(f"trim.txt: {error}")
+    return [(name, figures[name]) for name in ("step_max_pct", "span_down_pct", "span_up_pct")] + [
+        ("supply_c7_ma", supply_current[7] * 1e3), ("supply_c8_ma", supply_current[8] * 1e3),
+        ("target_error_pct", distance)]
 
 
 REDUCTIONS = {"mu": post_mu, "settle": post_settle, "loop": post_loop, "trim": post_trim}

@@ -37,33 +37,25 @@ class Runs:
     def header_path(self, label):
         return self.folder / f"header_{label}.spice"
 
-    def trim_readings(self, labels):
-        jobs = []
-        for label in dict.fromkeys(labels):
-            folder = spice.prepare_folder(self.folder / f"trim_{label}", self.spiceinit)
-            deck = spice.trim_sweep_deck(self.header_path(label), self.netlist,
-                                         f"Fielna trim sweep at 27 C, {label} part")
-            jobs.append((deck, folder, "trim", ["trim_sweep.txt"]))
-        spice.run_decks(jobs, limit=1)
-        return {label: spice.read_trim_sweep(self.folder / f"trim_{label}") for label in labels}
+    def trim_readings(self, label):
+        folder = spice.prepare_folder(self.folder / f"trim_{label}", self.spiceinit)
+        deck = spice.trim_sweep_deck(self.header_path(label), self.netlist,
+                                     f"Fielna trim sweep at 27 C, {label} part")
+        spice.run_deck(deck, folder, "trim", ["trim_sweep.txt"])
+        return spice.read_trim_sweep(folder)
 
-    def trim_codes(self, header_text):
-        """Codes picked at 27 C for this part and for the nominal typical part.
-
-        Both are trimmed against one fixed target, the nominal part's mid-scale supply
-        current (mean of codes 7 and 8), whatever the corner or mismatch sample.
-        """
+    def trim_code(self, header_text):
+        """Code picked at 27 C for the corner's part, against the fixed target."""
         tester = self.header("tester", spice.tester_header(header_text))
-        typical = self.header("typical", spice.typical_header(header_text))
-        readings = self.trim_readings([tester, typical])
-        target = 0.5 * (readings[typical][7] + readings[typical][8])
-        print(f"trim target (nominal typical mid-scale, mA): {target * 1e3:.4f}", file=sys.stderr)
-        for label in (tester, typical):
-            currents = " ".join(f"{value * 1e3:.4f}" for value in readings[label])
-            print(f"trim readings ({label}, mA): {currents}", file=sys.stderr)
-        code = trim.pick_code(dict(enumerate(readings[tester])), target)
-        code_typical = trim.pick_code(dict(enumerate(readings[typical])), target)
-        return code, code_typical, typical
+        readings = self.trim_readings(tester)
+        currents = " ".join(f"{value * 1e3:.4f}" for value in readings)
+        print(f"trim target (mA): {trim.TARGET_AMPS * 1e3:.4f}", file=sys.stderr)
+        print(f"trim readings ({tester}, mA): {currents}", file=sys.stderr)
+        return trim.pick_code(dict(enumerate(readings)), trim.TARGET_AMPS)
+
+    def nominal_part(self, header_text):
+        """Label of the nominal typical part at 27 C and 2.0 V, trimmed to trim.NOMINAL_CODE."""
+        return self.header("typical", spice.typical_header(header_text))
 
 
 def runs_from_environment(runs_class=None):

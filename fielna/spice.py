@@ -14,8 +14,9 @@ from .wrdata import read_wrdata
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
 # Trim transient timing
-# A code step is a 2.7 % step of the servo's target, which the servo (about 1 MHz of
-# loop bandwidth) settles to well under 0.1 % of the current in 500 ns.
+# A code step is a 2.7 % step of the servo's target. The carry from code 7 to 8 settles
+# slowest, at fast_cold, where the stage current is still 0.1 % short 500 ns after the
+# step and 0.02 % short after 600 ns, so the steps are not made any shorter.
 CODE_TIME = 600e-9
 LEAD_TIME = 800e-9
 AVERAGE_TIME = 100e-9

@@ -6,6 +6,14 @@ import sys
 
 from . import TRIM_CODES
 
+# Target supply current at 27 C and 2.0 V, the nominal typical part's mid-scale (mean of
+# codes 7 and 8): 22.1005 mA from trim_dac at tt on the reduced bias extraction, circuit of
+# commit 4626e8f. Set again whenever the trim_target row moves.
+TARGET_AMPS = 22.10e-3
+
+# The target ties codes 7 and 8 of the nominal part, and ties go to the lower code.
+NOMINAL_CODE = 7
+
 
 class TrimError(ValueError):
     """The readings or the target do not allow a code to be chosen."""
@@ -106,6 +114,17 @@ def pick_code(pairs, target):
         if best is None or distance < best[1] - tolerance:
             best = (code, distance)
     return best[0]
+
+
+def target_distance_pct(low, high, target=TARGET_AMPS):
+    """Distance of the target from the mean of the readings at codes 7 and 8, in % of that mean."""
+    low = _reading(7, low)
+    high = _reading(8, high)
+    target = _reading("target", target)
+    if not high > low:
+        raise TrimError(f"reading at code 8 ({high:.6g} A) is not above code 7 ({low:.6g} A)")
+    middle = 0.5 * (low + high)
+    return 100.0 * abs(target - middle) / middle
 
 
 def read_readings_file(path):

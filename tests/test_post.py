@@ -134,28 +134,68 @@ def test_settle_missing(tmp_path):
     assert result.returncode != 0 and "wake.txt" in result.stderr
 
 
+def write_trim(path, stage, supply, end=None):
+    """A stepped trim record, 1 ns a point, each code's currents held for its whole step."""
+    from fielna import spice
+    time = np.arange(0, (end or spice.trim_sweep_end()) + 0.5e-9, 1e-9)
+    # each code starts just after its step's boundary, where the window of the code before ends
+    code = np.clip(((time - spice.LEAD_TIME - 0.5e-9) // spice.CODE_TIME).astype(int), 0, 15)
+    np.savetxt(path, np.column_stack([time, np.asarray(stage)[code], time, np.asarray(supply)[code]]),
+               fmt="%.10e")
+
+
+def nominal_supply(offset_pct):
+    """Supply currents a step apart whose mid-scale lies offset_pct above the trim target."""
+    from fielna import trim
+    middle = trim.TARGET_AMPS * (1 + offset_pct / 100)
+    return middle + (np.arange(16) - 7.5) * 0.6e-3
+
+
 def test_trim(tmp_path):
-    values = np.arange(29, 45) * 1e-4
-    np.savetxt(tmp_path / "trim.txt", np.column_stack([np.arange(16), values]), fmt="%.8e")
+    write_trim(tmp_path / "trim.txt", np.arange(29, 45) * 1e-4, nominal_supply(0.3))
     got = figures(post("trim", tmp_path))
     assert got["step_max_pct"] == pytest.approx(2.7397, abs=1e-4)
     assert got["span_down_pct"] == pytest.approx(20.5479, abs=1e-4)
     assert got["span_up_pct"] == pytest.approx(20.5479, abs=1e-4)
+    assert got["target_error_pct"] == pytest.approx(0.3 / 1.003, rel=1e-4)
+    assert got["supply_c8_ma"] - got["supply_c7_ma"] == pytest.approx(0.6, rel=1e-4)
+
+
+def test_trim_target_error_either_side(tmp_path):
+    write_trim(tmp_path / "trim.txt", np.arange(29, 45) * 1e-4, nominal_supply(-0.8))
+    assert figures(post("trim", tmp_path))["target_error_pct"] == pytest.approx(0.8 / 0.992, rel=1e-4)
+
+
+def test_trim_record_ends_early(tmp_path):
+    from fielna import spice
+    write_trim(tmp_path / "trim.txt", np.arange(29, 45) * 1e-4, nominal_supply(0.0),
+               end=spice.trim_sweep_end() - 2 * spice.CODE_TIME)
+    result = post("trim", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_trim_supply_falling(tmp_path):
+    write_trim(tmp_path / "trim.txt", np.arange(29, 45) * 1e-4, nominal_supply(0.0)[::-1])
+    assert post("trim", tmp_path).returncode != 0
 
 
 def test_trim_short_vector(tmp_path):
     # what wrdata writes for a computed vector left in an op plot
-    (tmp_path / "trim.txt").write_text(" 1.00000000e+00  2.90000000e-03 \n")
+    (tmp_path / "trim.txt").write_text(" 1.00000000e+00  2.90000000e-03  1.00000000e+00  2.20000000e-02\n")
     result = post("trim", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
 
 
 def test_trim_unparsed_line(tmp_path):
-    values = np.arange(29, 45) * 1e-4
-    np.savetxt(tmp_path / "trim.txt", np.column_stack([np.arange(16), values]), fmt="%.8e")
+    write_trim(tmp_path / "trim.txt", np.arange(29, 45) * 1e-4, nominal_supply(0.0))
     with open(tmp_path / "trim.txt", "a") as handle:
         handle.write("done\n")
     assert post("trim", tmp_path).returncode != 0
+
+
+def test_trim_missing(tmp_path):
+    result = post("trim", tmp_path)
+    assert result.returncode != 0 and "trim.txt" in result.stderr
 
 
 def test_loop_missing(tmp_path):

@@ -6,59 +6,57 @@ from test_spice import FAST_HEADER, SAMPLE_HEADER
 
 
 class FixedRuns(production.Runs):
-    """Trim runs that return set readings, keyed by whether the part carries a mismatch draw."""
+    """Trim runs that return set readings and record the headers they were asked for."""
 
-    def __init__(self, folder, part, nominal):
+    def __init__(self, folder, part):
         super().__init__(folder, netlist=None, spiceinit=None)
         self.part = part
-        self.nominal = nominal
         self.asked = []
 
-    def trim_readings(self, labels):
-        readings = {}
-        for label in labels:
-            text = self.header_path(label).read_text()
-            self.asked.append(text)
-            readings[label] = self.part if "mismatch" in text else self.nominal
-        return readings
+    def trim_readings(self, label):
+        self.asked.append(self.header_path(label).read_text())
+        return self.part
 
 
-def milliamps(start, step=1.0):
-    return [(start + step * code) * 1e-3 for code in range(16)]
+def around_target(offset_steps, step=0.6e-3):
+    """Readings a step apart whose mid-scale sits offset_steps above the fixed target."""
+    middle = trim.TARGET_AMPS + offset_steps * step
+    return [middle + (code - 7.5) * step for code in range(16)]
 
 
-def test_sample_is_trimmed_against_the_nominal_mid_scale(tmp_path):
-    runs = FixedRuns(tmp_path, part=milliamps(12.0), nominal=milliamps(10.0))
-    code, code_typical, label = runs.trim_codes(SAMPLE_HEADER)
-    # target 17.5 mA: the nominal part ties between codes 7 and 8, the sample between 5 and 6
-    assert (code, code_typical) == (5, 7)
-    nominal_text = runs.header_path(label).read_text()
-    assert "mismatch" not in nominal_text and "seed" not in nominal_text
+def test_part_is_trimmed_against_the_fixed_target(tmp_path):
+    # a part reading 2.2 steps high meets the target at code 5.3
+    assert FixedRuns(tmp_path, around_target(2.2)).trim_code(SAMPLE_HEADER) == 5
+    assert FixedRuns(tmp_path, around_target(-2.2)).trim_code(SAMPLE_HEADER) == 10
 
 
-def test_target_does_not_follow_the_sample(tmp_path):
-    low = FixedRuns(tmp_path / "low", part=milliamps(8.0), nominal=milliamps(10.0))
-    high = FixedRuns(tmp_path / "high", part=milliamps(14.0), nominal=milliamps(10.0))
-    (tmp_path / "low").mkdir()
-    (tmp_path / "high").mkdir()
-    assert low.trim_codes(SAMPLE_HEADER)[0] == 9
-    assert high.trim_codes(SAMPLE_HEADER.replace("seed=10", "seed=11"))[0] == 3
-    assert low.asked[1] == high.asked[1]
+def test_nominal_part_ties_to_the_nominal_code(tmp_path):
+    assert FixedRuns(tmp_path, around_target(0.0)).trim_code(FAST_HEADER) == trim.NOMINAL_CODE
+    readings = dict(enumerate(around_target(0.0)))
+    assert trim.pick_code(readings, 0.5 * (readings[7] + readings[8])) == trim.NOMINAL_CODE
 
 
-def test_corner_without_mismatch_uses_the_same_target(tmp_path):
-    runs = FixedRuns(tmp_path, part=milliamps(10.0), nominal=milliamps(10.0))
-    code, code_typical, _ = runs.trim_codes(FAST_HEADER)
-    assert code == code_typical == 7
+def test_only_the_corner_part_is_swept(tmp_path):
+    runs = FixedRuns(tmp_path, around_target(1.0))
+    runs.trim_code(SAMPLE_HEADER)
+    assert len(runs.asked) == 1
+    assert "mismatch" in runs.asked[0] and ".temp 27" in runs.asked[0]
 
 
-def test_sample_out_of_reach_is_refused(tmp_path):
-    runs = FixedRuns(tmp_path, part=milliamps(1.0), nominal=milliamps(10.0))
+def test_nominal_part_header_has_no_draw(tmp_path):
+    runs = FixedRuns(tmp_path, around_target(0.0))
+    label = runs.nominal_part(SAMPLE_HEADER)
+    text = runs.header_path(label).read_text()
+    assert "mismatch" not in text and "seed" not in text
+    assert runs.asked == []
+
+
+def test_part_out_of_reach_is_refused(tmp_path):
     with pytest.raises(trim.TrimError):
-        runs.trim_codes(SAMPLE_HEADER)
+        FixedRuns(tmp_path, around_target(20.0)).trim_code(SAMPLE_HEADER)
 
 
 def test_header_without_reference_spread_fails(tmp_path):
-    runs = FixedRuns(tmp_path, part=milliamps(10.0), nominal=milliamps(10.0))
+    runs = FixedRuns(tmp_path, around_target(0.0))
     with pytest.raises(spice.SimulationError):
-        runs.trim_codes(SAMPLE_HEADER.replace(".param iref_spread=0.85\n", ""))
+        runs.nominal_part(SAMPLE_HEADER.replace(".param iref_spread=0.85\n", ""))

@@ -174,6 +174,11 @@ def test_sparam_bench_on_a_stand_in(tmp_path):
     # a copy of the project whose top level is the resistive stand-in
     project = tmp_path / "project"
     shutil.copytree(ROOT / "fielna", project / "fielna", ignore=shutil.ignore_patterns("__pycache__"))
+    # the stand-in's nominal mid-scale: 36.5 units of 0.1 mA and the 0.1 mA reference
+    constants = project / "fielna" / "trim.py"
+    text, count = re.subn(r"^TARGET_AMPS = .*$", "TARGET_AMPS = 3.75e-3", constants.read_text(), flags=re.MULTILINE)
+    assert count == 1
+    constants.write_text(text)
     (project / "benches").mkdir()
     shutil.copy(ROOT / "benches" / "sparam.py", project / "benches")
     shutil.copytree(CASES / "standin" / "cells", project / "cells")
@@ -234,3 +239,41 @@ def test_log_second_singular_matrix_after_the_stepping_fails():
 def test_log_aborted_analysis_fails_even_after_stepping():
     with pytest.raises(spice.SimulationError, match="aborted"):
         spice.check_log(RECOVERED + "tran simulation(s) aborted\n")
+
+
+def deck_parameters(text):
+    values = {}
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            for word in line.split()[1:]:
+                name, value = word.split("=")
+                values[name] = float(value.replace("n", "e-9"))
+    return values
+
+
+def pulse_level(time, delay, rise, fall, width, period):
+    if time < delay:
+        return 0.0
+    phase = (time - delay) % period
+    return 1.0 if rise <= phase <= rise + width else 0.0
+
+
+def test_trim_dac_deck_steps_as_the_tester_sweep():
+    text = (ROOT / "benches" / "trim_dac.sp").read_text()
+    times = deck_parameters(text)
+    assert times["lead_time"] == pytest.approx(spice.LEAD_TIME)
+    assert times["code_time"] == pytest.approx(spice.CODE_TIME)
+    stop = re.search(r"^tran 0\.5n (\S+) 0 10n uic$", text, flags=re.MULTILINE).group(1)
+    assert float(stop.replace("u", "e-6")) == pytest.approx(spice.trim_sweep_end())
+
+    lead, step = times["lead_time"], times["code_time"]
+    for code in range(16):
+        start, end = spice.code_window(code)
+        value = 0
+        for bit in range(4):
+            line = next(line for line in text.splitlines() if line.startswith(f"vt{bit} "))
+            assert f"{{lead_time+{2 ** bit}*code_time}}".replace("+1*", "+") in line
+            units = 2 ** bit
+            value |= int(pulse_level(start, lead + units * step, 1e-9, 1e-9, units * step - 1e-9,
+                                     2 * units * step)) << bit
+        assert value == code

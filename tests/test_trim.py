@@ -5,6 +5,7 @@ import sys
 
 import pytest
 
+from fielna import trim
 from fielna.trim import TrimError, pick_code, read_readings_file
 
 from conftest import ROOT
@@ -161,3 +162,25 @@ def test_readings_file_parser(tmp_path):
     path = tmp_path / "r.txt"
     path.write_text("0 1e-3\n\n1, 2e-3  # comment\n")
     assert read_readings_file(path) == [("0", "1e-3"), ("1", "2e-3")]
+
+
+def test_target_distance_known_answer():
+    assert trim.target_distance_pct(10e-3, 12e-3, 11.055e-3) == pytest.approx(0.5, rel=1e-9)
+    assert trim.target_distance_pct(10e-3, 12e-3, 11e-3) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_target_distance_either_side():
+    above = trim.target_distance_pct(10e-3, 12e-3, 11.11e-3)
+    below = trim.target_distance_pct(10e-3, 12e-3, 10.89e-3)
+    assert above == pytest.approx(1.0) and below == pytest.approx(1.0)
+
+
+def test_target_distance_refuses_garbled_readings():
+    for low, high in (("ten", 12e-3), (float("nan"), 12e-3), (-10e-3, 12e-3), (12e-3, 10e-3)):
+        with pytest.raises(trim.TrimError):
+            trim.target_distance_pct(low, high, 11e-3)
+
+
+def test_target_constant_is_a_plain_current():
+    assert isinstance(trim.TARGET_AMPS, float) and 1e-3 < trim.TARGET_AMPS < 0.1
+    assert trim.NOMINAL_CODE in range(16)
