@@ -71,14 +71,18 @@ After PD falls the inner loop brings the stages up within about 30 ns, the servo
 Production trim
 ---------------
 
-The tester reads the DC supply current at 27 C and 2.0 V at each of the 16 codes and runs the procedure in ``fielna.trim`` (``python3 -m fielna.trim READINGS --target AMPS``). It returns the code whose reading is nearest the target, and ties go to the lower code. It refuses to return a code for a missing, duplicated or garbled reading, for readings that do not rise by at least half the mean step from each code to the next, and for a target more than half a step beyond the readings. The target is one fixed figure, the mid-scale supply current (mean of codes 7 and 8) of the nominal typical part with no mismatch draw, which the datasheet gives. Every corner and every mismatch sample is trimmed against it, as a tester would, and never against a typical part that keeps the sample's own draw. The benches make the nominal part from the signoff header by taking every library section to its typical one without mismatch and dropping the seed (``fielna.spice.typical_header``). In the trim sweep each code is held for 600 ns, which the servo needs to settle a step, and the reading is the mean over the last 100 ns.
+The tester reads the DC supply current at 27 C and 2.0 V at each of the 16 codes and runs the procedure in ``fielna.trim`` (``python3 -m fielna.trim READINGS --target AMPS``). It returns the code whose reading is nearest the target, and ties go to the lower code. It refuses to return a code for a missing, duplicated or garbled reading, for readings that do not rise by at least half the mean step from each code to the next, and for a target more than half a step beyond the readings. The target is one fixed figure, the mid-scale supply current (mean of codes 7 and 8) of the nominal typical part with no mismatch draw, which the datasheet gives. It is a number in the test program, and so in the production code too (``TARGET_AMPS`` in ``fielna/trim.py``, 22.10 mA). Every corner and every mismatch sample is trimmed against it, as a tester would, and never against a typical part that keeps the sample's own draw. The row trim_target holds the constant to the design: the trim_dac bench at tt, which is exactly the nominal part, prints the distance of its mid-scale supply current from the constant, and the row allows 0.5 %, about a fifth of a step. A change that moves the nominal current therefore fails the row, and the constant is then set again from that bench's supply_c7_ma and supply_c8_ma. The last setting read 22.1005 mA (``signoff sim signoff/fielna.toml trim_dac --corner tt``, circuit of commit 4626e8f, reduced bias extraction).
+
+Each sparam and amplify call sweeps only its own part. The S21 spread row needs the trimmed S21 of the nominal part as well, and that part's code follows from the target without a sweep: the target ties its codes 7 and 8, and ties go to the lower code, so the sparam bench simulates the nominal part at code 7 (``NOMINAL_CODE``). The benches make the nominal part from the signoff header by taking every library section to its typical one without mismatch and dropping the seed (``fielna.spice.typical_header``).
+
+In the trim sweep each code is held for 600 ns, and the reading is the mean over the last 100 ns. The carry from code 7 to code 8 settles slowest. At fast_cold its stage current is 0.10 % short of its settled value 500 ns after the step and 0.02 % short after 600 ns, against 0.045 % at slow_cold and 0.009 % at slow_hot after 500 ns, so the steps were left at 600 ns. These figures are scratch reductions of the records of ``signoff sim signoff/fielna.toml trim_dac --samples 0`` at tt, slow_cold, slow_hot and fast_cold on commit e4cb0b0 (reduced bias extraction), compared with the 16-run deck of commit 4626e8f at tt and fast_cold. The trim_dac bench steps through the codes in one transient with the same timing and reads each code's stage current over the same window. At tt its 16 readings lie within 0.01 % of 16 separate 1.5 us runs, and at fast_cold within 0.02 %, which moves the largest step there from 2.724 % to 2.739 %.
 
 The trim sets current density at 27 C only. It cannot see device speed, so the gain still moves with the HBT corner after trim (see the datasheet for the trimmed S21 spread).
 
 Layout
 ------
 
-The three leaf cells are drawn. The stage cells are simulated from their extraction in the amplifier's runs, and the bias cell from its schematic, for the reason given under "Bias cell layout". Both stages share one Magic script (``layout/stage.tcl``), called by ``layout/cascode.tcl`` and ``layout/cascode_in.tcl``, and nothing in it holds a device size. ``make layout`` first runs ``layout/devices.py``, which reads the cell's netlist and draws every device as the kit's own KLayout PCell, one at a time, with the netlist's values. It writes them into one GDS together with a table of each device's outline and terminal rectangles. Magic reads that GDS with ``gds readonly true``, places each device against the outlines of its neighbours, and draws the wires, cuts and pin labels from the terminal rectangles. A new resistor length, capacitor size or Nx is therefore drawn without an edit, and the script stops with an error where a feed resistor or the vgain tie no longer fits over its decoupler. The same script draws G at Nx = 4 in the stage 2 and 3 cell and at Nx = 1 in the stage 1 cell.
+The three leaf cells are drawn, and the amplifier's runs simulate each from its extraction, the bias cell from a reduced one (see "Bias cell layout"). Both stages share one Magic script (``layout/stage.tcl``), called by ``layout/cascode.tcl`` and ``layout/cascode_in.tcl``, and nothing in it holds a device size. ``make layout`` first runs ``layout/devices.py``, which reads the cell's netlist and draws every device as the kit's own KLayout PCell, one at a time, with the netlist's values. It writes them into one GDS together with a table of each device's outline and terminal rectangles. Magic reads that GDS with ``gds readonly true``, places each device against the outlines of its neighbours, and draws the wires, cuts and pin labels from the terminal rectangles. A new resistor length, capacitor size or Nx is therefore drawn without an edit, and the script stops with an error where a feed resistor or the vgain tie no longer fits over its decoupler. The same script draws G at Nx = 4 in the stage 2 and 3 cell and at Nx = 1 in the stage 1 cell.
 
 The npn13G2 devices come from the kit's PCell at the netlist's Nx. The fixed npn13G2 in the kit's sg13g2_pr library holds Nx = 1 only, and at Nx = 1 the PCell draws the same shapes (only the pin shapes differ).
 
@@ -198,6 +202,25 @@ The reference diodes and their copies are placed A B B A between dummy PMOS, the
 
 The cell is 256,570 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commit 16c2f0a).
 
-Several nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop holds 62.9 to 104.5 degrees at the five corners on the extraction (``signoff sim signoff/fielna.toml bias_loop --samples 0`` with the bias cell's layout key, commit 16c2f0a). The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too, and so does the servo spine, whose neighbours swing by a volt at release. The monitor's reading node runs at 0.04 to 0.5 uA, so its reader, first copy, clamp and kick sit at the right ends of the buffer bands just under the HBT band, which keeps the node to 46 fF. The gain-control lines g1 to g3 still run side by side on their port spines, and with the returns at 1.5 times their coupling takes stage 1's mu at fast_hot to 0.983. That, and the CPU time of a whole run on the extraction, keep the amplifier's configuration on the bias cell's schematic (see the failure notes and signoff/pending).
+Several nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop holds 62.9 to 104.5 degrees at the five corners on the extraction (``signoff sim signoff/fielna.toml bias_loop --samples 0`` with the bias cell's layout key, commit 16c2f0a). The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too, and so does the servo spine, whose neighbours swing by a volt at release. The monitor's reading node runs at 0.04 to 0.5 uA, so its reader, first copy, clamp and kick sit at the right ends of the buffer bands just under the HBT band, which keeps the node to 46 fF. The gain-control lines g1 to g3 still run side by side on their port spines, and with the returns at 1.5 times their coupling takes stage 1's mu at fast_hot to 0.983 (commit 16c2f0a) and 0.972 (commit 4626e8f, both on Magic's full extraction).
+
+Magic keeps every finger of the bias cell as a device of its own (686 MOS and 1743 capacitors against 163 instances in the schematic), and on that netlist loading the matrix takes most of every time point. The amplifier therefore simulates a reduced extraction, which ``make reduced`` builds from the GDS with ``signoff extract signoff/bias.toml bias`` and ``layout/reduction.py`` into build/reduced/bias.spice. The reduction merges the parallel fingers of each device, those on the same nets (drain and source either way round) with the same model and length, into one device of the summed width and finger count, with the junction areas and perimeters summed on the side where they belong. Each device then keeps the mismatch draw of its whole gate, as in the schematic, where the kit scales the sigma with the gate area. Note that the 29 fixed DAC units share their nets and become one device too, whose sigma is that of the 29 units together. Shorted dummies, with every terminal on one net, and capacitors under 0.1 fF are dropped, and every other line is kept as Magic wrote it. Any line that the script cannot read stops the build. On the layout of commit 4626e8f it leaves 118 MOS of 686 (it drops 144 shorted dummies, 110 of them MOS) and 1077 of 1743 capacitors, with 99.8 % of the capacitance. signoff matches the reduced netlist against the schematic and against Magic's capacitance in every run.
+
+The reduced and the full extraction give the same figures (``signoff sim signoff/fielna.toml BENCH --corner CORNER --samples 0`` on commit e4cb0b0, and the same with the bias cell's ``extracted`` key removed). The CPU times are those of the whole ``signoff sim`` call, which includes about 5 s of extraction and matching.
+
+================ ========== ============================ ============ ============ ========== ==========
+Bench            Corner     Figure                       Full         Reduced      CPU full   CPU reduced
+================ ========== ============================ ============ ============ ========== ==========
+headroom         tt         vce_cb_max_v at 2.1 V        0.93328      0.93328      44 s       12 s
+bias_loop        tt         pm_deg                       78.537       78.561       25 s       11 s
+wake             tt         settle_ns, gain_settle_ns    111.5, 614.0 111.3, 615.1 48 s       12 s
+wake             slow_cold  settle_ns, gain_settle_ns    188.2, 598.1 187.5, 600.2 49 s       13 s
+sparam           tt         s21_min_db at 0.85, 1.15     21.044,      21.043,      186 s      32 s
+                                                         21.048       21.048
+stability_margin fast_hot   mu_min                       0.97176      0.97292      352 s      48 s
+amplify          tt         gain_db                      29.037       29.236       160 s      28 s
+================ ========== ============================ ============ ============ ========== ==========
+
+In the sparam runs the noise figure, S11 and the two spreads agree within 0.001 dB, and the 16 readings of the tester's trim sweep within 0.0001 mA. The amplify figure differs by 0.2 dB because the tone 200 ns after release meets G while it is still moving (see "Power-down"), so a shift of a nanosecond in the wake-up moves it.
 
 The headroom bench reads the branch currents that an extraction keeps: the iref pin through a 0 V source, the DAC copy from the drop across its reference units, and the replica, VCAS stack and monitor from their HBTs. The MOS-only branches are printed together.

@@ -535,3 +535,8 @@ The runs below are ``signoff sim signoff/fielna.toml BENCH --corner CORNER -j 1`
 The noise figure is lower at every corner (8.19 dB against 8.35 dB at slow_cold), and S11 at fast_cold and the spread at slow_cold are a little better than before. S11 is higher at the other corners, by up to 0.6 dB at slow_hot and slow_cold, and the spread at fast_hot grew from 0.33 to 0.47 dB. S21 at 145 GHz at slow_hot is 20.5 dB against 19.8 dB. Stage 1's lowest mu in band at fast_hot with the returns at 1.5 times is 1.015 at 155 GHz, and every other minimum in the table is the 1 GHz value.
 
 Before the stability benches' largest-loss drive was rewritten, code 10 with G at its largest loss failed to converge at slow_hot with these values. With the rewritten drive (see "Operating points failed at random codes") every point converges at the five corners, and the mu figures in the table are from ``signoff sim signoff/fielna.toml stability stability_margin --samples 0`` on df3c004.
+
+Trim code steps of 500 ns
+-------------------------
+
+With the trim_dac bench made one stepped transient, the trim sweep was to be shortened from 600 ns a code to 500 ns, which would take about 15 % off every trim sweep. The records of the stepped bench at 600 ns were reduced again with the averaging window ending 500 ns after each step (``signoff sim signoff/fielna.toml trim_dac --samples 0`` at tt, slow_cold, slow_hot and fast_cold, commit e4cb0b0, reduced bias extraction). At fast_cold the carry from code 7 to code 8 left the stage current 0.10 % short, against 0.02 % at 600 ns, and at slow_cold 0.045 % short. The servo has not settled a step in 500 ns at the fast corner, so the sweep keeps 600 ns a code and its lead of 800 ns.
