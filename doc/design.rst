@@ -224,3 +224,30 @@ amplify          tt         gain_db                      29.037       29.236    
 In the sparam runs the noise figure, S11 and the two spreads agree within 0.001 dB, and the 16 readings of the tester's trim sweep within 0.0001 mA. The amplify figure differs by 0.2 dB because the tone 200 ns after release meets G while it is still moving (see "Power-down"), so a shift of a nanosecond in the wake-up moves it.
 
 The headroom bench reads the branch currents that an extraction keeps: the iref pin through a 0 V source, the DAC copy from the drop across its reference units, and the replica, VCAS stack and monitor from their HBTs. The MOS-only branches are printed together.
+
+Run time
+--------
+
+CI must finish within 30 minutes on 8 cores with every cell extracted. A whole run of the amplifier's configuration holds 30 sparam calls (the five corners at both ends of the reference spread, and ten mismatch samples at each end at tt), 25 trim_dac calls (the five corners and 20 samples at tt), five calls each of amplify, stability, stability_margin, wake, sleep, headroom, bias_loop and servo_loop, one power call, and the five sleep runs of the power-down fault. Each sparam and amplify call sweeps the trim of its own part once, and trim_dac steps through the codes in one transient of 10.4 us.
+
+The table gives the CPU time in seconds of one ``signoff sim signoff/fielna.toml BENCH --corner CORNER --samples 0 -j 1`` call on commit e4cb0b0, with the reduced bias extraction. A sparam call covers both ends of the reference spread, and a sleep call its one point at 85 C and 2.1 V. Every call includes about 5 s of signoff's own extraction and matching (a sleep call took 6.2 s, of which its ngspice run was 0.9 s), which a whole run spends once. The machine was shared, at a load average of 3 to 4 on 8 cores.
+
+================ ====== ========== ========= ========= =========
+Bench            tt     slow_cold  slow_hot  fast_hot  fast_cold
+================ ====== ========== ========= ========= =========
+sparam           32.3   30.5       37.2      35.5      35.6
+amplify          27.8   29.4       27.8      28.7      32.6
+stability        39.9   52.9       54.4      54.9      50.9
+stability_margin 47.8   49.5       40.8      47.9      47.7
+trim_dac         11.4   13.9       12.6      13.8      13.1
+wake             12.1   10.9       10.3      11.3      11.5
+headroom         11.5   10.3       9.8       11.2      9.8
+bias_loop        10.6   15.7       10.6      8.6       7.3
+servo_loop       11.1   12.1       9.4       9.4       9.4
+sleep            6.2    6.2        5.9       6.2       5.9
+power            7.6
+================ ====== ========== ========= ========= =========
+
+With 5 s taken off each call, the benches of a whole run add up to about 22 CPU minutes: sparam 7.4 (the 20 samples at about 15 s each), stability 3.8, stability_margin 3.5, trim_dac 2.7 (the samples at about 6 s each), amplify 2.0, and the rest 2.4 together. The bias cell's own configuration took 68 s of CPU (``signoff run signoff/bias.toml -j 2``), DRC, LVS and its fault included. These are estimates from single calls. The CI run of commit 96782a9 took 154 CPU minutes for benches that would take about 35 minutes by this estimate (the bias cell's schematic costs about what its reduced extraction costs, see below), so CPU time under CI's full load and CI's other steps weigh heavily, and only a whole CI run can confirm the budget.
+
+The reduced extraction costs about what the schematic did. On the schematic a sparam call at tt took 29.3 s and an amplify call 31.6 s, against 32.3 s and 27.8 s on the reduced extraction, and on Magic's full extraction the same calls took 186 s and 160 s. The fixed trim target saved one trim sweep in each sparam and amplify call: at slow_cold the production code of commit 4626e8f took 45.6 s for a sparam call and 34.2 s for an amplify call on the reduced extraction, against 30.5 s and 29.4 s now, with the same figures and codes. A trim_dac call of 16 transients of 1.5 us took 32.9 s at tt against 11.4 to 14.5 s for the stepped transient.

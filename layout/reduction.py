@@ -1,11 +1,4 @@
-"""Reduce Magic's flat extraction of a cell to the netlist that the amplifier simulates.
-
-Parallel MOS fingers on the same nets, model and length become one device of the summed
-width and finger count, so each device keeps the mismatch draw of its whole gate. Shorted
-dummies and capacitors under 0.1 fF are dropped, and every other line is kept as written.
-
-usage: python3 layout/reduction.py EXTRACTED.spice REDUCED.spice
-"""
+"""Magic's flat extraction with its MOS fingers merged: reduction.py EXTRACTED.spice REDUCED.spice"""
 import re
 import sys
 from pathlib import Path
@@ -43,16 +36,16 @@ def square_microns(value):
 def logical_lines(text, path):
     """(line number, text) with '+' continuations joined and comments left out."""
     lines = []
-    for number_, raw in enumerate(text.splitlines(), 1):
+    for line_number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
-                raise ReductionError(f"{path}:{number_}: continuation with nothing before it")
+                raise ReductionError(f"{path}:{line_number}: continuation with nothing before it")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
         else:
-            lines.append((number_, line))
+            lines.append((line_number, line))
     return lines
 
 
@@ -133,10 +126,12 @@ def reduce_netlist(text, path="netlist"):
     subckt = None
     ended = False
 
-    for number_, line in logical_lines(text, path):
-        where = f"{path}:{number_}: {line[:60]!r}"
+    for line_number, line in logical_lines(text, path):
+        where = f"{path}:{line_number}: {line[:60]!r}"
         words = line.split()
         head = words[0].lower()
+        if ended and head == ".end" and len(words) == 1:
+            break
         if ended:
             raise ReductionError(f"{where}: line after .ends")
 

@@ -112,3 +112,10 @@ def test_command_fails_on_a_garbled_line(tmp_path):
 def test_command_fails_on_a_missing_file(tmp_path):
     result = run(tmp_path / "none.spice", tmp_path / "pair.spice")
     assert result.returncode != 0 and "none.spice" in result.stderr
+
+
+def test_line_after_the_subcircuit_fails():
+    text = ".subckt x a b\nCw0 a b 1f\n.ends x\n.end\n"
+    assert reduction.reduce_netlist(text)[1]["caps_out"] == 1
+    with pytest.raises(reduction.ReductionError, match="after .ends"):
+        reduction.reduce_netlist(".subckt x a b\n.ends x\nCw1 a b 1f\n")
