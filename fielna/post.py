@@ -80,13 +80,19 @@ def post_loop(folder):
     return [("pm_deg", margin), ("ugf_mhz", ugf / 1e6)]
 
 
-def post_trim(folder):
-    """Stage-current steps and spans, and the supply current at mid-scale against the trim target."""
-    time, (stage, supply) = read_wrdata(folder / "trim.txt", 2, min_rows=16)
+def trim_currents(folder):
+    """Stage and supply current of each code, from the stepped record of the trim_dac deck."""
+    time, (stage, supply) = read_wrdata(Path(folder) / "trim.txt", 2, min_rows=16)
     if time[-1] < spice.trim_sweep_end() * (1 - 1e-6):
         raise PostError(f"trim.txt ends at {time[-1]:.4g} s, before the last code ({spice.trim_sweep_end():.4g} s)")
     stage_current = [measure.window_mean(time, stage, *spice.code_window(code)) for code in CODES]
     supply_current = [measure.window_mean(time, supply, *spice.code_window(code)) for code in CODES]
+    return stage_current, supply_current
+
+
+def post_trim(folder):
+    """Stage-current steps and spans, and the supply current at mid-scale against the trim target."""
+    stage_current, supply_current = trim_currents(folder)
     figures = measure.trim_dac_figures(stage_current)
     try:
         distance = trim.target_distance_pct(supply_current[7], supply_current[8])

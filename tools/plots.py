@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from band import band  # noqa: E402
+from fielna.post import trim_currents  # noqa: E402
 from fielna.wrdata import read_wrdata  # noqa: E402
 
 SIM = Path("build/signoff")
@@ -31,7 +32,7 @@ def band_plot(run, out):
     ax.axhline(8.5, color="grey", lw=0.8, ls="-.")
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("dB")
-    ax.set_title(f"Typical corner, trim code {code}, stage cells extracted, bias cell schematic", fontsize=10)
+    ax.set_title(f"Typical corner, trim code {code}, every cell extracted", fontsize=10)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8, ncol=2)
     fig.tight_layout()
@@ -39,12 +40,12 @@ def band_plot(run, out):
 
 
 def trim_plot(run, out):
-    codes, (current,) = read_wrdata(Path(run) / "trim.txt", 1, min_rows=16)
+    current, _ = trim_currents(run)
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    ax.plot(np.arange(16), np.abs(current) * 1e3, "o-")
+    ax.plot(np.arange(16), np.array(current) * 1e3, "o-")
     ax.set_xlabel("trim code")
     ax.set_ylabel("stage current (mA)")
-    ax.set_title("Summed stage current against trim code, typical, stage cells extracted, bias cell schematic", fontsize=10)
+    ax.set_title("Summed stage current against trim code, typical, every cell extracted", fontsize=10)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
