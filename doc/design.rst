@@ -217,6 +217,8 @@ wake             tt         settle_ns, gain_settle_ns    111.5, 614.0 111.3, 615
 wake             slow_cold  settle_ns, gain_settle_ns    188.2, 598.1 187.5, 600.2 49 s       13 s
 sparam           tt         s21_min_db at 0.85, 1.15     21.044,      21.043,      186 s      32 s
                                                          21.048       21.048
+servo_loop       tt         pm_deg                       65.793       65.626       21 s       11 s
+stability        fast_cold  mu_min                       1.0099       1.0099       290 s      51 s
 stability_margin fast_hot   mu_min                       0.97176      0.97292      352 s      48 s
 amplify          tt         gain_db                      29.037       29.236       160 s      28 s
 ================ ========== ============================ ============ ============ ========== ==========
