@@ -98,9 +98,17 @@ def post_trim(folder):
         distance = trim.target_distance_pct(supply_current[7], supply_current[8])
     except trim.TrimError as error:
         raise PostError(f"trim.txt: {error}")
-    return [(name, figures[name]) for name in ("step_max_pct", "span_down_pct", "span_up_pct")] + [
+    result = [(name, figures[name]) for name in ("step_max_pct", "span_down_pct", "span_up_pct")] + [
         ("supply_c7_ma", supply_current[7] * 1e3), ("supply_c8_ma", supply_current[8] * 1e3),
         ("target_error_pct", distance)]
+
+    # The code the part trims to at this corner. Only the nominal part (tt) is held to one,
+    # and elsewhere the target may lie beyond the readings, so then no code is printed.
+    try:
+        result.append(("trimmed_code", trim.pick_code(dict(enumerate(supply_current)), trim.TARGET_AMPS)))
+    except trim.TrimError as error:
+        print(f"trim.txt: no code at this corner: {error}", file=sys.stderr)
+    return result
 
 
 REDUCTIONS = {"mu": post_mu, "settle": post_settle, "loop": post_loop, "trim": post_trim}

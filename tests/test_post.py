@@ -166,6 +166,20 @@ def test_trim_target_error_either_side(tmp_path):
     assert figures(post("trim", tmp_path))["target_error_pct"] == pytest.approx(0.8 / 0.992, rel=1e-4)
 
 
+def test_trim_code_follows_the_side_of_the_target(tmp_path):
+    from fielna import trim
+    write_trim(tmp_path / "trim.txt", np.arange(29, 45) * 1e-4, nominal_supply(0.3))
+    assert figures(post("trim", tmp_path))["trimmed_code"] == trim.NOMINAL_CODE
+    write_trim(tmp_path / "trim.txt", np.arange(29, 45) * 1e-4, nominal_supply(-0.3))
+    assert figures(post("trim", tmp_path))["trimmed_code"] == trim.NOMINAL_CODE + 1
+
+
+def test_trim_no_code_beyond_the_readings(tmp_path):
+    write_trim(tmp_path / "trim.txt", np.arange(29, 45) * 1e-4, nominal_supply(30.0))
+    result = post("trim", tmp_path)
+    assert result.returncode == 0 and "trimmed_code" not in figures(result)
+
+
 def test_trim_record_ends_early(tmp_path):
     from fielna import spice
     write_trim(tmp_path / "trim.txt", np.arange(29, 45) * 1e-4, nominal_supply(0.0),
