@@ -30,10 +30,14 @@ xcsup supply gnd_sup cap_cmim w=20u l=20u
 * current stays the same whatever its setting. Its base is decoupled and damped like
 * the CB base, because a base left inductive makes a negative resistance at the midpoint.
 xqg supply steer mid gnd npn13G2 Nx=4
-xrsteer steer vgain gnd rsil w=6u l=1.6u
-xcsteer vgain gnd_cb cap_cmim w=20u l=20u
+xrsteer steer steer_bias gnd rsil w=6u l=1.6u
+xcsteer steer_bias gnd_cb cap_cmim w=20u l=20u
 * 10 kohm, so that the monitor's current into vgain sets the steer base above vcas
-xrshift vcas vgain gnd rppd w=0.5u l=19u
+xrshift vcas steer_bias gnd rppd w=0.5u l=19u
+* About 1 kohm between the control line and the decoupler. The bias cell's g1 to g3 lines
+* couple into one another, and without it they reach the steer base at RF through the
+* decoupler. The tie stays on the decoupler side, so the offset above vcas is unchanged.
+xrgain vgain steer_bias gnd rppd w=0.5u l=1.7u
 
 * series tank capacitor of the output network
 xcs tank_a tank_b cap_cmim w=7.01u l=7.01u

@@ -33,10 +33,14 @@ xcsup supply gnd_sup cap_cmim w=20u l=20u
 * the CB base, because a base left inductive makes a negative resistance at the midpoint.
 xqg supply steer mid gnd npn13G2 Nx=1
 * R_steer is as short as R_CB, because the base decouplers sit above the taller of the two.
-xrsteer steer vgain gnd rsil w=6u l=0.8u
-xcsteer vgain gnd_cb cap_cmim w=20u l=20u
+xrsteer steer steer_bias gnd rsil w=6u l=0.8u
+xcsteer steer_bias gnd_cb cap_cmim w=20u l=20u
 * 10 kohm, so that the monitor's current into vgain sets the steer base above vcas
-xrshift vcas vgain gnd rppd w=0.5u l=19u
+xrshift vcas steer_bias gnd rppd w=0.5u l=19u
+* About 1 kohm between the control line and the decoupler. The bias cell's g1 to g3 lines
+* couple into one another, and without it they reach the steer base at RF through the
+* decoupler. The tie stays on the decoupler side, so the offset above vcas is unchanged.
+xrgain vgain steer_bias gnd rppd w=0.5u l=1.7u
 
 * series tank capacitors of the input network and of the network to stage 2
 xcsin in_tank_a in_tank_b cap_cmim w=5.88u l=5.88u

@@ -9,16 +9,17 @@
 .param l_cb_in=1.8p
 
 * MN1, 50 ohm to the noise match of stage 1, around the tank capacitor of cascode_in
+* The feed stub is a shunt matching element on the feed decoupler, like the interstage
+* feed stubs, and the tank and lin_b take the source on to the noise match.
 .subckt input_network rfin tank_a tank_b feed base gnd
-lin_a rfin lin_a_q 2.76p
-rin_a lin_a_q tank_a {2.76p*ohm_per_h}
-lin_b tank_b lin_b_q 4.61p
-rin_b lin_b_q node {4.61p*ohm_per_h}
-* The shunt stub ends as an RF choke, and the tank and lin_c make the noise match.
-lfeed node lfeed_q 2154.5p
-rfeed lfeed_q feed {2154.5p*ohm_per_h}
-lin_c node lin_c_q 50.5p
-rin_c lin_c_q base {50.5p*ohm_per_h}
+lin_a rfin lin_a_q 1.0p
+rin_a lin_a_q tank_a {1.0p*ohm_per_h}
+lin_b tank_b lin_b_q 36.5p
+rin_b lin_b_q node {36.5p*ohm_per_h}
+lfeed node lfeed_q 98.0p
+rfeed lfeed_q feed {98.0p*ohm_per_h}
+lin_c node lin_c_q 1.0p
+rin_c lin_c_q base {1.0p*ohm_per_h}
 cw node gnd 5f
 .ends input_network
 

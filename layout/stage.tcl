@@ -124,10 +124,19 @@ proc draw_stage {} {
     set tie_top [grow [term xrshift 2] 0.0 0.7 1.5 0.7]
     stack $tie_top metal1 metal6
     fill metal6 [list [left $tie_top] [expr {[top $steer_plate] - 1.0}] [right $tie_top] [top $tie_top]]
-    pin vgain metal1 [term xrshift 2]
     if {[right $tie_top] > [right $steer_plate]} {
         error "the vgain tie no longer fits over its decoupler"
     }
+
+    # 1 kohm feed from the tie's end out to the vgain pin, in line with the tie
+    set feed_end [turn_box 90 [lindex [dict get $::devices xrgain terminals 1] 0 1]]
+    set feed_half [expr {([top $feed_end] - [bottom $feed_end]) / 2.0}]
+    set tie_outline [outline xrshift]
+    place_by xrgain 1 [expr {max([right $tie_top], [right $tie_outline]) + $gap}] \
+        [expr {[middle_y [term xrshift 2]] - $feed_half}] 90
+    set feed_start [term xrgain 1]
+    fill metal1 [list [left $tie_top] [bottom $feed_start] [right $feed_start] [top $feed_start]]
+    pin vgain metal1 [term xrgain 2]
 
     # supply: a metal1 plate from under the G collector out to a stack beside the supply decoupler
     set g_collector [term xqg c]
