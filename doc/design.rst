@@ -8,9 +8,9 @@ Signal path
 
 Each stage is a common-emitter npn13G2 (Nx = 4) under a common-base npn13G2 of the same size, at about 6.5 mA. That current sits a little below the peak of fT (about 350 GHz) and fmax (about 445 GHz), where the noise figure of the bare device is 4.2 dB at 145 GHz for a source of about 47 + j34 ohm. The CE emitter goes straight to the cell's RF ground pin. The CB base sits on VCAS through a small rppd resistor and a MIM decoupler, and the resistor damps the negative resistance that the CB-base path inductance makes at the CB emitter.
 
-The networks follow the doubly-tuned transformer of "A D-Band Low-Noise-Amplifier in SiGe BiCMOS with Broadband Multi-Resonance Matching Networks" (Section II), realised as its T-equivalent. Between two stages there is a series line from the driving collector, a shunt stub that carries VCC to that collector, a series L-C tank that resonates in band and is the DC break, a shunt stub that carries bias to the next base, and a series line into that base. The input network MN1 is a series tank followed by a long shunt stub to the decoupled base feed and a short series line into the stage-1 base, which together take 50 ohm towards the noise optimum of stage 1. MN5 has the interstage topology with its own values and ends in 50 ohm. No fixed load sits at the collector. The gain control G steers current at the midpoint (see Gain over corners), and it is what gives the fast corners their loss.
+The networks follow the doubly-tuned transformer of "A D-Band Low-Noise-Amplifier in SiGe BiCMOS with Broadband Multi-Resonance Matching Networks" (Section II), realised as its T-equivalent. Between two stages there is a series line from the driving collector, a shunt stub that carries VCC to that collector, a series L-C tank that resonates in band and is the DC break, a shunt stub that carries bias to the next base, and a series line into that base. The input network MN1 is a series tank (a 36.5 pH line and the 5.88 um MIM of the stage 1 cell) followed by a 98 pH shunt stub to the base-feed decoupler, right at the stage-1 base. Together they take 50 ohm to the noise optimum of stage 1. The stub is a matching element like the interstage feed stubs and carries the base bias. Its far end sits on the feed decoupler, which is an RF ground through its damping resistor and the 9 pH return. MN5 has the interstage topology with its own values and ends in 50 ohm. No fixed load sits at the collector. The gain control G steers current at the midpoint (see Gain over corners), and it is what gives the fast corners their loss.
 
-Every line and stub is a lumped inductor with a series resistance for a Q of 25 at 145 GHz, kept in the top netlist outside the cells. Each network is a subcircuit of its own in the top netlist (input_network, interstage_a and interstage_b on either side of the tank capacitor, output_network), and the one-stage and stability benches instantiate the same subcircuits, so every network value is written once. Magic extracts no inductance, so the ground returns, the CB-base paths and the supply feeds are lumped inductors in the top netlist too (subcircuit stage_returns), with the values given under Layout below.
+Every line and stub is a lumped inductor with a series resistance for a Q of 25 at 145 GHz, kept in the top netlist outside the cells. None is longer than 150 pH, because a 70 ohm line in the kit's stack carries about 0.46 nH/mm and its quarter wave at 145 GHz is only about 120 pH. A lumped choke of a few nH would stand for a line that resonates several times in band. The longest are the feed stubs (93.8 pH between stages, 98 pH at the input). Each network is a subcircuit of its own in the top netlist (input_network, interstage_a and interstage_b on either side of the tank capacitor, output_network), and the one-stage and stability benches instantiate the same subcircuits, so every network value is written once. Magic extracts no inductance, so the ground returns, the CB-base paths and the supply feeds are lumped inductors in the top netlist too (subcircuit stage_returns), with the values given under Layout below.
 
 Each stage cell brings out four RF ground pins: the emitter (gnd_rf), the CB-base decoupler (gnd_cb), the base-feed decoupler (gnd_feed) and the supply decoupler (gnd_sup). The split matters. With one shared return the decouplers resonated with it and stages 2 and 3 showed mu below 1 near 100 GHz. With the CB-base decoupler on the emitter's return, the return coupled the CB base to the emitter and gave a regenerative gain that grew with device speed: a bare stage then had an MSG of 11.2 dB at 145 GHz against 15.0 dB with separate returns, and the chain was not unconditionally stable at fast_cold (mu 0.37). Separate returns did not reduce the S21 drop at slow_cold, which stays at about 5 dB untrimmed.
 
@@ -21,7 +21,7 @@ The kit's HBT corners move a stage's available gain far more than any bias curre
 
 For slow_hot the returns and the CB-base path are drawn as short as the cells allow (see "Layout"), the CB base has 3.4 ohm of rsil in series, and no fixed load resistor sits at the collector. The networks were retuned with slow_hot as the design corner, first for gain with G off, then with the monitor in the loop over five corners at once, and last on the extracted stage cells with the drawn returns (tt, slow_hot, slow_cold, fast_hot and fast_cold, trimmed as a tester would), weighing the band minimum of S21, S11 and the noise figure at typical and slow_cold, and the spread of S21 at 145 GHz.
 
-G is an npn13G2 beside the CB device whose emitter shares the midpoint. When its base rises above VCAS it steers part of the CE current into the stage's supply node, so the CB device and the load see less of the signal while the supply current stays the same. The trim, which reads supply current, is therefore blind to G. The midpoint is a node of a few ohms, so G costs little when off (about 0.5 dB a stage at slow_hot for Nx = 2). Its base is decoupled and damped like the CB base, and 10 kohm of rppd inside the cell tie it to VCAS. Stages 2 and 3 steer with Nx = 4, so that the offset they need above VCAS stays under about 50 mV (VCAS sits only 0.09 to 0.13 V below VCC). Stage 1 steers with Nx = 1 and gets 0.4 of the monitor's push, because lower gain in stage 1 lets the later stages' noise through.
+G is an npn13G2 beside the CB device whose emitter shares the midpoint. When its base rises above VCAS it steers part of the CE current into the stage's supply node, so the CB device and the load see less of the signal while the supply current stays the same. The trim, which reads supply current, is therefore blind to G. The midpoint is a node of a few ohms, so G costs little when off (about 0.5 dB a stage at slow_hot for Nx = 2). Its base is decoupled and damped like the CB base, and 10 kohm of rppd inside the cell tie it to VCAS. The control line (vgain) reaches the decoupler through 1 kohm of rppd, which keeps the bias cell's g1 to g3 lines off the steer bases at RF, since their spines couple about 90 fF into one another. The tie sits on the decoupler side of that resistor, so a given monitor current sets the same offset, and only the line's end sits about 10 mV further from VCAS. Stages 2 and 3 steer with Nx = 4, so that the offset they need above VCAS stays under about 50 mV (VCAS sits only 0.09 to 0.13 V below VCC). Stage 1 steers with Nx = 1 and gets 0.4 of the monitor's push, because lower gain in stage 1 lets the later stages' noise through.
 
 The speed monitor in the bias cell reads the base current of an Nx = 1 npn13G2 held at the replica's emitter density (89 uA at mid-scale) under a cascode on VCAS, so it sits at about a stage device's VCE. The kit ties low beta to low speed, and this reading is what the map turns into gain control. A copy of the trim DAC (0.22 of a unit) sets the monitor's currents, so they follow the trimmed current and not the reference spread. Each stage gets a fixed push (28 uA, stage 1 0.4 of it) less 220 times the base current (the drawn ratio; its 2 um fingers read within about 2 % of the 215 that the map was chosen with on 4 um devices), and that current flows in the stage's 10 kohm to VCAS. At slow_hot the base current wins and G is off. At fast_cold the push wins and G takes most of the excess out. Two values set the map, the push (the width of one NMOS copy) and the base-current gain (the width of the three NMOS outputs). They were chosen on a grid of HBT corner (bcs, typ, wcs) and temperature (-20, 27, 85 C) at typical passives, MOS and supply, never on the five sign-off corners, to make S21 at 145 GHz as equal as possible over the grid. With the schematic stages the worst grid point sat 1.7 dB from the typical one. With the drawn stages and their retuned networks the grid leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low (scratch runs), because reading base current alone cannot tell a cold fast device from a warm slow one. The base-current gain was then raised from 200 to 215, which brings the five sign-off corners within 2.3 dB of typical (see the failure notes for the tries). The crossed corners test the map on points it was not designed on (see "Crossings").
 
@@ -86,13 +86,15 @@ The gain pair sits at the lower left. The CE device is on the bottom edge, and i
 
 The output leaves the CB collector on Metal1, drops beside the mid strap and climbs to its TopMetal1 pin under G, away from the Metal3, which keeps the CB collector-emitter coupling at 1.2 fF. The emitter plate stops at the middle of the emitter, which keeps the CE collector-emitter coupling at 2.6 fF. The G collector (supply) is a Metal1 plate under G out to a stack beside the supply decoupler, 2.65 um from its top plate, and R_sup comes up into the same stack from below G.
 
-R_CB and R_steer lie directly over the two bases. The far end of R_CB is a Metal1 to Metal5 stack (cbb) under a TopMetal1 tab from the CB-base decoupler (cbd). The tab overlaps the cbb pad without a cut, because the top netlist keeps the CB-base path as an inductor between the two pins and the level above places the TopVia1 that joins them. The far end of R_steer climbs to TopMetal1 (vgain) and runs under the CB-base decoupler into the G-base decoupler, which stands beside it. The two base decouplers are joined at their bottom plates, and the gnd_cb pin is that joint. R_cas and the 10 kohm tie lie above them and meet at the vcas pin. The supply, feed and tank capacitors stand in a row under the base decouplers, with the feed resistors over the feed decoupler. Beside the narrow G of stage 1 the supply decoupler would reach under the vgain run, so there the row drops until the TopMetal1 spacing holds. Stage 1 adds its input tank capacitor over the tank capacitor.
+R_CB and R_steer lie directly over the two bases. The far end of R_CB is a Metal1 to Metal5 stack (cbb) under a TopMetal1 tab from the CB-base decoupler (cbd). The tab overlaps the cbb pad without a cut, because the top netlist keeps the CB-base path as an inductor between the two pins and the level above places the TopVia1 that joins them. The far end of R_steer climbs to TopMetal1 (steer_bias) and runs under the CB-base decoupler into the G-base decoupler, which stands beside it. The two base decouplers are joined at their bottom plates, and the gnd_cb pin is that joint. R_cas and the 10 kohm tie lie above them and meet at the vcas pin. The 1 kohm steer feed continues the tie's line past the G-base decoupler, and its far end is the vgain pin. The supply, feed and tank capacitors stand in a row under the base decouplers, with the feed resistors over the feed decoupler. Beside the narrow G of stage 1 the supply decoupler would reach under the vgain run, so there the row drops until the TopMetal1 spacing holds. Stage 1 adds its input tank capacitor over the tank capacitor.
+
+The sizes are the bounding boxes of the drawn cells, and the areas are the area rows of ``signoff run signoff/cascode.toml -j 2`` and ``signoff run signoff/cascode_in.toml -j 2`` on commit 653d59a.
 
 =========== ============== ============ ==============
 Cell        Size (um)      Area (um2)   Budget (um2)
 =========== ============== ============ ==============
-cascode     88.5 x 45.6    4038         4500
-cascode_in  83.0 x 49.4    4096         4500
+cascode     83.9 x 45.6    3829         4500
+cascode_in  78.4 x 48.6    3807         4500
 =========== ============== ============ ==============
 
 .. figure:: img/cascode.png
@@ -111,18 +113,18 @@ The schematics carried 5 fF on each RF node and 2 fF on each bias node as an est
 Node       Estimate (fF)  cascode (fF)     cascode_in (fF)
 ========== ============== ================ ================
 in         5              2.0              2.0
-mid        5              10.5             8.7
-base_cb    5              3.0              3.0
-out        5              4.1              4.1
-steer      none           3.1              1.8
+mid        5              10.5             8.8
+base_cb    5              3.0              3.9
+out        5              4.1              4.2
+steer      none           3.1              1.9
 supply     2              9.5              8.1
 tank_a     5              2.7              2.8
 tank_b     5              3.8              3.9
 ========== ============== ================ ================
 
-Mid carries twice its estimate. In the stage 2 and 3 cell 3.1 fF of it is to the substrate, 2.6 fF to the emitter plate (gnd_rf), 1.2 fF to out, and 1.0 fF each to the CB base and the G base. The cell drawn before G was added gave mid 6.7 fF, so the bridge and the G emitter add about 3.8 fF. The collector itself carries less than its estimate, because the load DC block is gone.
+Mid carries twice its estimate. In the stage 2 and 3 cell 3.1 fF of it is to the substrate, 2.6 fF to the emitter plate (gnd_rf), 1.2 fF to out, and 1.0 fF each to the CB base and the G base. The cell drawn before G was added gave mid 6.7 fF, so the bridge and the G emitter add about 3.8 fF. The collector itself carries less than its estimate, because the load DC block is gone. In the stage 1 cell the wider R_CB (see the failure notes) puts 3.9 fF on the CB base. The steer decoupler's node carries 12.3 fF (12.7 fF in stage 1), and the vgain pin beyond the 1 kohm feed 0.15 fF. The rows from in to supply were read from Magic's extraction in ``signoff run signoff/cascode.toml -j 2`` and ``signoff run signoff/cascode_in.toml -j 2`` on commit 653d59a. The 1 kohm feed moved none of them.
 
-With the return values of the top netlist held as they were before the layout (scratch runs, stages extracted), the band minimum S21 at typical is 16.9 dB against 18.0 dB on the schematic with the estimates, so the extraction costs about 1 dB. The drawn returns (below) cost far more. With them the band minimum S21 at typical is 11.3 dB extracted and 12.8 dB on the schematic with the estimates. Most of it is the supply decoupler's return, which falls from the 10 pH that the networks were tuned with to 1 pH. With only that return put back to 10 pH the schematic gives 17.4 dB. The networks were then retuned on the extracted cells with the drawn returns and the monitor in the loop (see Gain over corners), and the band minimum S21 at typical is 20.46 dB in the CI run of dcecfcf.
+With the return values of the top netlist held as they were before the layout (scratch runs, stages extracted), the band minimum S21 at typical is 16.9 dB against 18.0 dB on the schematic with the estimates, so the extraction costs about 1 dB. The drawn returns (below) cost far more. With them the band minimum S21 at typical is 11.3 dB extracted and 12.8 dB on the schematic with the estimates. Most of it is the supply decoupler's return, which falls from the 10 pH that the networks were tuned with to 1 pH. With only that return put back to 10 pH the schematic gives 17.4 dB. The networks were then retuned on the extracted cells with the drawn returns and the monitor in the loop (see Gain over corners), and the band minimum S21 at typical is 20.46 dB in the CI run of dcecfcf. With MN1 retuned around a 98 pH feed stub it is 20.82 dB (``signoff sim signoff/fielna.toml sparam --corner tt --samples 0 -j 2`` on 653d59a, bias cell on its schematic).
 
 Return and CB-base inductance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

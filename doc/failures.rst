@@ -535,3 +535,128 @@ The runs below are ``signoff sim signoff/fielna.toml BENCH --corner CORNER -j 1`
 The noise figure is lower at every corner (8.19 dB against 8.35 dB at slow_cold), and S11 at fast_cold and the spread at slow_cold are a little better than before. S11 is higher at the other corners, by up to 0.6 dB at slow_hot and slow_cold, and the spread at fast_hot grew from 0.33 to 0.47 dB. S21 at 145 GHz at slow_hot is 20.5 dB against 19.8 dB. Stage 1's lowest mu in band at fast_hot with the returns at 1.5 times is 1.015 at 155 GHz, and every other minimum in the table is the 1 GHz value.
 
 Before the stability benches' largest-loss drive was rewritten, code 10 with G at its largest loss failed to converge at slow_hot with these values. With the rewritten drive (see "Operating points failed at random codes") every point converges at the five corners, and the mu figures in the table are from ``signoff sim signoff/fielna.toml stability stability_margin --samples 0`` on df3c004.
+
+MN1's feed stub was a choke that no line can give
+-------------------------------------------------
+
+MN1 ended its shunt stub on the base-feed decoupler as a 2154.5 pH RF choke, and the tank with a 50.5 pH series line into the base made the noise match. A 70 ohm line in the kit's stack carries about 0.46 nH/mm, so the stub stood for about 4.7 mm of line, several wavelengths at 145 GHz. As a lumped inductor it was a choke that no line can give, and it flattered S11 and the noise figure at the band edges. The longest line elsewhere is 93.8 pH.
+
+We retuned MN1 with the stub as a matching element on the linear model of the chain (see "S21 fell off at the 160 GHz edge at slow_hot"), extended for noise. The chain without MN1 was measured in ngspice at the trimmed code of every corner and reference end, as a five-port (the stage-1 base, rfout, both plates of the input tank capacitor and the feed decoupler), and as a two-port from the stage-1 base whose noise parameters were fitted to six source impedances. MN1, the tank capacitor and the feed decoupler were then taken as one passive network at the corner's temperature. On the old values the model gave the bench's S21 within 0.01 dB, S11 within 0.02 dB and the noise figure within 0.04 dB.
+
+With the stub held at each length and the other three lines optimised, the model gave (worst over the corners and both reference ends, noise at slow_hot left out of the worst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stub (pH)
+     - S21 band minimum (dB)
+     - S11 (dB)
+     - NF at slow_cold (dB)
+     - NF at slow_hot (dB)
+   * - 40
+     - 17.19
+     - -9.95
+     - 8.62
+     - 11.72
+   * - 60
+     - 17.39
+     - -8.63
+     - 8.37
+     - 11.39
+   * - 80
+     - 17.42
+     - -7.84
+     - 8.29
+     - 11.28
+   * - 100
+     - 17.39
+     - -7.40
+     - 8.27
+     - 11.25
+   * - 120
+     - 17.30
+     - -7.39
+     - 8.29
+     - 11.28
+   * - 150
+     - 17.23
+     - -6.92
+     - 8.31
+     - 11.30
+
+A short stub misses the noise figure at slow_cold, and a long one misses S11 at fast_cold. Every optimum drove lin_a and lin_c to their lower bound and put the whole series line next to the tank, so the stub lands right at the base. Letting the tank capacitor move by -20 to +40 fF gained about 0.01 dB of noise figure, and the optimiser added nothing at the stub node when allowed up to 75 fF there, so the stage 1 cell keeps its tank capacitor.
+
+Fix: lin_a 1 pH, lin_b 36.5 pH, lfeed 98 pH and lin_c 1 pH. The runs below are ``signoff sim signoff/fielna.toml sparam --corner CORNER --samples 0 -j 2``, stage cells extracted and the bias cell on its schematic, before on 4626e8f and after on 653d59a (which also adds the steer feed resistors of the next note). Each figure is the worse of the two reference ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 band minimum (dB)
+     - S11 (dB)
+     - NF (dB)
+     - S21 spread at 145 GHz (dB)
+   * - tt
+     - 21.01, 20.82
+     - -7.94, -8.27
+     - 7.43, 7.52
+     - 0.11, 0.11
+   * - slow_cold
+     - 18.88, 18.78
+     - -8.41, -9.04
+     - 8.19, 8.24
+     - 2.09, 2.04
+   * - slow_hot
+     - 17.30, 17.37
+     - -9.41, -10.23
+     - 11.18, 11.22
+     - 0.69, 0.56
+   * - fast_hot
+     - 20.49, 20.31
+     - -7.94, -7.92
+     - 7.29, 7.43
+     - 0.47, 0.47
+   * - fast_cold
+     - 22.81, 22.86
+     - -7.23, -7.50
+     - 5.86, 5.97
+     - 2.04, 2.24
+
+Every row holds except nf_band at slow_hot, which was out of reach before. The noise figure is 0.04 to 0.14 dB higher. In the model the stub's own loss (its Q of 25) costs about 0.06 dB at slow_hot and slow_cold, and a lossless stub of the same value would sit 0.01 to 0.02 dB below the old choke. With slow_hot weighted three times more, the optimiser found nothing below 11.25 dB there in the model, and the chosen values read 11.22 dB on the bench.
+
+The steer feed resistors on the full extraction
+-----------------------------------------------
+
+Each stage cell now feeds its steer decoupler from the vgain pin through 1 kohm of rppd (0.5 um by 1.7 um), drawn in line with the 10 kohm tie past the G-base decoupler, with the tie on the decoupler side (see "Stage 1 lost its margin to the drawn gain-control lines"). The stability benches were then run with the bias cell's full Magic extraction, through the layout key on the bias cell in a working copy of the amplifier's configuration that is not committed: ``signoff sim signoff/fielna.toml stability stability_margin --corner CORNER -j 2`` on 653d59a, stage cells extracted. Each lowest mu is the 1 GHz value of stage 1 with G as the monitor sets it, as on the schematic bias cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mu
+     - mu, 1.5 times
+     - mu above 10 GHz, 1.5 times
+   * - tt
+     - 1.0136
+     - 1.0136
+     - 1.101 (stage 3, 89 GHz)
+   * - slow_cold
+     - 1.0152
+     - 1.0152
+     - 1.099 (stage 3, 85 GHz)
+   * - slow_hot
+     - 1.0188
+     - 1.0188
+     - 1.087 (stage 3, 93 GHz)
+   * - fast_hot
+     - 1.0121
+     - 1.0121
+     - 1.076 (stage 1, 170 GHz)
+   * - fast_cold
+     - 1.0098
+     - 1.0098
+     - 1.077 (stage 3, 295 GHz)
+
+At fast_hot stage 1 now reads 1.076 above 10 GHz, against 0.983 at 151 GHz before. The retuned MN1 also changed stage 1's input termination in the same commit (see the note above), so the table does not split the gain between the two changes.
+
+The resistor moved the gain map a little. On the linear model with the same MN1 values, the old and new stage extractions give trimmed S21 at 145 GHz 0.28 dB higher at fast_cold, 0.06 dB higher at fast_hot, and 0.06 dB and 0.11 dB lower at typical and slow_cold, so the spread at fast_cold went from 1.90 to 2.24 dB. The operating point at fast_cold and code 14 shows why. The monitor's current into stage 2 fell from 1.79 to 1.76 uA and its current out of stage 1 from 1.64 to 1.56 uA, so its outputs do not behave as current sources against the extra 1 kohm, and each steer offset moved 0.3 to 0.8 mV towards VCAS. The row still holds (2.24 dB against 2.5 dB). More output resistance in the monitor's push and sink outputs would take the shift away.
