@@ -200,6 +200,6 @@ The reference diodes and their copies are placed A B B A between dummy PMOS, the
 
 The cell is 256,570 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commit 16c2f0a).
 
-Several nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop holds 62.9 to 104.5 degrees at the five corners on the extraction (``signoff sim signoff/fielna.toml bias_loop --samples 0`` with the bias cell's layout key, commit 16c2f0a). The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too, and so does the servo spine, whose neighbours swing by a volt at release. The monitor's reading node runs at 0.04 to 0.5 uA, so its reader, first copy, clamp and kick sit at the right ends of the buffer bands just under the HBT band, which keeps the node to 46 fF. The gain-control lines g1 to g3 still run side by side on their port spines, and with the returns at 1.5 times their coupling takes stage 1's mu at fast_hot to 0.983. That, and the CPU time of a whole run on the extraction, keep the amplifier's configuration on the bias cell's schematic (see the failure notes and signoff/pending).
+Several nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop holds 62.9 to 104.5 degrees at the five corners on the extraction (``signoff sim signoff/fielna.toml bias_loop --samples 0`` with the bias cell's layout key, commit 16c2f0a). The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too, and so does the servo spine, whose neighbours swing by a volt at release. The monitor's reading node runs at 0.04 to 0.5 uA, so its reader, first copy, clamp and kick sit at the right ends of the buffer bands just under the HBT band, which keeps the node to 46 fF. The gain-control lines g1 to g3 still run side by side on their port spines and couple about 90 fF into one another. With the returns at 1.5 times that took stage 1's mu at fast_hot to 0.983, until each stage cell fed its steer decoupler through 1 kohm. On the full extraction mu now holds 1.0098 to 1.0188 at the five corners, with the returns at their estimates and at 1.5 times (see the failure notes). The CPU time of a whole run on the extraction still keeps the amplifier's configuration on the bias cell's schematic (see signoff/pending).
 
 The headroom bench reads the branch currents that an extraction keeps: the iref pin through a 0 V source, the DAC copy from the drop across its reference units, and the replica, VCAS stack and monitor from their HBTs. The MOS-only branches are printed together.

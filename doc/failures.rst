@@ -622,7 +622,7 @@ Fix: lin_a 1 pH, lin_b 36.5 pH, lfeed 98 pH and lin_c 1 pH. The runs below are `
      - 5.86, 5.97
      - 2.04, 2.24
 
-Every row holds except nf_band at slow_hot, which was out of reach before. The noise figure is 0.04 to 0.14 dB higher. In the model the stub's own loss (its Q of 25) costs about 0.06 dB at slow_hot and slow_cold, and a lossless stub of the same value would sit 0.01 to 0.02 dB below the old choke. With slow_hot weighted three times more, the optimiser found nothing below 11.25 dB there in the model, and the chosen values read 11.22 dB on the bench.
+On the bias cell's full extraction (the same runs with the layout key on the bias cell, 653d59a) every figure of the table comes out the same within 0.001 dB. Every row holds except nf_band at slow_hot, which was out of reach before. The noise figure is 0.04 to 0.14 dB higher. In the model the stub's own loss (its Q of 25) costs about 0.06 dB at slow_hot and slow_cold, and a lossless stub of the same value would sit 0.01 to 0.02 dB below the old choke. With slow_hot weighted three times more, the optimiser found nothing below 11.25 dB there in the model, and the chosen values read 11.22 dB on the bench.
 
 The steer feed resistors on the full extraction
 -----------------------------------------------
@@ -657,6 +657,6 @@ Each stage cell now feeds its steer decoupler from the vgain pin through 1 kohm 
      - 1.0098
      - 1.077 (stage 3, 295 GHz)
 
-At fast_hot stage 1 now reads 1.076 above 10 GHz, against 0.983 at 151 GHz before. The retuned MN1 also changed stage 1's input termination in the same commit (see the note above), so the table does not split the gain between the two changes.
+On the bias cell's schematic the same runs give the same figures within 0.001, so the extraction's line coupling no longer shows in mu. At fast_hot stage 1 now reads 1.076 above 10 GHz, against 0.983 at 151 GHz before. The retuned MN1 of the note above changed stage 1's input termination in the same commit, and it carries part of that gain. A scratch run of the margin bench with the new MN1 and the stage cells of 4626e8f, without the feed resistors, read 1.036 above 10 GHz at fast_hot (stage 1, code 13, 166 GHz) and 1.050 at fast_cold (stage 1, code 0, 178 GHz), on the same extraction. The resistors therefore add about 0.04 of margin in band on top of the new input network.
 
-The resistor moved the gain map a little. On the linear model with the same MN1 values, the old and new stage extractions give trimmed S21 at 145 GHz 0.28 dB higher at fast_cold, 0.06 dB higher at fast_hot, and 0.06 dB and 0.11 dB lower at typical and slow_cold, so the spread at fast_cold went from 1.90 to 2.24 dB. The operating point at fast_cold and code 14 shows why. The monitor's current into stage 2 fell from 1.79 to 1.76 uA and its current out of stage 1 from 1.64 to 1.56 uA, so its outputs do not behave as current sources against the extra 1 kohm, and each steer offset moved 0.3 to 0.8 mV towards VCAS. The row still holds (2.24 dB against 2.5 dB). More output resistance in the monitor's push and sink outputs would take the shift away.
+The resistor moved the gain map a little. On the linear model with the same MN1 values, the old and new stage extractions give trimmed S21 at 145 GHz 0.28 dB higher at fast_cold, 0.06 dB higher at fast_hot, and 0.06 dB and 0.11 dB lower at typical and slow_cold, so the spread at fast_cold went from 1.90 to 2.24 dB. The operating point at fast_cold and code 14 (bias cell on its schematic) shows why. G's base current, about 2.2 uA in stages 2 and 3, now flows through the 1 kohm as well, so the pins sit 1.5 mV further above VCAS, and the monitor's outputs do not hold their current against that rise. The offset at the steer decoupler fell from 17.9 to 15.5 mV in stages 2 and 3 and from -16.4 to -16.0 mV in stage 1. The push outputs sit within about 0.1 V of VCC (VCAS is 0.09 to 0.13 V below it), where they act more as resistors than as current sources. The row still holds (2.24 dB against 2.5 dB). More headroom or output resistance at the monitor's outputs, in the bias cell, would take the shift away, and so would a map chosen with the resistor in place.
