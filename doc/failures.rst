@@ -539,7 +539,7 @@ Before the stability benches' largest-loss drive was rewritten, code 10 with G a
 MN1's feed stub was a choke that no line can give
 -------------------------------------------------
 
-MN1 ended its shunt stub on the base-feed decoupler as a 2154.5 pH RF choke, and the tank with a 50.5 pH series line into the base made the noise match. A 70 ohm line in the kit's stack carries about 0.46 nH/mm, so the stub stood for about 4.7 mm of line, several wavelengths at 145 GHz. As a lumped inductor it was a choke that no line can give, and it flattered S11 and the noise figure at the band edges. The longest line elsewhere is 93.8 pH.
+MN1 ended its shunt stub on the base-feed decoupler as a 2154.5 pH RF choke, and the tank with a 50.5 pH series line into the base made the noise match. A 70 ohm line in the kit's stack carries about 0.46 nH/mm, so the stub stood for about 4.7 mm of line, several wavelengths at 145 GHz. As a lumped inductor it was a choke that no line can give, and it hid the loss that a real stub adds to the match. The longest line elsewhere is 93.8 pH.
 
 We retuned MN1 with the stub as a matching element on the linear model of the chain (see "S21 fell off at the 160 GHz edge at slow_hot"), extended for noise. The chain without MN1 was measured in ngspice at the trimmed code of every corner and reference end, as a five-port (the stage-1 base, rfout, both plates of the input tank capacitor and the feed decoupler), and as a two-port from the stage-1 base whose noise parameters were fitted to six source impedances. MN1, the tank capacitor and the feed decoupler were then taken as one passive network at the corner's temperature. On the old values the model gave the bench's S21 within 0.01 dB, S11 within 0.02 dB and the noise figure within 0.04 dB.
 
@@ -659,4 +659,4 @@ Each stage cell now feeds its steer decoupler from the vgain pin through 1 kohm 
 
 On the bias cell's schematic the same runs give the same figures within 0.001, so the extraction's line coupling no longer shows in mu. At fast_hot stage 1 now reads 1.076 above 10 GHz, against 0.983 at 151 GHz before. The retuned MN1 of the note above changed stage 1's input termination in the same commit, and it carries part of that gain. A scratch run of the margin bench with the new MN1 and the stage cells of 4626e8f, without the feed resistors, read 1.036 above 10 GHz at fast_hot (stage 1, code 13, 166 GHz) and 1.050 at fast_cold (stage 1, code 0, 178 GHz), on the same extraction. The resistors therefore add about 0.04 of margin in band on top of the new input network.
 
-The resistor moved the gain map a little. On the linear model with the same MN1 values, the old and new stage extractions give trimmed S21 at 145 GHz 0.28 dB higher at fast_cold, 0.06 dB higher at fast_hot, and 0.06 dB and 0.11 dB lower at typical and slow_cold, so the spread at fast_cold went from 1.90 to 2.24 dB. The operating point at fast_cold and code 14 (bias cell on its schematic) shows why. G's base current, about 2.2 uA in stages 2 and 3, now flows through the 1 kohm as well, so the pins sit 1.5 mV further above VCAS, and the monitor's outputs do not hold their current against that rise. The offset at the steer decoupler fell from 17.9 to 15.5 mV in stages 2 and 3 and from -16.4 to -16.0 mV in stage 1. The push outputs sit within about 0.1 V of VCC (VCAS is 0.09 to 0.13 V below it), where they act more as resistors than as current sources. The row still holds (2.24 dB against 2.5 dB). More headroom or output resistance at the monitor's outputs, in the bias cell, would take the shift away, and so would a map chosen with the resistor in place.
+The resistor moved the gain map a little. On the linear model with the same MN1 values, the old and new stage extractions give trimmed S21 at 145 GHz 0.28 dB higher at fast_cold, 0.06 dB higher at fast_hot, and 0.06 dB and 0.11 dB lower at typical and slow_cold, so the spread at fast_cold went from 1.90 to 2.24 dB. The operating point at fast_cold and code 14 (bias cell on its schematic) shows why. G's base current, about 2.2 uA in stages 2 and 3, now flows through the 1 kohm as well, so the pins sit 1.5 mV further above VCAS, and the monitor's outputs do not hold their current against that rise. The offset at the steer decoupler fell from 17.9 to 15.5 mV in stages 2 and 3 and from -16.4 to -16.0 mV in stage 1. The push outputs sit within about 0.1 V of VCC (VCAS is 0.09 to 0.13 V below it), which is the likely reason. The row still holds (2.24 dB against 2.5 dB). More headroom or output resistance at the monitor's outputs, in the bias cell, would take the shift away, and so would a map chosen with the resistor in place.
