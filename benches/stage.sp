@@ -37,6 +37,32 @@ xcfnext2 fnext2 dnext2 cap_cmim w=20u l=20u
 xrdnext2 dnext2 gnext2 0 rsil w=2u l=0.5u
 lgnext2 gnext2 0 10p
 
+* Stages 1 and 3 stay in place with their networks and terminated ports, because the
+* servo holds the summed current of all three stages and drives a lone stage 2 to
+* nearly twice its current.
+vp3 p3 0 dc 0 ac 0 portnum 3 z0 50
+vp4 p4 0 dc 0 ac 0 portnum 4 z0 50
+xmn1 p3 in_tank_a in_tank_b feed1 b1 0 input_network
+xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 vbias vcas g1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 0 cascode_in
+xmn3a coll1 na1 tank_a1 0 interstage_a
+xmn3b tank_b1 fnext1 p4 0 interstage_b
+lsup1 na1 lsup1_q {l_sup}
+rsup1 lsup1_q sup1 {l_sup*ohm_per_h}
+xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vstage vccf1 0 stage_returns l_cb={l_cb_in}
+xcfnext1 fnext1 dnext1 cap_cmim w=20u l=20u
+xrdnext1 dnext1 gnext1 0 rsil w=2u l=0.5u
+lgnext1 gnext1 0 10p
+
+vp5 p5 0 dc 0 ac 0 portnum 5 z0 50
+vp6 p6 0 dc 0 ac 0 portnum 6 z0 50
+xcblock3 p5 block3 cap_cmim w=2.4u l=2.4u
+xmn4b_in block3 feed3 b3 0 interstage_b
+xs3 b3 coll3 tank_a3 tank_b3 feed3 sup3 vccf3 cbb3 cbd3 vbias vcas g3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 0 cascode
+xmn5 coll3 na3 tank_a3 tank_b3 p6 0 output_network
+lsup3 na3 lsup3_q {l_sup_out}
+rsup3 lsup3_q sup3 {l_sup_out*ohm_per_h}
+xret3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 cbb3 cbd3 vstage vccf3 0 stage_returns
+
 .control
 op
 let stage_ma = abs(l.xret2.lvcc#branch)*1000

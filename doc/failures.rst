@@ -660,3 +660,10 @@ Each stage cell now feeds its steer decoupler from the vgain pin through 1 kohm 
 On the bias cell's schematic the same runs give the same figures within 0.001, so the extraction's line coupling no longer shows in mu. At fast_hot stage 1 now reads 1.076 above 10 GHz, against 0.983 at 151 GHz before. The retuned MN1 of the note above changed stage 1's input termination in the same commit, and it carries part of that gain. A scratch run of the margin bench with the new MN1 and the stage cells of 4626e8f, without the feed resistors, read 1.036 above 10 GHz at fast_hot (stage 1, code 13, 166 GHz) and 1.050 at fast_cold (stage 1, code 0, 178 GHz), on the same extraction. The resistors therefore add about 0.04 of margin in band on top of the new input network.
 
 The resistor moved the gain map a little. On the linear model with the same MN1 values, the old and new stage extractions give trimmed S21 at 145 GHz 0.28 dB higher at fast_cold, 0.06 dB higher at fast_hot, and 0.06 dB and 0.11 dB lower at typical and slow_cold, so the spread at fast_cold went from 1.90 to 2.24 dB. The operating point at fast_cold and code 14 (bias cell on its schematic) shows why. G's base current, about 2.2 uA in stages 2 and 3, now flows through the 1 kohm as well, so the pins sit 1.5 mV further above VCAS, and the monitor's outputs do not hold their current against that rise. The offset at the steer decoupler fell from 17.9 to 15.5 mV in stages 2 and 3 and from -16.4 to -16.0 mV in stage 1. The push outputs sit within about 0.1 V of VCC (VCAS is 0.09 to 0.13 V below it), which is the likely reason. The row still holds (2.24 dB against 2.5 dB). More headroom or output resistance at the monitor's outputs, in the bias cell, would take the shift away, and so would a map chosen with the resistor in place.
+
+The one-stage bench ran its stage at 11.7 mA
+--------------------------------------------
+
+The one-stage bench (``make stage``) held only stage 2 on the bias cell, and it read 11.7 mA of stage current at typical and code 8, with S21 at 145 GHz of 0.37 dB (``signoff sim signoff/fielna.toml stage --corner tt -j 2`` on 4626e8f). The servo holds the summed current of three stages, so with one stage present it drove that stage towards the whole target. No row reads the bench, so nothing had failed.
+
+Fix: stages 1 and 3 stay in the bench with their networks and terminated ports, as in the stability benches. Stage 2 then runs at 6.60 to 6.79 mA over the five corners, and its S21 at 145 GHz between 50 ohm ports is 0.19 to 1.85 dB (the same command at each corner, on the commit that makes the change).
