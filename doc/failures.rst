@@ -666,4 +666,4 @@ The one-stage bench ran its stage at 11.7 mA
 
 The one-stage bench (``make stage``) held only stage 2 on the bias cell, and it read 11.7 mA of stage current at typical and code 8, with S21 at 145 GHz of 0.37 dB (``signoff sim signoff/fielna.toml stage --corner tt -j 2`` on 4626e8f). The servo holds the summed current of three stages, so with one stage present it drove that stage towards the whole target. No row reads the bench, so nothing had failed.
 
-Fix: stages 1 and 3 stay in the bench with their networks and terminated ports, as in the stability benches. Stage 2 then runs at 6.60 to 6.79 mA over the five corners, and its S21 at 145 GHz between 50 ohm ports is 0.19 to 1.85 dB (the same command at each corner, on the commit that makes the change).
+Fix: stages 1 and 3 stay in the bench with their networks and terminated ports, as in the stability benches. Stage 2 then runs at 6.60 to 6.79 mA over the five corners, and its S21 at 145 GHz between 50 ohm ports is 0.19 to 1.85 dB (the same command at each corner, on 1bd7bf1).
