@@ -21,7 +21,7 @@ The kit's HBT corners move a stage's available gain far more than any bias curre
 
 For slow_hot the returns and the CB-base path are drawn as short as the cells allow (see "Layout"), the CB base has 3.4 ohm of rsil in series, and no fixed load resistor sits at the collector. The networks were retuned with slow_hot as the design corner, first for gain with G off, then with the monitor in the loop over five corners at once, and last on the extracted stage cells with the drawn returns (tt, slow_hot, slow_cold, fast_hot and fast_cold, trimmed as a tester would), weighing the band minimum of S21, S11 and the noise figure at typical and slow_cold, and the spread of S21 at 145 GHz.
 
-G is an npn13G2 beside the CB device whose emitter shares the midpoint. When its base rises above VCAS it steers part of the CE current into the stage's supply node, so the CB device and the load see less of the signal while the supply current stays the same. The trim, which reads supply current, is therefore blind to G. The midpoint is a node of a few ohms, so G costs little when off (about 0.5 dB a stage at slow_hot for Nx = 2). Its base is decoupled and damped like the CB base, and 10 kohm of rppd inside the cell tie it to VCAS. The control line (vgain) reaches the decoupler through 1 kohm of rppd, which keeps the bias cell's g1 to g3 lines off the steer bases at RF, since their spines couple about 90 fF into one another. The tie sits on the decoupler side of that resistor, so a given monitor current sets the same offset, and only the line's end sits about 10 mV further from VCAS. Stages 2 and 3 steer with Nx = 4, so that the offset they need above VCAS stays under about 50 mV (VCAS sits only 0.09 to 0.13 V below VCC). Stage 1 steers with Nx = 1 and gets 0.4 of the monitor's push, because lower gain in stage 1 lets the later stages' noise through.
+G is an npn13G2 beside the CB device whose emitter shares the midpoint. When its base rises above VCAS it steers part of the CE current into the stage's supply node, so the CB device and the load see less of the signal while the supply current stays the same. The trim, which reads supply current, is therefore blind to G. The midpoint is a node of a few ohms, so G costs little when off (about 0.5 dB a stage at slow_hot for Nx = 2). Its base is decoupled and damped like the CB base, and 10 kohm of rppd inside the cell tie it to VCAS. The control line (vgain) reaches the decoupler through 1 kohm of rppd, which keeps the bias cell's g1 to g3 lines off the steer bases at RF, since their spines couple about 90 fF into one another. The tie sits on the decoupler side of that resistor, so a given monitor current sets the same offset. The line's end sits a few millivolts further from VCAS (3.8 mV in stages 2 and 3 at fast_cold and code 14, where G's base current flows through the resistor too), and the monitor's outputs lose a little current to that rise, which moved the trimmed spread at fast_cold from 1.9 to 2.2 dB (see the failure notes). Stages 2 and 3 steer with Nx = 4, so that the offset they need above VCAS stays under about 50 mV (VCAS sits only 0.09 to 0.13 V below VCC). Stage 1 steers with Nx = 1 and gets 0.4 of the monitor's push, because lower gain in stage 1 lets the later stages' noise through.
 
 The speed monitor in the bias cell reads the base current of an Nx = 1 npn13G2 held at the replica's emitter density (89 uA at mid-scale) under a cascode on VCAS, so it sits at about a stage device's VCE. The kit ties low beta to low speed, and this reading is what the map turns into gain control. A copy of the trim DAC (0.22 of a unit) sets the monitor's currents, so they follow the trimmed current and not the reference spread. Each stage gets a fixed push (28 uA, stage 1 0.4 of it) less 220 times the base current (the drawn ratio; its 2 um fingers read within about 2 % of the 215 that the map was chosen with on 4 um devices), and that current flows in the stage's 10 kohm to VCAS. At slow_hot the base current wins and G is off. At fast_cold the push wins and G takes most of the excess out. Two values set the map, the push (the width of one NMOS copy) and the base-current gain (the width of the three NMOS outputs). They were chosen on a grid of HBT corner (bcs, typ, wcs) and temperature (-20, 27, 85 C) at typical passives, MOS and supply, never on the five sign-off corners, to make S21 at 145 GHz as equal as possible over the grid. With the schematic stages the worst grid point sat 1.7 dB from the typical one. With the drawn stages and their retuned networks the grid leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low (scratch runs), because reading base current alone cannot tell a cold fast device from a warm slow one. The base-current gain was then raised from 200 to 215, which brings the five sign-off corners within 2.3 dB of typical (see the failure notes for the tries). The crossed corners test the map on points it was not designed on (see "Crossings").
 
