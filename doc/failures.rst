@@ -622,7 +622,7 @@ Fix: lin_a 1 pH, lin_b 36.5 pH, lfeed 98 pH and lin_c 1 pH. The runs below are `
      - 5.86, 5.97
      - 2.04, 2.24
 
-On the bias cell's full extraction (the same runs with the layout key on the bias cell, 653d59a) every figure of the table comes out the same within 0.001 dB. Every row holds except nf_band at slow_hot, which was out of reach before. The noise figure is 0.04 to 0.14 dB higher. In the model the stub's own loss (its Q of 25) costs about 0.06 dB at slow_hot and slow_cold, and a lossless stub of the same value would sit 0.01 to 0.02 dB below the old choke. With slow_hot weighted three times more, the optimiser found nothing below 11.25 dB there in the model, and the chosen values read 11.22 dB on the bench.
+On the bias cell's full extraction (the same runs with the layout key on the bias cell, 653d59a) every figure of the table comes out the same within 0.001 dB. Every row holds except nf_band at slow_hot, which was out of reach before, and the whole bench with its mismatch samples (``signoff sim signoff/fielna.toml sparam -j 2`` on 2f23cb6) puts s21_band_mismatch at 18.92 dB at worst over the 20 samples at typical. The noise figure is 0.04 to 0.14 dB higher. In the model the stub's own loss (its Q of 25) costs about 0.06 dB at slow_hot and slow_cold, and a lossless stub of the same value would sit 0.01 to 0.02 dB below the old choke. With slow_hot weighted three times more, the optimiser found nothing below 11.25 dB there in the model, and the chosen values read 11.22 dB on the bench.
 
 The steer feed resistors on the full extraction
 -----------------------------------------------
