@@ -569,3 +569,135 @@ Trim code steps of 500 ns
 -------------------------
 
 With the trim_dac bench made one stepped transient, the trim sweep was to be shortened from 600 ns a code to 500 ns, which would take about 15 % off every trim sweep. The records of the stepped bench at 600 ns were reduced again with the averaging window ending 500 ns after each step (``signoff sim signoff/fielna.toml trim_dac --samples 0`` at tt, slow_cold, slow_hot and fast_cold, commit e4cb0b0, reduced bias extraction). At fast_cold the carry from code 7 to code 8 left the stage current 0.10 % short, against 0.02 % at 600 ns, and at slow_cold 0.045 % short. The servo has not settled a step in 500 ns at the fast corner, so the sweep keeps 600 ns a code and its lead of 800 ns.
+
+MN1's feed stub was a choke that no line can give
+-------------------------------------------------
+
+MN1 ended its shunt stub on the base-feed decoupler as a 2154.5 pH RF choke, and the tank with a 50.5 pH series line into the base made the noise match. A 70 ohm line in the kit's stack carries about 0.46 nH/mm, so the stub stood for about 4.7 mm of line, several wavelengths at 145 GHz. As a lumped inductor it was a choke that no line can give, and it hid the loss that a real stub adds to the match. The longest line elsewhere is 93.8 pH.
+
+We retuned MN1 with the stub as a matching element on the linear model of the chain (see "S21 fell off at the 160 GHz edge at slow_hot"), extended for noise. The chain without MN1 was measured in ngspice at the trimmed code of every corner and reference end, as a five-port (the stage-1 base, rfout, both plates of the input tank capacitor and the feed decoupler), and as a two-port from the stage-1 base whose noise parameters were fitted to six source impedances. MN1, the tank capacitor and the feed decoupler were then taken as one passive network at the corner's temperature. On the old values the model gave the bench's S21 within 0.01 dB, S11 within 0.02 dB and the noise figure within 0.04 dB.
+
+With the stub held at each length and the other three lines optimised, the model gave (worst over the corners and both reference ends, noise at slow_hot left out of the worst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stub (pH)
+     - S21 band minimum (dB)
+     - S11 (dB)
+     - NF at slow_cold (dB)
+     - NF at slow_hot (dB)
+   * - 40
+     - 17.19
+     - -9.95
+     - 8.62
+     - 11.72
+   * - 60
+     - 17.39
+     - -8.63
+     - 8.37
+     - 11.39
+   * - 80
+     - 17.42
+     - -7.84
+     - 8.29
+     - 11.28
+   * - 100
+     - 17.39
+     - -7.40
+     - 8.27
+     - 11.25
+   * - 120
+     - 17.30
+     - -7.39
+     - 8.29
+     - 11.28
+   * - 150
+     - 17.23
+     - -6.92
+     - 8.31
+     - 11.30
+
+A short stub misses the noise figure at slow_cold, and a long one misses S11 at fast_cold. Every optimum drove lin_a and lin_c to their lower bound and put the whole series line next to the tank, so the stub lands right at the base. Letting the tank capacitor move by -20 to +40 fF gained about 0.01 dB of noise figure, and the optimiser added nothing at the stub node when allowed up to 75 fF there, so the stage 1 cell keeps its tank capacitor.
+
+Fix: lin_a 1 pH, lin_b 36.5 pH, lfeed 98 pH and lin_c 1 pH. The runs below are ``signoff sim signoff/fielna.toml sparam --corner CORNER --samples 0 -j 2``, stage cells extracted and the bias cell on its schematic, before on 4626e8f and after on 653d59a (which also adds the steer feed resistors of the next note). Each figure is the worse of the two reference ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 band minimum (dB)
+     - S11 (dB)
+     - NF (dB)
+     - S21 spread at 145 GHz (dB)
+   * - tt
+     - 21.01, 20.82
+     - -7.94, -8.27
+     - 7.43, 7.52
+     - 0.11, 0.11
+   * - slow_cold
+     - 18.88, 18.78
+     - -8.41, -9.04
+     - 8.19, 8.24
+     - 2.09, 2.04
+   * - slow_hot
+     - 17.30, 17.37
+     - -9.41, -10.23
+     - 11.18, 11.22
+     - 0.69, 0.56
+   * - fast_hot
+     - 20.49, 20.31
+     - -7.94, -7.92
+     - 7.29, 7.43
+     - 0.47, 0.47
+   * - fast_cold
+     - 22.81, 22.86
+     - -7.23, -7.50
+     - 5.86, 5.97
+     - 2.04, 2.24
+
+On the bias cell's full extraction (the same runs with the layout key on the bias cell, 653d59a) every figure of the table comes out the same within 0.001 dB. Every row holds except nf_band at slow_hot, which was out of reach before, and the whole bench with its mismatch samples (``signoff sim signoff/fielna.toml sparam -j 2`` on 2f23cb6) puts s21_band_mismatch at 18.92 dB at worst over the 20 samples at typical. The noise figure is 0.04 to 0.14 dB higher. In the model the stub's own loss (its Q of 25) costs about 0.06 dB at slow_hot and slow_cold, and a lossless stub of the same value would sit 0.01 to 0.02 dB below the old choke. With slow_hot weighted three times more, the optimiser found nothing below 11.25 dB there in the model, and the chosen values read 11.22 dB on the bench.
+
+The steer feed resistors on the full extraction
+-----------------------------------------------
+
+Each stage cell now feeds its steer decoupler from the vgain pin through 1 kohm of rppd (0.5 um by 1.7 um), drawn in line with the 10 kohm tie past the G-base decoupler, with the tie on the decoupler side (see "Stage 1 lost its margin to the drawn gain-control lines"). The stability benches were then run with the bias cell's full Magic extraction, through the layout key on the bias cell in a working copy of the amplifier's configuration that is not committed: ``signoff sim signoff/fielna.toml stability stability_margin --corner CORNER -j 2`` on 653d59a, stage cells extracted. Each lowest mu is the 1 GHz value of stage 1 with G as the monitor sets it, as on the schematic bias cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mu
+     - mu, 1.5 times
+     - mu above 10 GHz, 1.5 times
+   * - tt
+     - 1.0136
+     - 1.0136
+     - 1.101 (stage 3, 89 GHz)
+   * - slow_cold
+     - 1.0152
+     - 1.0152
+     - 1.099 (stage 3, 85 GHz)
+   * - slow_hot
+     - 1.0188
+     - 1.0188
+     - 1.087 (stage 3, 93 GHz)
+   * - fast_hot
+     - 1.0121
+     - 1.0121
+     - 1.076 (stage 1, 170 GHz)
+   * - fast_cold
+     - 1.0098
+     - 1.0098
+     - 1.077 (stage 3, 295 GHz)
+
+On the bias cell's schematic the same runs give the same figures within 0.001, so the extraction's line coupling no longer shows in mu. At fast_hot stage 1 now reads 1.076 above 10 GHz, against 0.983 at 151 GHz before. The retuned MN1 of the note above changed stage 1's input termination in the same commit, and it carries part of that gain. A scratch run of the margin bench with the new MN1 and the stage cells of 4626e8f, without the feed resistors, read 1.036 above 10 GHz at fast_hot (stage 1, code 13, 166 GHz) and 1.050 at fast_cold (stage 1, code 0, 178 GHz), on the same extraction. The resistors therefore add about 0.04 of margin in band on top of the new input network.
+
+The resistor moved the gain map a little. On the linear model with the same MN1 values, the old and new stage extractions give trimmed S21 at 145 GHz 0.28 dB higher at fast_cold, 0.06 dB higher at fast_hot, and 0.06 dB and 0.11 dB lower at typical and slow_cold, so the spread at fast_cold went from 1.90 to 2.24 dB. The operating point at fast_cold and code 14 (bias cell on its schematic) shows why. G's base current, about 2.2 uA in stages 2 and 3, now flows through the 1 kohm as well, so the pins sit 1.5 mV further above VCAS, and the monitor's outputs do not hold their current against that rise. The offset at the steer decoupler fell from 17.9 to 15.5 mV in stages 2 and 3 and from -16.4 to -16.0 mV in stage 1. The push outputs sit within about 0.1 V of VCC (VCAS is 0.09 to 0.13 V below it), which is the likely reason. The row still holds (2.24 dB against 2.5 dB). More headroom or output resistance at the monitor's outputs, in the bias cell, would take the shift away, and so would a map chosen with the resistor in place.
+
+The one-stage bench ran its stage at 11.7 mA
+--------------------------------------------
+
+The one-stage bench (``make stage``) held only stage 2 on the bias cell, and it read 11.7 mA of stage current at typical and code 8, with S21 at 145 GHz of 0.37 dB (``signoff sim signoff/fielna.toml stage --corner tt -j 2`` on 4626e8f). The servo holds the summed current of three stages, so with one stage present it drove that stage towards the whole target. No row reads the bench, so nothing had failed.
+
+Fix: stages 1 and 3 stay in the bench with their networks and terminated ports, as in the stability benches. Stage 2 then runs at 6.60 to 6.79 mA over the five corners, and its S21 at 145 GHz between 50 ohm ports is 0.19 to 1.85 dB (the same command at each corner, on 1bd7bf1).
