@@ -334,8 +334,8 @@ xpdvc vcas pd gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u 
 * The monitor reads the base current of an Nx=1 device held at the replica's emitter density,
 * which the kit ties to device speed, and turns it into one current for each stage's gain
 * control: a fixed push less a copy of the base current. Each stage turns its current into
-* the steer base's offset from vcas across 10 kohm. Until the base current is read, the push
-* alone sets every stage to its largest loss.
+* the steer base's offset from vcas across 10 kohm. Its outputs run from gates that hold the
+* last reading through power-down, so G is at its setting soon after release.
 
 * copy of the trim DAC at 0.22 of a unit, 89 uA at mid-scale, so that the push and the
 * emitter current follow the trimmed current and not the reference spread
@@ -350,12 +350,19 @@ xmon_e emon ncp gnd gnd sg13_hv_nmos w=64u l=2u ng=8 as=15.36p ad=15.36p ps=79.3
 * the push, 28 uA a stage (stage 1 gets 0.4 of it); its width is one of the two values of the map
 xmon_a na ncp gnd gnd sg13_hv_nmos w=20u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 * wide, because the push lands 0.1 to 0.3 V below vcc
-xmop_a na na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
+xmop_a na na pss vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
 * Stage 1 gets less push, because its steering adds noise at the input. Stages 2 and 3
 * take the rest of the gain out.
-xmop_a1 g1 na vcc vcc sg13_hv_pmos w=16u l=1u ng=2 as=3.84p ad=3.84p ps=17.92u pd=17.92u
-xmop_a2 g2 na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
-xmop_a3 g3 na vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
+xmop_a1 g1 nah pss vcc sg13_hv_pmos w=16u l=1u ng=2 as=3.84p ad=3.84p ps=17.92u pd=17.92u
+xmop_a2 g2 nah pss vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
+xmop_a3 g3 nah pss vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
+* Power-down cuts the push mirror at its common source, which keeps its ratio. The switch is
+* wide, because the push devices have only 0.1 to 0.15 V of VSD at their setting.
+xmps pss pdd vcc vcc sg13_hv_pmos w=120u l=0.45u ng=12 as=28.8p ad=28.8p ps=130u pd=130u
+* Its gate rises slowly at PD, through a weak pull-up, so that the edge does not reach the
+* push gate before the refresh has opened. It falls at once on release.
+xmpgp pdd pdb vcc vcc sg13_hv_pmos w=1u l=3u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xmpgn pdd pdb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * speed sensor, at about the stage's collector-emitter voltage through a cascode on vcas.
 * A collector on vcc gave weak avalanche and ten times the real beta at -20 C.
 xqmon cmon bmon emon gnd npn13G2 Nx=1
@@ -367,21 +374,43 @@ xmop_b bmon bmon vcc vcc sg13_hv_pmos w=5u l=1u ng=1 as=1.2p ad=1.2p ps=5.96u pd
 * fingers (22 in a sink), because at 1 um long its ratio moved with temperature and
 * shifted the map.
 xmop_k kb bmon vcc vcc sg13_hv_pmos w=50u l=1u ng=5 as=12p ad=12p ps=54.8u pd=54.8u
-xmon_k kb kb gnd gnd sg13_hv_nmos w=4u l=2u ng=1 as=0.96p ad=0.96p ps=8.96u pd=8.96u
-xmon_k1 g1 kb gnd gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
-xmon_k2 g2 kb gnd gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
-xmon_k3 g3 kb gnd gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
+xmon_k kb kb ks gnd sg13_hv_nmos w=4u l=2u ng=1 as=0.96p ad=0.96p ps=8.96u pd=8.96u
+xmon_k1 g1 kbh ks gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
+xmon_k2 g2 kbh ks gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
+xmon_k3 g3 kbh ks gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
+* The sink mirror joins the lines when the servo hold ends, through one switch in its common
+* source, so that the drains follow the lines up at release and G comes down from its largest
+* loss after the stage current's overshoot.
+xmks ks holdb gnd gnd sg13_hv_nmos w=64u l=0.45u ng=8 as=15.36p ad=15.36p ps=79.36u pd=79.36u
+
+* held reading
+* The output gates nah and kbh follow their mirrors only while rfd is high. PD empties rfd at
+* once, and power-down cuts both mirrors, so each gate keeps its last value through the
+* transmit slot. After release the push comes back at once and the sinks after the servo
+* hold, so G passes through its largest loss and not through off. About 1 us after release,
+* once the reading has settled, rfd is high again and the gates follow their mirrors.
+* NMOS alone, which injects towards more push and more loss as it opens
+xrfa na rfd nah gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xrfk kb rfd kbh gnd sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.16u pd=2.16u
+* Nothing is held yet at power-on, and the push gate rises with vcc on its own gate capacitance.
+* The power-on pulse takes it to ground, where the push is strongest.
+xpora nah por gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+
+* refresh delay
+* A copy of IREF charges the gate of an NMOS, about 0.45 pF above its threshold, so that rfd
+* passes the switches' thresholds about 1 us after release or power-on. PD empties it within
+* a few ns, before the parked reader moves kb.
+xmrfc rfd iref vcc vcc sg13_hv_pmos w=1u l=4u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xmrfd gnd rfd gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+xmrfr rfd pd gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * power-down
-* The copy DAC turns off with the mirror line and gate lines. The base-current reader
-* is parked at vcc so that the monitor starts from no reading, which is the largest loss.
+* The copy DAC turns off with the mirror line and gate lines. The base-current reader is
+* parked at vcc.
 xpdmb bmon pdb vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-* The base current alone would take microseconds to bring both mirror nodes from their
-* parked levels, so the wake-up kick pulls about 3 uA from the reader and pushes about
-* twice that into the sink mirror's gate, which holds more charge.
+* The base current alone would take microseconds to bring the reader from vcc, so the
+* wake-up kick pulls about 3 uA from it.
 xmbk bmon kicks bkick gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xmbks bkick ncopy2 gnd gnd sg13_hv_nmos w=1u l=4u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xmkb kbk iref vcc vcc sg13_hv_pmos w=2u l=1u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xmkbs kb kickb kbk vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 .ends

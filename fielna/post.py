@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .measure import MeasureError
 from .wrdata import WrdataError, read_wrdata
@@ -63,15 +65,101 @@ def _mu_name(stage, code, state):
 # gain-control settling: the steer offset within 3 mV of final, about 0.2 dB of stage gain
 GAIN_TOLERANCE_V = 3e-3
 
+# The settled values before PD rises are the mean over this window, and the window before it
+# must agree within DRIFT_V, so that a receive slot too short for G to settle fails.
+SLOT_WINDOW = 200e-9
+DRIFT_V = 0.5e-3
+
+STEER_LINES = (1, 2, 3)
+PD_START = 1e-3
+
+
+def _crossing(time, signal, threshold, rising, start=None):
+    """Time of the first crossing of a threshold, after `start` if given."""
+    above = signal >= threshold
+    edges = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
+    if start is not None:
+        edges &= time[1:] > start
+    found = np.nonzero(edges)[0]
+    if found.size == 0:
+        return None
+    i = int(found[0])
+    return float(time[i] + (threshold - signal[i]) / (signal[i + 1] - signal[i]) * (time[i + 1] - time[i]))
+
+
+def steer_drop(time, current, offset, start, end, final_start):
+    """How far a steer offset falls below its settled value within one phase, in V.
+
+    The phase runs from `start` to `end`, and the settled values of supply current and offset
+    are their means from `final_start` to `end`. The offset counts only from the moment the
+    supply current first reaches half its settled value, since before that the stages have
+    little gain. The window as long before the settled one must agree within DRIFT_V.
+    """
+    if not start < final_start < end:
+        raise MeasureError("steer drop: windows out of order")
+    span = end - final_start
+    if final_start - span <= start:
+        raise MeasureError("steer drop: phase too short for its settled window")
+    final_current = measure.window_mean(time, current, final_start, end)
+    settled = measure.window_mean(time, offset, final_start, end)
+    before = measure.window_mean(time, offset, final_start - span, final_start)
+    if abs(before - settled) > DRIFT_V:
+        raise MeasureError(f"steer offset still drifts by {abs(before - settled) * 1e3:.2f} mV at the end of a phase")
+    if not final_current > 0:
+        raise MeasureError("settled supply current is not positive")
+    half = _crossing(time, current, 0.5 * final_current, rising=True, start=start)
+    if half is None or half >= final_start:
+        raise MeasureError("supply current never reaches half its settled value")
+    inside = (time > half) & (time <= end)
+    lowest = min(float(np.min(offset[inside])), float(np.interp(half, time, offset)))
+    return settled - lowest
+
 
 def post_settle(folder):
-    time, (current, v_pd, offset) = read_wrdata(folder / "wake.txt", 3, min_rows=3)
+    time, (current, v_pd, *offsets) = read_wrdata(folder / "wake.txt", 2 + len(STEER_LINES), min_rows=3)
     vdd = os.environ.get("SIGNOFF_VDD")
     if vdd is None:
         raise PostError("SIGNOFF_VDD is not set, so the PD threshold is unknown")
-    return [("settle_ns", measure.settling_ns(time, current, v_pd, float(vdd))),
-            ("gain_settle_ns", measure.settling_ns(time, offset, v_pd, float(vdd), tolerance=GAIN_TOLERANCE_V,
-                                                   name="steer offset"))]
+    vdd = float(vdd)
+    time = measure._finite("time", time, min_length=3)
+    current = measure._finite("supply current", current, min_length=3)
+    v_pd = measure._finite("v(pd)", v_pd, min_length=3)
+    offsets = [measure._finite(f"steer offset {line}", offset, min_length=3)
+               for line, offset in zip(STEER_LINES, offsets)]
+    measure._rising("time", time)
+
+    # Power-on with PD low, PD raised for the transmit slot, then the release. The receive slot
+    # ends where PD leaves ground (a thousandth of vcc), since its edge couples into the steer
+    # bases at once.
+    middle = _crossing(time, v_pd, 0.5 * vdd, rising=True)
+    if middle is None:
+        raise MeasureError("v(pd) never rises through vcc/2, so the record holds no receive slot")
+    low = np.nonzero((time < middle) & (v_pd <= PD_START * vdd))[0]
+    if low.size == 0:
+        raise MeasureError("v(pd) is never low before the transmit slot")
+    raised = float(time[low[-1]])
+    released = _crossing(time, v_pd, 0.5 * vdd, rising=False, start=middle)
+    if released is None:
+        raise MeasureError("v(pd) never falls through vcc/2 after the transmit slot")
+    tail = 0.05 * (time[-1] - released)
+
+    figures = [("settle_ns", measure.settling_ns(time, current, v_pd, vdd))]
+    settle = [measure.settling_ns(time, offset, v_pd, vdd, tolerance=GAIN_TOLERANCE_V, name="steer offset")
+              for offset in offsets]
+    figures.append(("gain_settle_ns", max(settle)))
+
+    drops = []
+    for line, offset in zip(STEER_LINES, offsets):
+        power_on = steer_drop(time, current, offset, time[0], raised, raised - SLOT_WINDOW)
+        release = steer_drop(time, current, offset, released, time[-1], time[-1] - tail)
+        figures += [(f"steer_drop_power_on_g{line}_mv", power_on * 1e3),
+                    (f"steer_drop_release_g{line}_mv", release * 1e3)]
+        drops += [power_on, release]
+    figures.append(("steer_drop_mv", max(drops) * 1e3))
+
+    after = time >= released
+    figures.append(("peak_ma", float(np.max(current[after])) * 1e3))
+    return figures
 
 
 def post_loop(folder):

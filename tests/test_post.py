@@ -94,44 +94,118 @@ def test_mu_garbled_file(tmp_path):
     assert result.returncode != 0 and result.stdout == ""
 
 
-def write_wake(path, tau=20e-9, columns=("current", "pd", "offset"), offset_tau=10e-9):
-    time = np.linspace(0, 1e-6, 2001)
-    pd = np.where(time < 100e-9, 2.0, 0.0)
-    current = np.where(time < 100e-9, 0.0, 0.022 * (1 - np.exp(-(time - 100e-9) / tau)))
-    # steer offset falling from 0.15 V, its rest at full loss, to 0.03 V
-    offset = np.where(time < 100e-9, 0.15, 0.03 + 0.12 * np.exp(-(time - 100e-9) / offset_tau))
-    data = {"current": current, "pd": pd, "offset": offset}
-    np.savetxt(path, np.column_stack([value for name in columns for value in (time, data[name])]), fmt="%.8e")
+SETTLED = (-0.147, -0.046, 0.015)
+
+
+def write_wake(path, release_dips=(0.0, 0.0, 0.0), power_on_dips=(0.0, 0.0, 0.0), tau=20e-9,
+               offset_tau=10e-9, columns=("current", "pd", "g1", "g2", "g3"), peak=0.04, rx_end=4e-6):
+    """A radio frame: power-on with PD low, PD from rx_end to 6 us, release at 6 us, end at 9 us.
+
+    Each steer offset starts each phase at full loss (+0.05 V) and decays to its settled value,
+    after an excursion to -0.8 V while the supply current is still low, and dips by a given
+    depth 500 ns into each phase. The supply current rises to 22 mA with `tau`, with a spike to
+    `peak` 25 ns after release.
+    """
+    time = np.arange(0, 9e-6 + 0.5e-9, 1e-9)
+    release = 6e-6
+    pd = np.where((time > rx_end) & (time < release), 2.0, 0.0)
+    since_on = time
+    since_release = time - release
+    current = np.where(time <= rx_end, 0.022 * (1 - np.exp(-since_on / tau)), 0.0)
+    after = time >= release
+    current[after] = 0.022 * (1 - np.exp(-since_release[after] / tau))
+    current[np.abs(since_release - 25e-9) < 0.5e-9] = peak
+    data = {"current": current, "pd": pd}
+    for line, settled in enumerate(SETTLED):
+        offset = np.full(time.shape, 0.0)
+        for start, end, dip in ((0.0, rx_end, power_on_dips[line]), (release, time[-1] + 1e-9,
+                                                                       release_dips[line])):
+            phase = (time >= start) & (time < end)
+            since = time[phase] - start
+            value = settled + (0.05 - settled) * np.exp(-since / offset_tau)
+            value[since < 5e-9] = -0.8
+            value -= dip * np.exp(-((since - 500e-9) / 20e-9) ** 2)
+            offset[phase] = value
+        data[f"g{line + 1}"] = offset
+    np.savetxt(path, np.column_stack([value for name in columns for value in (time, data[name])]), fmt="%.10e")
 
 
 def test_settle(tmp_path):
-    write_wake(tmp_path / "wake.txt")
+    write_wake(tmp_path / "wake.txt", release_dips=(0.0, 0.003, 0.0), power_on_dips=(0.001, 0.0, 0.0))
     got = figures(post("settle", tmp_path, SIGNOFF_VDD="2.0"))
-    assert got["settle_ns"] == pytest.approx(60, rel=0.02)
-    # within 3 mV of 0.03 V after 10 ns ln(0.12 / 0.003)
-    assert got["gain_settle_ns"] == pytest.approx(10 * np.log(40), rel=0.02)
+    # 5 % of 22 mA after 20 ns ln(20)
+    assert got["settle_ns"] == pytest.approx(20 * np.log(20), rel=0.02)
+    assert got["steer_drop_release_g2_mv"] == pytest.approx(3.0, abs=0.02)
+    assert got["steer_drop_power_on_g1_mv"] == pytest.approx(1.0, abs=0.02)
+    assert got["steer_drop_release_g1_mv"] == pytest.approx(0.0, abs=0.02)
+    assert got["steer_drop_power_on_g3_mv"] == pytest.approx(0.0, abs=0.02)
+    assert got["steer_drop_mv"] == pytest.approx(3.0, abs=0.02)
+    assert got["peak_ma"] == pytest.approx(40.0, rel=1e-6)
+
+
+def test_settle_worst_at_power_on(tmp_path):
+    # the same two dips with the phases swapped
+    write_wake(tmp_path / "wake.txt", release_dips=(0.001, 0.0, 0.0), power_on_dips=(0.0, 0.003, 0.0))
+    got = figures(post("settle", tmp_path, SIGNOFF_VDD="2.0"))
+    assert got["steer_drop_power_on_g2_mv"] == pytest.approx(3.0, abs=0.02)
+    assert got["steer_drop_release_g1_mv"] == pytest.approx(1.0, abs=0.02)
+    assert got["steer_drop_mv"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_settle_worst_on_last_line(tmp_path):
+    write_wake(tmp_path / "wake.txt", release_dips=(0.002, 0.0, 0.004))
+    got = figures(post("settle", tmp_path, SIGNOFF_VDD="2.0"))
+    assert got["steer_drop_mv"] == pytest.approx(4.0, abs=0.02)
 
 
 def test_settle_gain_slower_than_supply(tmp_path):
     write_wake(tmp_path / "wake.txt", tau=10e-9, offset_tau=40e-9)
     got = figures(post("settle", tmp_path, SIGNOFF_VDD="2.0"))
-    assert got["settle_ns"] == pytest.approx(30, rel=0.02)
-    assert got["gain_settle_ns"] == pytest.approx(40 * np.log(40), rel=0.02)
+    assert got["settle_ns"] == pytest.approx(10 * np.log(20), rel=0.02)
+    # g1 settles last: within 3 mV of -0.147 V from 0.197 V above it
+    assert got["gain_settle_ns"] == pytest.approx(40 * np.log(0.197 / 0.003), rel=0.02)
+
+
+def test_settle_unsettled_receive_slot(tmp_path):
+    # G still moving when PD rises 150 ns after power-on
+    write_wake(tmp_path / "wake.txt", offset_tau=100e-9, rx_end=150e-9)
+    assert post("settle", tmp_path, SIGNOFF_VDD="2.0").returncode != 0
 
 
 def test_settle_without_gain_column(tmp_path):
-    write_wake(tmp_path / "wake.txt", columns=("current", "pd"))
+    write_wake(tmp_path / "wake.txt", columns=("current", "pd", "g1", "g2"))
     assert post("settle", tmp_path, SIGNOFF_VDD="2.0").returncode != 0
 
 
 def test_settle_swapped_columns(tmp_path):
-    write_wake(tmp_path / "wake.txt", columns=("pd", "current", "offset"))
+    write_wake(tmp_path / "wake.txt", columns=("pd", "current", "g1", "g2", "g3"))
     assert post("settle", tmp_path, SIGNOFF_VDD="2.0").returncode != 0
+
+
+def test_settle_without_receive_slot(tmp_path):
+    write_wake(tmp_path / "wake.txt", rx_end=-1.0)
+    assert post("settle", tmp_path, SIGNOFF_VDD="2.0").returncode != 0
+
+
+def test_settle_garbled(tmp_path):
+    write_wake(tmp_path / "wake.txt")
+    with open(tmp_path / "wake.txt", "a") as handle:
+        handle.write("9.1e-06 nan\n")
+    result = post("settle", tmp_path, SIGNOFF_VDD="2.0")
+    assert result.returncode != 0 and result.stdout == ""
 
 
 def test_settle_missing(tmp_path):
     result = post("settle", tmp_path, SIGNOFF_VDD="2.0")
     assert result.returncode != 0 and "wake.txt" in result.stderr
+
+
+def test_settle_without_vdd(tmp_path):
+    write_wake(tmp_path / "wake.txt")
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
+    result = subprocess.run([sys.executable, "-m", "fielna.post", "settle"], cwd=ROOT, capture_output=True,
+                            text=True, env={**env, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
 
 
 def test_trim(tmp_path):
