@@ -13,7 +13,8 @@ from fielna.wrdata import read_wrdata  # noqa: E402
 
 TONE_HZ = 145e9
 TONE_DBM = -40.0
-PD_RELEASE = 25e-9
+# power-on, a receive slot and a transmit slot in power-down, as in fielna.spice.dut_body
+PD_RELEASE = spice.RAMP_TIME + spice.RECEIVE_SLOT + spice.TRANSMIT_SLOT
 TONE_START = PD_RELEASE + 200e-9
 TONE_LENGTH = 1e-9
 PERIODS = 20
@@ -31,6 +32,7 @@ def amplify_deck(header, netlist, code):
     # two breakpoints 10 ps apart bring it down to a fraction of a period where the tone
     # starts, which a large step would jump. Once the tone runs the truncation-error control
     # takes about 25 points a period. Breakpoints inside the tone made the step collapse.
+    # The radio frame before the release runs at the same maximum step.
     stop = TONE_START + TONE_LENGTH
     emf = source_emf_amplitude()
     body = spice.dut_body(header, netlist, code=code, ramp=True, pd_release=PD_RELEASE,
@@ -55,13 +57,20 @@ def main():
     code, _, _ = runs.trim_codes(header_text)
 
     folder = spice.prepare_folder(runs.folder / "amplify", runs.spiceinit)
-    spice.run_deck(amplify_deck(runs.header_path(corner), runs.netlist, code), folder, "amplify",
-                   ["amplify.txt"])
+    settled = spice.prepare_folder(runs.folder / "s21", runs.spiceinit)
+    spice.run_decks([
+        (amplify_deck(runs.header_path(corner), runs.netlist, code), folder, "amplify", ["amplify.txt"]),
+        (spice.s21_deck(runs.header_path(corner), runs.netlist, code, TONE_HZ,
+                        "Fielna S21 at 145 GHz, settled"), settled, "s21", ["s21.txt"]),
+    ], limit=1)
     time, (output,) = read_wrdata(folder / "amplify.txt", 1, min_rows=8 * PERIODS)
     gain = gain_db(tone_amplitude(time, output, TONE_HZ, PERIODS), source_emf_amplitude())
+    s21 = spice.read_s21_db(settled, TONE_HZ)
 
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"gain_db = {gain:.4f}")
+    print(f"s21_db = {s21:.4f}")
+    print(f"wake_gain_error_db = {abs(gain - s21):.4f}")
     print(f"trim_code = {code}")
     print(f"cpu_s = {end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime:.1f}")
     return 0

@@ -26,12 +26,11 @@ rtrim3 trim3_drive trim3 1k
 xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vstage gset1 gset2 gset3 bias
 
 * gain control as the monitor sets it, or at its largest loss
-* The largest loss holds each steer base 0.15 V above vcas through 1 kohm, beyond any
-* setting that the monitor reaches at the five corners, so that the steer decoupler and not
-* the drive sets the base's impedance. An ideal source there copies the AC voltage of vcas
-* onto the steer bases and showed a false mu of 0.75 at fast_cold. The drive is written as
-* 150 uA across 1 kohm from vcas, because as a voltage source in series with 1 kohm it left
-* one or two of the 32 operating points unconverged at some corner.
+* The largest loss is the state from power-on until the monitor's first reading, when the push
+* devices' gates sit at ground and pull each steer base towards vcc through their on-resistance
+* and the power-down switch, with the sinks cut. That is about 1.1 kohm for stages 2 and 3 and
+* 1.7 kohm for stage 1 (the offsets of the wake bench at tt before the first refresh), which
+* the drive copies as resistors to vcc.
 * The monitor's outputs then see 10 kohm to vcas, as the stages give them. Left open they
 * ran to a rail at the pA level.
 rset1 gset1 g1 {full_loss > 0.5 ? 1e12 : 1m}
@@ -40,12 +39,9 @@ rset3 gset3 g3 {full_loss > 0.5 ? 1e12 : 1m}
 rload1 gset1 vcas {full_loss > 0.5 ? 10k : 1e12}
 rload2 gset2 vcas {full_loss > 0.5 ? 10k : 1e12}
 rload3 gset3 vcas {full_loss > 0.5 ? 10k : 1e12}
-ifull1 vcas g1 dc {full_loss > 0.5 ? 150u : 0}
-ifull2 vcas g2 dc {full_loss > 0.5 ? 150u : 0}
-ifull3 vcas g3 dc {full_loss > 0.5 ? 150u : 0}
-rfull1 vcas g1 {full_loss > 0.5 ? 1k : 1e12}
-rfull2 vcas g2 {full_loss > 0.5 ? 1k : 1e12}
-rfull3 vcas g3 {full_loss > 0.5 ? 1k : 1e12}
+rfull1 vcc g1 {full_loss > 0.5 ? 1.7k : 1e12}
+rfull2 vcc g2 {full_loss > 0.5 ? 1.1k : 1e12}
+rfull3 vcc g3 {full_loss > 0.5 ? 1.1k : 1e12}
 
 * stage 1 between ports 1 and 2
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50

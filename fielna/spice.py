@@ -24,6 +24,12 @@ RAMP_TIME = 20e-9
 
 IREF_NOMINAL = 100e-6
 
+# A time-division radio's frame, shortened to keep the runs affordable. Real slots last 0.1 to
+# 1 ms. The receive slot lets the speed monitor's held gates fill from nothing and settle at the
+# slowest reading, and the transmit slot is several times the discharge of every power-down node.
+RECEIVE_SLOT = 4e-6
+TRANSMIT_SLOT = 2e-6
+
 # Small-signal band, 1 GHz steps
 BAND_START = 135e9
 BAND_STOP = 160e9
@@ -131,7 +137,9 @@ def dut_body(header, netlist, code=None, sweep=False, ramp=False, pd_release=Non
     the later runs of the same part must parse this same text with the same
     seed. Only source values change between them: a static code or the code
     sweep, a supply ramp for runs that start from zero (uic), PD held low or
-    released at `pd_release`, and the RF source.
+    released at `pd_release`, and the RF source. A release follows a radio's
+    frame: PD low from power-on through a receive slot, then high through a
+    transmit slot that ends at `pd_release`.
     """
     if sweep == (code is not None):
         raise ValueError("give either a static code or sweep=True")
@@ -159,14 +167,17 @@ def dut_body(header, netlist, code=None, sweep=False, ramp=False, pd_release=Non
     if pd_release is None:
         lines += ["vpd pd_drive 0 dc 0", f"iref iref 0 {_ramped(sink, ramp)}"]
     else:
-        if ramp and pd_release < RAMP_TIME:
-            raise ValueError("PD release must follow the supply ramp")
-        start = f"{pd_release:.6g}"
-        edge = f"{pd_release + EDGE_TIME:.6g}"
-        high = f"0 0 {RAMP_TIME:.6g} {{vdd}}" if ramp else "0 {vdd}"
+        if not ramp:
+            raise ValueError("a PD release follows a power-on, so the supply must be ramped")
+        if pd_release < RAMP_TIME + RECEIVE_SLOT + TRANSMIT_SLOT:
+            raise ValueError("PD release must follow a receive and a transmit slot")
+        raised = pd_release - TRANSMIT_SLOT
+        edges = [raised, raised + EDGE_TIME, pd_release, pd_release + EDGE_TIME]
         lines += [
-            f"vpd pd_drive 0 pwl({high} {start} {{vdd}} {edge} 0)",
-            f"iref iref 0 pwl(0 0 {start} 0 {edge} {{{sink}}})",
+            "* power-on with PD low, a receive slot, a transmit slot in power-down, the release",
+            "vpd pd_drive 0 pwl(0 0 {} 0 {} {{vdd}} {} {{vdd}} {} 0)".format(*(f"{e:.6g}" for e in edges)),
+            "iref iref 0 pwl(0 0 {} {{{s}}} {} {{{s}}} {} 0 {} 0 {} {{{s}}})".format(
+                *(f"{e:.6g}" for e in [RAMP_TIME] + edges), s=sink),
         ]
 
     if sweep:
@@ -214,6 +225,30 @@ def small_signal_deck(header, netlist, code, title, root=PROJECT_ROOT):
         + "wrdata noise.txt inoise_spectrum\n"
         + ".endc\n.end\n"
     )
+
+
+def s21_deck(header, netlist, code, freq, title, root=PROJECT_ROOT):
+    """S21 of the settled part at one frequency."""
+    return (
+        f"{title}\n"
+        + dut_body(header, netlist, code=code, root=root)
+        + ".nodeset v(xdut.vbias)=0.9 v(xdut.vcas)=1.8\n"
+        + "\n.control\n"
+        + f"sp lin 1 {freq:g} {freq:g}\n"
+        + "wrdata s21.txt s_2_1\n"
+        + ".endc\n.end\n"
+    )
+
+
+def read_s21_db(folder, freq):
+    """|S21| in dB from the one-point run of s21_deck."""
+    scale, (s21,) = read_wrdata(Path(folder) / "s21.txt", 1, complex_values=True)
+    if len(scale) != 1 or not np.isclose(scale[0], freq, rtol=1e-9, atol=0):
+        raise MeasureError(f"{folder}: s21.txt holds {len(scale)} points, need one at {freq:g} Hz")
+    magnitude = abs(complex(s21[0]))
+    if not magnitude > 0:
+        raise MeasureError(f"{folder}: S21 is zero")
+    return 20.0 * np.log10(magnitude)
 
 
 def read_trim_sweep(folder):

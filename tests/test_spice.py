@@ -9,6 +9,8 @@ import numpy as np
 import pytest
 
 from fielna import spice
+from fielna.measure import MeasureError
+from fielna.wrdata import WrdataError
 
 from conftest import CASES, ROOT
 
@@ -119,14 +121,64 @@ def test_sweep_steps_through_every_code():
     assert "vcc vcc 0 pwl(0 0 2e-08 {vdd})" in body
 
 
-def test_pd_release_after_the_ramp():
-    body = spice.dut_body("h.spice", "c.spice", code=8, ramp=True, pd_release=100e-9)
-    assert "vpd pd_drive 0 pwl(0 0 2e-08 {vdd} 1e-07 {vdd} 1.01e-07 0)" in body
-    assert "iref iref 0 pwl(0 0 1e-07 0 1.01e-07 {0.0001*iref_spread})" in body
+def test_pd_release_follows_a_radio_frame():
+    release = spice.RAMP_TIME + spice.RECEIVE_SLOT + spice.TRANSMIT_SLOT + 100e-9
+    body = spice.dut_body("h.spice", "c.spice", code=8, ramp=True, pd_release=release)
+    times, levels = pwl_points(body, "vpd")
+    # low through the receive slot, high through the transmit slot, low again after the release
+    for when, level in ((1e-6, 0), (release - spice.TRANSMIT_SLOT - 1e-9, 0),
+                        (release - spice.TRANSMIT_SLOT + 2e-9, 1), (release - 1e-9, 1), (release + 2e-9, 0)):
+        assert np.interp(when, times, levels) == level
+    line = next(line for line in body.splitlines() if line.startswith("iref "))
+    words = re.search(r"pwl\((.*)\)", line).group(1).replace("{", "").replace("}", "").split()
+    sink = [0.0 if word == "0" else 1.0 for word in words[1::2]]
+    sink_times = [float(word) for word in words[0::2]]
+    # the reference sink shares PD
+    for when in (1e-6, release - spice.TRANSMIT_SLOT + 2e-9, release + 2e-9):
+        pd_high = np.interp(when, times, levels)
+        assert np.interp(when, sink_times, sink) == 1.0 - pd_high
     assert "vtrim3 trim3_drive 0 pwl(0 0 2e-08 {1*vdd})" in body
     assert element_names(body) == element_names(spice.dut_body("h.spice", "c.spice", code=8))
+
+
+def test_pd_release_needs_both_slots():
     with pytest.raises(ValueError):
-        spice.dut_body("h.spice", "c.spice", code=8, ramp=True, pd_release=10e-9)
+        spice.dut_body("h.spice", "c.spice", code=8, ramp=True, pd_release=spice.RECEIVE_SLOT)
+    with pytest.raises(ValueError):
+        spice.dut_body("h.spice", "c.spice", code=8, pd_release=10e-6)
+
+
+def test_s21_deck_one_point():
+    deck = spice.s21_deck("h.spice", "c.spice", 8, 145e9, "title")
+    assert "sp lin 1 1.45e+11 1.45e+11" in deck
+    assert "wrdata s21.txt s_2_1" in deck
+    # the same part as the transient: the circuit parses in the same order
+    circuit = deck.split("\n", 1)[1].split("\n.control")[0]
+    assert element_names(circuit) == element_names(spice.dut_body("h.spice", "c.spice", code=8))
+
+
+def test_read_s21_db(tmp_path):
+    # |S21| = 10, 20 dB, in wrdata's layout of a complex vector
+    (tmp_path / "s21.txt").write_text(" 1.45000000e+11  6.00000000e+00  8.00000000e+00\n")
+    assert spice.read_s21_db(tmp_path, 145e9) == pytest.approx(20.0, abs=1e-9)
+
+
+def test_read_s21_db_other_frequency(tmp_path):
+    (tmp_path / "s21.txt").write_text(" 1.40000000e+11  6.00000000e+00  8.00000000e+00\n")
+    with pytest.raises(MeasureError):
+        spice.read_s21_db(tmp_path, 145e9)
+
+
+def test_read_s21_db_garbled(tmp_path):
+    (tmp_path / "s21.txt").write_text(" 1.45000000e+11  6.00000000e+00\n")
+    with pytest.raises(WrdataError):
+        spice.read_s21_db(tmp_path, 145e9)
+
+
+def test_read_s21_db_missing(tmp_path):
+    with pytest.raises(WrdataError):
+        spice.read_s21_db(tmp_path, 145e9)
+
 
 
 def write_spiceinit(folder):
