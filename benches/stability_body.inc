@@ -23,25 +23,16 @@ rtrim0 trim0_drive trim0 1k
 rtrim1 trim1_drive trim1 1k
 rtrim2 trim2_drive trim2 1k
 rtrim3 trim3_drive trim3 1k
-xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vstage gset1 gset2 gset3 bias
+xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vstage g1 g2 g3 bias
 
 * gain control as the monitor sets it, or at its largest loss
-* The largest loss is the state from power-on until the monitor's first reading, when the push
-* devices' gates sit at ground and pull each steer base towards vcc through their on-resistance
-* and the power-down switch, with the sinks cut. That is about 1.1 kohm for stages 2 and 3 and
-* 1.7 kohm for stage 1 (the offsets of the wake bench at tt before the first refresh), which
-* the drive copies as resistors to vcc.
-* The monitor's outputs then see 10 kohm to vcas, as the stages give them. Left open they
-* ran to a rail at the pA level.
-rset1 gset1 g1 {full_loss > 0.5 ? 1e12 : 1m}
-rset2 gset2 g2 {full_loss > 0.5 ? 1e12 : 1m}
-rset3 gset3 g3 {full_loss > 0.5 ? 1e12 : 1m}
-rload1 gset1 vcas {full_loss > 0.5 ? 10k : 1e12}
-rload2 gset2 vcas {full_loss > 0.5 ? 10k : 1e12}
-rload3 gset3 vcas {full_loss > 0.5 ? 10k : 1e12}
-rfull1 vcc g1 {full_loss > 0.5 ? 1.7k : 1e12}
-rfull2 vcc g2 {full_loss > 0.5 ? 1.1k : 1e12}
-rfull3 vcc g3 {full_loss > 0.5 ? 1.1k : 1e12}
+* The largest loss is the state from release and from power-on until the servo hold ends,
+* when a PMOS in the bias cell pulls each steer line to the push's supply against the push and
+* the sinks. The drive adds a copy of that PMOS, gate at ground, on each line.
+vfull gfull 0 {full_loss > 0.5 ? 0 : vdd}
+xfull1 g1 gfull vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xfull2 g2 gfull vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xfull3 g3 gfull vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * stage 1 between ports 1 and 2
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50

@@ -359,6 +359,14 @@ xmop_a3 g3 nah pss vcc sg13_hv_pmos w=40u l=1u ng=4 as=9.6p ad=9.6p ps=43.84u pd
 * Power-down cuts the push mirror at its common source, which keeps its ratio. The switch is
 * wide, because the push devices have only 0.1 to 0.15 V of VSD at their setting.
 xmps pss pdd vcc vcc sg13_hv_pmos w=120u l=0.45u ng=12 as=28.8p ad=28.8p ps=130u pd=130u
+* Until the servo hold ends, after release and after power-on, the lines are pulled to the
+* push's supply, so that each steer base rises with vcas ahead of the stage current and stays
+* at its largest loss through the current's overshoot. The push alone rose too slowly on the
+* drawn lines, and with the sinks on, the steer bases fell below their setting as the stage
+* current overshot.
+xmpk1 g1 holdb pss vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xmpk2 g2 holdb pss vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xmpk3 g3 holdb pss vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 * Its gate rises slowly at PD, through a weak pull-up, so that the edge does not reach the
 * push gate before the refresh has opened. It falls at once on release.
 xmpgp pdd pdb vcc vcc sg13_hv_pmos w=1u l=3u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
@@ -374,20 +382,16 @@ xmop_b bmon bmon vcc vcc sg13_hv_pmos w=5u l=1u ng=1 as=1.2p ad=1.2p ps=5.96u pd
 * fingers (22 in a sink), because at 1 um long its ratio moved with temperature and
 * shifted the map.
 xmop_k kb bmon vcc vcc sg13_hv_pmos w=50u l=1u ng=5 as=12p ad=12p ps=54.8u pd=54.8u
-xmon_k kb kb ks gnd sg13_hv_nmos w=4u l=2u ng=1 as=0.96p ad=0.96p ps=8.96u pd=8.96u
-xmon_k1 g1 kbh ks gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
-xmon_k2 g2 kbh ks gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
-xmon_k3 g3 kbh ks gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
-* The sink mirror joins the lines when the servo hold ends, through one switch in its common
-* source, so that the drains follow the lines up at release and G comes down from its largest
-* loss after the stage current's overshoot.
-xmks ks holdb gnd gnd sg13_hv_nmos w=64u l=0.45u ng=8 as=15.36p ad=15.36p ps=79.36u pd=79.36u
+xmon_k kb kb gnd gnd sg13_hv_nmos w=4u l=2u ng=1 as=0.96p ad=0.96p ps=8.96u pd=8.96u
+xmon_k1 g1 kbh gnd gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
+xmon_k2 g2 kbh gnd gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
+xmon_k3 g3 kbh gnd gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u pd=110u
 
 * held reading
 * The output gates nah and kbh follow their mirrors only while rfd is high. PD empties rfd at
 * once, and power-down cuts both mirrors, so each gate keeps its last value through the
-* transmit slot. After release the push comes back at once and the sinks after the servo
-* hold, so G passes through its largest loss and not through off. About 1 us after release,
+* transmit slot. After release the lines are held at the largest loss until the servo hold
+* ends, and then G comes down to the held setting, so it never passes through off. About 1 us after release,
 * once the reading has settled, rfd is high again and the gates follow their mirrors.
 * NMOS alone, which injects towards more push and more loss as it opens
 xrfa na rfd nah gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
@@ -401,7 +405,7 @@ xpora nah por gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u 
 * passes the switches' thresholds about 1 us after release or power-on. PD empties it within
 * a few ns, before the parked reader moves kb.
 xmrfc rfd iref vcc vcc sg13_hv_pmos w=1u l=4u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xmrfd gnd rfd gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+xmrfd gnd rfd gnd gnd sg13_hv_nmos w=5u l=20u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
 xmrfr rfd pd gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * power-down

@@ -731,19 +731,21 @@ proc add_first {name args} {
 # The base-current reader, its first copy and its clamp and kick sit at the right ends of the
 # buffer bands just under the HBTs. Their node runs at 0.04 to 0.5 uA, and a spine down to the
 # servo bands gave it 150 fF, most of it to pdb and rcopy, which held G off its setting for
-# several hundred ns after wake-up. The sink mirror, its switch, the refresh delay and the
-# held gate's switch sit at the left end of the buffer NMOS band, ahead of the loop devices so
+# several hundred ns after wake-up. The sink mirror, the refresh delay and the refresh switch
+# of the sinks' gate sit at the left end of the buffer NMOS band, ahead of the loop devices so
 # that the loop's tracks stay as short as they were, and near the reader so that kb is short.
+# No line that swings at the end of the servo hold may run there: a switch on holdb in this
+# band pulled the stage current 40 % low on the extraction.
 proc group_monitor {} {
     add dac_2 xmoc_fix
     add dac_1 xmoc_b3 xmoc_b2
     add dac_3 xmoc_b1 xmoc_b0
-    add servo_p xmop_a xmop_a1 xmop_a2 xmop_a3 xmps xmpgp
+    add servo_p xmop_a xmop_a1 xmpk1 xmop_a2 xmpk2 xmop_a3 xmpk3 xmps xmpgp
     add servo_n xmon_d xmon_e xmon_a xrfa xpora xmpgn
     add loop_p xpdmb xmop_b xmop_k
     add loop_n xmbk xmbks
     add_first loop_p xmrfc
-    add_first loop_n xmon_k {*}[matching xmon_k?] xmks xrfk xmrfr xmrfd
+    add_first loop_n xmon_k {*}[matching xmon_k?] xrfk xmrfr xmrfd
     add hbt xqmon xqmcas [list dummy xqref gnd]
 }
 
