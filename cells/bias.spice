@@ -391,9 +391,10 @@ xmon_k3 g3 kbh gnd gnd sg13_hv_nmos w=88u l=2u ng=22 as=21.12p ad=21.12p ps=110u
 * The output gates nah and kbh follow their mirrors only while rfd is high. PD empties rfd at
 * once, and power-down cuts both mirrors, so each gate keeps its last value through the
 * transmit slot. After release the lines are held at the largest loss until the servo hold
-* ends, and then G comes down to the held setting, so it never passes through off. About 1 us after release,
-* once the reading has settled, rfd is high again and the gates follow their mirrors.
-* NMOS alone, which injects towards more push and more loss as it opens
+* ends, and then G comes down to the held setting, so it never passes through off. About
+* 1 us after release, once the reading has settled, rfd is high again and the gates follow
+* their mirrors. The switches are NMOS alone, which inject towards more push and less sink,
+* that is more loss, as they open.
 xrfa na rfd nah gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xrfk kb rfd kbh gnd sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.16u pd=2.16u
 * Nothing is held yet at power-on, and the push gate rises with vcc on its own gate capacitance.

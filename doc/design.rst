@@ -23,7 +23,7 @@ For slow_hot the returns and the CB-base path are drawn as short as the cells al
 
 G is an npn13G2 beside the CB device whose emitter shares the midpoint. When its base rises above VCAS it steers part of the CE current into the stage's supply node, so the CB device and the load see less of the signal while the supply current stays the same. The trim, which reads supply current, is therefore blind to G. The midpoint is a node of a few ohms, so G costs little when off (about 0.5 dB a stage at slow_hot for Nx = 2). Its base is decoupled and damped like the CB base, and 10 kohm of rppd inside the cell tie it to VCAS. Stages 2 and 3 steer with Nx = 4, so that the offset they need above VCAS stays under about 50 mV (VCAS sits only 0.09 to 0.13 V below VCC). Stage 1 steers with Nx = 1 and gets 0.4 of the monitor's push, because lower gain in stage 1 lets the later stages' noise through.
 
-The speed monitor in the bias cell reads the base current of an Nx = 1 npn13G2 held at the replica's emitter density (89 uA at mid-scale) under a cascode on VCAS, so it sits at about a stage device's VCE. The kit ties low beta to low speed, and this reading is what the map turns into gain control. A copy of the trim DAC (0.22 of a unit) sets the monitor's currents, so they follow the trimmed current and not the reference spread. Each stage gets a fixed push (28 uA, stage 1 0.4 of it) less 220 times the base current (the drawn ratio; its 2 um fingers read within about 2 % of the 215 that the map was chosen with on 4 um devices), and that current flows in the stage's 10 kohm to VCAS. At slow_hot the base current wins and G is off. At fast_cold the push wins and G takes most of the excess out. Two values set the map, the push (the width of one NMOS copy) and the base-current gain (the width of the three NMOS outputs). They were chosen on a grid of HBT corner (bcs, typ, wcs) and temperature (-20, 27, 85 C) at typical passives, MOS and supply, never on the five sign-off corners, to make S21 at 145 GHz as equal as possible over the grid. With the schematic stages the worst grid point sat 1.7 dB from the typical one. With the drawn stages and their retuned networks the grid leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low (scratch runs), because reading base current alone cannot tell a cold fast device from a warm slow one. The base-current gain was then raised from 200 to 215, which brings the five sign-off corners within 2.3 dB of typical (see the failure notes for the tries). The crossed corners test the map on points it was not designed on (see "Crossings").
+The speed monitor in the bias cell reads the base current of an Nx = 1 npn13G2 held at the replica's emitter density (89 uA at mid-scale) under a cascode on VCAS, so it sits at about a stage device's VCE. The kit ties low beta to low speed, and this reading is what the map turns into gain control. A copy of the trim DAC (0.22 of a unit) sets the monitor's currents, so they follow the trimmed current and not the reference spread. Each stage gets a fixed push (28 uA, stage 1 0.4 of it) less 220 times the base current (the drawn ratio; its 2 um fingers read within about 2 % of the 215 that the map was chosen with on 4 um devices), and that current flows in the stage's 10 kohm to VCAS. The outputs run from gates that hold the last reading through power-down, because the reading itself is far too slow to be taken again at every release (see Power-down). At slow_hot the base current wins and G is off. At fast_cold the push wins and G takes most of the excess out. Two values set the map, the push (the width of one NMOS copy) and the base-current gain (the width of the three NMOS outputs). They were chosen on a grid of HBT corner (bcs, typ, wcs) and temperature (-20, 27, 85 C) at typical passives, MOS and supply, never on the five sign-off corners, to make S21 at 145 GHz as equal as possible over the grid. With the schematic stages the worst grid point sat 1.7 dB from the typical one. With the drawn stages and their retuned networks the grid leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low (scratch runs), because reading base current alone cannot tell a cold fast device from a warm slow one. The base-current gain was then raised from 200 to 215, which brings the five sign-off corners within 2.3 dB of typical (see the failure notes for the tries). The crossed corners test the map on points it was not designed on (see "Crossings").
 
 The method relies on the kit pairing low beta with low speed. A part whose beta and speed move apart is trimmed only as well as that pairing holds, and the grid shows that temperature does not follow it exactly. The plan's temperature input (a VBE) is not built yet.
 
@@ -55,18 +55,41 @@ The replica is an Nx = 1 npn13G2 at a quarter of a stage emitter's current under
 
 The servo loop is measured by its own bench (servo_loop), broken in the stages' supply feed. The bench also prints where the servo sits in its steering range (servo_balance_v) and the two sense drops. The error amplifier's offset is set by its input pair (about 0.08 mV a device) and, more, by its small mirror (about 0.2 mV referred to the input). The offset is a fixed gain error of each part, which the trim takes out, so it costs trim range rather than accuracy. In the trim runs the residual spread of the summed current over mismatch samples is about 1.4 % sigma, against about 11.5 % with the replica alone.
 
-After power-down the servo capacitor is preset to ymid for 100 to 150 ns, and longer after power-on, while the inner loop brings the stages up and the DAC line and the error amplifier settle. During the hold the amplifier's output is parked on its own mirror node, apart from the capacitor, so its settling does not drag the preset. A kick of about 60 ns after release speeds up the slow nodes: a second IREF drives the NMOS copy line, which then pulls the DAC line down at twice its running current and feeds the replica until the DAC copy is up, and about 3 uA pulls each of the monitor's two mirror nodes from its parked level. The error amplifier's tail, its cascode bias and the steer tail hang on a second copy line that the kick leaves alone. A MIM at vstage takes the shared feed back to ground at RF.
+After power-down the servo capacitor is preset to ymid for 100 to 150 ns, and longer after power-on, while the inner loop brings the stages up and the DAC line and the error amplifier settle. During the hold the amplifier's output is parked on its own mirror node, apart from the capacitor, so its settling does not drag the preset. A kick of about 60 ns after release speeds up the slow nodes: a second IREF drives the NMOS copy line, which then pulls the DAC line down at twice its running current and feeds the replica until the DAC copy is up, and about 3 uA pulls the monitor's reader from its parked level. The error amplifier's tail, its cascode bias and the steer tail hang on a second copy line that the kick leaves alone. A MIM at vstage takes the shared feed back to ground at RF.
 
 VCAS is two VBEs of an Nx = 1 stack plus the drop of 1.6 kohm of rppd under it, fed from VCC through 220 ohm of rppd behind the PMOS power-down header. The stack runs far below the stage density, so its VBEs sit below the stage pair's and the resistor lifts them back. In the headroom bench of the CI run of dcecfcf, at 1.9 V and code 15, the CE collector-base junction is forward biased by at most 0.051 V at slow_cold and 0.023 V at slow_hot, with the CB devices out of saturation, and no CB device sees more than 0.98 V of VCE at 2.1 V.
 
-The bias cell draws 2.37 mA at the typical corner, code 8 and 2.1 V (``signoff sim signoff/fielna.toml headroom --corner tt``, commit 0e7b71a, schematic bias cell), against 2.10 mA in the CI run of dcecfcf. The wake-up changes added the replica's DAC copy (0.1 mA), the second copy line (0.05 mA) and ymid (0.04 mA), which takes the cell about 0.2 mA over the plan's 2.2 mA. Before the speed monitor was added, scratch runs of the headroom bench split 1.89 mA of it as (in mA): IREF 0.10, its copy 0.10, the DAC line 0.20, the DAC 0.41 and its copy 0.10, the replica 0.40, the buffer 0.22, VCAS 0.28 and the servo amplifier 0.08. The monitor adds about 0.2 mA.
+The bias cell draws 2.37 mA at the typical corner, code 8 and 2.1 V (``signoff sim signoff/fielna.toml headroom --corner tt``, commit a0736a0, schematic bias cell), against 2.10 mA in the CI run of dcecfcf. The monitor's held reading adds under 1 uA, its refresh delay. The wake-up changes added the replica's DAC copy (0.1 mA), the second copy line (0.05 mA) and ymid (0.04 mA), which takes the cell about 0.2 mA over the plan's 2.2 mA. Before the speed monitor was added, scratch runs of the headroom bench split 1.89 mA of it as (in mA): IREF 0.10, its copy 0.10, the DAC line 0.20, the DAC 0.41 and its copy 0.10, the replica 0.40, the buffer 0.22, VCAS 0.28 and the servo amplifier 0.08. The monitor adds about 0.2 mA.
 
 Power-down
 ----------
 
-PD is active high at VCC level. It pulls every PMOS mirror and buffer gate to VCC, opens the VCAS header, pulls VBIAS and VCAS to ground, parks the error amplifier's cascode gates at VCC and its mirror at ground, and opens the compensation capacitor, which is parked at 0 V so that the replica base need not slew it through its series resistor on wake-up. The reference that feeds iref is expected to share PD. The monitor's base-current reader is parked at VCC, so the monitor starts with no reading.
+PD is active high at VCC level. It pulls every PMOS mirror and buffer gate to VCC, opens the VCAS header, pulls VBIAS and VCAS to ground, parks the error amplifier's cascode gates at VCC and its mirror at ground, and opens the compensation capacitor, which is parked at 0 V so that the replica base need not slew it through its series resistor on wake-up. The reference that feeds iref is expected to share PD. The monitor's base-current reader is parked at VCC.
 
-After PD falls the inner loop brings the stages up within about 30 ns, the servo starts from its preset and the supply current is within 5 % of its final value 93 to 147 ns after release at the five corners. The monitor's reading takes longer, and G reaches its setting (within 3 mV) 561 to 589 ns after release. It approaches from the side of less loss, because the kick overshoots the monitor's mirror nodes, so G does not rest at its largest loss on wake-up. A tone 200 ns after release sees 20.0 to 31.6 dB of gain, up to about 10 dB above the trimmed small-signal figure. These figures come from ``signoff sim signoff/fielna.toml wake amplify --samples 0`` on the netlist of commit 35db458, with the stage cells extracted and the bias cell on its schematic. On the bias cell's extraction the same benches give 104 to 188 ns, 598 to 662 ns and 19.4 to 31.7 dB (commit 16c2f0a, the same netlist). The failure notes give the tries before this design and why each part is there.
+The part powers down in every transmit slot of a time-division radio, and its gain must be settled 200 ns after each release (row wake_gain). The speed monitor cannot read afresh in that time. Its reading node charges on the monitor device's base current, 0.04 uA at fast_cold, so even preset on the side of more loss its last approach (C n VT / I) takes about 115 ns, and bringing it under 20 ns would take five times the reading current (about 0.45 mA, far over the bias cell's budget) or a fifth of the node's capacitance, which its gates alone exceed. So the monitor keeps its last reading through power-down instead. The gates of its push outputs (nah) and of its sinks (kbh) follow their diodes through NMOS refresh switches only while the part receives. PD opens the switches within a few ns and cuts the push mirror at its common source, and the sinks' drains fall with VCAS, so both gates keep their charge through the transmit slot.
+
+We estimate the droop by hand. Every diffusion on a held gate is n+ in the substrate, so junction leakage pulls both gates towards ground, which is more push and less sink, that is more loss. About 1 pA droops the push gate (about 0.5 pF) by about 2 mV in a 1 ms slot and the sinks' gate (over 1 pF) by under 1 mV, against about 10 mV of steer offset for 1 dB. The benches simulate a shortened frame and cannot show it.
+
+The table follows the steer lines g1 to g3 through a frame.
+
+=============================== ============================ ============================ =================================
+Event                           Push gate (nah)              Sinks' gate (kbh)            Steer lines
+=============================== ============================ ============================ =================================
+power-on, PD low                taken to ground by the       near ground, sinks off       pulled to the push supply until
+                                power-on pulse, push at most                              the servo hold ends, then the
+                                                                                          push alone: largest loss
+refresh, about 1 us later       follows its diode            fills from the reading       fall to the setting from above
+PD rises                        held                         held                         fall with VCAS
+release                         held                         held                         pulled to the push supply until
+                                                                                          the servo hold ends (100 to
+                                                                                          150 ns), then the held setting
+refresh, about 1 us later       follows its diode            follows its diode            move by the held error (a few mV,
+                                                                                          towards less loss)
+=============================== ============================ ============================ =================================
+
+The pull-ups are three PMOS from the push supply to the lines, on while the servo hold runs (holdb low). They make the lines rise with VCAS, ahead of the stage current, and keep G at its largest loss through the stage current's overshoot, when G's base current would otherwise drag the lines below their setting. This is the largest-loss state that the stability benches check. The refresh delay is the gate of an NMOS charged by a copy of IREF, which PD empties at once, so the refresh closes only once the reader, parked at VCC through the transmit slot, has read again. The push's power-down switch has its gate (pdd) on a weak pull-up, so its edge at PD does not reach the push gate before the refresh has opened.
+
+Over the five corners (``signoff sim signoff/fielna.toml wake amplify --samples 0``, commit a0736a0, stage cells extracted, bias cell on its schematic) the supply current is within 5 % of its final value 94 to 141 ns after release, no steer line falls more than 0.17 mV below its setting after release or after power-on, and the gain 200 ns after release lies 0.06 to 0.64 dB from the settled S21 at the same code (18.6 to 23.2 dB). The supply current peaks at 26 to 92 mA after release (fast_cold highest), which no row bounds. On the bias cell's extraction (the same commands with its layout key) the supply current settles 106 to 181 ns after release (slow_cold last), the steer lines fall at most 2.9 mV below their setting (the stage 2 line at fast_hot), and the gain 200 ns after release lies 0.08 to 0.57 dB from the settled S21 (18.7 to 23.4 dB). The two rows are wake_gain and wake_steer.
 
 Production trim
 ---------------
@@ -162,12 +185,12 @@ From the bottom up, the cell holds:
 
 - the DAC array, with the monitor's copy DAC beside its middle rows so that it sees the same gradients,
 - the line driver with the control inverters and trim switches,
-- the PMOS band of the reference, its copies, the replica's DAC-copy diode and clamps, and the NMOS band of the copy lines, the kick devices and the monitor's sink mirrors,
-- the servo's NMOS band (DAC copy, the replica's DAC copy, tail, mirror, steering pair, hold logic and the monitor's copy diodes) and PMOS band (fold cascodes, monitor outputs, hold logic),
+- the PMOS band of the reference, its copies, the replica's DAC-copy diode and clamps, and the NMOS band of the copy lines and the kick devices,
+- the servo's NMOS band (DAC copy, the replica's DAC copy, tail, mirror, steering pair, hold logic, the monitor's copy diodes and the push gate's refresh switch) and PMOS band (fold cascodes, the monitor's push mirror with its power-down switch and the steer lines' pull-ups, hold logic),
 - four rows of the error amplifier's input pair,
 - five bands of long rppd laid along the band (the fold tops, the cascode bias top, the kick, power-on and hold resistors),
 - the MIMs and the shorter resistors,
-- the base-current buffer loop in short bands of its own at the right end (buffer PMOS and NMOS, the HBTs of the replica, the VCAS stack and the monitor, R_B and the zero resistor), so that its nodes reach the spines in a few um,
+- the base-current buffer loop in short bands of its own at the right end (buffer PMOS and NMOS, the HBTs of the replica, the VCAS stack and the monitor, R_B and the zero resistor), so that its nodes reach the spines in a few um, with the monitor's sink mirror, the refresh switch of its gate and the refresh delay at the left end of the buffer NMOS band,
 - the sense array, at the top next to the vcc and vstage pins.
 
 The DAC is an array of 5 by 9 units inside a ring of dummy units, all tied to VCC. Bit 0 takes the centre, and every other bit takes pairs of units placed point-symmetrically about it, so the centroid of each bit is the centre of the array. The pairs of each bit are picked one at a time as far as possible from the units that bit already holds, less half their distance from the centre, so that no bit ends up along one edge. The 29 fixed units are odd in number, so one fixed unit has a dummy as its mirror. The layout script prints the array (top row first, F fixed, D dummy):
@@ -196,8 +219,8 @@ One side of the input pair (1600u/5u, 64 fingers) would be one very wide PCell, 
 
 The reference diodes and their copies are placed A B B A between dummy PMOS, the NMOS copy sits in the middle of the four line-driver NMOS, and the reference unit of the DAC copy sits in the middle of its four diodes, between dummy NMOS. The seven R_B units of the replica are in one row between dummy resistors. The replica HBTs sit side by side between dummy HBTs, in the middle of the cell, about 110 um from the sense array and 320 um from the DAC, which both dissipate. The monitor's HBTs are in the same band, at its far end. Every dummy has all its terminals on one supply, so LVS drops it and the schematic carries none.
 
-The cell is 256,570 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commit 16c2f0a).
+The cell is 259,120 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commit a0736a0).
 
-Several nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop holds 62.9 to 104.5 degrees at the five corners on the extraction (``signoff sim signoff/fielna.toml bias_loop --samples 0`` with the bias cell's layout key, commit 16c2f0a). The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too, and so does the servo spine, whose neighbours swing by a volt at release. The monitor's reading node runs at 0.04 to 0.5 uA, so its reader, first copy, clamp and kick sit at the right ends of the buffer bands just under the HBT band, which keeps the node to 46 fF. The gain-control lines g1 to g3 still run side by side on their port spines, and with the returns at 1.5 times their coupling takes stage 1's mu at fast_hot to 0.983. That, and the CPU time of a whole run on the extraction, keep the amplifier's configuration on the bias cell's schematic (see the failure notes and signoff/pending).
+Several nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop holds 62.9 to 104.5 degrees at the five corners on the extraction (``signoff sim signoff/fielna.toml bias_loop --samples 0`` with the bias cell's layout key, commit 16c2f0a). The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too, and so does the servo spine, whose neighbours swing by a volt at release. The monitor's reading node runs at 0.04 to 0.5 uA, so its reader, first copy, clamp and kick sit at the right ends of the buffer bands just under the HBT band, which keeps the node to 46 fF. The gain-control lines g1 to g3 still run side by side on their port spines. With the sinks in the buffer band the spines start at the servo PMOS band, about 590 um long instead of about 700 um, and with the returns at 1.5 times their coupling took stage 1's mu at fast_hot to 0.983 on the layout of commit 16c2f0a. With today's stage cells the same bench reads 0.971 on that layout (commit 4626e8f) and 0.956 on the layout of commit a0736a0 (stage 1, code 15, G set; 1.012 with G at its largest loss), both from ``signoff sim signoff/fielna.toml stability_margin --corner fast_hot --samples 0`` with the bias cell's layout key. The sinks' move into the buffer band costs most of the difference, since a trial with them back in the copy band read 0.966 but drew the cell 260,739 um2 (see the failure notes). The buffer loop holds 67.7 degrees at fast_cold on the extraction of commit a0736a0 (``signoff sim ... bias_loop --corner fast_cold``). That, and the CPU time of a whole run on the extraction, keep the amplifier's configuration on the bias cell's schematic (see the failure notes and signoff/pending).
 
 The headroom bench reads the branch currents that an extraction keeps: the iref pin through a 0 V source, the DAC copy from the drop across its reference units, and the replica, VCAS stack and monitor from their HBTs. The MOS-only branches are printed together.

@@ -535,3 +535,26 @@ The runs below are ``signoff sim signoff/fielna.toml BENCH --corner CORNER -j 1`
 The noise figure is lower at every corner (8.19 dB against 8.35 dB at slow_cold), and S11 at fast_cold and the spread at slow_cold are a little better than before. S11 is higher at the other corners, by up to 0.6 dB at slow_hot and slow_cold, and the spread at fast_hot grew from 0.33 to 0.47 dB. S21 at 145 GHz at slow_hot is 20.5 dB against 19.8 dB. Stage 1's lowest mu in band at fast_hot with the returns at 1.5 times is 1.015 at 155 GHz, and every other minimum in the table is the 1 GHz value.
 
 Before the stability benches' largest-loss drive was rewritten, code 10 with G at its largest loss failed to converge at slow_hot with these values. With the rewritten drive (see "Operating points failed at random codes") every point converges at the five corners, and the mu figures in the table are from ``signoff sim signoff/fielna.toml stability stability_margin --samples 0`` on df3c004.
+
+The monitor's held gates, try by try
+------------------------------------
+
+The speed monitor now holds its push and sink gates through power-down (see "Power-down" in the design notes). The figures in this note come from scratch runs of the wake bench on the netlists as they stood, stage cells extracted, bias cell on its schematic unless the extraction is named.
+
+A 4u PMOS switch in each push output's drain took 19 mV off the steer offset at tt (-63 mV against -44 mV). The push devices sit only 0.1 to 0.15 V below vcc, so even a drop of tens of mV moves their current. One wide switch now cuts the push mirror at its common source, with the diode on the same node, so its drop does not move the ratio.
+
+Sink switches in the drains, closed by the kick, let the steer bases fall 7.7 mV below their setting at fast_cold after release. The drains sat at ground through power-down and drew their charge from the steer lines as the switches closed, while the stage current was still overshooting. A switch in the common source closed by the end of the servo hold fixed the schematic, and then pull-ups replaced it (see below).
+
+A PMOS alone as the refresh switch of the push gate barely conducts at slow_cold, where the gate sits about 1 V below vcc. After 5 us the gate had risen only to 0.1 V. The switch is an NMOS, which injects towards more push and so towards more loss as it opens.
+
+With the push's power-down switch on PD itself, its gate edge reached the push gate through the drains before the refresh had opened, and the held gate stood 4.4 mV low at tt. Its gate (pdd) now rises through a weak pull-up, and the held gate lands within 0.3 mV.
+
+A PMOS gate as the refresh delay's capacitor, tied to vcc, rose with the supply at power-on, so the refresh closed at once while the push gate was still at ground. The capacitor is the gate of an NMOS to ground.
+
+A weaker park of the reader, tried so that the refresh could open more slowly, let the kick pull the reader down at PD, and the sinks' gate was held 9 mV high, which put G 10 mV below its setting after release. The park is as it was, and the refresh opens within a few ns of PD.
+
+The drawn cell first grew to 268,590 um2 against its 260,000 um2 budget, because every new net costs a track in each channel of every band that it enters, and the copy band became the widest. Moving the sink mirror with its refresh switch and the delay into the buffer NMOS band, where there is width to spare, and sharing one switch among the push outputs brought it to 259,530 um2. On that layout, with the sinks' source switch on holdb in the buffer band, the wake bench read 297 ns at tt on the extraction: the holdb line, which rises by a volt as the servo hold ends, pulled the stage current from 22 to 13.6 mA. The switch was moved back to the copy band (wake 128 ns at tt on the extraction), but that cell was 260,442 um2.
+
+On the extraction the steer lines also lagged vcas at release, and the stage current reached half its value while the stage 1 line was still 16 mV below its setting. Both were fixed together. Three PMOS pull the lines to the push's supply until the servo hold ends, and the sinks have no switch at all: while the pull-ups hold the lines near vcc the sinks cannot take G off, and in power-down their drains are at ground with vcas. The cell is 259,120 um2.
+
+Not fixed: on the extraction the sinks in the buffer band cost stage 1 some of its margin with the returns at 1.5 times. At fast_hot, code 15, ``signoff sim signoff/fielna.toml stability_margin --corner fast_hot --samples 0`` with the bias cell's layout key reads 0.956 on commit a0736a0 against 0.971 for the layout before the held reading (commit 4626e8f), both with today's stage cells. Three scratch layouts, run through the same bench, tried to win it back. Putting the sink nearest the loop for line g1, so that its track is the shortest, read 0.960. One drain switch a push output in place of the common source switch, so that the three lines share no source node, read 0.956. The sinks back in the copy band read 0.966, but that cell was 260,739 um2. So most of the loss is the lines' tracks in the buffer band, and the rest comes with the held reading. The series resistance at each steer base, which the stage cells are to get, is expected to isolate the lines from both.
