@@ -51,7 +51,7 @@ def trim_plot(run, out):
 
 
 def wake_plot(run, out):
-    time, (supply, pd, offset) = read_wrdata(Path(run) / "wake.txt", 3)
+    time, (supply, pd, _, offset, _) = read_wrdata(Path(run) / "wake.txt", 5)
     # release: the first fall of PD through half its high level
     high = int(np.argmax(pd > 0.5 * pd.max()))
     release = time[high + int(np.argmax(pd[high:] < 0.5 * pd.max()))]
