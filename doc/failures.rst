@@ -724,3 +724,10 @@ The drawn cell first grew to 268,590 um2 against its 260,000 um2 budget, because
 On the extraction the steer lines also lagged vcas at release, and the stage current reached half its value while the stage 1 line was still 16 mV below its setting. Both were fixed together. Three PMOS pull the lines to the push's supply until the servo hold ends, and the sinks have no switch at all: while the pull-ups hold the lines near vcc the sinks cannot take G off, and in power-down their drains are at ground with vcas. The cell is 259,120 um2.
 
 Not fixed: on the extraction the sinks in the buffer band cost stage 1 some of its margin with the returns at 1.5 times. At fast_hot, code 15, ``signoff sim signoff/fielna.toml stability_margin --corner fast_hot --samples 0`` with the bias cell's layout key reads 0.956 on commit a0736a0 against 0.971 for the layout before the held reading (commit 4626e8f), both with today's stage cells. Three scratch layouts, run through the same bench, tried to win it back. Putting the sink nearest the loop for line g1, so that its track is the shortest, read 0.960. One drain switch a push output in place of the common source switch, so that the three lines share no source node, read 0.956. The sinks back in the copy band read 0.966, but that cell was 260,739 um2. So most of the loss is the lines' tracks in the buffer band, and the rest comes with the held reading. The series resistance at each steer base, which the stage cells are to get, is expected to isolate the lines from both.
+
+The small-signal operating point failed on the held gates
+---------------------------------------------------------
+
+The first whole run with the held reading (``signoff run signoff/fielna.toml`` on d60fcaf, every cell extracted) lost one sparam point: at fast_hot with the reference at 0.85, the untrimmed part at code 8 failed gmin stepping, source stepping and the transient operating point, and every node read NaN. The push and sink gates (nah, kbh) are reached only through their refresh switches, NMOS devices that pass the push gate's 1.7 V or so with little gate drive, so at DC those nodes hang on a very small conductance.
+
+Fix: the small-signal decks give both gates a starting guess (1.7 V and 0.55 V) beside the existing ones for vbias and vcas. The guess only starts the solver, and the same deck then converged. ``signoff sim signoff/fielna.toml sparam`` on the fixed commit measured every point at the five corners and all 20 samples.

@@ -211,13 +211,19 @@ def trim_sweep_deck(header, netlist, title, root=PROJECT_ROOT):
     )
 
 
+# Start the operating point near the running bias. From the extracted bias cell some parts
+# fail gmin and source stepping without it and end in NaN. The monitor's held gates are
+# reached only through switches that conduct weakly at DC, so they get a guess too (without
+# it fast_hot at code 8 failed).
+OPERATING_GUESS = (".nodeset v(xdut.vbias)=0.9 v(xdut.vcas)=1.8"
+                   " v(xdut.xbias.nah)=1.7 v(xdut.xbias.kbh)=0.55\n")
+
+
 def small_signal_deck(header, netlist, code, title, root=PROJECT_ROOT):
     return (
         f"{title}\n"
         + dut_body(header, netlist, code=code, root=root)
-        + "* Start the operating point near the running bias. From the extracted bias cell,\n"
-        + "* some parts fail gmin and source stepping without it and end in NaN.\n"
-        + ".nodeset v(xdut.vbias)=0.9 v(xdut.vcas)=1.8\n"
+        + OPERATING_GUESS
         + "\n.control\n"
         + f"sp lin {BAND_POINTS} {BAND_START:g} {BAND_STOP:g}\n"
         + "wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2\n"
@@ -233,7 +239,7 @@ def s21_deck(header, netlist, code, freq, title, root=PROJECT_ROOT):
     return (
         f"{title}\n"
         + dut_body(header, netlist, code=code, root=root)
-        + ".nodeset v(xdut.vbias)=0.9 v(xdut.vcas)=1.8\n"
+        + OPERATING_GUESS
         + "\n.control\n"
         + f"sp lin 1 {freq:g} {freq:g}\n"
         + "wrdata s21.txt s_2_1\n"
