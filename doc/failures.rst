@@ -569,3 +569,36 @@ Trim code steps of 500 ns
 -------------------------
 
 With the trim_dac bench made one stepped transient, the trim sweep was to be shortened from 600 ns a code to 500 ns, which would take about 15 % off every trim sweep. The records of the stepped bench at 600 ns were reduced again with the averaging window ending 500 ns after each step (``signoff sim signoff/fielna.toml trim_dac --samples 0`` at tt, slow_cold, slow_hot and fast_cold, commit e4cb0b0, reduced bias extraction). At fast_cold the carry from code 7 to code 8 left the stage current 0.10 % short, against 0.02 % at 600 ns, and at slow_cold 0.045 % short. The servo has not settled a step in 500 ns at the fast corner, so the sweep keeps 600 ns a code and its lead of 800 ns.
+
+One mismatch sample lost 4.6 dB to its stage 3 CB device
+---------------------------------------------------------
+
+With every cell extracted (``signoff sim signoff/fielna.toml sparam --corner tt --samples 10 -j 2``, commit 287f545, reduced bias extraction), the row s21_band_mismatch read 16.52 dB on tt sample 6 at both ends of the reference spread, against 19.87 to 23.74 dB on the other nine and 21.04 dB on the nominal part. Its S21 is 4.2 to 5.1 dB low over the band. The trim code (14 and 3) and the steer offsets of stages 2 and 3 (-44.6 and -53.5 mV from VCAS) are those of a normal part, and the servo holds the summed stage current.
+
+The kit draws one area factor for every npn13G2 instance, with a sigma of 10 % whatever its Nx, and scales every current, capacitance and resistance of the device with it. In sample 6 the CB device of stage 3 drew 0.658 (-3.4 sigma) and its G drew 1.139. We read the draws with ``show`` and set areas back one at a time with ``alter`` in scratch copies of the bench's small-signal deck at code 14. Setting the stage 3 CB back to 1 recovers 4.12 dB, and its G as well 4.49 dB. Every stage device at 1 gives 21.47 dB, and the six bias-cell HBTs at 1 move S21 by 0.02 dB. The two draws alone, put on the nominal part, give 16.78 dB.
+
+The table gives the voltage gain of each section at 145 GHz, base to base, with the trimmed operating point of each stage. The nominal part is at the same reference end and code.
+
+======================== ================ ================
+Figure                   Nominal part     Sample 6
+======================== ================ ================
+input network (dB)       -1.24            -1.76
+stage 1 (dB)             11.68            13.20
+stage 2 (dB)             6.12             4.54
+stage 3 (dB)             4.73             0.55
+S21 (dB)                 21.28            16.53
+CE current (mA)          6.59, 6.67, 6.67 7.00, 6.05, 6.93
+share taken by G (%)     0.7, 30.8, 30.8  0.6, 32.3, 41.2
+======================== ================ ================
+
+Stage 3 loses in two ways, and the figures below are for the CB draw alone on the nominal part (stage 3 gain 0.65 dB against 4.73 dB). At the midpoint the CE current divides between the CB and G emitters, and the small CB has a larger emitter impedance (18.6 + j11.5 ohm against 12.4 + j12.3 ohm at 145 GHz) and a higher VBE, so G takes 40 % of the DC current instead of 31 % and the CB gets 52 % of the AC current instead of 63 % (-1.7 dB). At the collector the CB's junction capacitances are part of the output tank, and at 0.66 of their value they detune it, so the same emitter current gives 83 ohm of transimpedance instead of 105 ohm (-2.1 dB). Scaling the CB's collector capacitances alone by 0.658 costs 1.8 dB, and its resistances alone by 1/0.658 cost 3.1 dB (re 1.4 dB, rb 0.8 dB, rc 0.7 dB). With G held off the same CB still costs 3.5 dB, and the CB-base path inductance plays no part (3.8 dB lost with it at zero). Near the nominal part S21 at 145 GHz moves by about 1 dB for every 10 % of the stage 3 CB's area, by 0.6 dB for the stage 2 CB and by 0.3 dB for each G. The CE devices matter less, because the servo and the feed give each stage a current that follows its CE area.
+
+Neither the trim nor the monitor can see this. The trim and the servo read the summed supply current, and G returns its current to the supply node, so the sum is the same whatever the split. The monitor reads the base current of its own device in the bias cell, which follows the HBT corner of the whole die and not the area of one stage's CB. Its outputs are those of a normal part. The 10 kohm feed even holds the stage 3 steer base about 9 mV below stage 2's, because the larger G draws more base current, but G still takes 41 %.
+
+Sample 7 reads 3.0 dB above the trimmed typical S21 at 145 GHz for the same reason with the other sign. Its stage 3 CB drew 1.176 and its stage 2 CB 1.058, with both G near or below 1, and setting these four back to 1 takes off 1.96 dB. The other 0.8 dB is left with every stage HBT at 1, where the steer offsets of stages 2 and 3 sit about 7 mV below nominal. It comes from the bias cell's MOS and resistor draws, which set the monitor's push, and we did not separate them further. The bias-cell HBTs, the monitor device among them (0.753), move S21 by 0.02 dB. No row samples the S21 spread.
+
+The kit's model for this device is a stand-in. The kit maintainers track the missing geometry scaling in the IHP Open PDK issue "HBT local mismatch is not Pelgrom-scaled: fixed 10 % area sigma, independent of emitter geometry", and an open change to the kit ("HBT: General update mismatch parameter") replaces the area factor by separate draws that fall with the square root of m times Nx (for one unit, cjc 1.0 %, cjcp 2.8 %, re 5.5 %, rbx 1.0 % and is 3.8 %). Under those figures an Nx = 4 CB would see its collector capacitance spread by about 0.5 % and its re by about 3 %, far from the 34 % and 52 % of sample 6. A real part therefore has the same sensitivity but a much smaller spread. The row samples the kit as installed, so the design must hold against it.
+
+Fix, shown in scratch copies and not yet applied: in the stage 2 and 3 cell, xqcb and xqg each become four npn13G2 of Nx = 1 in parallel, drawn as separate devices, so that the kit draws each unit on its own and the sigma of each device's area halves. The rest of the netlist is unchanged. In the kit's proposed model the change would be neutral, because four Nx = 1 units and one Nx = 4 device then spread alike. We ran the sparam bench's own script on scratch netlists made from the extraction of commit 287f545, with the wiring of the Nx = 4 devices kept, so the wiring of four devices at mid and at the collector is not in these figures. The nominal part's band minimum is 21.37 dB (21.04 dB before). With the kit's draws on seeds 1 to 10 at both ends of the reference spread the band minimum is 19.74 to 22.55 dB (16.52 to 23.74 dB before), and S21 at 145 GHz lies within 1.40 dB of the trimmed typical value. The split changes the order of the draws, so those are other parts. To follow the same ten parts we wrote every stage HBT's area into the netlist, each original draw taken as the same number of sigma of the four-unit device. Sample 6 then reads 19.55 dB at both ends and sample 7 reads 23.09 dB, and the ten parts span 19.55 to 23.09 dB (16.54 to 23.73 dB with the areas written out for the single devices, which confirms that method). The stability benches, the corners and the layout of the four-unit devices were not run.
+
+A larger CB makes the stage less sensitive in a real part as well. With the CB and G at Nx = 7, S21 at 145 GHz hardly moves with the stage 3 CB's area (0.8 dB down at 0.75 and 1.6 dB down at 1.25), but the band minimum of the nominal part falls to 16.60 dB, because the CB's collector capacitance is part of the interstage and output tanks. That change needs the networks retuned and was not pursued.
