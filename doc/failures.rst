@@ -599,6 +599,8 @@ Sample 7 reads 3.0 dB above the trimmed typical S21 at 145 GHz for the same reas
 
 The kit's model for this device is a stand-in. The kit maintainers track the missing geometry scaling in the IHP Open PDK issue "HBT local mismatch is not Pelgrom-scaled: fixed 10 % area sigma, independent of emitter geometry", and an open change to the kit ("HBT: General update mismatch parameter") replaces the area factor by separate draws that fall with the square root of m times Nx (for one unit, cjc 1.0 %, cjcp 2.8 %, re 5.5 %, rbx 1.0 % and is 3.8 %). Under those figures an Nx = 4 CB would see its collector capacitance spread by about 0.5 % and its re by about 3 %, far from the 34 % and 52 % of sample 6. A real part therefore has the same sensitivity but a much smaller spread. The row samples the kit as installed, so the design must hold against it.
 
-Fix, shown in scratch copies and not yet applied: in the stage 2 and 3 cell, xqcb and xqg each become four npn13G2 of Nx = 1 in parallel, drawn as separate devices, so that the kit draws each unit on its own and the sigma of each device's area halves. The rest of the netlist is unchanged. In the kit's proposed model the change would be neutral, because four Nx = 1 units and one Nx = 4 device then spread alike. We ran the sparam bench's own script on scratch netlists made from the extraction of commit 287f545, with the wiring of the Nx = 4 devices kept, so the wiring of four devices at mid and at the collector is not in these figures. The nominal part's band minimum is 21.37 dB (21.04 dB before). With the kit's draws on seeds 1 to 10 at both ends of the reference spread the band minimum is 19.74 to 22.55 dB (16.52 to 23.74 dB before), and S21 at 145 GHz lies within 1.40 dB of the trimmed typical value. The split changes the order of the draws, so those are other parts. To follow the same ten parts we wrote every stage HBT's area into the netlist, each original draw taken as the same number of sigma of the four-unit device. Sample 6 then reads 19.55 dB at both ends and sample 7 reads 23.09 dB, and the ten parts span 19.55 to 23.09 dB (16.54 to 23.73 dB with the areas written out for the single devices, which confirms that method). The stability benches, the corners and the layout of the four-unit devices were not run.
+Fix, tried in scratch copies and not applied: in the stage 2 and 3 cell, xqcb and xqg each become four npn13G2 of Nx = 1 in parallel, drawn as separate devices, so that the kit draws each unit on its own and the sigma of each device's area halves. In the kit's proposed model the change would be neutral, because four Nx = 1 units and one Nx = 4 device then spread alike. We ran the sparam bench's own script on scratch netlists made from the extraction of commit 287f545, with the wiring of the Nx = 4 devices kept, so the wiring of four devices at mid and at the collector is not in these figures. The nominal part's band minimum is 21.37 dB (21.04 dB before). With the kit's draws on seeds 1 to 10 at both ends of the reference spread the band minimum is 19.74 to 22.55 dB (16.52 to 23.74 dB before), and S21 at 145 GHz lies within 1.40 dB of the trimmed typical value. The split changes the order of the draws, so those are other parts. To follow the same ten parts we wrote every stage HBT's area into the netlist, each original draw taken as the same number of sigma of the four-unit device. Sample 6 then reads 19.55 dB at both ends and sample 7 reads 23.09 dB, and the ten parts span 19.55 to 23.09 dB (16.54 to 23.73 dB with the areas written out for the single devices, which confirms that method).
+
+The split is not free at the corners. In the kit's model each unit brings its own substrate network (300 ohm plus 100 ohm per Nx, and its own capacitance) and the four units carry 1.3 times the collector-substrate capacitance of one Nx = 4 device. At slow_hot the band minimum, which sits at 160 GHz, falls from 17.43 dB to 15.25 dB (16.34 dB with two units of Nx = 2), and the S21 spread at slow_cold grows from 2.09 dB to 2.42 dB (2.24 dB with two units). With two units, shortening the supply stubs of stages 2 and 3 by 5 or 10 % left slow_hot at 16.42 dB, so the loss is in the added substrate network and not in the tuning. mu is unchanged at the five corners (1.0099 to 1.0188, stage 1 at 1 GHz), from the stability bench's own decks run with the four-unit netlist. The split therefore holds the mismatch row only together with a retune of the stage 2 and 3 networks for the slow, hot device, which was not done.
 
 A larger CB makes the stage less sensitive in a real part as well. With the CB and G at Nx = 7, S21 at 145 GHz hardly moves with the stage 3 CB's area (0.8 dB down at 0.75 and 1.6 dB down at 1.25), but the band minimum of the nominal part falls to 16.60 dB, because the CB's collector capacitance is part of the interstage and output tanks. That change needs the networks retuned and was not pursued.
