@@ -730,7 +730,7 @@ The small-signal operating point failed on the held gates
 
 The first whole run with the held reading (``signoff run signoff/fielna.toml`` on d60fcaf, every cell extracted) lost one sparam point: at fast_hot with the reference at 0.85, the untrimmed part at code 8 failed gmin stepping, source stepping and the transient operating point, and every node read NaN. The push and sink gates (nah, kbh) are reached only through their refresh switches, NMOS devices that pass the push gate's 1.7 V or so with little gate drive, so at DC those nodes hang on a very small conductance.
 
-Fix: the small-signal decks give both gates a starting guess (1.7 V and 0.55 V) beside the existing ones for vbias and vcas. The guess only starts the solver, and the same deck then converged. ``signoff sim signoff/fielna.toml sparam`` on the fixed commit measured every point at the five corners and all 20 samples.
+Fix: the small-signal decks give both gates a starting guess beside the existing ones for vbias and vcas. A fixed 1.7 V on the push gate mended fast_hot, but the crossed corner fast_hot_low (1.9 V) then failed in the same way, so the push gate's guess is taken 0.45 V under the corner's supply and the sinks' gate's at 0.55 V. The guess only starts the solver. Where gmin and source stepping still give up, the operating point now comes from a transient that ramps every source over 1 us, as in the stability benches. ``signoff sim signoff/fielna.toml sparam amplify`` measured every point at the five corners and all 20 samples with the same figures as before, and ``signoff sim crossings/fielna.toml sparam`` every point of the four crossed corners.
 
 One mismatch sample lost 4.6 dB to its stage 3 CB device
 ---------------------------------------------------------

@@ -212,19 +212,33 @@ def trim_sweep_deck(header, netlist, title, root=PROJECT_ROOT):
 
 
 # Start the operating point near the running bias. From the extracted bias cell some parts
-# fail gmin and source stepping without it and end in NaN. The monitor's held gates are
-# reached only through switches that conduct weakly at DC, so they get a guess too (without
-# it fast_hot at code 8 failed).
-OPERATING_GUESS = (".nodeset v(xdut.vbias)=0.9 v(xdut.vcas)=1.8"
-                   " v(xdut.xbias.nah)=1.7 v(xdut.xbias.kbh)=0.55\n")
+# fail gmin and source stepping without it and end in NaN. The monitor's held push gate is
+# reached only through an NMOS switch that conducts weakly at DC, so it gets a guess too, half
+# a volt under the supply (a fixed 1.7 V failed at 1.9 V). Where stepping still gives up, the
+# operating point comes from a transient that ramps every source over 1 us.
+PUSH_GATE_BELOW_SUPPLY = 0.45
+
+
+def operating_guess(header):
+    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", Path(header).read_text(),
+                      flags=re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"{header}: no .param vdd line")
+    push_gate = float(match.group(1)) - PUSH_GATE_BELOW_SUPPLY
+    return (f".nodeset v(xdut.vbias)=0.9 v(xdut.vcas)=1.8 v(xdut.xbias.nah)={push_gate:.3f}"
+            " v(xdut.xbias.kbh)=0.55\n")
+
+
+OPERATING_FALLBACK = "optran 1 1 1 10n 5u 1u\n"
 
 
 def small_signal_deck(header, netlist, code, title, root=PROJECT_ROOT):
     return (
         f"{title}\n"
         + dut_body(header, netlist, code=code, root=root)
-        + OPERATING_GUESS
+        + operating_guess(header)
         + "\n.control\n"
+        + OPERATING_FALLBACK
         + f"sp lin {BAND_POINTS} {BAND_START:g} {BAND_STOP:g}\n"
         + "wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2\n"
         + f"noise v(rfout) vrfin lin {BAND_POINTS} {BAND_START:g} {BAND_STOP:g}\n"
@@ -239,8 +253,9 @@ def s21_deck(header, netlist, code, freq, title, root=PROJECT_ROOT):
     return (
         f"{title}\n"
         + dut_body(header, netlist, code=code, root=root)
-        + OPERATING_GUESS
+        + operating_guess(header)
         + "\n.control\n"
+        + OPERATING_FALLBACK
         + f"sp lin 1 {freq:g} {freq:g}\n"
         + "wrdata s21.txt s_2_1\n"
         + ".endc\n.end\n"

@@ -148,13 +148,15 @@ def test_pd_release_needs_both_slots():
         spice.dut_body("h.spice", "c.spice", code=8, pd_release=10e-6)
 
 
-def test_s21_deck_one_point():
-    deck = spice.s21_deck("h.spice", "c.spice", 8, 145e9, "title")
+def test_s21_deck_one_point(tmp_path):
+    header = tmp_path / "h.spice"
+    header.write_text(SAMPLE_HEADER)
+    deck = spice.s21_deck(header, "c.spice", 8, 145e9, "title")
     assert "sp lin 1 1.45e+11 1.45e+11" in deck
     assert "wrdata s21.txt s_2_1" in deck
     # the same part as the transient: the circuit parses in the same order
     circuit = deck.split("\n", 1)[1].split("\n.control")[0]
-    assert element_names(circuit) == element_names(spice.dut_body("h.spice", "c.spice", code=8))
+    assert element_names(circuit) == element_names(spice.dut_body(header, "c.spice", code=8))
 
 
 def test_read_s21_db(tmp_path):
@@ -329,3 +331,18 @@ def test_trim_dac_deck_steps_as_the_tester_sweep():
             value |= int(pulse_level(start, lead + units * step, 1e-9, 1e-9, units * step - 1e-9,
                                      2 * units * step)) << bit
         assert value == code
+
+
+def test_operating_guess_follows_the_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(SAMPLE_HEADER)
+    assert "v(xdut.xbias.nah)=1.450 " in spice.operating_guess(header)
+    header.write_text(FAST_HEADER)
+    assert "v(xdut.xbias.nah)=1.650 " in spice.operating_guess(header)
+
+
+def test_operating_guess_needs_the_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(SAMPLE_HEADER.replace(".param vdd=1.9\n", ""))
+    with pytest.raises(spice.SimulationError):
+        spice.operating_guess(header)

@@ -2,7 +2,7 @@
 
 Fielna is a three-stage 135 to 160 GHz low-noise amplifier hard macro in IHP SG13G2. Each stage is an npn13G2 cascode, and the networks between the stages copy the response of a doubly-tuned transformer as a T-equivalent of lumped lines, with a series L-C tank resonant in band as the DC break. The stages are designed for the slow, hot device. A gain control in every stage steers part of the stage current past the common-base device, and an on-chip speed monitor sets it from the base current of a device at the stages' density, so that the gain holds over the kit's corners. A 4-bit bias trim, set once at production test from the supply current at 27 C, centres the stage current, and a servo holds the summed stage current against the trimmed DAC. A power-down input removes the bias in every transmit slot of a time-division radio. It runs from 1.9 to 2.1 V over -20 to 85 C.
 
-Every block is transistors. All three leaf cells are drawn in Magic, DRC-clean and LVS-matched, each with a configuration of its own. The amplifier's runs simulate the two stage cells from their extraction and the bias cell from its schematic. On the bias cell's extraction every finger is a device of its own, which puts a whole run far over CI's time budget, and the drawn gain-control lines still cost stage 1 its stability margin at fast_hot (see signoff/pending). Signoff therefore labels every row of the amplifier "on the schematic", since one of its cells is. The behavioural model is not built yet, and the rows still missed stand in signoff/pending.
+Every block is transistors. All three leaf cells are drawn in Magic, DRC-clean and LVS-matched, each with a configuration of its own, and the amplifier's runs simulate every cell from its extraction: the two stage cells from Magic's netlist and the bias cell from a reduced one, with its parallel fingers merged (`make reduced`). The speed monitor keeps its last reading through power-down, so the gain is settled when the supply current is after every release. The behavioural model is not built yet, and what is still missed stands in signoff/pending.
 
 ```
           MN1             MN3            MN4            MN5
@@ -67,6 +67,7 @@ The project needs ngspice 45, the IHP SG13G2 PDK (ihp-sg13g2 under `$PDK_ROOT`),
 make        # S21, S11 and NF across the band at typical, after the 27 C trim
 make test   # the Python tests, then signoff run on every configuration in signoff/
 make layout # the drawn cells, into build/gds
+make reduced # the bias cell's extraction with its fingers merged, as the amplifier simulates it
 ```
 
 `make inductance` prints the estimated inductance of each stage cell's returns and CB-base path, and `make images` redraws the pictures of the cells in doc/img. `make crossings` runs each block's shortest bench at the crossed corners.
@@ -90,7 +91,7 @@ make layout # the drawn cells, into build/gds
 | Folder | Contents |
 |---|---|
 | cells/ | the SPICE netlists: cascode_in (stage 1), cascode (stages 2 and 3), bias, and the top level fielna |
-| layout/ | the Magic scripts of the drawn cells, the PCell writer, the inductance estimate and the picture script |
+| layout/ | the Magic scripts of the drawn cells, the PCell writer, the reduction of the bias cell's extraction, the inductance estimate and the picture script |
 | benches/ | ngspice decks and the two command benches (sparam, amplify) |
 | fielna/ | the trim procedure and the measurements that the benches use (Python) |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted circuit and layout faults in tests/faults/ |
