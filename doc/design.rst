@@ -30,19 +30,20 @@ The method relies on the kit pairing low beta with low speed. A part whose beta 
 Crossings
 ---------
 
-The map was chosen on a grid, and the sign-off corners pair slow HBTs with slow passives and a low supply. The crossed corners try the points in between, outside CI, with ``make crossings`` (configuration crossings/fielna.toml, which adds four corners to the amplifier's). Each runs the small-signal bench after the 27 C trim at both ends of the reference spread, and the stability and headroom benches. The figures below are from ``signoff sim crossings/fielna.toml sparam stability headroom --samples 0`` on commit 4b19a5d, with the drawn stage cells and the schematic bias cell.
+The map was chosen on a grid, and the sign-off corners pair slow HBTs with slow passives and a low supply. The crossed corners try the points in between, outside CI, with ``make crossings`` (configuration crossings/fielna.toml, which adds four corners to the amplifier's). Each runs the small-signal bench after the 27 C trim at both ends of the reference spread, and the stability and headroom benches. The figures below are from ``signoff sim crossings/fielna.toml sparam --samples 0`` on commit de19792 and ``signoff sim crossings/fielna.toml sparam stability headroom --samples 0`` on commit 9ed6b70 (the same circuit), with every cell extracted. Each small-signal figure is the worse of the two reference ends.
 
-======================= ============================= ========= ========= ========= ===============
-Crossing                Corner                        S21 min   S11 max   NF max    S21 at 145 GHz
-                                                      (dB)      (dB)      (dB)      from typical (dB)
-======================= ============================= ========= ========= ========= ===============
-slow_cold_high          ss, wcs, 2.1 V, -20 C         19.20     -8.45     8.10      1.83
-fast_hot_low            ff, bcs, 1.9 V, 85 C          21.13     -7.92     7.28      0.45
-hbt_slow_passive_fast   tt MOS, HBT wcs, R and C bcs  21.59     -9.71     9.18      1.05
-hbt_fast_passive_slow   tt MOS, HBT bcs, R and C wcs  22.59     -7.14     6.41      1.81
-======================= ============================= ========= ========= ========= ===============
+======================= ============================= ========= ========= ========= =============== ======
+Crossing                Corner                        S21 min   S11 max   NF max    S21 at 145 GHz  mu
+                                                      (dB)      (dB)      (dB)      from typical
+                                                                                    (dB)
+======================= ============================= ========= ========= ========= =============== ======
+slow_cold_high          ss, wcs, 2.1 V, -20 C         19.17     -9.07     8.14      1.82            1.015
+fast_hot_low            ff, bcs, 1.9 V, 85 C          21.13     -7.87     7.41      0.48            1.012
+hbt_slow_passive_fast   tt MOS, HBT wcs, R and C bcs  21.56     -9.54     9.26      0.92            1.011
+hbt_fast_passive_slow   tt MOS, HBT bcs, R and C wcs  22.91     -7.66     6.47      2.15            1.017
+======================= ============================= ========= ========= ========= =============== ======
 
-Every crossing holds S21, S11 and the spread, mu is 1.011 to 1.017 and no CB device sees more than 1.00 V. The noise figure misses at the slow HBT with fast passives, for the reason that nf_band misses at slow_hot (the slow device's first stage), and the case is listed in signoff/pending.
+Every crossing holds S21, S11, the spread and mu, and no CB device sees more than 0.99 V at 2.1 V. The noise figure misses at the slow HBT with fast passives, for the reason that nf_band misses at slow_hot (the slow device's first stage), and the case is listed in signoff/pending.
 
 Bias and trim
 -------------
