@@ -52,19 +52,25 @@ def trim_plot(run, out):
 
 
 def wake_plot(run, out):
-    time, (supply, pd, _, offset, _) = read_wrdata(Path(run) / "wake.txt", 5)
+    time, (supply, pd, *steer) = read_wrdata(Path(run) / "wake.txt", 5)
     # release: the first fall of PD through half its high level
     high = int(np.argmax(pd > 0.5 * pd.max()))
     release = time[high + int(np.argmax(pd[high:] < 0.5 * pd.max()))]
-    shown = time > release - 50e-9
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    ax.plot((time[shown] - release) * 1e9, supply[shown] * 1e3, label="supply current (mA)")
-    ax.plot((time[shown] - release) * 1e9, pd[shown] * 10, label="PD (V x 10)")
-    ax.plot((time[shown] - release) * 1e9, offset[shown] * 100, label="stage 2 steer offset (V x 100)")
-    ax.set_xlabel("time after PD release (ns)")
-    ax.set_title("Wake-up from power-down, typical")
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
+    shown = (time > release - 20e-9) & (time < release + 800e-9)
+    after = (time[shown] - release) * 1e9
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.4), dpi=100)
+    top.plot(after, supply[shown] * 1e3)
+    top.set_ylabel("supply current (mA)")
+    top.set_title("Wake-up from power-down, typical, every cell extracted", fontsize=10)
+    top.grid(alpha=0.3)
+    # the lines are pulled to the supply until the servo hold ends, far off this scale
+    for stage, offset in enumerate(steer, 1):
+        bottom.plot(after, offset[shown] * 1e3, label=f"g{stage}")
+    bottom.set_ylim(-200, 200)
+    bottom.set_ylabel("steer offset from vcas (mV)")
+    bottom.set_xlabel("time after PD release (ns)")
+    bottom.grid(alpha=0.3)
+    bottom.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 
