@@ -3,7 +3,7 @@ Fielna datasheet
 
 Fielna is a three-stage cascode low-noise amplifier for 135 to 160 GHz in IHP SG13G2, with a 4-bit production bias trim, a summed-current servo, an on-chip speed monitor that sets a gain control in every stage, and a power-down input. It is delivered as a hard macro with 50 ohm RF ports.
 
-All three leaf cells are drawn. In the figures below the two stage cells are simulated from their Magic extraction (capacitance only), with the ground returns and CB-base paths as lumped inductors estimated from the drawn cells, and the bias cell from its schematic, for the reasons given under Known limitations. Signoff labels such rows "on the schematic", because one cell is. No figure is from the behavioural model, which is not built yet. Each table names the run that made it.
+All three leaf cells are drawn, and every figure below comes from their extraction (capacitance only). The two stage cells are simulated from Magic's netlist, with the ground returns and CB-base paths as lumped inductors estimated from the drawn cells, and the bias cell from Magic's netlist with its parallel fingers merged. No figure is from the behavioural model, which is not built yet. Each table names the run that made it.
 
 Operating conditions
 --------------------
@@ -27,7 +27,7 @@ The corners are tt (2.0 V, 27 C), slow_cold and slow_hot (ss MOS, wcs resistors,
 Performance
 -----------
 
-The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` on every configuration in signoff/) on a clean clone of commit 4b19a5d, with the stage cells extracted and the bias cell on its schematic. "Typical" is the tt corner and "Worst" the worst over the five corners and both ends of the reference spread.
+The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` on every configuration in signoff/) on a clean clone of commit d8748c5, every cell extracted. "Typical" is the tt corner and "Worst" the worst over the five corners and both ends of the reference spread.
 
 .. list-table::
    :header-rows: 1
@@ -39,58 +39,68 @@ The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` 
      - Status
    * - S21, 135 to 160 GHz, after trim
      - at least 17 dB
-     - 21.01 dB
-     - 17.30 dB (slow_hot)
+     - 20.98 dB
+     - 17.37 dB (slow_hot)
      - met
    * - S21, mismatch samples at both ends of the reference spread (tt)
      - at least 17 dB
      - 
-     - 18.02 dB
+     - 17.20 dB
      - met, all 20 samples trimmed
    * - Noise figure, 135 to 160 GHz, 290 K source
      - at most 8.5 dB
-     - 7.43 dB
-     - 11.18 dB (slow_hot)
-     - missed at slow_hot, 8.19 dB at slow_cold
+     - 7.51 dB
+     - 11.22 dB (slow_hot)
+     - missed at slow_hot, 8.23 dB at slow_cold
    * - S11, 135 to 160 GHz
      - at most -7 dB
-     - -7.94 dB
-     - -7.23 dB (fast_cold)
+     - -8.27 dB
+     - -7.50 dB (fast_cold)
      - met
    * - S21 at 145 GHz against typical, after trim
      - at most 2.5 dB
      - 0.11 dB
-     - 2.09 dB (slow_cold)
+     - 2.33 dB (fast_cold)
      - met
    * - S21 at 145 GHz against typical, before trim (reported)
      - none
-     - 1.00 dB
-     - 2.96 dB
+     - 1.02 dB
+     - 3.24 dB (fast_cold)
      - reported
    * - Transient gain at 145 GHz, tone from 200 ns after power-down release
      - at least 17 dB
-     - 30.7 dB
-     - 20.0 dB (slow_hot)
-     - met, with G still settling (see Known limitations)
+     - 20.97 dB
+     - 18.53 dB (slow_cold)
+     - met
+   * - The same, distance from the settled S21 at 145 GHz at the same code
+     - at most 1 dB
+     - 0.16 dB
+     - 0.55 dB (slow_cold)
+     - met
    * - mu of each stage, 1 to 300 GHz, every trim code, G set and at its largest loss
      - above 1
      - 1.014
-     - 1.0099 (fast_cold)
+     - 1.0098 (fast_cold)
      - met
    * - The same with every return and CB-base path 1.5 times its estimate
      - above 1
      - 1.014
-     - 1.0099 (fast_cold)
+     - 1.0098 (fast_cold)
      - met
    * - Supply current within 5 % of final after power-down release
      - at most 200 ns
      - 112 ns
-     - 147 ns (slow_cold)
+     - 179 ns (slow_cold)
+     - met
+   * - Fall of a steer offset below its setting during wake-up
+     - at most 5 mV
+     - 2.47 mV
+     - 3.18 mV (fast_hot)
      - met
    * - Supply current in power-down, 85 C, 2.1 V
      - at most 5 uA
-     - 0.14 uA
-     - 0.19 uA (slow_cold process)
+     - 0.18 uA
+     - 0.25 uA (slow_cold process)
      - met
    * - DC power
      - at most 90 mW
@@ -100,22 +110,27 @@ The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` 
    * - CB device VCE at 2.1 V
      - at most 1.5 V
      - 0.93 V
-     - 0.98 V (slow_hot)
+     - 0.97 V (slow_cold)
      - met
    * - Base-current buffer phase margin
      - at least 45 deg
-     - 79.3 deg
-     - 63.6 deg (fast_cold)
+     - 82.0 deg
+     - 67.7 deg (fast_cold)
+     - met
+   * - Summed-current servo phase margin
+     - at least 45 deg
+     - 66.1 deg
+     - 57.4 deg (fast_cold)
      - met
    * - Trim step, largest, of mid-scale
      - at most 3 %
      - 2.73 %
-     - 2.79 % (20 mismatch samples)
+     - 2.82 % (20 mismatch samples)
      - met
    * - Trim span below and above mid-scale
      - at least 20 %
-     - 
-     - 20.42 % and 20.39 %
+     - 20.21 % and 20.40 %
+     - 20.17 % (slow_cold) and 20.40 % (fast_hot)
      - met
    * - Model S21 against the transistors
      - at most 1 dB
@@ -123,14 +138,63 @@ The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` 
      - 
      - model not built
 
-The amplify bench took 66 to 83 s of CPU time a corner (``signoff sim signoff/fielna.toml wake amplify --samples 0`` on the netlist of commit 35db458, schematic bias cell) and 319 to 388 s on the bias cell's extraction. The crossed corners (``make crossings``, outside CI) are given in the design notes.
+The crossed corners (``make crossings``, outside CI) are given in the design notes.
+
+Power-down and wake-up
+----------------------
+
+PD high removes the bias and leaves 0.15 to 0.25 uA at 85 C and 2.1 V. The speed monitor keeps its last reading through power-down, so after a release the gain returns to its setting without a fresh reading. Until the servo's hold ends, 100 to 150 ns after release, the gain-control lines are held at the largest loss, and G then comes down to its held setting from that side. The reading is refreshed about 1 us after each release. At power-on with PD low the monitor starts at its largest loss and reaches its setting once the first reading is made.
+
+The table gives the first release from power-on as a radio sees it. The benches power the part up with PD low, run a 4 us receive slot, assert PD for a 2 us transmit slot and release it. The gain is the transient gain of a -40 dBm tone at 145 GHz that starts 200 ns after release, and its distance is taken from the same part's settled small-signal S21 at the same code. "G settled" is the time after release at which every steer line stays within 3 mV of its final value. All figures are from the CI run of commit d8748c5 (benches wake and amplify, every cell extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current within 5 % (ns)
+     - G settled (ns)
+     - Peak supply current (mA)
+     - Gain at 200 ns (dB)
+     - Distance from settled S21 (dB)
+   * - tt
+     - 112
+     - 151
+     - 37.0
+     - 20.97
+     - 0.16
+   * - slow_cold
+     - 179
+     - 184
+     - 48.5
+     - 18.53
+     - 0.55
+   * - slow_hot
+     - 155
+     - 470
+     - 26.6
+     - 19.95
+     - 0.48
+   * - fast_hot
+     - 106
+     - 118
+     - 55.0
+     - 20.59
+     - 0.11
+   * - fast_cold
+     - 107
+     - 113
+     - 61.9
+     - 23.32
+     - 0.10
+
+At slow_hot G is off, so its lines still move after 200 ns without moving the gain. The supply current overshoots to 1.4 to 2.6 times its final value (19.0 to 26.0 mA) between 17 and 89 ns after release, which the chip's supply network must carry. The held reading droops with junction leakage towards more loss, about 2 mV of steer offset in a 1 ms transmit slot by hand estimate, against about 10 mV for 1 dB. The benches simulate a shortened frame and do not show the droop.
 
 Curves
 ------
 
 .. figure:: img/band.png
 
-   S-parameters and noise figure at typical after trim (``make plots`` on commit 4b19a5d, stage cells extracted, bias cell schematic).
+   S-parameters and noise figure at typical after trim (``make plots`` on commit 016e304, the circuit of d8748c5, every cell extracted).
 
 .. figure:: img/trim.png
 
@@ -138,23 +202,30 @@ Curves
 
 .. figure:: img/wake.png
 
-   Supply current and the stage 2 steer offset after power-down is released at typical (``make plots`` on commit 4b19a5d). The current is within 5 % of its final value about 112 ns after release, and the steer offset reaches its setting after about 560 ns, from the side of less loss.
+   Supply current and the three steer offsets after power-down is released at typical, in the radio frame above (the same run). The lines are pulled to the supply, far above this scale, until the servo hold ends, and then come down to their held setting.
 
 Production trim
 ---------------
 
-The tester measures the DC supply current at 27 C and 2.0 V at each trim code 0 to 15 and runs ``python3 -m fielna.trim READINGS --target AMPS``, where READINGS holds one ``code amps`` line a code. The target is the supply current of the nominal typical part with no mismatch draw at mid-scale (the mean of codes 7 and 8), from the trim sweep of the sparam bench in the CI run above. Every part is trimmed against this one figure. The procedure prints the code nearest the target, and ties go to the lower code. It prints no code and exits non-zero when a reading is missing, duplicated or unreadable, when the readings do not rise by at least half the mean step from one code to the next, or when the target lies more than half a step outside them. The code is then fused into trim0 to trim3.
+The tester measures the DC supply current at 27 C and 2.0 V at each trim code 0 to 15 and runs ``python3 -m fielna.trim READINGS --target AMPS``, where READINGS holds one ``code amps`` line a code. The target is 22.10 mA, the mid-scale supply current (the mean of codes 7 and 8) of the nominal typical part with no mismatch draw. It is a constant of the procedure (``TARGET_AMPS``), and the trim_target row holds it within 0.5 % of the simulated nominal part (0.002 % in the CI run of d8748c5). Every part is trimmed against this one figure. The procedure prints the code nearest the target, and ties go to the lower code, so the nominal part takes code 7. It prints no code and exits non-zero when a reading is missing, duplicated or unreadable, when the readings do not rise by at least half the mean step from one code to the next, or when the target lies more than half a step outside them. The code is then fused into trim0 to trim3.
+
+At 27 C the trim picks code 14 for parts at the slow corners with the reference 15 % low and code 2 for parts at the fast corners with it 15 % high (CI run of d8748c5), so the range covers the reference spread with one code to spare at the top and two at the bottom.
 
 Gain control and speed monitor
 ------------------------------
 
 The supply-current trim sets the stage current and cannot see device speed, so a gain control in every stage takes the excess gain out at the faster corners. It steers part of each stage's current past the common-base device into the supply, so the supply current, and with it the trim, does not depend on its setting. An on-chip monitor sets it from the base current of a device held at the replica's density, under a cascode at about a stage device's VCE. The monitor's currents come from a copy of the trim DAC, so they follow the trimmed current. The method relies on the kit pairing low current gain with low speed: a part whose beta and speed move apart is corrected only as well as that pairing holds. The monitor reads base current alone (its temperature input is not built), and on a grid of HBT corner and temperature it leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low.
 
+Matching networks
+-----------------
+
+Every line and stub is a lumped inductor with a Q of 25 at 145 GHz, as the specification models them, and none exceeds 150 pH, about a quarter wavelength of a 70 ohm line in the kit's stack at 145 GHz. A lumped inductor stands for a line faithfully only up to about 30 degrees of electrical length at 160 GHz (about 37 pH at 70 ohm). The input network's 98 pH feed stub and the interstage networks' 94 pH feed stubs are longer, and drawn as lines they read two to three times their lumped reactance. The level above must therefore draw these stubs to their lumped reactance in band, not to their length, and a view of the networks as lines is not part of this release.
+
 Known limitations
 -----------------
 
-- The noise figure at slow_hot is 11.2 dB (8.5 dB needed). The slow, hot device's first stage alone has a noise figure of at least 7.4 dB at 145 GHz.
-- The gain control does not rest at its largest loss on wake-up. It starts on the side of less loss and reaches its setting about 0.6 us after release, so for that time the gain is up to about 10 dB above its trimmed value, and at fast_cold a stage with G fully off is not unconditionally stable (mu 0.92 to 0.97 in scratch runs).
+- The noise figure at slow_hot is 11.2 dB (8.5 dB needed), and 9.3 dB at the crossed corner of slow HBTs with fast passives. The slow, hot device's own noise floor sits at the limit (see the design failure notes).
+- S21 depends on the area of the common-base device in stages 2 and 3, about 1 dB for 10 % of the stage 3 device's area, and neither the trim nor the monitor sees it. The kit draws that area with 10 % sigma for every instance, and the worst of the 20 mismatch samples holds 17.20 dB against 17 dB. The design failure notes give the mechanism and a fix that is not built yet.
 - The monitor has no temperature input yet (see above).
-- The bias cell's figures in the table come from its schematic. Single benches on its extraction meet wake (104 to 188 ns), the transient gain (19.4 to 31.7 dB), the loops, the trim and stability, but with every return at 1.5 times its estimate stage 1's mu at fast_hot is 0.983, because the drawn gain-control lines couple into the steer bases.
+- The held reading droops towards more loss in a long power-down (estimate above). A transmit slot far longer than a few ms leaves the gain low for about 1 us after release, until the refresh.
 - The behavioural model is not built yet.

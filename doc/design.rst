@@ -90,7 +90,7 @@ refresh, about 1 us later       follows its diode            follows its diode  
 
 The pull-ups are three PMOS from the push supply to the lines, on while the servo hold runs (holdb low). They make the lines rise with VCAS, ahead of the stage current, and keep G at its largest loss through the stage current's overshoot, when G's base current would otherwise drag the lines below their setting. This is the largest-loss state that the stability benches check. The refresh delay is the gate of an NMOS charged by a copy of IREF, which PD empties at once, so the refresh closes only once the reader, parked at VCC through the transmit slot, has read again. The push's power-down switch has its gate (pdd) on a weak pull-up, so its edge at PD does not reach the push gate before the refresh has opened.
 
-Over the five corners (``signoff sim signoff/fielna.toml wake amplify --samples 0``, commit a0736a0, stage cells extracted, bias cell on its schematic) the supply current is within 5 % of its final value 94 to 141 ns after release, no steer line falls more than 0.17 mV below its setting after release or after power-on, and the gain 200 ns after release lies 0.06 to 0.64 dB from the settled S21 at the same code (18.6 to 23.2 dB). The supply current peaks at 26 to 92 mA after release (fast_cold highest), which no row bounds. On the bias cell's extraction (the same commands with its layout key) the supply current settles 106 to 181 ns after release (slow_cold last), the steer lines fall at most 2.9 mV below their setting (the stage 2 line at fast_hot), and the gain 200 ns after release lies 0.08 to 0.57 dB from the settled S21 (18.7 to 23.4 dB). The two rows are wake_gain and wake_steer.
+Over the five corners (``signoff sim signoff/fielna.toml wake amplify --samples 0``, commit a0736a0, stage cells extracted, bias cell on its schematic) the supply current is within 5 % of its final value 94 to 141 ns after release, no steer line falls more than 0.17 mV below its setting after release or after power-on, and the gain 200 ns after release lies 0.06 to 0.64 dB from the settled S21 at the same code (18.6 to 23.2 dB). The supply current peaks at 26 to 92 mA after release (fast_cold highest), which no row bounds. On the bias cell's extraction (the same commands with its layout key) the supply current settles 106 to 181 ns after release (slow_cold last), the steer lines fall at most 2.9 mV below their setting (the stage 2 line at fast_hot), and the gain 200 ns after release lies 0.08 to 0.57 dB from the settled S21 (18.7 to 23.4 dB). The two rows are wake_gain and wake_steer. With the 1 kohm steer feeds of the stage cells and the bias cell's reduced extraction, the CI run of d8748c5 gives 106 to 179 ns, at most 3.18 mV (stage 2 line at fast_hot) and 0.10 to 0.55 dB, with the supply current peaking at 26.6 to 61.9 mA (see the datasheet).
 
 Production trim
 ---------------
@@ -228,7 +228,7 @@ The reference diodes and their copies are placed A B B A between dummy PMOS, the
 
 The cell is 259,120 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commit a0736a0).
 
-Several nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop holds 62.9 to 104.5 degrees at the five corners on the extraction (``signoff sim signoff/fielna.toml bias_loop --samples 0`` with the bias cell's layout key, commit 16c2f0a). The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too, and so does the servo spine, whose neighbours swing by a volt at release. The monitor's reading node runs at 0.04 to 0.5 uA, so its reader, first copy, clamp and kick sit at the right ends of the buffer bands just under the HBT band, which keeps the node to 46 fF. The gain-control lines g1 to g3 still run side by side on their port spines. With the sinks in the buffer band the spines start at the servo PMOS band, about 590 um long instead of about 700 um, and with the returns at 1.5 times their coupling took stage 1's mu at fast_hot to 0.983 on the layout of commit 16c2f0a. With today's stage cells the same bench reads 0.971 on that layout (commit 4626e8f) and 0.956 on the layout of commit a0736a0 (stage 1, code 15, G set; 1.012 with G at its largest loss), both from ``signoff sim signoff/fielna.toml stability_margin --corner fast_hot --samples 0`` with the bias cell's layout key. The sinks' move into the buffer band costs most of the difference, since a trial with them back in the copy band read 0.966 but drew the cell 260,739 um2 (see the failure notes). On the extraction of commit a0736a0 the buffer loop holds 67.7 degrees at fast_cold, the servo loop 57.7 to 74.0 degrees at fast_cold, tt and slow_hot, stability (returns at their estimate) reads 1.012 at fast_hot, and the power-down current at 85 C and 2.1 V is 0.26 uA at slow_cold (``signoff sim`` of bias_loop, servo_loop, stability and sleep at those corners, with the layout key).
+Several nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop holds 62.9 to 104.5 degrees at the five corners on the extraction (``signoff sim signoff/fielna.toml bias_loop --samples 0`` with the bias cell's layout key, commit 16c2f0a). The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too, and so does the servo spine, whose neighbours swing by a volt at release. The monitor's reading node runs at 0.04 to 0.5 uA, so its reader, first copy, clamp and kick sit at the right ends of the buffer bands just under the HBT band, which keeps the node to 46 fF. The gain-control lines g1 to g3 still run side by side on their port spines. With the sinks in the buffer band the spines start at the servo PMOS band, about 590 um long instead of about 700 um, and with the returns at 1.5 times their coupling took stage 1's mu at fast_hot to 0.983 on the layout of commit 16c2f0a. With today's stage cells the same bench reads 0.971 on that layout (commit 4626e8f) and 0.956 on the layout of commit a0736a0 (stage 1, code 15, G set; 1.012 with G at its largest loss), both from ``signoff sim signoff/fielna.toml stability_margin --corner fast_hot --samples 0`` with the bias cell's layout key. The sinks' move into the buffer band costs most of the difference, since a trial with them back in the copy band read 0.966 but drew the cell 260,739 um2 (see the failure notes). With the 1 kohm steer feeds of the stage cells the row holds on this layout, 1.0121 at fast_hot and 1.0098 at worst (CI run of d8748c5, reduced extraction). On the extraction of commit a0736a0 the buffer loop holds 67.7 degrees at fast_cold, the servo loop 57.7 to 74.0 degrees at fast_cold, tt and slow_hot, stability (returns at their estimate) reads 1.012 at fast_hot, and the power-down current at 85 C and 2.1 V is 0.26 uA at slow_cold (``signoff sim`` of bias_loop, servo_loop, stability and sleep at those corners, with the layout key).
 
 Magic keeps every finger of the bias cell as a device of its own (686 MOS and 1743 capacitors against 163 instances in the schematic), and on that netlist loading the matrix takes most of every time point. The amplifier therefore simulates a reduced extraction, which ``make reduced`` builds from the GDS with ``signoff extract signoff/bias.toml bias`` and ``layout/reduction.py`` into build/reduced/bias.spice. The reduction merges the parallel fingers of each device, those on the same nets (drain and source either way round) with the same model and length, into one device of the summed width and finger count, with the junction areas and perimeters summed on the side where they belong. Each device then keeps the mismatch draw of its whole gate, as in the schematic, where the kit scales the sigma with the gate area. Note that the 29 fixed DAC units share their nets and become one device too, whose sigma is that of the 29 units together. Shorted dummies, with every terminal on one net, and capacitors under 0.1 fF are dropped, and every other line is kept as Magic wrote it. Any line that the script cannot read stops the build. On the layout of commit 4626e8f it leaves 118 MOS of 686 (it drops 144 shorted dummies, 110 of them MOS) and 1077 of 1743 capacitors, with 99.8 % of the capacitance. signoff matches the reduced netlist against the schematic and against Magic's capacitance in every run.
 
@@ -276,6 +276,6 @@ sleep            6.2    6.2        5.9       6.2       5.9
 power            7.6
 ================ ====== ========== ========= ========= =========
 
-With 5 s taken off each call, the benches of a whole run add up to about 22 CPU minutes: sparam 7.4 (the 20 samples at about 15 s each), stability 3.8, stability_margin 3.5, trim_dac 2.7 (the samples at about 6 s each), amplify 2.0, and the rest 2.4 together. The bias cell's own configuration took 68 s of CPU (``signoff run signoff/bias.toml -j 2``), DRC, LVS and its fault included. These are estimates from single calls. The CI run of commit 96782a9 took 154 CPU minutes for benches that would take about 35 minutes by this estimate (the bias cell's schematic costs about what its reduced extraction costs, see below), so CPU time under CI's full load and CI's other steps weigh heavily, and only a whole CI run can confirm the budget.
+With 5 s taken off each call, the benches of a whole run add up to about 22 CPU minutes: sparam 7.4 (the 20 samples at about 15 s each), stability 3.8, stability_margin 3.5, trim_dac 2.7 (the samples at about 6 s each), amplify 2.0, and the rest 2.4 together. The bias cell's own configuration took 68 s of CPU (``signoff run signoff/bias.toml -j 2``), DRC, LVS and its fault included. These are estimates from single calls. The CI run of commit 96782a9 took 154 CPU minutes for benches that would take about 35 minutes by this estimate (the bias cell's schematic costs about what its reduced extraction costs, see below), so CPU time under CI's full load and CI's other steps weigh heavily, and only a whole CI run can confirm the budget. The whole CI run of commit d8748c5 (``.ci/run`` on a clean clone, every configuration in signoff/ with the Python tests, on 8 cores) then took 4 min 59 s of wall time and 29.6 CPU minutes, and the amplifier's rows took 232 s of that wall time.
 
 The reduced extraction costs about what the schematic did. On the schematic a sparam call at tt took 29.3 s and an amplify call 31.6 s, against 32.3 s and 27.8 s on the reduced extraction, and on Magic's full extraction the same calls took 186 s and 160 s. The fixed trim target saved one trim sweep in each sparam and amplify call: at slow_cold the production code of commit 4626e8f took 45.6 s for a sparam call and 34.2 s for an amplify call on the reduced extraction, against 30.5 s and 29.4 s now, with the same figures and codes. A trim_dac call of 16 transients of 1.5 us took 32.9 s at tt against 11.4 to 14.5 s for the stepped transient.

@@ -51,7 +51,7 @@ First review
      - Magic extracts no inductance, so a stability bench on extracted cells is blind to the CB-base and ground-return inductance that sets mu near 300 GHz.
      - moderate
      - CB-base and ground-return inductances stay in the top netlist as lumped elements, and stages 2 and 3 have rppd in series with the CB base.
-     - Row ``stability`` at every corner and code, and the project row ``stability_inductance_margin`` with every return and CB-base path 1.5 times its drawn estimate, which misses at tt and fast_hot (0.992 and 0.968) and is listed in signoff/pending.
+     - Row ``stability`` at every corner and code, and the project row ``stability_inductance_margin`` with every return and CB-base path 1.5 times its drawn estimate, met at every corner on the extraction of every cell.
    * - 8
      - With IREF missing every reading ties, and code 0 is returned as a success. With the reference 22 % low, code 15 reads 0.94 of target and is returned.
      - moderate
@@ -71,7 +71,7 @@ First review
      - A global maximum step of 0.35 ps over a 200 ns transient takes 2 to 10 minutes a run.
      - moderate
      - No global maximum step. The plan's breakpoints over the tone's last 1.5 ns made the step collapse (see the failure notes), so the run relies on the truncation-error control, which takes about 30 points a period. The gain is taken over the last 20 periods of a 1 ns tone.
-     - ``amplify`` prints its CPU time (``cpu_s``): about 65 s at typical on an idle machine, with the two trim sweeps, but about 140 to 175 s in CI runs with every core busy; listed in signoff/pending.
+     - ``amplify`` prints its CPU time (``cpu_s``). With one trim sweep a call and the bias cell's reduced extraction it takes about 28 to 33 s a corner (design notes, "Run time").
 
 Second review
 -------------
@@ -94,7 +94,7 @@ Second review
      - With the stage current set by HBT area matching, the replica's 10 % draw and the stages' 5.8 % average give about 11.5 % sigma on the total. With the reference 15 % low, more than a third of parts cannot reach the target within the trim range, and the trim returns no code.
      - serious
      - A summed-current servo holds the stages' current against the trimmed DAC (residual about 1.4 % sigma). Emitter degeneration was tried first and dropped (see the failure notes).
-     - Row ``s21_band_mismatch`` (10 samples at each end of the reference spread, each trimmed); one sample at the low end still cannot be trimmed and is listed in signoff/pending.
+     - Row ``s21_band_mismatch`` (10 samples at each end of the reference spread, each trimmed); every sample is trimmed and met at every landing since the servo (17.20 dB at worst on the extraction of every cell; the design failure notes give the stage 3 CB's area draw as the sensitivity that remains).
    * - A3
      - R_L tracks the slow HBT only while resistors and HBTs are slow together. With HBT wcs and resistors bcs the two R_L-loaded stages lose nearly 5 dB.
      - serious
@@ -148,8 +148,8 @@ After the first landing the plan was revised (stages for the slow device, gain c
    * - 17
      - Stability at fast_cold leans on G, which stage 1 lacked and which stays off during wake.
      - serious
-     - G in every stage, stage 1 included. Stability is measured with G as the monitor sets it and at its largest loss. G does not yet rest at its largest loss on wake-up. It approaches its setting from the side of less loss for about 0.6 us after release, which stays open.
-     - Row ``stability`` (both gain-control states, met at every corner); ``wake`` prints ``gain_settle_ns``; the rest state is listed in signoff/pending.
+     - G in every stage, stage 1 included. Stability is measured with G as the monitor sets it and at its largest loss. G now rests at its largest loss through wake-up (findings 19, 25 and 26).
+     - Row ``stability`` (both gain-control states, met at every corner); ``wake`` prints ``gain_settle_ns``; project rows ``wake_gain`` and ``wake_steer``.
    * - 18
      - The replica's CB device sits on VCAS with its collector-base junction forward biased.
      - moderate
@@ -174,27 +174,27 @@ The second landing was read as netlists, logs and waveforms, and run again on a 
      - 200 ns after release the tone's gain was 7.6 to 10.9 dB above the part's settled S21 at 145 GHz at every corner but slow_hot (30.71 dB against 21.25 dB at tt), because G passed through off during wake-up. With G off at fast_cold the stages sit at mu 0.92 to 0.97.
      - serious
      - G rests at its largest loss through release and reaches its setting from that side (see findings 25 and 26).
-     - Project row ``wake_gain`` (amplify, tone gain 200 ns after release against the same part's S21 at 145 GHz, at most 1 dB) at every corner; row ``stability`` in both gain-control states.
+     - Project row ``wake_gain`` (amplify, tone gain 200 ns after release against the same part's S21 at 145 GHz, at most 1 dB) at every corner, met with 0.55 dB at worst (slow_cold); row ``stability`` with G at its largest loss and settled.
    * - 20
      - The servo loop's phase margin was measured but no row read it, so CI never ran the bench.
      - moderate
      - Project row ``servo_loop``, at least 45 degrees.
-     - Row ``servo_loop`` at every corner.
+     - Row ``servo_loop`` at every corner, met with 57.4 degrees at worst (fast_cold).
    * - 21
      - MN1's 2.15 nH shunt stub is several wavelengths of line at 145 GHz, so it stands for a choke that no line can give and flatters S11 and NF at the band edges.
      - moderate
      - No line or stub above 150 pH. MN1 is retuned with its feed stub as a matching element.
-     - ``tests/test_spice.py`` (the longest line of the top netlist); rows ``s11_band`` and ``nf_band`` at every corner on the retuned MN1.
+     - ``tests/test_networks.py`` (every inductor of the top netlist at most 150 pH; the longest is the 98 pH input feed stub); rows ``s11_band`` and ``nf_band`` at every corner on the retuned MN1.
    * - 22
      - A whole run on the bias cell's finger-by-finger extraction costs about 415 CPU-minutes, so the amplifier was judged on the bias schematic. Every sparam and amplify call also simulated the nominal part only to find the trim target.
      - serious
      - The amplifier reads a reduced extraction of the bias cell (parallel fingers merged with their summed size, shorted dummies dropped, capacitors of 0.1 fF or more kept) through the ``extracted`` key. The trim target is a constant of the production code, held to the nominal part by a row at typical.
-     - The whole sign-off run with every cell extracted, inside CI's 30 minutes; the reduction's tests; the target row at typical.
+     - The whole sign-off run with every cell extracted, inside CI's 30 minutes; ``tests/test_reduction.py``; project rows ``trim_target`` and ``trim_nominal_code`` at typical.
    * - 23
      - The drawn g1 to g3 lines coupled 90 to 96 fF into one another, which took stage 1's mu at fast_hot to 0.983 with the returns at 1.5 times.
      - serious
      - Each steer feed in the stage cells carries about 1 kohm of rppd, which isolates the steer decoupler from the line.
-     - Project row ``stability_inductance_margin`` on the extraction of every cell.
+     - Project row ``stability_inductance_margin`` on the extraction of every cell, met with 1.0098 at worst (fast_cold, at 1 GHz).
    * - 24
      - The slow, hot device's own noise floor sits at the 8.5 dB limit at 160 GHz (a two-port noise fit of the bare cascode gives 7.86 dB at best, and the second stage adds about 0.7 dB).
      - serious (row out of reach)
@@ -203,13 +203,13 @@ The second landing was read as netlists, logs and waveforms, and run again on a 
    * - 25
      - A monitor that reads afresh at every release cannot leave full loss in time: its reading node charges on 0.04 to 0.5 uA, so its last approach alone takes about 115 ns at fast_cold.
      - serious
-     - See the design notes, "Power-down", for the design chosen.
+     - The monitor keeps its last reading through power-down on switched gates and refreshes it while the part receives, because a reading node fast enough would take five times the reading current (design notes, "Power-down").
      - Project row ``wake_gain`` at every corner.
    * - 26
      - In power-down the push hung on the parked DAC line, so for about 90 ns after release G sat between its states, and at power-on with PD low it started off.
      - serious
-     - G is held at its largest loss from release, and from power-on, until push and reading are valid.
-     - Project row ``wake_steer`` (how far each steer offset falls below its settled value once the supply current is at half its final value, after release and after power-on, at most 5 mV) at every corner.
+     - The steer lines are pulled to the push's supply, the largest loss, until the servo hold ends after release and after power-on, and the push gate starts at its strongest at power-on.
+     - Project row ``wake_steer`` (how far each steer offset falls below its settled value once the supply current is at half its final value, after release and after power-on, at most 5 mV) at every corner, met with 3.18 mV at worst (fast_hot).
    * - 27
      - The reduced extraction keeps the g-line coupling of finding 23.
      - serious

@@ -725,6 +725,8 @@ On the extraction the steer lines also lagged vcas at release, and the stage cur
 
 Not fixed: on the extraction the sinks in the buffer band cost stage 1 some of its margin with the returns at 1.5 times. At fast_hot, code 15, ``signoff sim signoff/fielna.toml stability_margin --corner fast_hot --samples 0`` with the bias cell's layout key reads 0.956 on commit a0736a0 against 0.971 for the layout before the held reading (commit 4626e8f), both with today's stage cells. Three scratch layouts, run through the same bench, tried to win it back. Putting the sink nearest the loop for line g1, so that its track is the shortest, read 0.960. One drain switch a push output in place of the common source switch, so that the three lines share no source node, read 0.956. The sinks back in the copy band read 0.966, but that cell was 260,739 um2. So most of the loss is the lines' tracks in the buffer band, and the rest comes with the held reading. The series resistance at each steer base, which the stage cells are to get, is expected to isolate the lines from both.
 
+With the 1 kohm steer feeds in the stage cells and the reduced extraction of this layout, the margin row reads 1.0121 at fast_hot and 1.0098 at worst (fast_cold, at 1 GHz), met at every corner (CI run of d8748c5), so the sinks stay in the buffer band.
+
 The small-signal operating point failed on the held gates
 ---------------------------------------------------------
 

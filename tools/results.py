@@ -30,7 +30,7 @@ def table(spec_table, run, names):
         if about not in names:
             raise ValueError(f"{spec_table}: no row is described as {about!r}")
         named.append(f"| {names[about]} " + line)
-    return "\n".join([BEGIN, "", f"From {run}. The status of each row says whether its figures come from the schematic or from extracted cells.", ""] + named + ["", END])
+    return "\n".join([BEGIN, "", f"From {run}. signoff marks a row \"on the schematic\" where a cell of it is simulated from its schematic, and every other figure comes from extracted cells.", ""] + named + ["", END])
 
 
 def main():
