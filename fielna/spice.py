@@ -232,34 +232,35 @@ def operating_guess(header):
 OPERATING_FALLBACK = "optran 1 1 1 10n 5u 1u\n"
 
 
-def small_signal_deck(header, netlist, code, title, root=PROJECT_ROOT):
+def _settled_deck(header, netlist, code, title, analyses, root):
+    """The part at a static code, from its operating point, with the given control lines."""
     return (
         f"{title}\n"
         + dut_body(header, netlist, code=code, root=root)
         + operating_guess(header)
         + "\n.control\n"
         + OPERATING_FALLBACK
-        + f"sp lin {BAND_POINTS} {BAND_START:g} {BAND_STOP:g}\n"
-        + "wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2\n"
-        + f"noise v(rfout) vrfin lin {BAND_POINTS} {BAND_START:g} {BAND_STOP:g}\n"
-        + "setplot noise1\n"
-        + "wrdata noise.txt inoise_spectrum\n"
+        + "".join(f"{line}\n" for line in analyses)
         + ".endc\n.end\n"
     )
+
+
+def small_signal_deck(header, netlist, code, title, root=PROJECT_ROOT):
+    return _settled_deck(header, netlist, code, title, [
+        f"sp lin {BAND_POINTS} {BAND_START:g} {BAND_STOP:g}",
+        "wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2",
+        f"noise v(rfout) vrfin lin {BAND_POINTS} {BAND_START:g} {BAND_STOP:g}",
+        "setplot noise1",
+        "wrdata noise.txt inoise_spectrum",
+    ], root)
 
 
 def s21_deck(header, netlist, code, freq, title, root=PROJECT_ROOT):
     """S21 of the settled part at one frequency."""
-    return (
-        f"{title}\n"
-        + dut_body(header, netlist, code=code, root=root)
-        + operating_guess(header)
-        + "\n.control\n"
-        + OPERATING_FALLBACK
-        + f"sp lin 1 {freq:g} {freq:g}\n"
-        + "wrdata s21.txt s_2_1\n"
-        + ".endc\n.end\n"
-    )
+    return _settled_deck(header, netlist, code, title, [
+        f"sp lin 1 {freq:g} {freq:g}",
+        "wrdata s21.txt s_2_1",
+    ], root)
 
 
 def read_s21_db(folder, freq):
