@@ -185,6 +185,19 @@ def _one_unstable_pole(gain):
 
 # Settling after power-down release
 
+def crossing_time(time, signal, threshold, rising, start=None):
+    """Interpolated time of the first crossing of a threshold (after `start`), or None."""
+    above = signal >= threshold
+    edges = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
+    if start is not None:
+        edges &= time[1:] > start
+    found = np.nonzero(edges)[0]
+    if found.size == 0:
+        return None
+    i = int(found[0])
+    return float(time[i] + (threshold - signal[i]) / (signal[i + 1] - signal[i]) * (time[i + 1] - time[i]))
+
+
 def settling_ns(time, supply_current, v_pd, vcc, band=0.05, tail=0.05, tolerance=None, name="supply current"):
     """Time from PD release to a signal staying within `band` of its final value.
 
@@ -201,12 +214,9 @@ def settling_ns(time, supply_current, v_pd, vcc, band=0.05, tail=0.05, tolerance
     if not vcc > 0:
         raise MeasureError(f"vcc {vcc} is not positive")
 
-    threshold = 0.5 * vcc
-    falls = np.nonzero((pd[:-1] >= threshold) & (pd[1:] < threshold))[0]
-    if falls.size == 0:
+    t_release = crossing_time(time, pd, 0.5 * vcc, rising=False)
+    if t_release is None:
         raise MeasureError("v(pd) never falls through vcc/2")
-    i = int(falls[0])
-    t_release = time[i] + (pd[i] - threshold) / (pd[i] - pd[i + 1]) * (time[i + 1] - time[i])
 
     span = tail * (time[-1] - time[0])
     t_tail = time[-1] - span

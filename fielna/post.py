@@ -74,19 +74,6 @@ STEER_LINES = (1, 2, 3)
 PD_START = 1e-3
 
 
-def _crossing(time, signal, threshold, rising, start=None):
-    """Time of the first crossing of a threshold, after `start` if given."""
-    above = signal >= threshold
-    edges = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
-    if start is not None:
-        edges &= time[1:] > start
-    found = np.nonzero(edges)[0]
-    if found.size == 0:
-        return None
-    i = int(found[0])
-    return float(time[i] + (threshold - signal[i]) / (signal[i + 1] - signal[i]) * (time[i + 1] - time[i]))
-
-
 def steer_drop(time, current, offset, start, end, final_start):
     """How far a steer offset falls below its settled value within one phase, in V.
 
@@ -107,7 +94,7 @@ def steer_drop(time, current, offset, start, end, final_start):
         raise MeasureError(f"steer offset still drifts by {abs(before - settled) * 1e3:.2f} mV at the end of a phase")
     if not final_current > 0:
         raise MeasureError("settled supply current is not positive")
-    half = _crossing(time, current, 0.5 * final_current, rising=True, start=start)
+    half = measure.crossing_time(time, current, 0.5 * final_current, rising=True, start=start)
     if half is None or half >= final_start:
         raise MeasureError("supply current never reaches half its settled value")
     inside = (time > half) & (time <= end)
@@ -131,14 +118,14 @@ def post_settle(folder):
     # Power-on with PD low, PD raised for the transmit slot, then the release. The receive slot
     # ends where PD leaves ground (a thousandth of vcc), since its edge couples into the steer
     # bases at once.
-    middle = _crossing(time, v_pd, 0.5 * vdd, rising=True)
+    middle = measure.crossing_time(time, v_pd, 0.5 * vdd, rising=True)
     if middle is None:
         raise MeasureError("v(pd) never rises through vcc/2, so the record holds no receive slot")
     low = np.nonzero((time < middle) & (v_pd <= PD_START * vdd))[0]
     if low.size == 0:
         raise MeasureError("v(pd) is never low before the transmit slot")
     raised = float(time[low[-1]])
-    released = _crossing(time, v_pd, 0.5 * vdd, rising=False, start=middle)
+    released = measure.crossing_time(time, v_pd, 0.5 * vdd, rising=False, start=middle)
     if released is None:
         raise MeasureError("v(pd) never falls through vcc/2 after the transmit slot")
     tail = 0.05 * (time[-1] - released)
@@ -173,9 +160,7 @@ def trim_currents(folder):
     time, (stage, supply) = read_wrdata(Path(folder) / "trim.txt", 2, min_rows=16)
     if time[-1] < spice.trim_sweep_end() * (1 - 1e-6):
         raise PostError(f"trim.txt ends at {time[-1]:.4g} s, before the last code ({spice.trim_sweep_end():.4g} s)")
-    stage_current = [measure.window_mean(time, stage, *spice.code_window(code)) for code in CODES]
-    supply_current = [measure.window_mean(time, supply, *spice.code_window(code)) for code in CODES]
-    return stage_current, supply_current
+    return spice.code_means(time, stage), spice.code_means(time, supply)
 
 
 def post_trim(folder):

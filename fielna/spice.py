@@ -277,7 +277,12 @@ def read_s21_db(folder, freq):
 def read_trim_sweep(folder):
     """Supply current of each code, the mean over the end of its step."""
     time, (current,) = read_wrdata(Path(folder) / "trim_sweep.txt", 1, min_rows=16)
-    return [window_mean(time, current, *code_window(code)) for code in range(16)]
+    return code_means(time, current)
+
+
+def code_means(time, signal):
+    """Mean of a stepped trim record over each code's averaging window, codes 0 to 15."""
+    return [window_mean(time, signal, *code_window(code)) for code in range(16)]
 
 
 def read_small_signal(folder):
