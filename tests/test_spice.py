@@ -346,3 +346,11 @@ def test_operating_guess_needs_the_supply(tmp_path):
     header.write_text(SAMPLE_HEADER.replace(".param vdd=1.9\n", ""))
     with pytest.raises(spice.SimulationError):
         spice.operating_guess(header)
+
+
+def test_wake_deck_follows_the_radio_frame():
+    text = (ROOT / "benches" / "wake.sp").read_text()
+    frame = re.search(r"^\.param rx_end=(\S+)u release=(\S+)u$", text, flags=re.MULTILINE)
+    receive_end, release = (float(value) * 1e-6 for value in frame.groups())
+    assert receive_end == pytest.approx(spice.RECEIVE_SLOT, abs=spice.RAMP_TIME)
+    assert release - receive_end == pytest.approx(spice.TRANSMIT_SLOT)
