@@ -24,7 +24,7 @@ rt1 tin1 trim1 1k
 rt2 tin2 trim2 1k
 rt3 tin3 trim3 1k
 
-xdut vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vstage g1 g2 g3 bias
+xdut vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vcas vstage g1 g2 g3 bias
 vstages vstage vstage_s 0
 
 * stages

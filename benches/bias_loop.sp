@@ -20,7 +20,7 @@ rt2 tin2 trim2 1k
 rt3 tin3 trim3 1k
 
 * loop broken between the buffer output (drive) and the replica side (feed)
-xbias vcc 0 iref pd trim0 trim1 trim2 trim3 drive feed vcas vstage g1 g2 g3 bias
+xbias vcc 0 iref pd trim0 trim1 trim2 trim3 drive feed vcas vcas vstage g1 g2 g3 bias
 vtian feed drive dc 0 ac {tv}
 itian 0 feed dc 0 ac {ti}
 

@@ -21,7 +21,7 @@ rt3 tin3 trim3 1k
 
 * loop broken in the stages' supply feed, between the sense resistor (drive) and
 * the stages (feed)
-xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas drive g1 g2 g3 bias
+xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vcas drive g1 g2 g3 bias
 vtian feed drive dc 0 ac {tv}
 itian 0 feed dc 0 ac {ti}
 

@@ -23,7 +23,7 @@ rtrim0 trim0_drive trim0 1k
 rtrim1 trim1_drive trim1 1k
 rtrim2 trim2_drive trim2 1k
 rtrim3 trim3_drive trim3 1k
-xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vstage g1 g2 g3 bias
+xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vcas vstage g1 g2 g3 bias
 
 * gain control as the monitor sets it, or at its largest loss
 * The largest loss is the state from release and from power-on until the servo hold ends,

@@ -18,7 +18,7 @@ rtrim0 trim0_drive trim0 1k
 rtrim1 trim1_drive trim1 1k
 rtrim2 trim2_drive trim2 1k
 rtrim3 trim3_drive trim3 1k
-xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vstage g1 g2 g3 bias
+xbias vcc 0 iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vcas vstage g1 g2 g3 bias
 
 * stage 2 with the second half of MN3 and all of MN4
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50

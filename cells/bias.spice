@@ -1,6 +1,6 @@
 * Fielna bias, trim and power-down cell
 
-.subckt bias vcc gnd iref pd trim0 trim1 trim2 trim3 vbias vfeed vcas vstage g1 g2 g3
+.subckt bias vcc gnd iref pd trim0 trim1 trim2 trim3 vbias vfeed vcas vcas_sense vstage g1 g2 g3
 
 * control inverters
 xipdp pdb pd vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -138,8 +138,8 @@ xrs6 vcc vstage gnd rsil w=10u l=10u
 xrs7 vcc vstage gnd rsil w=10u l=10u
 * The sense resistor puts 1.2 ohm in the supply feed that the three stages share, which
 * coupled them in band (S21 fell 5 dB at the band edge). This MIM takes vstage back to
-* ground at RF.
-xcvs vstage gnd cap_cmim w=50u l=50u
+* ground at RF. Its 44 um height keeps the bias cell within its area budget.
+xcvs vstage gnd cap_cmim w=56.3u l=44.4u
 xrr01 vcc rr01 gnd rsil w=10u l=10u
 xrr02 rr01 rr02 gnd rsil w=10u l=10u
 xrr03 rr02 rr03 gnd rsil w=10u l=10u
@@ -189,10 +189,12 @@ xmec2 aout vpc x2 vcc sg13_hv_pmos w=40u l=5u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
 * 100 um2 each. Their mismatch is the largest part of the offset.
 xmem1 y1 y1 gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
 xmem2 aout y1 gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-* Cascode bias at four times a cascode's current and width, so that the gates settle
-* within about 15 ns through half the top resistance.
+* Cascode bias at four times a cascode's current and W/L, through half the top resistance.
+* The diode is shorter than the cascodes, because its gate charges through that resistance
+* after release. At 5 um long its gate held the cascode gates still settling when the servo
+* hold ended at -20 C below 2.1 V, and the supply current took 200 ns to come within 5 %.
 xrtb vcc xb gnd rppd w=2u l=94u
-xmecb vpc vpc xb vcc sg13_hv_pmos w=160u l=5u ng=16 as=38.4p ad=38.4p ps=88u pd=88u
+xmecb vpc vpc xb vcc sg13_hv_pmos w=140u l=4.375u ng=14 as=33.6p ad=33.6p ps=77u pd=77u
 xmecs vpc ncopy2 gnd gnd sg13_hv_nmos w=24u l=8u ng=2 as=5.76p ad=5.76p ps=25.9u pd=25.9u
 * dominant pole of the servo, 1 pF for 1.0 to 3.7 MHz of loop bandwidth over corners
 xcd servo gnd cap_cmim w=26u l=26u
@@ -318,6 +320,22 @@ xqv1 vcas vcas vstk gnd npn13G2 Nx=1
 xqv2 vstk vstk voff gnd npn13G2 Nx=1
 xroff voff gnd gnd rppd w=2u l=12u
 
+* VCAS ceiling
+* At -20 C the stack alone leaves VCAS only 38 to 63 mV under vcc, less as the supply falls,
+* and the monitor's push outputs, which feed the steer lines from vcc, then lose current with
+* the supply. Once VCAS comes within about 65 mV of vcc a sink takes it down, so that G sets
+* the same loss at any supply. The limit is the VSG difference of two PMOS, the sense at a
+* fifth of the reference's current density. It grows with temperature, so that the sink rests
+* off at the typical corner, and when hot it acts only on a fast part near 1.9 V. VCAS is
+* sensed on a pin of its own, where the loop bench opens the loop.
+xmcr ceiling_ref ceiling_ref vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=4.8p ad=4.8p ps=21.92u pd=21.92u
+xmcq ceiling_gate ceiling_ref vcas_sense vcc sg13_hv_pmos w=50u l=1u ng=5 as=12p ad=12p ps=54.8u pd=54.8u
+* 5.6 and 2.9 uA at mid-scale, copies of the monitor's DAC copy
+xmcrs ceiling_ref ncp gnd gnd sg13_hv_nmos w=4u l=2u ng=2 as=0.96p ad=0.96p ps=6.96u pd=6.96u
+xmcqs ceiling_gate ncp gnd gnd sg13_hv_nmos w=2.1u l=2u ng=1 as=0.5p ad=0.5p ps=3.06u pd=3.06u
+* up to about 0.12 mA at 1.9 V and -20 C
+xmcs vcas ceiling_gate gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
 * power-down clamps
 xpdref iref pdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xpdline mirror pdb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
@@ -328,6 +346,7 @@ xpdcc comp pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u 
 xpdy y1 pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xpdvb vbias pd gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xpdvc vcas pd gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xpdcg ceiling_gate pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 
 * speed monitor

@@ -82,8 +82,8 @@ lvcc vcc vcc_feed {30p*l_scale}
 
 .subckt fielna rfin rfout vcc gnd iref pd trim0 trim1 trim2 trim3
 
-* bias, vfeed tied to vbias, and the stages' supply feed through its sense resistor
-xbias vcc gnd iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vstage g1 g2 g3 bias
+* bias, vfeed tied to vbias, vcas_sense to vcas, and the stages' supply feed through its sense resistor
+xbias vcc gnd iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vcas vstage g1 g2 g3 bias
 
 * stages
 xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 vbias vcas g1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 gnd cascode_in

@@ -214,9 +214,14 @@ def trim_sweep_deck(header, netlist, title, root=PROJECT_ROOT):
 # Start the operating point near the running bias. From the extracted bias cell some parts
 # fail gmin and source stepping without it and end in NaN. The monitor's held push gate is
 # reached only through an NMOS switch that conducts weakly at DC, so it gets a guess too, half
-# a volt under the supply (a fixed 1.7 V failed at 1.9 V). Where stepping still gives up, the
-# operating point comes from a transient that ramps every source over 1 us.
+# a volt under the supply (a fixed 1.7 V failed at 1.9 V). The VCAS ceiling's reference diode
+# and sink gate get guesses too, the diode one VSG under the supply and the gate between its
+# rest near 0.2 V and its setting near 1 V at -20 C; without them stepping failed at tt and at
+# -20 C. Where stepping still gives up, the operating point comes from a transient that ramps
+# every source over 1 us.
 PUSH_GATE_BELOW_SUPPLY = 0.45
+CEILING_REFERENCE_BELOW_SUPPLY = 0.7
+CEILING_GATE_GUESS = 0.5
 
 
 def operating_guess(header):
@@ -225,8 +230,10 @@ def operating_guess(header):
     if not match:
         raise SimulationError(f"{header}: no .param vdd line")
     push_gate = float(match.group(1)) - PUSH_GATE_BELOW_SUPPLY
+    ceiling = float(match.group(1)) - CEILING_REFERENCE_BELOW_SUPPLY
     return (f".nodeset v(xdut.vbias)=0.9 v(xdut.vcas)=1.8 v(xdut.xbias.nah)={push_gate:.3f}"
-            " v(xdut.xbias.kbh)=0.55\n")
+            f" v(xdut.xbias.kbh)=0.55 v(xdut.xbias.ceiling_ref)={ceiling:.3f}"
+            f" v(xdut.xbias.ceiling_gate)={CEILING_GATE_GUESS:g}\n")
 
 
 OPERATING_FALLBACK = "optran 1 1 1 10n 5u 1u\n"

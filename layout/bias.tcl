@@ -616,6 +616,10 @@ proc group_vcas {} {
     add mirror_p xmhdr
     add passives xrcas xroff
     add hbt xqv1 xqv2 [list dummy xqref gnd]
+    # The ceiling goes ahead of the mirror bands' devices, which keep their places. At the
+    # left ends of the buffer bands it cost the buffer loop 11 degrees at fast_cold.
+    add_first mirror_p xmcr xmcq
+    add_first mirror_n xmcrs xmcqs xmcs
 }
 
 # replica cascode: R_B units between dummies, HBTs side by side between dummies

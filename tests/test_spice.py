@@ -337,8 +337,10 @@ def test_operating_guess_follows_the_supply(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(SAMPLE_HEADER)
     assert "v(xdut.xbias.nah)=1.450 " in spice.operating_guess(header)
+    assert "v(xdut.xbias.ceiling_ref)=1.200" in spice.operating_guess(header)
     header.write_text(FAST_HEADER)
     assert "v(xdut.xbias.nah)=1.650 " in spice.operating_guess(header)
+    assert "v(xdut.xbias.ceiling_ref)=1.400" in spice.operating_guess(header)
 
 
 def test_operating_guess_needs_the_supply(tmp_path):
