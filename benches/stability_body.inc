@@ -9,7 +9,7 @@
 * The operating point also starts near the running bias. Without it gmin and source
 * stepping gave up at one code at slow_hot, and without the guesses for the VCAS ceiling at
 * fast_cold_nominal and slow_hot.
-.nodeset v(vbias)=0.9 v(vcas)=1.8 v(xbias.ceiling_ref)={vdd-0.7} v(xbias.ceiling_gate)=0.5
+.nodeset v(vbias)=0.9 v(vcas)=1.8 v(xbias.ceiling_ref)={vdd-0.7} v(xbias.ceiling_gate)=0.3
 
 * supply, reference, power-down and trim
 vcc vcc 0 {vdd}

@@ -215,13 +215,13 @@ def trim_sweep_deck(header, netlist, title, root=PROJECT_ROOT):
 # fail gmin and source stepping without it and end in NaN. The monitor's held push gate is
 # reached only through an NMOS switch that conducts weakly at DC, so it gets a guess too, half
 # a volt under the supply (a fixed 1.7 V failed at 1.9 V). The VCAS ceiling's reference diode
-# and sink gate get guesses too, the diode one VSG under the supply and the gate between its
-# rest near 0.2 V and its setting near 1 V at -20 C; without them stepping failed at tt and at
-# -20 C. Where stepping still gives up, the operating point comes from a transient that ramps
-# every source over 1 us.
+# and sink gate get guesses too, the diode one VSG under the supply and the gate a little above
+# its rest near 0.2 V (0.5 V left one mismatch sample at tt failing); without them stepping
+# failed at tt and at -20 C. Where stepping still gives up, the operating point comes from a
+# transient that ramps every source over 1 us.
 PUSH_GATE_BELOW_SUPPLY = 0.45
 CEILING_REFERENCE_BELOW_SUPPLY = 0.7
-CEILING_GATE_GUESS = 0.5
+CEILING_GATE_GUESS = 0.3
 
 
 def operating_guess(header):
