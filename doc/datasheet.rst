@@ -22,12 +22,12 @@ Operating conditions
    * - pd, trim0 to trim3
      - VCC-level static inputs (pd high is off)
 
-The corners are tt (2.0 V, 27 C), slow_cold and slow_hot (ss MOS, wcs resistors, capacitors and HBTs, 1.9 V, -20 and 85 C) and fast_hot and fast_cold (ff, bcs, 2.1 V, 85 and -20 C). Each small-signal row is run with the reference at 0.85 and 1.15 of nominal at every corner, after the trim that the tester would pick at 27 C.
+The corners are tt (2.0 V, 27 C), slow_cold and slow_hot (ss MOS, wcs resistors, capacitors and HBTs, 1.9 V, -20 and 85 C), fast_hot and fast_cold (ff, bcs, 2.1 V, 85 and -20 C), and fast_cold_nominal and fast_cold_low (ff, bcs, -20 C, at 2.0 and 1.9 V). Each small-signal row is run with the reference at 0.85 and 1.15 of nominal at every corner, after the trim that the tester would pick at 27 C.
 
 Performance
 -----------
 
-The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` on every configuration in signoff/) on a clean clone of commit d8748c5, every cell extracted. "Typical" is the tt corner and "Worst" the worst over the five corners and both ends of the reference spread.
+The figures below are from the run of ``signoff run signoff/fielna.toml`` on commit a537d71 (every cell extracted). "Typical" is the tt corner and "Worst" the worst over the seven corners and both ends of the reference spread.
 
 .. list-table::
    :header-rows: 1
@@ -39,43 +39,43 @@ The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` 
      - Status
    * - S21, 135 to 160 GHz, after trim
      - at least 17 dB
-     - 20.98 dB
+     - 20.96 dB
      - 17.37 dB (slow_hot)
      - met
    * - S21, mismatch samples at both ends of the reference spread (tt)
      - at least 17 dB
      - 
-     - 17.20 dB
+     - 19.96 dB
      - met, all 20 samples trimmed
    * - Noise figure, 135 to 160 GHz, 290 K source
      - at most 8.5 dB
      - 7.51 dB
      - 11.22 dB (slow_hot)
-     - missed at slow_hot, 8.23 dB at slow_cold
+     - missed at slow_hot, 8.25 dB at slow_cold
    * - S11, 135 to 160 GHz
      - at most -7 dB
      - -8.27 dB
-     - -7.50 dB (fast_cold)
+     - -7.49 dB (fast_cold_low)
      - met
    * - S21 at 145 GHz against typical, after trim
      - at most 2.5 dB
      - 0.11 dB
-     - 2.33 dB (fast_cold)
+     - 2.24 dB (slow_cold)
      - met
    * - S21 at 145 GHz against typical, before trim (reported)
      - none
      - 1.02 dB
-     - 3.24 dB (fast_cold)
+     - 3.03 dB (slow_cold)
      - reported
    * - Transient gain at 145 GHz, tone from 200 ns after power-down release
      - at least 17 dB
-     - 20.97 dB
-     - 18.53 dB (slow_cold)
+     - 20.85 dB
+     - 18.24 dB (slow_cold)
      - met
    * - The same, distance from the settled S21 at 145 GHz at the same code
      - at most 1 dB
-     - 0.16 dB
-     - 0.55 dB (slow_cold)
+     - 0.26 dB
+     - 0.62 dB (slow_cold)
      - met
    * - mu of each stage, 1 to 300 GHz, every trim code, G set and at its largest loss
      - above 1
@@ -89,22 +89,22 @@ The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` 
      - met
    * - Supply current within 5 % of final after power-down release
      - at most 200 ns
-     - 112 ns
-     - 179 ns (slow_cold)
+     - 109 ns
+     - 193 ns (slow_cold)
      - met
    * - Fall of a steer offset below its setting during wake-up
      - at most 5 mV
-     - 2.47 mV
-     - 3.18 mV (fast_hot)
+     - 2.02 mV
+     - 2.89 mV (fast_hot)
      - met
    * - Supply current in power-down, 85 C, 2.1 V
      - at most 5 uA
-     - 0.18 uA
-     - 0.25 uA (slow_cold process)
+     - 0.19 uA
+     - 0.26 uA (slow_cold process)
      - met
    * - DC power
      - at most 90 mW
-     - 44.8 mW
+     - 44.9 mW
      - 
      - met
    * - CB device VCE at 2.1 V
@@ -114,23 +114,28 @@ The figures below are from the CI run (``.ci/run``, which calls ``signoff run`` 
      - met
    * - Base-current buffer phase margin
      - at least 45 deg
-     - 82.0 deg
-     - 67.7 deg (fast_cold)
+     - 78.7 deg
+     - 62.5 deg (fast_cold)
      - met
    * - Summed-current servo phase margin
      - at least 45 deg
-     - 66.1 deg
-     - 57.4 deg (fast_cold)
+     - 66.6 deg
+     - 56.7 deg (fast_cold_low)
+     - met
+   * - VCAS ceiling phase margin, at -20 C where it acts
+     - at least 45 deg
+     - 
+     - 85.7 deg (fast_cold_low)
      - met
    * - Trim step, largest, of mid-scale
      - at most 3 %
      - 2.73 %
-     - 2.82 % (20 mismatch samples)
+     - 2.81 % (20 mismatch samples)
      - met
    * - Trim span below and above mid-scale
      - at least 20 %
-     - 20.21 % and 20.40 %
-     - 20.17 % (slow_cold) and 20.40 % (fast_hot)
+     - 20.04 % and 20.40 %
+     - 20.04 % (tt) and 20.40 % (fast_hot)
      - met
    * - Model S21 against the transistors
      - at most 1 dB
@@ -143,9 +148,9 @@ The crossed corners (``make crossings``, outside CI) are given in the design not
 Power-down and wake-up
 ----------------------
 
-PD high removes the bias and leaves 0.15 to 0.25 uA at 85 C and 2.1 V. The speed monitor keeps its last reading through power-down, so after a release the gain returns to its setting without a fresh reading. Until the servo's hold ends, 100 to 150 ns after release, the gain-control lines are held at the largest loss, and G then comes down to its held setting from that side. The reading is refreshed about 1 us after each release. At power-on with PD low the monitor starts at its largest loss and reaches its setting once the first reading is made.
+PD high removes the bias and leaves 0.16 to 0.26 uA at 85 C and 2.1 V. The speed monitor keeps its last reading through power-down, so after a release the gain returns to its setting without a fresh reading. Until the servo's hold ends, 100 to 150 ns after release, the gain-control lines are held at the largest loss, and G then comes down to its held setting from that side. The reading is refreshed about 1 us after each release. At power-on with PD low the monitor starts at its largest loss and reaches its setting once the first reading is made.
 
-The table gives the first release from power-on as a radio sees it. The benches power the part up with PD low, run a 4 us receive slot, assert PD for a 2 us transmit slot and release it. The gain is the transient gain of a -40 dBm tone at 145 GHz that starts 200 ns after release, and its distance is taken from the same part's settled small-signal S21 at the same code. "G settled" is the time after release at which every steer line stays within 3 mV of its final value. All figures are from the CI run of commit d8748c5 (benches wake and amplify, every cell extracted).
+The table gives the first release from power-on as a radio sees it. The benches power the part up with PD low, run a 4 us receive slot, assert PD for a 2 us transmit slot and release it. The gain is the transient gain of a -40 dBm tone at 145 GHz that starts 200 ns after release, and its distance is taken from the same part's settled small-signal S21 at the same code. "G settled" is the time after release at which every steer line stays within 3 mV of its final value. All figures are from the run of ``signoff run signoff/fielna.toml`` on commit a537d71 (every cell extracted), benches wake and amplify.
 
 .. list-table::
    :header-rows: 1
@@ -157,44 +162,56 @@ The table gives the first release from power-on as a radio sees it. The benches 
      - Gain at 200 ns (dB)
      - Distance from settled S21 (dB)
    * - tt
-     - 112
+     - 109
      - 151
-     - 37.0
-     - 20.97
-     - 0.16
+     - 37.4
+     - 20.85
+     - 0.26
    * - slow_cold
-     - 179
-     - 184
+     - 193
+     - 183
      - 48.5
-     - 18.53
-     - 0.55
+     - 18.24
+     - 0.62
    * - slow_hot
-     - 155
-     - 470
-     - 26.6
-     - 19.95
-     - 0.48
+     - 154
+     - 572
+     - 26.7
+     - 19.85
+     - 0.59
    * - fast_hot
-     - 106
+     - 105
      - 118
-     - 55.0
-     - 20.59
-     - 0.11
+     - 57.4
+     - 20.43
+     - 0.25
    * - fast_cold
-     - 107
+     - 106
      - 113
-     - 61.9
-     - 23.32
-     - 0.10
+     - 72.5
+     - 23.07
+     - 0.02
+   * - fast_cold_nominal
+     - 107
+     - 114
+     - 89.8
+     - 23.09
+     - 0.12
+   * - fast_cold_low
+     - 107
+     - 114
+     - 86.5
+     - 23.00
+     - 0.14
 
-At slow_hot G is off, so its lines still move after 200 ns without moving the gain. The supply current overshoots to 1.4 to 2.6 times its final value (19.0 to 26.0 mA) between 17 and 89 ns after release, which the chip's supply network must carry. The held reading droops with junction leakage towards more loss, about 2 mV of steer offset in a 1 ms transmit slot by hand estimate, against about 10 mV for 1 dB. The benches simulate a shortened frame and do not show the droop.
+At slow_hot G is off, so its lines still move after 200 ns without moving the gain. The supply current overshoots to 1.4 to 3.5 times its final value (18.8 to 26.0 mA) between 18 and 90 ns after release, which the chip's supply network must carry. The held reading droops with junction leakage towards more loss, about 2 mV of steer offset in a 1 ms transmit slot by hand estimate, against about 10 mV for 1 dB. The benches simulate a shortened frame and do not show the droop.
 
 Curves
 ------
 
 .. figure:: img/band.png
 
-   S-parameters and noise figure at typical after trim (``make plots`` on commit 016e304, the circuit of d8748c5, every cell extracted).
+   S-parameters and noise figure at typical after trim (``make plots`` on the circuit of commit a537d71, every cell extracted).
 
 .. figure:: img/trim.png
 
@@ -207,14 +224,14 @@ Curves
 Production trim
 ---------------
 
-The tester measures the DC supply current at 27 C and 2.0 V at each trim code 0 to 15 and runs ``python3 -m fielna.trim READINGS --target AMPS``, where READINGS holds one ``code amps`` line a code. The target is 22.10 mA, the mid-scale supply current (the mean of codes 7 and 8) of the nominal typical part with no mismatch draw. It is a constant of the procedure (``TARGET_AMPS``), and the trim_target row holds it within 0.5 % of the simulated nominal part (0.002 % in the CI run of d8748c5). Every part is trimmed against this one figure. The procedure prints the code nearest the target, and ties go to the lower code, so the nominal part takes code 7. It prints no code and exits non-zero when a reading is missing, duplicated or unreadable, when the readings do not rise by at least half the mean step from one code to the next, or when the target lies more than half a step outside them. The code is then fused into trim0 to trim3.
+The tester measures the DC supply current at 27 C and 2.0 V at each trim code 0 to 15 and runs ``python3 -m fielna.trim READINGS --target AMPS``, where READINGS holds one ``code amps`` line a code. The target is 22.10 mA, the mid-scale supply current (the mean of codes 7 and 8) of the nominal typical part with no mismatch draw. It is a constant of the procedure (``TARGET_AMPS``), and the trim_target row holds it within 0.5 % of the simulated nominal part (0.04 % in the run of a537d71). Every part is trimmed against this one figure. The procedure prints the code nearest the target, and ties go to the lower code, so the nominal part takes code 7. It prints no code and exits non-zero when a reading is missing, duplicated or unreadable, when the readings do not rise by at least half the mean step from one code to the next, or when the target lies more than half a step outside them. The code is then fused into trim0 to trim3.
 
-At 27 C the trim picks code 14 for parts at the slow corners with the reference 15 % low and code 2 for parts at the fast corners with it 15 % high (CI run of d8748c5), so the range covers the reference spread with one code to spare at the top and two at the bottom.
+At 27 C the trim picks code 14 for parts at the slow corners with the reference 15 % low and code 2 for parts at the fast corners with it 15 % high (the run of a537d71), so the range covers the reference spread with one code to spare at the top and two at the bottom.
 
 Gain control and speed monitor
 ------------------------------
 
-The supply-current trim sets the stage current and cannot see device speed, so a gain control in every stage takes the excess gain out at the faster corners. It steers part of each stage's current past the common-base device into the supply, so the supply current, and with it the trim, does not depend on its setting. An on-chip monitor sets it from the base current of a device held at the replica's density, under a cascode at about a stage device's VCE. The monitor's currents come from a copy of the trim DAC, so they follow the trimmed current. The method relies on the kit pairing low current gain with low speed: a part whose beta and speed move apart is corrected only as well as that pairing holds. The monitor reads base current alone (its temperature input is not built), and on a grid of HBT corner and temperature it leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low.
+The supply-current trim sets the stage current and cannot see device speed, so a gain control in every stage takes the excess gain out at the faster corners. It steers part of each stage's current past the common-base device into the supply, so the supply current, and with it the trim, does not depend on its setting. An on-chip monitor sets it from the base current of a device held at the replica's density, under a cascode at about a stage device's VCE. The monitor's currents come from a copy of the trim DAC, so they follow the trimmed current. At -20 C its push outputs source their current from VCC with little headroom, so a ceiling holds VCAS at least about 65 mV under VCC there, and the gain control takes the same loss out at any supply: a fast part at -20 C lies 2.15, 2.07 and 1.96 dB from typical at 2.1, 2.0 and 1.9 V. The method relies on the kit pairing low current gain with low speed: a part whose beta and speed move apart is corrected only as well as that pairing holds. The monitor reads base current alone (its temperature input is not built), and on a grid of HBT corner and temperature it leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low.
 
 Matching networks
 -----------------
@@ -225,7 +242,7 @@ Known limitations
 -----------------
 
 - The noise figure at slow_hot is 11.2 dB (8.5 dB needed), and 9.3 dB at the crossed corner of slow HBTs with fast passives. The slow, hot device's own noise floor sits at the limit (see the design failure notes).
-- S21 depends on the area of the common-base device in stages 2 and 3, about 1 dB for 10 % of the stage 3 device's area, and neither the trim nor the monitor sees it. The kit draws that area with 10 % sigma for every instance, and the worst of the 20 mismatch samples holds 17.20 dB against 17 dB. The design failure notes give the mechanism and a fix that is not built yet.
+- S21 depends on the area of the common-base device in stages 2 and 3, about 1 dB for 10 % of the stage 3 device's area, and neither the trim nor the monitor sees it. The kit draws that area with 10 % sigma for every instance. The worst of the 20 mismatch samples holds 19.96 dB against 17 dB, but the draws fall on other instances whenever the netlists change, and one sample of an earlier layout read 16.52 dB. The design failure notes give the mechanism and a fix that is not built yet.
 - The monitor has no temperature input yet (see above).
 - The held reading droops towards more loss in a long power-down (estimate above). A transmit slot far longer than a few ms leaves the gain low for about 1 us after release, until the refresh.
 - The behavioural model is not built yet.

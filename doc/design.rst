@@ -21,26 +21,26 @@ The kit's HBT corners move a stage's available gain far more than any bias curre
 
 For slow_hot the returns and the CB-base path are drawn as short as the cells allow (see "Layout"), the CB base has 3.4 ohm of rsil in series, and no fixed load resistor sits at the collector. The networks were retuned with slow_hot as the design corner, first for gain with G off, then with the monitor in the loop over five corners at once, and last on the extracted stage cells with the drawn returns (tt, slow_hot, slow_cold, fast_hot and fast_cold, trimmed as a tester would), weighing the band minimum of S21, S11 and the noise figure at typical and slow_cold, and the spread of S21 at 145 GHz.
 
-G is an npn13G2 beside the CB device whose emitter shares the midpoint. When its base rises above VCAS it steers part of the CE current into the stage's supply node, so the CB device and the load see less of the signal while the supply current stays the same. The trim, which reads supply current, is therefore blind to G. The midpoint is a node of a few ohms, so G costs little when off (about 0.5 dB a stage at slow_hot for Nx = 2). Its base is decoupled and damped like the CB base, and 10 kohm of rppd inside the cell tie it to VCAS. The control line (vgain) reaches the decoupler through 1 kohm of rppd, which keeps the bias cell's g1 to g3 lines off the steer bases at RF, since their spines couple about 90 fF into one another. The tie sits on the decoupler side of that resistor, so a given monitor current sets the same offset. The line's end sits a few millivolts further from VCAS (3.8 mV in stages 2 and 3 at fast_cold and code 14, where G's base current flows through the resistor too), and the monitor's outputs lose a little current to that rise, which moved the trimmed spread at fast_cold from 1.9 to 2.2 dB (see the failure notes). Stages 2 and 3 steer with Nx = 4, so that the offset they need above VCAS stays under about 50 mV (VCAS sits only 0.09 to 0.13 V below VCC). Stage 1 steers with Nx = 1 and gets 0.4 of the monitor's push, because lower gain in stage 1 lets the later stages' noise through.
+G is an npn13G2 beside the CB device whose emitter shares the midpoint. When its base rises above VCAS it steers part of the CE current into the stage's supply node, so the CB device and the load see less of the signal while the supply current stays the same. The trim, which reads supply current, is therefore blind to G. The midpoint is a node of a few ohms, so G costs little when off (about 0.5 dB a stage at slow_hot for Nx = 2). Its base is decoupled and damped like the CB base, and 10 kohm of rppd inside the cell tie it to VCAS. The control line (vgain) reaches the decoupler through 1 kohm of rppd, which keeps the bias cell's g1 to g3 lines off the steer bases at RF, since their spines couple about 90 fF into one another. The tie sits on the decoupler side of that resistor, so a given monitor current sets the same offset. The line's end sits a few millivolts further from VCAS (3.8 mV in stages 2 and 3 at fast_cold and code 14, where G's base current flows through the resistor too), and the monitor's outputs lose a little current to that rise, which moved the trimmed spread at fast_cold from 1.9 to 2.2 dB (see the failure notes). Stages 2 and 3 steer with Nx = 4, so that the offset they need above VCAS stays under about 50 mV (VCAS sits only 0.06 to 0.13 V below VCC). Stage 1 steers with Nx = 1 and gets 0.4 of the monitor's push, because lower gain in stage 1 lets the later stages' noise through.
 
-The speed monitor in the bias cell reads the base current of an Nx = 1 npn13G2 held at the replica's emitter density (89 uA at mid-scale) under a cascode on VCAS, so it sits at about a stage device's VCE. The kit ties low beta to low speed, and this reading is what the map turns into gain control. A copy of the trim DAC (0.22 of a unit) sets the monitor's currents, so they follow the trimmed current and not the reference spread. Each stage gets a fixed push (28 uA, stage 1 0.4 of it) less 220 times the base current (the drawn ratio; its 2 um fingers read within about 2 % of the 215 that the map was chosen with on 4 um devices), and that current flows in the stage's 10 kohm to VCAS. The outputs run from gates that hold the last reading through power-down, because the reading itself is far too slow to be taken again at every release (see Power-down). At slow_hot the base current wins and G is off. At fast_cold the push wins and G takes most of the excess out. Two values set the map, the push (the width of one NMOS copy) and the base-current gain (the width of the three NMOS outputs). They were chosen on a grid of HBT corner (bcs, typ, wcs) and temperature (-20, 27, 85 C) at typical passives, MOS and supply, never on the five sign-off corners, to make S21 at 145 GHz as equal as possible over the grid. With the schematic stages the worst grid point sat 1.7 dB from the typical one. With the drawn stages and their retuned networks the grid leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low (scratch runs), because reading base current alone cannot tell a cold fast device from a warm slow one. The base-current gain was then raised from 200 to 215, which brings the five sign-off corners within 2.3 dB of typical (see the failure notes for the tries). The crossed corners test the map on points it was not designed on (see "Crossings").
+The speed monitor in the bias cell reads the base current of an Nx = 1 npn13G2 held at the replica's emitter density (89 uA at mid-scale) under a cascode on VCAS, so it sits at about a stage device's VCE. The kit ties low beta to low speed, and this reading is what the map turns into gain control. A copy of the trim DAC (0.22 of a unit) sets the monitor's currents, so they follow the trimmed current and not the reference spread. Each stage gets a fixed push (28 uA, stage 1 0.4 of it) less 220 times the base current (the drawn ratio; its 2 um fingers read within about 2 % of the 215 that the map was chosen with on 4 um devices), and that current flows in the stage's 10 kohm to VCAS. The outputs run from gates that hold the last reading through power-down, because the reading itself is far too slow to be taken again at every release (see Power-down). At slow_hot the base current wins and G is off. At fast_cold the push wins and G takes most of the excess out. There the push outputs work in triode, with only 30 to 40 mV between VCC and the lines of stages 2 and 3, so their current follows VCC less VCAS. At -20 C the VCAS ceiling (see Bias and trim) keeps that headroom the same at any supply, and G takes the same loss out at 1.9, 2.0 and 2.1 V. Two values set the map, the push (the width of one NMOS copy) and the base-current gain (the width of the three NMOS outputs). They were chosen on a grid of HBT corner (bcs, typ, wcs) and temperature (-20, 27, 85 C) at typical passives, MOS and supply, never on the five sign-off corners, to make S21 at 145 GHz as equal as possible over the grid. With the schematic stages the worst grid point sat 1.7 dB from the typical one. With the drawn stages and their retuned networks the grid leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low (scratch runs), because reading base current alone cannot tell a cold fast device from a warm slow one. The base-current gain was then raised from 200 to 215. With the VCAS ceiling the seven sign-off corners lie within 2.24 dB of typical, slow_cold being the farthest and the fast part at -20 C within 2.15 dB at every supply (the run of ``signoff run signoff/fielna.toml`` on a537d71, every cell extracted; the failure notes give the tries). The crossed corners test the map on points it was not designed on (see "Crossings").
 
 The method relies on the kit pairing low beta with low speed. A part whose beta and speed move apart is trimmed only as well as that pairing holds, and the grid shows that temperature does not follow it exactly. The plan's temperature input (a VBE) is not built yet.
 
 Crossings
 ---------
 
-The map was chosen on a grid, and the sign-off corners pair slow HBTs with slow passives and a low supply. The crossed corners try the points in between, outside CI, with ``make crossings`` (configuration crossings/fielna.toml, which adds four corners to the amplifier's). Each runs the small-signal bench after the 27 C trim at both ends of the reference spread, and the stability and headroom benches. The figures below are from ``signoff sim crossings/fielna.toml sparam --samples 0`` on commit de19792 and ``signoff sim crossings/fielna.toml sparam stability headroom --samples 0`` on commit 9ed6b70 (the same circuit), with every cell extracted. Each small-signal figure is the worse of the two reference ends.
+The map was chosen on a grid, and the sign-off corners pair slow HBTs with slow passives and a low supply. The crossed corners try the points in between, outside CI, with ``make crossings`` (configuration crossings/fielna.toml, which adds four corners to the amplifier's). Each runs the small-signal bench after the 27 C trim at both ends of the reference spread, and the stability and headroom benches. The figures below are from ``signoff sim crossings/fielna.toml sparam stability headroom --samples 0`` on the circuit of a537d71, with every cell extracted. Each small-signal figure is the worse of the two reference ends.
 
 ======================= ============================= ========= ========= ========= =============== ======
 Crossing                Corner                        S21 min   S11 max   NF max    S21 at 145 GHz  mu
                                                       (dB)      (dB)      (dB)      from typical
                                                                                     (dB)
 ======================= ============================= ========= ========= ========= =============== ======
-slow_cold_high          ss, wcs, 2.1 V, -20 C         19.17     -9.07     8.14      1.82            1.015
-fast_hot_low            ff, bcs, 1.9 V, 85 C          21.13     -7.87     7.41      0.48            1.012
-hbt_slow_passive_fast   tt MOS, HBT wcs, R and C bcs  21.56     -9.54     9.26      0.92            1.011
-hbt_fast_passive_slow   tt MOS, HBT bcs, R and C wcs  22.91     -7.66     6.47      2.15            1.017
+slow_cold_high          ss, wcs, 2.1 V, -20 C         19.17     -9.07     8.14      1.81            1.015
+fast_hot_low            ff, bcs, 1.9 V, 85 C          20.83     -7.87     7.44      0.18            1.012
+hbt_slow_passive_fast   tt MOS, HBT wcs, R and C bcs  21.56     -9.54     9.26      0.94            1.011
+hbt_fast_passive_slow   tt MOS, HBT bcs, R and C wcs  22.57     -7.67     6.50      1.83            1.017
 ======================= ============================= ========= ========= ========= =============== ======
 
 Every crossing holds S21, S11, the spread and mu, and no CB device sees more than 0.99 V at 2.1 V. The noise figure misses at the slow HBT with fast passives, for the reason that nf_band misses at slow_hot (the slow device's first stage), and the case is listed in signoff/pending.
@@ -56,16 +56,20 @@ The replica is an Nx = 1 npn13G2 at a quarter of a stage emitter's current under
 
 The servo loop is measured by its own bench (servo_loop), broken in the stages' supply feed. The bench also prints where the servo sits in its steering range (servo_balance_v) and the two sense drops. The error amplifier's offset is set by its input pair (about 0.08 mV a device) and, more, by its small mirror (about 0.2 mV referred to the input). The offset is a fixed gain error of each part, which the trim takes out, so it costs trim range rather than accuracy. In the trim runs the residual spread of the summed current over mismatch samples is about 1.4 % sigma, against about 11.5 % with the replica alone.
 
-After power-down the servo capacitor is preset to ymid for 100 to 150 ns, and longer after power-on, while the inner loop brings the stages up and the DAC line and the error amplifier settle. During the hold the amplifier's output is parked on its own mirror node, apart from the capacitor, so its settling does not drag the preset. A kick of about 60 ns after release speeds up the slow nodes: a second IREF drives the NMOS copy line, which then pulls the DAC line down at twice its running current and feeds the replica until the DAC copy is up, and about 3 uA pulls the monitor's reader from its parked level. The error amplifier's tail, its cascode bias and the steer tail hang on a second copy line that the kick leaves alone. A MIM at vstage takes the shared feed back to ground at RF.
+After power-down the servo capacitor is preset to ymid for 100 to 150 ns, and longer after power-on, while the inner loop brings the stages up and the DAC line and the error amplifier settle. During the hold the amplifier's output is parked on its own mirror node, apart from the capacitor, so its settling does not drag the preset. A kick of about 60 ns after release speeds up the slow nodes: a second IREF drives the NMOS copy line, which then pulls the DAC line down at twice its running current and feeds the replica until the DAC copy is up, and about 3 uA pulls the monitor's reader from its parked level. The error amplifier's tail, its cascode bias and the steer tail hang on a second copy line that the kick leaves alone. The cascode bias diode is shorter than the cascodes (140u/4.375u against 40u/5u at a quarter of its current), because its gate charges through half a top resistor after release, and at 5 um long the cascode gates were still settling when the hold ended at -20 C below 2.1 V (see the failure notes). A MIM at vstage takes the shared feed back to ground at RF.
 
-VCAS is two VBEs of an Nx = 1 stack plus the drop of 1.6 kohm of rppd under it, fed from VCC through 220 ohm of rppd behind the PMOS power-down header. The stack runs far below the stage density, so its VBEs sit below the stage pair's and the resistor lifts them back. In the headroom bench of the CI run of dcecfcf, at 1.9 V and code 15, the CE collector-base junction is forward biased by at most 0.051 V at slow_cold and 0.023 V at slow_hot, with the CB devices out of saturation, and no CB device sees more than 0.98 V of VCE at 2.1 V.
+VCAS is two VBEs of an Nx = 1 stack plus the drop of 1.6 kohm of rppd under it, fed from VCC through 220 ohm of rppd behind the PMOS power-down header. The stack runs far below the stage density, so its VBEs sit below the stage pair's and the resistor lifts them back.
 
-The bias cell draws 2.37 mA at the typical corner, code 8 and 2.1 V (``signoff sim signoff/fielna.toml headroom --corner tt``, commit a0736a0, schematic bias cell), against 2.10 mA in the CI run of dcecfcf. The monitor's held reading adds under 1 uA, its refresh delay. The wake-up changes added the replica's DAC copy (0.1 mA), the second copy line (0.05 mA) and ymid (0.04 mA), which takes the cell about 0.2 mA over the plan's 2.2 mA. Before the speed monitor was added, scratch runs of the headroom bench split 1.89 mA of it as (in mA): IREF 0.10, its copy 0.10, the DAC line 0.20, the DAC 0.41 and its copy 0.10, the replica 0.40, the buffer 0.22, VCAS 0.28 and the servo amplifier 0.08. The monitor adds about 0.2 mA.
+At -20 C the stack alone would leave VCAS only 38 to 63 mV under VCC, less as the supply falls, and the monitor's push outputs then lose current with the supply (see Gain over corners). A ceiling therefore holds VCAS at least about 65 mV under VCC. A PMOS diode from VCC carries a copy of the monitor's DAC copy (5.6 uA at mid-scale), and a second PMOS on the same gate, five fingers against the diode's two and at half its current, has its source on VCAS, sensed at its own pin (vcas_sense). Once VCAS comes within about 65 mV of VCC this device carries more than its 2.9 uA sink, its drain rises, and an NMOS pulls VCAS down, up to about 0.12 mA at 1.9 V and -20 C. The limit is a difference of VSG at two current densities, so it grows with temperature. At 27 C and typical VCAS sits 75 mV under VCC and the sink is off, and when hot it acts only on a fast part near 1.9 V. The ceiling_loop bench opens the loop at vcas_sense, and it holds 85.7 to 91.3 degrees at the four corners at -20 C, where VCAS sits 62 to 68 mV under VCC at code 8 (the run of ``signoff run signoff/fielna.toml`` on a537d71).
+
+In the headroom bench of that run, at 1.9 V and code 15, the CE collector-base junction is forward biased by at most 0.100 V at slow_cold (0.088 V without the ceiling), 0.044 V at fast_cold_low and 0.007 V at slow_hot, with the CB devices out of saturation, and no CB device sees more than 0.97 V of VCE at 2.1 V.
+
+The bias cell draws 2.37 mA at the typical corner, code 8 and 2.1 V (``signoff sim signoff/fielna.toml headroom --corner tt``, commit a0736a0, schematic bias cell), against 2.10 mA in the CI run of dcecfcf. The monitor's held reading adds under 1 uA, its refresh delay. The wake-up changes added the replica's DAC copy (0.1 mA), the second copy line (0.05 mA) and ymid (0.04 mA), which takes the cell about 0.2 mA over the plan's 2.2 mA. Before the speed monitor was added, scratch runs of the headroom bench split 1.89 mA of it as (in mA): IREF 0.10, its copy 0.10, the DAC line 0.20, the DAC 0.41 and its copy 0.10, the replica 0.40, the buffer 0.22, VCAS 0.28 and the servo amplifier 0.08. The monitor adds about 0.2 mA, and the VCAS ceiling about 9 uA, with its sink's current on top at -20 C.
 
 Power-down
 ----------
 
-PD is active high at VCC level. It pulls every PMOS mirror and buffer gate to VCC, opens the VCAS header, pulls VBIAS and VCAS to ground, parks the error amplifier's cascode gates at VCC and its mirror at ground, and opens the compensation capacitor, which is parked at 0 V so that the replica base need not slew it through its series resistor on wake-up. The reference that feeds iref is expected to share PD. The monitor's base-current reader is parked at VCC.
+PD is active high at VCC level. It pulls every PMOS mirror and buffer gate to VCC, opens the VCAS header, pulls VBIAS and VCAS to ground, parks the error amplifier's cascode gates at VCC and its mirror at ground, takes the VCAS ceiling's sink gate to ground, and opens the compensation capacitor, which is parked at 0 V so that the replica base need not slew it through its series resistor on wake-up. The reference that feeds iref is expected to share PD. The monitor's base-current reader is parked at VCC.
 
 The part powers down in every transmit slot of a time-division radio, and its gain must be settled 200 ns after each release (row wake_gain). The speed monitor cannot read afresh in that time. Its reading node charges on the monitor device's base current, 0.04 uA at fast_cold, so even preset on the side of more loss its last approach (C n VT / I) takes about 115 ns, and bringing it under 20 ns would take five times the reading current (about 0.45 mA, far over the bias cell's budget) or a fifth of the node's capacitance, which its gates alone exceed. So the monitor keeps its last reading through power-down instead. The gates of its push outputs (nah) and of its sinks (kbh) follow their diodes through NMOS refresh switches only while the part receives. PD opens the switches within a few ns and cuts the push mirror at its common source, and the sinks' drains fall with VCAS, so both gates keep their charge through the transmit slot.
 
@@ -90,7 +94,7 @@ refresh, about 1 us later       follows its diode            follows its diode  
 
 The pull-ups are three PMOS from the push supply to the lines, on while the servo hold runs (holdb low). They make the lines rise with VCAS, ahead of the stage current, and keep G at its largest loss through the stage current's overshoot, when G's base current would otherwise drag the lines below their setting. This is the largest-loss state that the stability benches check. The refresh delay is the gate of an NMOS charged by a copy of IREF, which PD empties at once, so the refresh closes only once the reader, parked at VCC through the transmit slot, has read again. The push's power-down switch has its gate (pdd) on a weak pull-up, so its edge at PD does not reach the push gate before the refresh has opened.
 
-Over the five corners (``signoff sim signoff/fielna.toml wake amplify --samples 0``, commit a0736a0, stage cells extracted, bias cell on its schematic) the supply current is within 5 % of its final value 94 to 141 ns after release, no steer line falls more than 0.17 mV below its setting after release or after power-on, and the gain 200 ns after release lies 0.06 to 0.64 dB from the settled S21 at the same code (18.6 to 23.2 dB). The supply current peaks at 26 to 92 mA after release (fast_cold highest), which no row bounds. On the bias cell's extraction (the same commands with its layout key) the supply current settles 106 to 181 ns after release (slow_cold last), the steer lines fall at most 2.9 mV below their setting (the stage 2 line at fast_hot), and the gain 200 ns after release lies 0.08 to 0.57 dB from the settled S21 (18.7 to 23.4 dB). The two rows are wake_gain and wake_steer. With the 1 kohm steer feeds of the stage cells and the bias cell's reduced extraction, the CI run of d8748c5 gives 106 to 179 ns, at most 3.18 mV (stage 2 line at fast_hot) and 0.10 to 0.55 dB, with the supply current peaking at 26.6 to 61.9 mA (see the datasheet).
+Over the seven corners (the run of ``signoff run signoff/fielna.toml`` on a537d71, every cell extracted) the supply current is within 5 % of its final value 105 to 193 ns after release (slow_cold last), no steer line falls more than 2.89 mV below its setting after release or after power-on (the stage 2 line at fast_hot), and the gain 200 ns after release lies 0.02 to 0.62 dB from the settled S21 at the same code (18.2 to 23.1 dB). The two rows are wake_gain and wake_steer. The supply current peaks at 26.7 to 89.8 mA after release (fast_cold_nominal highest), which no row bounds (see the datasheet). The wake-up time at the tight corners is set by the servo's answer to the release of its hold, and it moved by tens of ns with details of the bias cell's layout (see the failure notes).
 
 Production trim
 ---------------
@@ -192,7 +196,7 @@ From the bottom up, the cell holds:
 
 - the DAC array, with the monitor's copy DAC beside its middle rows so that it sees the same gradients,
 - the line driver with the control inverters and trim switches,
-- the PMOS band of the reference, its copies, the replica's DAC-copy diode and clamps, and the NMOS band of the copy lines and the kick devices,
+- the PMOS band of the reference, its copies, the replica's DAC-copy diode and clamps, and the NMOS band of the copy lines and the kick devices, each with the VCAS ceiling's devices at its left end,
 - the servo's NMOS band (DAC copy, the replica's DAC copy, tail, mirror, steering pair, hold logic, the monitor's copy diodes and the push gate's refresh switch) and PMOS band (fold cascodes, the monitor's push mirror with its power-down switch and the steer lines' pull-ups, hold logic),
 - four rows of the error amplifier's input pair,
 - five bands of long rppd laid along the band (the fold tops, the cascode bias top, the kick, power-on and hold resistors),
@@ -226,7 +230,7 @@ One side of the input pair (1600u/5u, 64 fingers) would be one very wide PCell, 
 
 The reference diodes and their copies are placed A B B A between dummy PMOS, the NMOS copy sits in the middle of the four line-driver NMOS, and the reference unit of the DAC copy sits in the middle of its four diodes, between dummy NMOS. The seven R_B units of the replica are in one row between dummy resistors. The replica HBTs sit side by side between dummy HBTs, in the middle of the cell, about 110 um from the sense array and 320 um from the DAC, which both dissipate. The monitor's HBTs are in the same band, at its far end. Every dummy has all its terminals on one supply, so LVS drops it and the schematic carries none.
 
-The cell is 259,120 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commit a0736a0).
+The cell is 259,825 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commit a537d71). The VCAS ceiling's tracks made the two mirror bands 5.6 um taller, so the vstage decoupler is drawn 56.3 by 44.4 um instead of square, which takes the same off the MIM band.
 
 Several nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop holds 62.9 to 104.5 degrees at the five corners on the extraction (``signoff sim signoff/fielna.toml bias_loop --samples 0`` with the bias cell's layout key, commit 16c2f0a). The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too, and so does the servo spine, whose neighbours swing by a volt at release. The monitor's reading node runs at 0.04 to 0.5 uA, so its reader, first copy, clamp and kick sit at the right ends of the buffer bands just under the HBT band, which keeps the node to 46 fF. The gain-control lines g1 to g3 still run side by side on their port spines. With the sinks in the buffer band the spines start at the servo PMOS band, about 590 um long instead of about 700 um, and with the returns at 1.5 times their coupling took stage 1's mu at fast_hot to 0.983 on the layout of commit 16c2f0a. With today's stage cells the same bench reads 0.971 on that layout (commit 4626e8f) and 0.956 on the layout of commit a0736a0 (stage 1, code 15, G set; 1.012 with G at its largest loss), both from ``signoff sim signoff/fielna.toml stability_margin --corner fast_hot --samples 0`` with the bias cell's layout key. The sinks' move into the buffer band costs most of the difference, since a trial with them back in the copy band read 0.966 but drew the cell 260,739 um2 (see the failure notes). With the 1 kohm steer feeds of the stage cells the row holds on this layout, 1.0121 at fast_hot and 1.0098 at worst (CI run of d8748c5, reduced extraction). On the extraction of commit a0736a0 the buffer loop holds 67.7 degrees at fast_cold, the servo loop 57.7 to 74.0 degrees at fast_cold, tt and slow_hot, stability (returns at their estimate) reads 1.012 at fast_hot, and the power-down current at 85 C and 2.1 V is 0.26 uA at slow_cold (``signoff sim`` of bias_loop, servo_loop, stability and sleep at those corners, with the layout key).
 
@@ -256,7 +260,7 @@ The headroom bench reads the branch currents that an extraction keeps: the iref 
 Run time
 --------
 
-CI must finish within 30 minutes on 8 cores with every cell extracted. A whole run of the amplifier's configuration holds 30 sparam calls (the five corners at both ends of the reference spread, and ten mismatch samples at each end at tt), 25 trim_dac calls (the five corners and 20 samples at tt), five calls each of amplify, stability, stability_margin, wake, sleep, headroom, bias_loop and servo_loop, one power call, and the five sleep runs of the power-down fault. Each sparam and amplify call sweeps the trim of its own part once, and trim_dac steps through the codes in one transient of 10.4 us.
+CI must finish within 30 minutes on 8 cores with every cell extracted. A whole run of the amplifier's configuration holds 34 sparam calls (the seven corners at both ends of the reference spread, and ten mismatch samples at each end at tt), 27 trim_dac calls (the seven corners and 20 samples at tt), seven calls each of amplify, stability, stability_margin, wake, sleep, headroom, bias_loop and servo_loop, four of ceiling_loop, one power call, and the seven sleep runs of the power-down fault. Each sparam and amplify call sweeps the trim of its own part once, and trim_dac steps through the codes in one transient of 10.4 us.
 
 The table gives the CPU time in seconds of one ``signoff sim signoff/fielna.toml BENCH --corner CORNER --samples 0 -j 1`` call on commit e4cb0b0, with the reduced bias extraction. A sparam call covers both ends of the reference spread, and a sleep call its one point at 85 C and 2.1 V. Every call includes about 5 s of signoff's own extraction and matching (a sleep call took 6.2 s, of which its ngspice run was 0.9 s), which a whole run spends once. The machine was shared, at a load average of 3 to 4 on 8 cores.
 
@@ -276,6 +280,6 @@ sleep            6.2    6.2        5.9       6.2       5.9
 power            7.6
 ================ ====== ========== ========= ========= =========
 
-With 5 s taken off each call, the benches of a whole run add up to about 22 CPU minutes: sparam 7.4 (the 20 samples at about 15 s each), stability 3.8, stability_margin 3.5, trim_dac 2.7 (the samples at about 6 s each), amplify 2.0, and the rest 2.4 together. The bias cell's own configuration took 68 s of CPU (``signoff run signoff/bias.toml -j 2``), DRC, LVS and its fault included. These are estimates from single calls. The CI run of commit 96782a9 took 154 CPU minutes for benches that would take about 35 minutes by this estimate (the bias cell's schematic costs about what its reduced extraction costs, see below), so CPU time under CI's full load and CI's other steps weigh heavily, and only a whole CI run can confirm the budget. The whole CI run of commit d8748c5 (``.ci/run`` on a clean clone, every configuration in signoff/ with the Python tests, on 8 cores) then took 4 min 59 s of wall time and 29.6 CPU minutes, and the amplifier's rows took 232 s of that wall time.
+With 5 s taken off each call, the benches of a whole run add up to about 22 CPU minutes: sparam 7.4 (the 20 samples at about 15 s each), stability 3.8, stability_margin 3.5, trim_dac 2.7 (the samples at about 6 s each), amplify 2.0, and the rest 2.4 together. The bias cell's own configuration took 68 s of CPU (``signoff run signoff/bias.toml -j 2``), DRC, LVS and its fault included. These are estimates from single calls. The CI run of commit 96782a9 took 154 CPU minutes for benches that would take about 35 minutes by this estimate (the bias cell's schematic costs about what its reduced extraction costs, see below), so CPU time under CI's full load and CI's other steps weigh heavily, and only a whole CI run can confirm the budget. The whole run of the amplifier's configuration on a537d71 (``signoff run signoff/fielna.toml``, seven corners, every cell extracted) took 7 min 3 s of wall time and 49 CPU minutes on 8 cores.
 
 The reduced extraction costs about what the schematic did. On the schematic a sparam call at tt took 29.3 s and an amplify call 31.6 s, against 32.3 s and 27.8 s on the reduced extraction, and on Magic's full extraction the same calls took 186 s and 160 s. The fixed trim target saved one trim sweep in each sparam and amplify call: at slow_cold the production code of commit 4626e8f took 45.6 s for a sparam call and 34.2 s for an amplify call on the reduced extraction, against 30.5 s and 29.4 s now, with the same figures and codes. A trim_dac call of 16 transients of 1.5 us took 32.9 s at tt against 11.4 to 14.5 s for the stepped transient.

@@ -220,3 +220,21 @@ The second landing was read as netlists, logs and waveforms, and run again on a 
      - moderate
      - Kept as the specification's lumped abstraction, bounded at 150 pH. The datasheet states the limit (faithful to about 30 degrees at 160 GHz). A line-based view of the networks is later work.
      - None yet; listed in signoff/pending.
+
+Found in the landed design
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Fast part at -20 C: S21 3.2 to 3.9 dB above typical at 2.0 and 1.9 V, as the push loses headroom under VCC.
+     - serious
+     - VCAS ceiling, at least 65 mV under VCC.
+     - Corners fast_cold_nominal and fast_cold_low; row ``ceiling_loop``.

@@ -770,3 +770,74 @@ The split is not free at the corners. In the kit's model each unit brings its ow
 A larger CB makes the stage less sensitive in a real part as well. With the CB and G at Nx = 7, S21 at 145 GHz hardly moves with the stage 3 CB's area (0.8 dB down at 0.75 and 1.6 dB down at 1.25), but the band minimum of the nominal part falls to 16.60 dB, because the CB's collector capacitance is part of the interstage and output tanks. That change needs the networks retuned and was not pursued.
 
 On the merged design, with the 1 kohm steer feeds, the held monitor and the bias cell's new layout, the extractions list their devices in another order, so the kit's draws fall on other instances and the ten samples are other parts again. There the row is met, at 17.20 dB at worst (tt sample 1 at 1.15 of the reference, ``signoff sim signoff/fielna.toml sparam`` on 9ed6b70). The sensitivity is unchanged, so a later change that reorders the draws can miss the row again, and the split with a retune of the stage 2 and 3 networks stays the fix to build.
+
+The gain control lost its push at -20 C below 2.1 V
+---------------------------------------------------
+
+A fast part at -20 C read S21 at 145 GHz 2.33 dB above the trimmed typical value at 2.1 V, 3.17 dB at 2.0 V and 3.93 dB at 1.9 V, against the 2.5 dB of the row (reference at 0.85 and code 14, ``signoff sim signoff/fielna.toml sparam --samples 0`` on bb93dc4 with the corners fast_cold_nominal and fast_cold_low added, every cell extracted). The sign-off corners ran the fast process at 2.1 V only. At -20 C the two-VBE stack leaves VCAS only 38 to 63 mV under VCC, and the steer lines of stages 2 and 3 sit at VCAS plus their offset, so the monitor's push outputs, which source the lines from VCC, ran with 20 to 35 mV across them, deep in triode. Their current fell with the supply, and with it the steer offset of stages 2 and 3 (+17.3 mV at 2.1 V, +9.2 mV at 2.0 V and +1.3 mV at 1.9 V at the line). No push from VCC can serve a line that sits within about 13 mV of it, so the fix holds VCAS itself further down at -20 C, where the CE devices of a fast part have the headroom to spare.
+
+Fix: a ceiling in the bias cell. A PMOS pair compares VCAS with VCC, the sensing device at a fifth of the reference diode's current density, and an NMOS sink pulls VCAS down once it comes within about 65 mV of VCC. The limit grows with temperature, so the sink rests off at typical and at 85 C except for a fast part near 1.9 V. The tries, all but the last on the schematic bias cell with the stage cells extracted, are in the table. The figures are S21 at 145 GHz from the trimmed typical value at 0.85 and 1.15 of the reference, in dB, from ``signoff sim`` of sparam at the corners named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - fast_cold (2.1 V)
+     - fast_cold_nominal (2.0 V)
+     - fast_cold_low (1.9 V)
+     - slow_cold
+   * - before the fix (bb93dc4, extracted)
+     - 2.33, 2.09
+     - 3.17, 2.95
+     - 3.93, 3.74
+     - 2.04, 2.06
+   * - 1: the comparator on the gate of the VCAS header
+     - VCAS 67 mV under VCC
+     - 60 mV
+     - 57 mV
+     - 
+   * - 2: a sink on VCAS, sense at a sixteenth of the density
+     - VCAS 95 mV under VCC
+     - 94 mV
+     - 94 mV
+     - 95 mV
+   * - 3: a sense at a fifth, single-finger devices
+     - 2.12, 1.92
+     - 2.05, 1.84
+     - 1.93, 1.72
+     - 2.25, 2.25
+   * - 4: drawn as 30u against 70u, 10 um fingers
+     - 
+     - 2.69, 2.49
+     - 
+     - 
+   * - 5: 20u against 50u, 10 um fingers, extracted
+     - 2.15, 1.94
+     - 2.07, 1.87
+     - 1.96, 1.75
+     - 2.24, 2.24
+
+Try 1 moved the gate of the header, which sits in triode, so the loop had little gain: VCAS still followed the supply (the table gives VCC less VCAS from scratch operating points), and the header's gate rose at tt as well, where it took 4 mV more off VCAS. Try 2 held VCAS at 94 to 95 mV under VCC at every supply and process, which would take far more gain out at -20 C than the map was chosen for, and it acted at 85 C too (123 mV at fast_hot). Try 3 balances the fast and slow parts at -20 C. Lowering VCAS costs the slow, cold part a little: at slow_cold the sink takes VCAS from 55 mV to 62 to 66 mV under VCC (codes 8 and 14), the CE collector-base junction of stage 1 is then 0.100 V forward at 1.9 V and code 15 (0.088 V before), and the part's S21 falls by 0.2 dB. In try 4 the devices drawn with three and seven fingers sat about 9 mV lower in moderate inversion, which left the fast part at 2.0 V at 2.69 dB. Try 5 is the drawn cell.
+
+The ceiling is a loop, so VCAS is sensed on a pin of its own (vcas_sense, tied to vcas in the top netlist), where the ceiling_loop bench opens it. It holds 85.7 to 91.3 degrees at the four corners at -20 C, and the row does not run elsewhere, because there the sink is off and there is no loop to measure.
+
+The wake-up at the fast, cold part below 2.1 V rests on the error amplifier's cascode bias
+------------------------------------------------------------------------------------------
+
+On the design before the ceiling, with the new corners added, the supply current came within 5 % of its final value 199.9 ns after release at fast_cold_low and 198.0 ns at fast_cold_nominal (``signoff sim signoff/fielna.toml wake`` on bb93dc4), against 106 ns at fast_cold. After the servo hold ends, about 104 ns after release, the current rises again to about 7 % above its final value, and it is back within 5 % only near 200 ns. Every layout of the ceiling in the bands below the buffer loop read 202 to 207 ns there (in the mirror bands, the DAC edge bands and the servo bands), and the old circuit with only the vstage decoupler redrawn read 204.6 ns. With the ceiling's sink gate grounded in the extracted netlist the wake-up time moved by 0.1 ns, so the ceiling's action plays no part, and the layout's small changes decide on which side of 200 ns the tail falls.
+
+Scratch runs of the extracted netlist show the cause. Deleting the wiring capacitance of the error amplifier's cascode gates (vpc, 287 fF) or of its mirror node (y1, 143 fF) brings the figure to 108 ns, and none of the other nodes of the amplifier and the servo that we tried does. The cascode gates charge through the 12 kohm of the bias top, and the 160u/5u diode put about 2.4 pF of gate on them by its area, so after release they settle with a time constant of 25 to 50 ns and at 1.9 V they are still settling when the hold ends. The amplifier's output then drifts, and the servo moves the wrong way for a while.
+
+Tries, each on the extraction at every corner:
+
+- The ceiling at the left ends of the buffer loop's bands: 112 ns at fast_cold_low, but the buffer loop fell from 62.5 to 51.5 degrees at fast_cold and a steer line fell 9.25 mV below its setting at power-on at tt (the row allows 5 mV).
+- The cascode bias diode at 80u/2.5u, a quarter of its gate: 107 ns at fast_cold_low and fast_cold_nominal, but 220 ns at slow_cold and 188 ns at fast_hot. With the amplifier settled, the servo now answers the hold's release at once, and at those corners it overshoots.
+- The diode at 150u/4.6875u: 188 ns at fast_cold_low and 189 ns at slow_cold.
+- The diode at 140u/4.375u: 107 ns at fast_cold_low and fast_cold_nominal, 193 ns at slow_cold, and every other corner as before. The current's second rise now peaks at 3.8 % at fast_cold_low.
+
+The last is built. Not fixed: the wake row's margin at slow_cold falls from 21 ns (CI run of d8748c5) to 7 ns, and at every tight corner it is set by the servo's answer to the release of its hold, which moved by tens of ns with the layout.
+
+The small-signal operating point failed on the ceiling
+------------------------------------------------------
+
+With the ceiling, gmin and source stepping gave up on some small-signal decks (tt with the reference at 0.85 and code 14, and three mismatch samples at tt) and on the stability decks at fast_cold_nominal and slow_hot, and the transient operating point took over. That one leaves the monitor's held gates unsettled, and two of the mismatch samples read 17.66 and 18.97 dB against 19.96 dB and more for the rest. Fix: the decks guess the ceiling's reference diode one VSG under the supply and its sink gate at 0.3 V, a little above its rest. A guess of 0.5 V for the gate still failed on one sample. Every operating point of the whole run then converges without the transient fallback.
