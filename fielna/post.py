@@ -1,4 +1,4 @@
-"""Figures from the vectors that a bench deck wrote: python3 -m fielna.post mu|settle|loop|trim"""
+"""Figures from the vectors that a bench deck wrote: python3 -m fielna.post mu|settle|settle_first|loop|trim"""
 
 import os
 import re
@@ -102,8 +102,8 @@ def steer_drop(time, current, offset, start, end, final_start):
     return settled - lowest
 
 
-def post_settle(folder):
-    time, (current, v_pd, *offsets) = read_wrdata(folder / "wake.txt", 2 + len(STEER_LINES), min_rows=3)
+def _wake_record(path):
+    time, (current, v_pd, *offsets) = read_wrdata(path, 2 + len(STEER_LINES), min_rows=3)
     vdd = os.environ.get("SIGNOFF_VDD")
     if vdd is None:
         raise PostError("SIGNOFF_VDD is not set, so the PD threshold is unknown")
@@ -114,6 +114,19 @@ def post_settle(folder):
     offsets = [measure._finite(f"steer offset {line}", offset, min_length=3)
                for line, offset in zip(STEER_LINES, offsets)]
     measure._rising("time", time)
+    return time, current, v_pd, offsets, vdd
+
+
+def _release_figures(time, current, v_pd, offsets, vdd):
+    figures = [("settle_ns", measure.settling_ns(time, current, v_pd, vdd))]
+    settle = [measure.settling_ns(time, offset, v_pd, vdd, tolerance=GAIN_TOLERANCE_V, name="steer offset")
+              for offset in offsets]
+    figures.append(("gain_settle_ns", max(settle)))
+    return figures
+
+
+def post_settle(folder):
+    time, current, v_pd, offsets, vdd = _wake_record(folder / "wake.txt")
 
     # Power-on with PD low, PD raised for the transmit slot, then the release. The receive slot
     # ends where PD leaves ground (a thousandth of vcc), since its edge couples into the steer
@@ -130,11 +143,7 @@ def post_settle(folder):
         raise MeasureError("v(pd) never falls through vcc/2 after the transmit slot")
     tail = 0.05 * (time[-1] - released)
 
-    figures = [("settle_ns", measure.settling_ns(time, current, v_pd, vdd))]
-    settle = [measure.settling_ns(time, offset, v_pd, vdd, tolerance=GAIN_TOLERANCE_V, name="steer offset")
-              for offset in offsets]
-    figures.append(("gain_settle_ns", max(settle)))
-
+    figures = _release_figures(time, current, v_pd, offsets, vdd)
     drops = []
     for line, offset in zip(STEER_LINES, offsets):
         power_on = steer_drop(time, current, offset, time[0], raised, raised - SLOT_WINDOW)
@@ -142,6 +151,36 @@ def post_settle(folder):
         figures += [(f"steer_drop_power_on_g{line}_mv", power_on * 1e3),
                     (f"steer_drop_release_g{line}_mv", release * 1e3)]
         drops += [power_on, release]
+    figures.append(("steer_drop_mv", max(drops) * 1e3))
+
+    after = time >= released
+    figures.append(("peak_ma", float(np.max(current[after])) * 1e3))
+    return figures
+
+
+# PD follows the supply up at power-on, so it must pass vcc/2 within this time of the start.
+FIRST_RISE_S = 100e-9
+
+
+def post_settle_first(folder):
+    """The first release after a power-on with PD high, which no receive slot precedes."""
+    time, current, v_pd, offsets, vdd = _wake_record(folder / "wake_first.txt")
+    risen = measure.crossing_time(time, v_pd, 0.5 * vdd, rising=True)
+    if risen is None or risen - time[0] > FIRST_RISE_S:
+        raise MeasureError("v(pd) does not rise with the supply, so the part was not powered on in power-down")
+    released = measure.crossing_time(time, v_pd, 0.5 * vdd, rising=False, start=risen)
+    if released is None:
+        raise MeasureError("v(pd) never falls through vcc/2 after power-on")
+    if np.any(v_pd[(time > risen) & (time < released)] < 0.5 * vdd):
+        raise MeasureError("v(pd) falls before the release, so the record holds a receive slot")
+    tail = 0.05 * (time[-1] - released)
+
+    figures = _release_figures(time, current, v_pd, offsets, vdd)
+    drops = []
+    for line, offset in zip(STEER_LINES, offsets):
+        drop = steer_drop(time, current, offset, released, time[-1], time[-1] - tail)
+        figures.append((f"steer_drop_g{line}_mv", drop * 1e3))
+        drops.append(drop)
     figures.append(("steer_drop_mv", max(drops) * 1e3))
 
     after = time >= released
@@ -184,7 +223,8 @@ def post_trim(folder):
     return result
 
 
-REDUCTIONS = {"mu": post_mu, "settle": post_settle, "loop": post_loop, "trim": post_trim}
+REDUCTIONS = {"mu": post_mu, "settle": post_settle, "settle_first": post_settle_first, "loop": post_loop,
+              "trim": post_trim}
 
 
 def format_figure(name, value):

@@ -130,7 +130,7 @@ def _trim_pwl(bit):
     return "pwl(" + " ".join(points) + ")"
 
 
-def dut_body(header, netlist, code=None, sweep=False, ramp=False, pd_release=None,
+def dut_body(header, netlist, code=None, sweep=False, ramp=False, pd_release=None, receive=True,
              rf_source="dc 0 ac 1", root=PROJECT_ROOT):
     """The circuit that every run of a part parses, in one fixed order.
 
@@ -140,7 +140,8 @@ def dut_body(header, netlist, code=None, sweep=False, ramp=False, pd_release=Non
     sweep, a supply ramp for runs that start from zero (uic), PD held low or
     released at `pd_release`, and the RF source. A release follows a radio's
     frame: PD low from power-on through a receive slot, then high through a
-    transmit slot that ends at `pd_release`.
+    transmit slot that ends at `pd_release`. Without `receive`, PD rises with
+    the supply and `pd_release` is the first release after power-on.
     """
     if sweep == (code is not None):
         raise ValueError("give either a static code or sweep=True")
@@ -167,7 +168,7 @@ def dut_body(header, netlist, code=None, sweep=False, ramp=False, pd_release=Non
     sink = f"{IREF_NOMINAL:g}*iref_spread"
     if pd_release is None:
         lines += ["vpd pd_drive 0 dc 0", f"iref iref 0 {_ramped(sink, ramp)}"]
-    else:
+    elif receive:
         if not ramp:
             raise ValueError("a PD release follows a power-on, so the supply must be ramped")
         if pd_release < RAMP_TIME + RECEIVE_SLOT + TRANSMIT_SLOT:
@@ -179,6 +180,17 @@ def dut_body(header, netlist, code=None, sweep=False, ramp=False, pd_release=Non
             "vpd pd_drive 0 pwl(0 0 {} 0 {} {{vdd}} {} {{vdd}} {} 0)".format(*(f"{e:.6g}" for e in edges)),
             "iref iref 0 pwl(0 0 {} {{{s}}} {} {{{s}}} {} 0 {} 0 {} {{{s}}})".format(
                 *(f"{e:.6g}" for e in [RAMP_TIME] + edges), s=sink),
+        ]
+    else:
+        if not ramp:
+            raise ValueError("a PD release follows a power-on, so the supply must be ramped")
+        if pd_release < RAMP_TIME + TRANSMIT_SLOT:
+            raise ValueError("PD release must follow a transmit slot")
+        edges = [pd_release, pd_release + EDGE_TIME]
+        lines += [
+            "* power-on with PD high, the first release",
+            "vpd pd_drive 0 pwl(0 0 {} {{vdd}} {} {{vdd}} {} 0)".format(*(f"{e:.6g}" for e in [RAMP_TIME] + edges)),
+            "iref iref 0 pwl(0 0 {} 0 {} {{{s}}})".format(*(f"{e:.6g}" for e in edges), s=sink),
         ]
 
     if sweep:
@@ -229,8 +241,9 @@ def operating_guess(header):
                       flags=re.MULTILINE | re.IGNORECASE)
     if not match:
         raise SimulationError(f"{header}: no .param vdd line")
-    push_gate = float(match.group(1)) - PUSH_GATE_BELOW_SUPPLY
-    ceiling = float(match.group(1)) - CEILING_REFERENCE_BELOW_SUPPLY
+    vdd = float(match.group(1))
+    push_gate = vdd - PUSH_GATE_BELOW_SUPPLY
+    ceiling = vdd - CEILING_REFERENCE_BELOW_SUPPLY
     return (f".nodeset v(xdut.vbias)=0.9 v(xdut.vcas)=1.8 v(xdut.xbias.nah)={push_gate:.3f}"
             f" v(xdut.xbias.kbh)=0.55 v(xdut.xbias.ceiling_ref)={ceiling:.3f}"
             f" v(xdut.xbias.ceiling_gate)={CEILING_GATE_GUESS:g}\n")

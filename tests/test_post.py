@@ -200,6 +200,87 @@ def test_settle_missing(tmp_path):
     assert result.returncode != 0 and "wake.txt" in result.stderr
 
 
+def write_wake_first(path, dips=(0.0, 0.0, 0.0), tau=20e-9, offset_tau=10e-9,
+                     columns=("current", "pd", "g1", "g2", "g3"), rx_end=None):
+    """Power-on with PD high, following a 20 ns supply ramp, release at 2 us, end at 5 us.
+
+    The offsets and the supply current after release behave as in write_wake. With `rx_end`, PD
+    is low from power-on to that time instead, as after a receive slot.
+    """
+    time = np.arange(0, 5e-6 + 0.5e-9, 1e-9)
+    release = 2e-6
+    pd = np.where(time < release, np.minimum(time / 20e-9, 1.0) * 2.0, 0.0)
+    if rx_end is not None:
+        pd[time < rx_end] = 0.0
+    since = time - release
+    after = time >= release
+    current = np.zeros(time.shape)
+    current[after] = 0.022 * (1 - np.exp(-since[after] / tau))
+    current[np.abs(since - 25e-9) < 0.5e-9] = 0.03
+    data = {"current": current, "pd": pd}
+    for line, settled in enumerate(SETTLED):
+        offset = np.zeros(time.shape)
+        value = settled + (0.05 - settled) * np.exp(-since[after] / offset_tau)
+        value[since[after] < 5e-9] = -0.8
+        value -= dips[line] * np.exp(-((since[after] - 500e-9) / 20e-9) ** 2)
+        offset[after] = value
+        data[f"g{line + 1}"] = offset
+    np.savetxt(path, np.column_stack([value for name in columns for value in (time, data[name])]), fmt="%.10e")
+
+
+def test_settle_first(tmp_path):
+    write_wake_first(tmp_path / "wake_first.txt", dips=(0.0, 0.003, 0.001), tau=30e-9)
+    got = figures(post("settle_first", tmp_path, SIGNOFF_VDD="2.0"))
+    # 5 % of 22 mA after 30 ns ln(20)
+    assert got["settle_ns"] == pytest.approx(30 * np.log(20), rel=0.02)
+    assert got["steer_drop_g1_mv"] == pytest.approx(0.0, abs=0.02)
+    assert got["steer_drop_g2_mv"] == pytest.approx(3.0, abs=0.02)
+    assert got["steer_drop_g3_mv"] == pytest.approx(1.0, abs=0.02)
+    assert got["steer_drop_mv"] == pytest.approx(3.0, abs=0.02)
+    assert got["peak_ma"] == pytest.approx(30.0, rel=1e-6)
+
+
+def test_settle_first_gain(tmp_path):
+    write_wake_first(tmp_path / "wake_first.txt", offset_tau=40e-9)
+    got = figures(post("settle_first", tmp_path, SIGNOFF_VDD="2.0"))
+    # g1 settles last: within 3 mV of -0.147 V from 0.197 V above it
+    assert got["gain_settle_ns"] == pytest.approx(40 * np.log(0.197 / 0.003), rel=0.02)
+    assert got["settle_ns"] == pytest.approx(20 * np.log(20), rel=0.02)
+
+
+def test_settle_first_worst_on_first_line(tmp_path):
+    # the same two dips on the other lines, in the other order
+    write_wake_first(tmp_path / "wake_first.txt", dips=(0.003, 0.001, 0.0))
+    got = figures(post("settle_first", tmp_path, SIGNOFF_VDD="2.0"))
+    assert got["steer_drop_g1_mv"] == pytest.approx(3.0, abs=0.02)
+    assert got["steer_drop_mv"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_settle_first_after_a_receive_slot(tmp_path):
+    # PD low from power-on for 1 us: the part has had a receive slot
+    write_wake_first(tmp_path / "wake_first.txt", rx_end=1e-6)
+    result = post("settle_first", tmp_path, SIGNOFF_VDD="2.0")
+    assert result.returncode != 0 and "power-down" in result.stderr
+
+
+def test_settle_first_swapped_columns(tmp_path):
+    write_wake_first(tmp_path / "wake_first.txt", columns=("pd", "current", "g1", "g2", "g3"))
+    assert post("settle_first", tmp_path, SIGNOFF_VDD="2.0").returncode != 0
+
+
+def test_settle_first_garbled(tmp_path):
+    write_wake_first(tmp_path / "wake_first.txt")
+    with open(tmp_path / "wake_first.txt", "a") as handle:
+        handle.write("5.1e-06 nan\n")
+    result = post("settle_first", tmp_path, SIGNOFF_VDD="2.0")
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_settle_first_missing(tmp_path):
+    result = post("settle_first", tmp_path, SIGNOFF_VDD="2.0")
+    assert result.returncode != 0 and "wake_first.txt" in result.stderr
+
+
 def test_settle_without_vdd(tmp_path):
     write_wake(tmp_path / "wake.txt")
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}

@@ -141,6 +141,24 @@ def test_pd_release_follows_a_radio_frame():
     assert element_names(body) == element_names(spice.dut_body("h.spice", "c.spice", code=8))
 
 
+def test_first_release_after_power_on_in_power_down():
+    release = spice.RAMP_TIME + spice.TRANSMIT_SLOT
+    body = spice.dut_body("h.spice", "c.spice", code=8, ramp=True, pd_release=release, receive=False)
+    times, levels = pwl_points(body, "vpd")
+    # up with the supply, high until the release, low after it
+    for when, level in ((spice.RAMP_TIME, 1), (1e-6, 1), (release - 1e-9, 1), (release + 2e-9, 0)):
+        assert np.interp(when, times, levels) == level
+    line = next(line for line in body.splitlines() if line.startswith("iref "))
+    words = re.search(r"pwl\((.*)\)", line).group(1).replace("{", "").replace("}", "").split()
+    sink = [0.0 if word == "0" else 1.0 for word in words[1::2]]
+    sink_times = [float(word) for word in words[0::2]]
+    for when in (spice.RAMP_TIME, release - 1e-9, release + 2e-9):
+        assert np.interp(when, sink_times, sink) == 1.0 - np.interp(when, times, levels)
+    assert element_names(body) == element_names(spice.dut_body("h.spice", "c.spice", code=8))
+    with pytest.raises(ValueError):
+        spice.dut_body("h.spice", "c.spice", code=8, ramp=True, pd_release=1e-6, receive=False)
+
+
 def test_pd_release_needs_both_slots():
     with pytest.raises(ValueError):
         spice.dut_body("h.spice", "c.spice", code=8, ramp=True, pd_release=spice.RECEIVE_SLOT)
