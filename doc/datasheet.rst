@@ -27,7 +27,7 @@ The corners are tt (2.0 V, 27 C), slow_cold and slow_hot (ss MOS, wcs resistors,
 Performance
 -----------
 
-The figures below are from the run of ``signoff run signoff/fielna.toml`` on commit a537d71 (every cell extracted). "Typical" is the tt corner and "Worst" the worst over the seven corners and both ends of the reference spread.
+The figures below are from the run of ``signoff run signoff/fielna.toml`` on commit a537d71 (every cell extracted), and the three rows of the first release after a power-on with PD high from the same run on commit 2804572, which gives every other figure unchanged. "Typical" is the tt corner and "Worst" the worst over the seven corners and both ends of the reference spread.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,16 @@ The figures below are from the run of ``signoff run signoff/fielna.toml`` on com
      - 0.26 dB
      - 0.62 dB (slow_cold)
      - met
+   * - Transient gain at 145 GHz, tone from 200 ns after the first release from a power-on with PD high
+     - at least 17 dB
+     - 10.21 dB
+     - -1.20 dB (slow_hot)
+     - missed at tt, slow_cold, slow_hot, fast_hot and fast_cold
+   * - The same, distance from the settled S21 at 145 GHz at the same code
+     - at most 1 dB
+     - 10.90 dB
+     - 21.64 dB (slow_hot)
+     - missed
    * - mu of each stage, 1 to 300 GHz, every trim code, G set and at its largest loss
      - above 1
      - 1.014
@@ -91,6 +101,11 @@ The figures below are from the run of ``signoff run signoff/fielna.toml`` on com
      - at most 200 ns
      - 109 ns
      - 193 ns (slow_cold)
+     - met
+   * - The same after the first release from a power-on with PD high
+     - at most 200 ns
+     - 101 ns
+     - 185 ns (slow_cold)
      - met
    * - Fall of a steer offset below its setting during wake-up
      - at most 5 mV
@@ -148,9 +163,11 @@ The crossed corners (``make crossings``, outside CI) are given in the design not
 Power-down and wake-up
 ----------------------
 
-PD high removes the bias and leaves 0.16 to 0.26 uA at 85 C and 2.1 V. The speed monitor keeps its last reading through power-down, so after a release the gain returns to its setting without a fresh reading. Until the servo's hold ends, 100 to 150 ns after release, the gain-control lines are held at the largest loss, and G then comes down to its held setting from that side. The reading is refreshed about 1 us after each release. At power-on with PD low the monitor starts at its largest loss and reaches its setting once the first reading is made.
+PD high removes the bias and leaves 0.16 to 0.26 uA at 85 C and 2.1 V. The speed monitor keeps its last reading through power-down, so after a release the gain returns to its setting without a fresh reading. Until the servo's hold ends, 100 to 150 ns after release, the gain-control lines are held at the largest loss, and G then comes down to its held setting from that side. The reading is refreshed about 1 us after each release.
 
-The table gives the first release from power-on as a radio sees it. The benches power the part up with PD low, run a 4 us receive slot, assert PD for a 2 us transmit slot and release it. The gain is the transient gain of a -40 dBm tone at 145 GHz that starts 200 ns after release, and its distance is taken from the same part's settled small-signal S21 at the same code. "G settled" is the time after release at which every steer line stays within 3 mV of its final value. All figures are from the run of ``signoff run signoff/fielna.toml`` on commit a537d71 (every cell extracted), benches wake and amplify.
+Nothing is held at power-on. With PD low the monitor starts at its largest loss and reaches its setting once the first reading is made, about 1 us after the supply is up. With PD high no reading is made until PD is released. That first release brings the supply current up like any other, but G stays at its largest loss until the first refresh and reaches its setting 1.8 to 2.2 us after release, so the gain 200 ns after release misses 17 dB at five of the seven corners (second table). A radio that needs the gain in its first receive slot must power the part up with PD low and keep it low for a receive slot (the benches use 4 us), or release PD at least 2.3 us before that slot.
+
+The first table gives a release as a radio sees it in every frame. The benches power the part up with PD low, run a 4 us receive slot, assert PD for a 2 us transmit slot and release it. The gain is the transient gain of a -40 dBm tone at 145 GHz that starts 200 ns after release, and its distance is taken from the same part's settled small-signal S21 at the same code. "G settled" is the time after release at which every steer line stays within 3 mV of its final value. All figures are from the run of ``signoff run signoff/fielna.toml`` on commit a537d71 (every cell extracted), benches wake and amplify.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +223,60 @@ The table gives the first release from power-on as a radio sees it. The benches 
 
 At slow_hot G is off, so its lines still move after 200 ns without moving the gain. The supply current overshoots to 1.4 to 3.5 times its final value (18.8 to 26.0 mA) between 18 and 90 ns after release, which the chip's supply network must carry. The held reading droops with junction leakage towards more loss, about 2 mV of steer offset in a 1 ms transmit slot by hand estimate, against about 10 mV for 1 dB. The benches simulate a shortened frame and do not show the droop.
 
+The second table gives the first release after a power-on with PD high. PD follows the supply up and is released 2 us later, with no receive slot before it, and the figures are taken as above, from the run of ``signoff run signoff/fielna.toml`` on commit 2804572 (every cell extracted), benches wake_first and amplify.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current within 5 % (ns)
+     - G settled (ns)
+     - Peak supply current (mA)
+     - Gain at 200 ns (dB)
+     - Distance from settled S21 (dB)
+   * - tt
+     - 101
+     - 1824
+     - 31.5
+     - 10.21
+     - 10.90
+   * - slow_cold
+     - 185
+     - 2048
+     - 48.4
+     - 7.56
+     - 11.30
+   * - slow_hot
+     - 138
+     - 2210
+     - 24.9
+     - -1.20
+     - 21.64
+   * - fast_hot
+     - 104
+     - 1780
+     - 57.3
+     - 8.90
+     - 11.78
+   * - fast_cold
+     - 106
+     - 1842
+     - 70.5
+     - 16.82
+     - 6.23
+   * - fast_cold_nominal
+     - 170
+     - 1850
+     - 89.8
+     - 17.09
+     - 5.89
+   * - fast_cold_low
+     - 107
+     - 1863
+     - 86.9
+     - 17.20
+     - 5.66
+
 Curves
 ------
 
@@ -243,6 +314,7 @@ Known limitations
 
 - The noise figure at slow_hot is 11.2 dB (8.5 dB needed), and 9.3 dB at the crossed corner of slow HBTs with fast passives. The slow, hot device's own noise floor sits at the limit (see the design failure notes).
 - S21 depends on the area of the common-base device in stages 2 and 3, about 1 dB for 10 % of the stage 3 device's area, and neither the trim nor the monitor sees it. The kit draws that area with 10 % sigma for every instance. The worst of the 20 mismatch samples holds 19.96 dB against 17 dB, but the draws fall on other instances whenever the netlists change, and one sample of an earlier layout read 16.52 dB. The design failure notes give the mechanism and a fix that is not built yet.
+- After a power-on with PD high the first release leaves the gain at the largest loss until the first reading (see "Power-down and wake-up"). The design failure notes give the tries and why no preset can stand in for the reading within 200 ns.
 - The monitor has no temperature input yet (see above).
 - The held reading droops towards more loss in a long power-down (estimate above). A transmit slot far longer than a few ms leaves the gain low for about 1 us after release, until the refresh.
 - The behavioural model is not built yet.

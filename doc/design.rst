@@ -90,11 +90,20 @@ release                         held                         held               
                                                                                           150 ns), then the held setting
 refresh, about 1 us later       follows its diode            follows its diode            move by the held error (a few mV,
                                                                                           towards less loss)
+power-on, PD high               taken to ground by the       near ground                  fall with VCAS
+                                power-on pulse
+first release                   empty                        empty                        pulled to the push supply until
+                                                                                          the servo hold ends, then the
+                                                                                          push alone: largest loss
+refresh, about 1 us later       follows its diode            fills from the reading       fall to the setting from above,
+                                                                                          1.8 to 2.2 us after release
 =============================== ============================ ============================ =================================
 
 The pull-ups are three PMOS from the push supply to the lines, on while the servo hold runs (holdb low). They make the lines rise with VCAS, ahead of the stage current, and keep G at its largest loss through the stage current's overshoot, when G's base current would otherwise drag the lines below their setting. This is the largest-loss state that the stability benches check. The refresh delay is the gate of an NMOS charged by a copy of IREF, which PD empties at once, so the refresh closes only once the reader, parked at VCC through the transmit slot, has read again. The push's power-down switch has its gate (pdd) on a weak pull-up, so its edge at PD does not reach the push gate before the refresh has opened.
 
 Over the seven corners (the run of ``signoff run signoff/fielna.toml`` on a537d71, every cell extracted) the supply current is within 5 % of its final value 105 to 193 ns after release (slow_cold last), no steer line falls more than 2.89 mV below its setting after release or after power-on (the stage 2 line at fast_hot), and the gain 200 ns after release lies 0.02 to 0.62 dB from the settled S21 at the same code (18.2 to 23.1 dB). The two rows are wake_gain and wake_steer. The supply current peaks at 26.7 to 89.8 mA after release (fast_cold_nominal highest), which no row bounds (see the datasheet). The wake-up time at the tight corners is set by the servo's answer to the release of its hold, and it moved by tens of ns with details of the bias cell's layout (see the failure notes).
+
+A radio may also power the part up with PD high, and then its first release finds nothing held. The supply current comes up as after any release, within 5 % of its final value 101 to 185 ns after release (row wake_first), but G keeps its largest loss until the first refresh, and the gain 200 ns after release is -1.20 to 17.20 dB (rows main_first and wake_gain_first, both missed; the run of ``signoff run signoff/fielna.toml`` on 2804572, every cell extracted). A reading cannot be made in that time. The reader itself is still 22 to 28 mV off 200 ns after release, the sinks' gate fills at ten times the base current, and a preset blind to beta either leaves the slow parts far under 17 dB or sets G at less loss than its setting at the fast corners, where mu with G off is 0.62 (a copy of the stability bench with the steer lines pulled to ground). The failure notes give the tries, and the datasheet tells the radio to power up with PD low or to release PD early enough.
 
 Production trim
 ---------------
@@ -260,7 +269,7 @@ The headroom bench reads the branch currents that an extraction keeps: the iref 
 Run time
 --------
 
-CI must finish within 30 minutes on 8 cores with every cell extracted. A whole run of the amplifier's configuration holds 34 sparam calls (the seven corners at both ends of the reference spread, and ten mismatch samples at each end at tt), 27 trim_dac calls (the seven corners and 20 samples at tt), seven calls each of amplify, stability, stability_margin, wake, sleep, headroom, bias_loop and servo_loop, four of ceiling_loop, one power call, and the seven sleep runs of the power-down fault. Each sparam and amplify call sweeps the trim of its own part once, and trim_dac steps through the codes in one transient of 10.4 us.
+CI must finish within 30 minutes on 8 cores with every cell extracted. A whole run of the amplifier's configuration holds 34 sparam calls (the seven corners at both ends of the reference spread, and ten mismatch samples at each end at tt), 27 trim_dac calls (the seven corners and 20 samples at tt), seven calls each of amplify, stability, stability_margin, wake, wake_first, sleep, headroom, bias_loop and servo_loop, four of ceiling_loop, one power call, and the seven sleep runs of the power-down fault. Each sparam and amplify call sweeps the trim of its own part once, and trim_dac steps through the codes in one transient of 10.4 us. An amplify call also runs the first release after a power-on with PD high, one transient more.
 
 The table gives the CPU time in seconds of one ``signoff sim signoff/fielna.toml BENCH --corner CORNER --samples 0 -j 1`` call on commit e4cb0b0, with the reduced bias extraction. A sparam call covers both ends of the reference spread, and a sleep call its one point at 85 C and 2.1 V. Every call includes about 5 s of signoff's own extraction and matching (a sleep call took 6.2 s, of which its ngspice run was 0.9 s), which a whole run spends once. The machine was shared, at a load average of 3 to 4 on 8 cores.
 
@@ -280,6 +289,6 @@ sleep            6.2    6.2        5.9       6.2       5.9
 power            7.6
 ================ ====== ========== ========= ========= =========
 
-With 5 s taken off each call, the benches of a whole run add up to about 22 CPU minutes: sparam 7.4 (the 20 samples at about 15 s each), stability 3.8, stability_margin 3.5, trim_dac 2.7 (the samples at about 6 s each), amplify 2.0, and the rest 2.4 together. The bias cell's own configuration took 68 s of CPU (``signoff run signoff/bias.toml -j 2``), DRC, LVS and its fault included. These are estimates from single calls. The CI run of commit 96782a9 took 154 CPU minutes for benches that would take about 35 minutes by this estimate (the bias cell's schematic costs about what its reduced extraction costs, see below), so CPU time under CI's full load and CI's other steps weigh heavily, and only a whole CI run can confirm the budget. The whole run of the amplifier's configuration on a537d71 (``signoff run signoff/fielna.toml``, seven corners, every cell extracted) took 7 min 3 s of wall time and 49 CPU minutes on 8 cores.
+With 5 s taken off each call, the benches of a whole run add up to about 22 CPU minutes: sparam 7.4 (the 20 samples at about 15 s each), stability 3.8, stability_margin 3.5, trim_dac 2.7 (the samples at about 6 s each), amplify 2.0, and the rest 2.4 together. The bias cell's own configuration took 68 s of CPU (``signoff run signoff/bias.toml -j 2``), DRC, LVS and its fault included. These are estimates from single calls. The CI run of commit 96782a9 took 154 CPU minutes for benches that would take about 35 minutes by this estimate (the bias cell's schematic costs about what its reduced extraction costs, see below), so CPU time under CI's full load and CI's other steps weigh heavily, and only a whole CI run can confirm the budget. The whole run of the amplifier's configuration on a537d71 (``signoff run signoff/fielna.toml``, seven corners, every cell extracted) took 7 min 3 s of wall time and 49 CPU minutes on 8 cores. With the first release after a power-on with PD high (wake_first and the second transient of each amplify call) its rows took 464 s on 2804572, where the amplify calls reported 68 to 90 s of ngspice CPU time each (79.9 s at tt, against 63.0 s in the CI run of caa2ad7).
 
 The reduced extraction costs about what the schematic did. On the schematic a sparam call at tt took 29.3 s and an amplify call 31.6 s, against 32.3 s and 27.8 s on the reduced extraction, and on Magic's full extraction the same calls took 186 s and 160 s. The fixed trim target saved one trim sweep in each sparam and amplify call: at slow_cold the production code of commit 4626e8f took 45.6 s for a sparam call and 34.2 s for an amplify call on the reduced extraction, against 30.5 s and 29.4 s now, with the same figures and codes. A trim_dac call of 16 transients of 1.5 us took 32.9 s at tt against 11.4 to 14.5 s for the stepped transient.

@@ -238,3 +238,8 @@ Found in the landed design
      - serious
      - VCAS ceiling, at least 65 mV under VCC.
      - Corners fast_cold_nominal and fast_cold_low; row ``ceiling_loop``.
+   * - 30
+     - Power-on with PD high: nothing held at the first release; gain 200 ns later -1.2 to 17.2 dB.
+     - serious
+     - None within the monitor; datasheet: power up with PD low or release early.
+     - Rows ``wake_first`` (met), ``main_first`` and ``wake_gain_first`` (pending).

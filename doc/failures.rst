@@ -841,3 +841,21 @@ The small-signal operating point failed on the ceiling
 ------------------------------------------------------
 
 With the ceiling, gmin and source stepping gave up on some small-signal decks (tt with the reference at 0.85 and code 14, and three mismatch samples at tt) and on the stability decks at fast_cold_nominal and slow_hot, and the transient operating point took over. That one leaves the monitor's held gates unsettled, and two of the mismatch samples read 17.66 and 18.97 dB against 19.96 dB and more for the rest. Fix: the decks guess the ceiling's reference diode one VSG under the supply and its sink gate at 0.3 V, a little above its rest. A guess of 0.5 V for the gate still failed on one sample. Every operating point of the whole run then converges without the transient fallback.
+
+The first release after a power-on in power-down finds nothing held
+-------------------------------------------------------------------
+
+A radio that powers the chip up with its receiver off holds PD high from power-on, and its first release follows no receive slot. The benches had always powered the part up with PD low. Run that way (bench wake_first and the first-release run of bench amplify, ``signoff run signoff/fielna.toml`` on 2804572, every cell extracted), the supply current is within 5 % of its final value 101 to 185 ns after release, but the gain at 145 GHz 200 ns after release is -1.20 dB at slow_hot, 7.56 dB at slow_cold, 8.90 dB at fast_hot, 10.21 dB at tt and 16.82 to 17.20 dB at the three fast, cold corners, against 17 dB. Nothing has been read, so the held gates are empty (the push gate at ground, the sinks' gate near ground), G stays at its largest loss until the first refresh about 1 us after release, and every steer line is within 3 mV of its setting only 1.78 to 2.21 us after release. The rows main_first and wake_gain_first keep this case.
+
+A reading cannot be made in time. The sinks' gate carries about 3 pF and fills at ten times the monitor's base current, 0.1 to 0.7 uA. The reading itself is not settled either: with the gate disconnected, the reader's diode (kb) is still 22 to 28 mV above its final value 200 ns after release, as it comes back from the wake-up kick (tt, slow_cold and fast_hot). A few millivolts on the held gates decide the gain at the slow corners, since the line current is the difference of push and sink. In one try below the sinks' gate stood 6 mV and the push gate 11 mV short of their settled values at slow_cold 200 ns after release (code 8), and the gain at the trimmed code was 4.2 dB under the settled S21. G must not stand at less loss than its setting at the fast corners either. With G off, a copy of the stability bench whose steer lines are pulled to ground gives mu of 0.62 at fast_cold (stage 2, code 11) and 0.81 at fast_hot on the extraction, against 1.0098 with G set.
+
+Tries, each with the devices added to the reduced extraction of the bias cell (not drawn) and run at the seven corners with the amplify bench and a copy of wake_first:
+
+- The refresh at the end of the servo hold while nothing is held, from a latch cleared at power-on and set by the first refresh, with a PMOS pulling rfd up. The latch set as soon as rfd passed its threshold, so rfd stopped at 1.1 V and the switches passed little. At the hold's end the empty gates shared their charge with their diodes, the supply current rose 15 to 27 % above its final value, and the wake-up took 228 to 326 ns. slow_hot stopped on a time step too small.
+- Both gates following their diodes from release while nothing is held, through NMOS switches on the latch (4u for the push gate and 1u for the sinks' gate). Every steer line stays on the side of more loss, and the supply current settles in 100 to 186 ns. The gain 200 ns after release is 15.73 dB at tt, 9.95 dB at slow_cold, 11.93 dB at slow_hot and 19.51 to 20.11 dB at the fast corners. A PMOS switch for the push gate left it about 90 mV short at slow_cold, where neither device type conducts well at mid-supply. Drawn in the mirror bands, the latch and switches add 9 um of height, and the cell would be 263,214 um2 against its 260,000 um2 budget.
+- The same, with a current into the reading node during the servo hold. Its ratio to the base current goes with beta, so it overfills at the fast corners when it is large enough for the slow ones. From a copy of the DAC's gate line (4.4u/5u) slow_cold reads 15.33 dB and fast_hot 26.73 dB (6.0 dB above its settled S21). From a copy of the push diode (4u/1u) slow_cold reads 18.56 dB but tt 25.60 dB and fast_hot 27.80 dB (4.5 and 7.1 dB above). At 6u/1u every corner reads 19.9 to 31.7 dB, and slow_cold moves by 8 dB between the two sizes.
+- A reading path at four times the current while nothing is held, with a copy of the reader's mirror at three times its width and a diode at three times its size. The reader's node then carries four times the gate and reads more slowly. The first release reads 0.76 to 19.35 dB at six corners (the run at fast_hot stopped), and the ordinary release loses 0.6 dB at tt.
+- A follower from the reader's diode onto the sinks' gate. It carries the reader's own error and reads 6.20 to 14.85 dB at tt and the slow corners. At fast_hot it took the stage 2 line 5.7 mV past its setting, and the amplify runs at the four fast corners stopped.
+- G off until the first reading, with pull-downs on the steer lines. The gain is 20.0 to 39.6 dB at every corner, but G off is the state in which mu falls to 0.62.
+
+Not fixed. The only safe try is the second, which still misses at three corners and does not fit the cell's area. A reading within 200 ns would need a monitor of another kind. The datasheet asks a radio that needs the gain in its first slot to power the part up with PD low, or to release PD 2.3 us before that slot.
