@@ -166,11 +166,11 @@ def dut_body(header, netlist, code=None, sweep=False, ramp=False, pd_release=Non
 
     # PD and the reference sink, which shares PD
     sink = f"{IREF_NOMINAL:g}*iref_spread"
+    if pd_release is not None and not ramp:
+        raise ValueError("a PD release follows a power-on, so the supply must be ramped")
     if pd_release is None:
         lines += ["vpd pd_drive 0 dc 0", f"iref iref 0 {_ramped(sink, ramp)}"]
     elif receive:
-        if not ramp:
-            raise ValueError("a PD release follows a power-on, so the supply must be ramped")
         if pd_release < RAMP_TIME + RECEIVE_SLOT + TRANSMIT_SLOT:
             raise ValueError("PD release must follow a receive and a transmit slot")
         raised = pd_release - TRANSMIT_SLOT
@@ -182,8 +182,6 @@ def dut_body(header, netlist, code=None, sweep=False, ramp=False, pd_release=Non
                 *(f"{e:.6g}" for e in [RAMP_TIME] + edges), s=sink),
         ]
     else:
-        if not ramp:
-            raise ValueError("a PD release follows a power-on, so the supply must be ramped")
         if pd_release < RAMP_TIME + TRANSMIT_SLOT:
             raise ValueError("PD release must follow a transmit slot")
         edges = [pd_release, pd_release + EDGE_TIME]

@@ -177,27 +177,9 @@ def test_settle_without_gain_column(tmp_path):
     assert post("settle", tmp_path, SIGNOFF_VDD="2.0").returncode != 0
 
 
-def test_settle_swapped_columns(tmp_path):
-    write_wake(tmp_path / "wake.txt", columns=("pd", "current", "g1", "g2", "g3"))
-    assert post("settle", tmp_path, SIGNOFF_VDD="2.0").returncode != 0
-
-
 def test_settle_without_receive_slot(tmp_path):
     write_wake(tmp_path / "wake.txt", rx_end=-1.0)
     assert post("settle", tmp_path, SIGNOFF_VDD="2.0").returncode != 0
-
-
-def test_settle_garbled(tmp_path):
-    write_wake(tmp_path / "wake.txt")
-    with open(tmp_path / "wake.txt", "a") as handle:
-        handle.write("9.1e-06 nan\n")
-    result = post("settle", tmp_path, SIGNOFF_VDD="2.0")
-    assert result.returncode != 0 and result.stdout == ""
-
-
-def test_settle_missing(tmp_path):
-    result = post("settle", tmp_path, SIGNOFF_VDD="2.0")
-    assert result.returncode != 0 and "wake.txt" in result.stderr
 
 
 def write_wake_first(path, dips=(0.0, 0.0, 0.0), tau=20e-9, offset_tau=10e-9,
@@ -263,22 +245,30 @@ def test_settle_first_after_a_receive_slot(tmp_path):
     assert result.returncode != 0 and "power-down" in result.stderr
 
 
-def test_settle_first_swapped_columns(tmp_path):
-    write_wake_first(tmp_path / "wake_first.txt", columns=("pd", "current", "g1", "g2", "g3"))
-    assert post("settle_first", tmp_path, SIGNOFF_VDD="2.0").returncode != 0
+# both wake records: reduction, file, writer and a garbled line past the end of the record
+WAKE_RECORDS = [("settle", "wake.txt", write_wake, "9.1e-06 nan\n"),
+                ("settle_first", "wake_first.txt", write_wake_first, "5.1e-06 nan\n")]
 
 
-def test_settle_first_garbled(tmp_path):
-    write_wake_first(tmp_path / "wake_first.txt")
-    with open(tmp_path / "wake_first.txt", "a") as handle:
-        handle.write("5.1e-06 nan\n")
-    result = post("settle_first", tmp_path, SIGNOFF_VDD="2.0")
+@pytest.mark.parametrize("kind,name,write,garble", WAKE_RECORDS)
+def test_wake_record_swapped_columns(tmp_path, kind, name, write, garble):
+    write(tmp_path / name, columns=("pd", "current", "g1", "g2", "g3"))
+    assert post(kind, tmp_path, SIGNOFF_VDD="2.0").returncode != 0
+
+
+@pytest.mark.parametrize("kind,name,write,garble", WAKE_RECORDS)
+def test_wake_record_garbled(tmp_path, kind, name, write, garble):
+    write(tmp_path / name)
+    with open(tmp_path / name, "a") as handle:
+        handle.write(garble)
+    result = post(kind, tmp_path, SIGNOFF_VDD="2.0")
     assert result.returncode != 0 and result.stdout == ""
 
 
-def test_settle_first_missing(tmp_path):
-    result = post("settle_first", tmp_path, SIGNOFF_VDD="2.0")
-    assert result.returncode != 0 and "wake_first.txt" in result.stderr
+@pytest.mark.parametrize("kind,name,write,garble", WAKE_RECORDS)
+def test_wake_record_missing(tmp_path, kind, name, write, garble):
+    result = post(kind, tmp_path, SIGNOFF_VDD="2.0")
+    assert result.returncode != 0 and name in result.stderr
 
 
 def test_settle_without_vdd(tmp_path):

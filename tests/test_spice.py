@@ -105,6 +105,13 @@ def pwl_points(body, name):
     return times, levels
 
 
+def sink_points(body):
+    """Times and on (1) or off (0) of the reference sink's PWL."""
+    line = next(line for line in body.splitlines() if line.startswith("iref "))
+    words = re.search(r"pwl\((.*)\)", line).group(1).replace("{", "").replace("}", "").split()
+    return [float(word) for word in words[0::2]], [0.0 if word == "0" else 1.0 for word in words[1::2]]
+
+
 def test_sweep_steps_through_every_code():
     body = spice.dut_body("h.spice", "c.spice", sweep=True)
     for code in range(16):
@@ -129,10 +136,7 @@ def test_pd_release_follows_a_radio_frame():
     for when, level in ((1e-6, 0), (release - spice.TRANSMIT_SLOT - 1e-9, 0),
                         (release - spice.TRANSMIT_SLOT + 2e-9, 1), (release - 1e-9, 1), (release + 2e-9, 0)):
         assert np.interp(when, times, levels) == level
-    line = next(line for line in body.splitlines() if line.startswith("iref "))
-    words = re.search(r"pwl\((.*)\)", line).group(1).replace("{", "").replace("}", "").split()
-    sink = [0.0 if word == "0" else 1.0 for word in words[1::2]]
-    sink_times = [float(word) for word in words[0::2]]
+    sink_times, sink = sink_points(body)
     # the reference sink shares PD
     for when in (1e-6, release - spice.TRANSMIT_SLOT + 2e-9, release + 2e-9):
         pd_high = np.interp(when, times, levels)
@@ -148,10 +152,7 @@ def test_first_release_after_power_on_in_power_down():
     # up with the supply, high until the release, low after it
     for when, level in ((spice.RAMP_TIME, 1), (1e-6, 1), (release - 1e-9, 1), (release + 2e-9, 0)):
         assert np.interp(when, times, levels) == level
-    line = next(line for line in body.splitlines() if line.startswith("iref "))
-    words = re.search(r"pwl\((.*)\)", line).group(1).replace("{", "").replace("}", "").split()
-    sink = [0.0 if word == "0" else 1.0 for word in words[1::2]]
-    sink_times = [float(word) for word in words[0::2]]
+    sink_times, sink = sink_points(body)
     for when in (spice.RAMP_TIME, release - 1e-9, release + 2e-9):
         assert np.interp(when, sink_times, sink) == 1.0 - np.interp(when, times, levels)
     assert element_names(body) == element_names(spice.dut_body("h.spice", "c.spice", code=8))
