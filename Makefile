@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPARAM_TT := build/signoff/fielna.sim.sparam/spec/sparam/tt_iref_spread_1.0
-CORNERS := tt slow_cold slow_hot fast_hot fast_cold fast_cold_nominal fast_cold_low
+CORNERS := tt slow_cold slow_hot fast_hot fast_cold fast_cold_nominal fast_cold_low tt_hot
 CROSSINGS := slow_cold_high fast_hot_low hbt_slow_passive_fast hbt_fast_passive_slow
 STAGES := cascode cascode_in
 DRAWN := $(STAGES) bias

@@ -28,7 +28,9 @@ itian 0 feed dc 0 ac {ti}
 
 xchain rfin rfout vbias drive vstage g1 g2 g3 loop_chain
 
-.nodeset v(drive)=1.85 v(xbias.ceiling_ref)={vdd-0.7}
+* The operating point starts near the running bias. Without the guesses for vbias and the
+* ceiling's sink gate, gmin and source stepping gave up at fast_cold_low.
+.nodeset v(drive)=1.85 v(vbias)=0.9 v(xbias.ceiling_ref)={vdd-0.7} v(xbias.ceiling_gate)=0.3
 .control
 op
 let vcas_headroom_mv = (v(vcc) - v(drive)) * 1e3

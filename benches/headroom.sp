@@ -46,15 +46,15 @@ foreach run 15 8 19
   let vcc_v = v(vcc)[last]
 
   * stage devices: VCE, and collector-base bias (positive is forward)
-  let vce_cb1_v = v(xdut.coll1)[last] - v(xdut.xs1.mid)[last]
+  let vce_cb1_v = v(xdut.coll1)[last] - v(xdut.mid1)[last]
   let vce_cb2_v = v(xdut.coll2)[last] - v(xdut.xs2.mid)[last]
   let vce_cb3_v = v(xdut.coll3)[last] - v(xdut.xs3.mid)[last]
   let vce_cb_max_v = max(vce_cb1_v, max(vce_cb2_v, vce_cb3_v))
-  let vce_ce1_v = v(xdut.xs1.mid)[last] - v(xdut.gnd_rf1)[last]
+  let vce_ce1_v = v(xdut.mid_ce1)[last] - v(xdut.emitter1)[last]
   let vce_ce2_v = v(xdut.xs2.mid)[last] - v(xdut.gnd_rf2)[last]
   let vce_ce3_v = v(xdut.xs3.mid)[last] - v(xdut.gnd_rf3)[last]
   let vce_ce_min_v = min(vce_ce1_v, min(vce_ce2_v, vce_ce3_v))
-  let vbc_ce1_v = v(xdut.b1)[last] - v(xdut.xs1.mid)[last]
+  let vbc_ce1_v = v(xdut.b1)[last] - v(xdut.mid_ce1)[last]
   let vbc_ce2_v = v(xdut.b2)[last] - v(xdut.xs2.mid)[last]
   let vbc_ce3_v = v(xdut.b3)[last] - v(xdut.xs3.mid)[last]
   let vbc_ce_max_v = max(vbc_ce1_v, max(vbc_ce2_v, vbc_ce3_v))

@@ -7,9 +7,10 @@
 .option method=gear rshunt=1e12
 
 * The operating point also starts near the running bias. Without it gmin and source
-* stepping gave up at one code at slow_hot, and without the guesses for the VCAS ceiling at
-* fast_cold_nominal and slow_hot.
-.nodeset v(vbias)=0.9 v(vcas)=1.8 v(xbias.ceiling_ref)={vdd-0.7} v(xbias.ceiling_gate)=0.3
+* stepping gave up at one code at slow_hot, without the guesses for the VCAS ceiling at
+* fast_cold_nominal and slow_hot, and without the one for stage 1's midpoint at slow_hot and
+* fast_hot.
+.nodeset v(vbias)=0.9 v(vcas)=1.8 v(xbias.ceiling_ref)={vdd-0.7} v(xbias.ceiling_gate)=0.3 v(mid1)=0.95 v(mid_ce1)=0.95
 
 * supply, reference, power-down and trim
 vcc vcc 0 {vdd}
@@ -39,7 +40,8 @@ xfull3 g3 gfull vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 xmn1 p1 in_tank_a in_tank_b feed1 b1 0 input_network
-xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 vbias vcas g1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 0 cascode_in
+xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 vbias vcas g1 emitter1 gnd_feed1 gnd_sup1 gnd_cb1 0 mid_ce1 mid1 cascode_in
+xlines1 mid_ce1 mid1 emitter1 gnd_rf1 0 stage1_lines
 xmn3a coll1 na1 tank_a1 0 interstage_a
 xmn3b tank_b1 fnext1 p2 0 interstage_b
 lsup1 na1 lsup1_q {l_sup}

@@ -43,7 +43,8 @@ lgnext2 gnext2 0 10p
 vp3 p3 0 dc 0 ac 0 portnum 3 z0 50
 vp4 p4 0 dc 0 ac 0 portnum 4 z0 50
 xmn1 p3 in_tank_a in_tank_b feed1 b1 0 input_network
-xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 vbias vcas g1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 0 cascode_in
+xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 vbias vcas g1 emitter1 gnd_feed1 gnd_sup1 gnd_cb1 0 mid_ce1 mid1 cascode_in
+xlines1 mid_ce1 mid1 emitter1 gnd_rf1 0 stage1_lines
 xmn3a coll1 na1 tank_a1 0 interstage_a
 xmn3b tank_b1 fnext1 p4 0 interstage_b
 lsup1 na1 lsup1_q {l_sup}

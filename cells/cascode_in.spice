@@ -1,8 +1,11 @@
 * Fielna stage 1 cascode
-.subckt cascode_in in out in_tank_a in_tank_b tank_a tank_b feed supply vcc_feed cbb cbd vbias vcas vgain gnd_rf gnd_feed gnd_sup gnd_cb gnd
+.subckt cascode_in in out in_tank_a in_tank_b tank_a tank_b feed supply vcc_feed cbb cbd vbias vcas vgain gnd_rf gnd_feed gnd_sup gnd_cb gnd mid_ce mid
 
 * gain pair
-xqce mid in gnd_rf gnd npn13G2 Nx=4
+* The CE collector and the CB emitter are separate pins. The level above joins them with a
+* line that tunes out the midpoint's capacitance, through which the CB device's own noise
+* reaches the output at the top of the band.
+xqce mid_ce in gnd_rf gnd npn13G2 Nx=4
 xqcb out base_cb mid gnd npn13G2 Nx=4
 
 * base feed from vbias, copied by the bias replica
@@ -43,6 +46,6 @@ xrshift vcas steer_bias gnd rppd w=0.5u l=19u
 xrgain vgain steer_bias gnd rppd w=0.5u l=1.7u
 
 * series tank capacitors of the input network and of the network to stage 2
-xcsin in_tank_a in_tank_b cap_cmim w=5.88u l=5.88u
+xcsin in_tank_a in_tank_b cap_cmim w=5.3u l=5.3u
 xcs tank_a tank_b cap_cmim w=7.01u l=7.01u
 .ends cascode_in

@@ -7,6 +7,8 @@
 .param l_sup=40.9p l_sup_out=42.4p
 * drawn CB-base path of stage 1, shared with the benches like the supply stubs
 .param l_cb_in=1.8p
+* stage 1 mid-node and emitter lines
+.param l_mid_in=22p l_emitter_in=7p
 
 * MN1, 50 ohm to the noise match of stage 1, around the tank capacitor of cascode_in
 * The feed stub is a shunt matching element on the feed decoupler, like the interstage
@@ -80,13 +82,27 @@ lcb cbb cbd {l_cb*l_scale}
 lvcc vcc vcc_feed {30p*l_scale}
 .ends stage_returns
 
+* stage 1 lines between the CE collector and the CB emitter, and from the CE emitter to its return
+* The mid-node line resonates the midpoint's capacitance near the top of the band, where it
+* would let the CB device's noise through. The emitter line adds the real part that brings the
+* input's power match back to its noise match. The mid-node line is a 70 ohm line, and its
+* capacitance sits half at each end.
+.subckt stage1_lines mid_ce mid emitter gnd_rf gnd
+lmid mid_ce lmid_q {l_mid_in}
+rmid lmid_q mid {l_mid_in*ohm_per_h}
+cmid_ce mid_ce gnd {l_mid_in/4900/2}
+cmid mid gnd {l_mid_in/4900/2}
+lemitter emitter lemitter_q {l_emitter_in}
+remitter lemitter_q gnd_rf {l_emitter_in*ohm_per_h}
+.ends stage1_lines
+
 .subckt fielna rfin rfout vcc gnd iref pd trim0 trim1 trim2 trim3
 
 * bias, vfeed tied to vbias, vcas_sense to vcas, and the stages' supply feed through its sense resistor
 xbias vcc gnd iref pd trim0 trim1 trim2 trim3 vbias vbias vcas vcas vstage g1 g2 g3 bias
 
 * stages
-xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 vbias vcas g1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 gnd cascode_in
+xs1 b1 coll1 in_tank_a in_tank_b tank_a1 tank_b1 feed1 sup1 vccf1 cbb1 cbd1 vbias vcas g1 emitter1 gnd_feed1 gnd_sup1 gnd_cb1 gnd mid_ce1 mid1 cascode_in
 xs2 b2 coll2 tank_a2 tank_b2 feed2 sup2 vccf2 cbb2 cbd2 vbias vcas g2 gnd_rf2 gnd_feed2 gnd_sup2 gnd_cb2 gnd cascode
 xs3 b3 coll3 tank_a3 tank_b3 feed3 sup3 vccf3 cbb3 cbd3 vbias vcas g3 gnd_rf3 gnd_feed3 gnd_sup3 gnd_cb3 gnd cascode
 
@@ -105,6 +121,9 @@ lsup2 na2 lsup2_q {l_sup}
 rsup2 lsup2_q sup2 {l_sup*ohm_per_h}
 lsup3 na3 lsup3_q {l_sup_out}
 rsup3 lsup3_q sup3 {l_sup_out*ohm_per_h}
+
+* stage 1 lines
+xlines1 mid_ce1 mid1 emitter1 gnd_rf1 gnd stage1_lines
 
 * returns, CB-base paths and supply feeds
 xret1 gnd_rf1 gnd_feed1 gnd_sup1 gnd_cb1 cbb1 cbd1 vstage vccf1 gnd stage_returns l_cb={l_cb_in}

@@ -48,10 +48,17 @@ proc draw_stage {} {
     stack $collector metal1 metal3
     stack $cb_emitter metal2 metal3
     stack $g_emitter metal2 metal3
-    fill metal3 [list [left $collector] [bottom $collector] [right $collector] [top $cb_emitter]]
     set bridge [list [right $cb_emitter] [bottom $cb_emitter] [left $g_emitter] [top $cb]]
     fill metal3 $bridge
-    run mid_cb strap metal3 [expr {[middle_y $cb_emitter] - [middle_y $collector]}] [expr {[right $collector] - [left $collector]}]
+
+    # stage 1: collector and CB emitter stay apart as pins, for the mid-node line of the level above
+    if {"mid_ce" in $::ports} {
+        pin mid_ce metal3 $collector
+        pin mid metal3 $cb_emitter
+    } else {
+        fill metal3 [list [left $collector] [bottom $collector] [right $collector] [top $cb_emitter]]
+        run mid_cb strap metal3 [expr {[middle_y $cb_emitter] - [middle_y $collector]}] [expr {[right $collector] - [left $collector]}]
+    }
     run mid_g bridge metal3 [expr {[left $g_emitter] - [right $cb_emitter]}] [expr {[top $bridge] - [bottom $bridge]}]
     run mid_g emitter metal3 [expr {[middle_x $g_emitter] - [left $g_emitter]}] [expr {[top $g_emitter] - [bottom $g_emitter]}]
 
