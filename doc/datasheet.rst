@@ -22,12 +22,12 @@ Operating conditions
    * - pd, trim0 to trim3
      - VCC-level static inputs (pd high is off)
 
-The corners are tt (2.0 V, 27 C), slow_cold and slow_hot (ss MOS, wcs resistors, capacitors and HBTs, 1.9 V, -20 and 85 C), fast_hot and fast_cold (ff, bcs, 2.1 V, 85 and -20 C), and fast_cold_nominal and fast_cold_low (ff, bcs, -20 C, at 2.0 and 1.9 V). Each small-signal row is run with the reference at 0.85 and 1.15 of nominal at every corner, after the trim that the tester would pick at 27 C.
+The corners are tt (2.0 V, 27 C), slow_cold and slow_hot (ss MOS, wcs resistors, capacitors and HBTs, 1.9 V, -20 and 85 C), fast_hot and fast_cold (ff, bcs, 2.1 V, 85 and -20 C), fast_cold_nominal and fast_cold_low (ff, bcs, -20 C, at 2.0 and 1.9 V), and tt_hot (tt MOS, typical passives and HBTs, 1.9 V, 85 C). Each small-signal row is run with the reference at 0.85 and 1.15 of nominal at every corner, after the trim that the tester would pick at 27 C.
 
 Performance
 -----------
 
-The figures below are from the run of ``signoff run signoff/fielna.toml`` on commit a537d71 (every cell extracted), and the three rows of the first release after a power-on with PD high from the same run on commit 2804572, which gives every other figure unchanged. "Typical" is the tt corner and "Worst" the worst over the seven corners and both ends of the reference spread.
+The figures below are from the run of ``signoff run signoff/fielna.toml`` on commit c22d63e (every cell extracted). "Typical" is the tt corner and "Worst" the worst over the eight corners and both ends of the reference spread.
 
 .. list-table::
    :header-rows: 1
@@ -39,53 +39,53 @@ The figures below are from the run of ``signoff run signoff/fielna.toml`` on com
      - Status
    * - S21, 135 to 160 GHz, after trim
      - at least 17 dB
-     - 20.96 dB
-     - 17.37 dB (slow_hot)
+     - 21.08 dB
+     - 17.35 dB (slow_hot)
      - met
    * - S21, mismatch samples at both ends of the reference spread (tt)
      - at least 17 dB
      - 
-     - 19.96 dB
+     - 20.03 dB
      - met, all 20 samples trimmed
    * - Noise figure, 135 to 160 GHz, 290 K source
      - at most 8.5 dB
-     - 7.51 dB
-     - 11.22 dB (slow_hot)
-     - missed at slow_hot, 8.25 dB at slow_cold
+     - 7.31 dB
+     - 10.92 dB (slow_hot)
+     - missed at slow_hot, 8.47 dB at tt_hot and 8.04 dB at slow_cold
    * - S11, 135 to 160 GHz
      - at most -7 dB
-     - -8.27 dB
-     - -7.49 dB (fast_cold_low)
+     - -9.19 dB
+     - -7.81 dB (fast_cold_low)
      - met
    * - S21 at 145 GHz against typical, after trim
      - at most 2.5 dB
-     - 0.11 dB
-     - 2.24 dB (slow_cold)
+     - 0.10 dB
+     - 2.34 dB (slow_cold)
      - met
    * - S21 at 145 GHz against typical, before trim (reported)
      - none
-     - 1.02 dB
-     - 3.03 dB (slow_cold)
+     - 0.96 dB
+     - 3.07 dB (slow_cold)
      - reported
    * - Transient gain at 145 GHz, tone from 200 ns after power-down release
      - at least 17 dB
-     - 20.85 dB
-     - 18.24 dB (slow_cold)
+     - 21.02 dB
+     - 18.33 dB (slow_cold)
      - met
    * - The same, distance from the settled S21 at 145 GHz at the same code
      - at most 1 dB
-     - 0.26 dB
-     - 0.62 dB (slow_cold)
+     - 0.27 dB
+     - 0.63 dB (slow_cold)
      - met
    * - Transient gain at 145 GHz, tone from 200 ns after the first release from a power-on with PD high
      - at least 17 dB
-     - 10.21 dB
-     - -1.20 dB (slow_hot)
-     - missed at tt, slow_cold, slow_hot, fast_hot and fast_cold
+     - 10.58 dB
+     - -0.91 dB (slow_hot)
+     - missed at tt, tt_hot, slow_cold, slow_hot, fast_hot and fast_cold
    * - The same, distance from the settled S21 at 145 GHz at the same code
      - at most 1 dB
-     - 10.90 dB
-     - 21.64 dB (slow_hot)
+     - 10.71 dB
+     - 21.44 dB (slow_hot)
      - missed
    * - mu of each stage, 1 to 300 GHz, every trim code, G set and at its largest loss
      - above 1
@@ -99,18 +99,18 @@ The figures below are from the run of ``signoff run signoff/fielna.toml`` on com
      - met
    * - Supply current within 5 % of final after power-down release
      - at most 200 ns
-     - 109 ns
-     - 193 ns (slow_cold)
+     - 107 ns
+     - 195 ns (slow_cold)
      - met
    * - The same after the first release from a power-on with PD high
      - at most 200 ns
-     - 101 ns
-     - 185 ns (slow_cold)
+     - 99 ns
+     - 187 ns (slow_cold)
      - met
    * - Fall of a steer offset below its setting during wake-up
      - at most 5 mV
-     - 2.02 mV
-     - 2.89 mV (fast_hot)
+     - 1.94 mV
+     - 3.16 mV (tt_hot)
      - met
    * - Supply current in power-down, 85 C, 2.1 V
      - at most 5 uA
@@ -129,13 +129,13 @@ The figures below are from the run of ``signoff run signoff/fielna.toml`` on com
      - met
    * - Base-current buffer phase margin
      - at least 45 deg
-     - 78.7 deg
-     - 62.5 deg (fast_cold)
+     - 78.5 deg
+     - 62.3 deg (fast_cold)
      - met
    * - Summed-current servo phase margin
      - at least 45 deg
-     - 66.6 deg
-     - 56.7 deg (fast_cold_low)
+     - 66.7 deg
+     - 56.9 deg (fast_cold_low)
      - met
    * - VCAS ceiling phase margin, at -20 C where it acts
      - at least 45 deg
@@ -150,7 +150,7 @@ The figures below are from the run of ``signoff run signoff/fielna.toml`` on com
    * - Trim span below and above mid-scale
      - at least 20 %
      - 20.04 % and 20.40 %
-     - 20.04 % (tt) and 20.40 % (fast_hot)
+     - 20.04 % (tt) and 20.39 % (tt_hot)
      - met
    * - Model S21 against the transistors
      - at most 1 dB
@@ -165,9 +165,9 @@ Power-down and wake-up
 
 PD high removes the bias and leaves 0.16 to 0.26 uA at 85 C and 2.1 V. The speed monitor keeps its last reading through power-down, so after a release the gain returns to its setting without a fresh reading. Until the servo's hold ends, 100 to 150 ns after release, the gain-control lines are held at the largest loss, and G then comes down to its held setting from that side. The reading is refreshed about 1 us after each release.
 
-Nothing is held at power-on. With PD low the monitor starts at its largest loss and reaches its setting once the first reading is made, about 1 us after the supply is up. With PD high no reading is made until PD is released. That first release brings the supply current up like any other, but G stays at its largest loss until the first refresh and reaches its setting 1.8 to 2.2 us after release, so the gain 200 ns after release misses 17 dB at five of the seven corners (second table). A radio that needs the gain in its first receive slot must power the part up with PD low and keep it low for a receive slot (the benches use 4 us), or release PD at least 2.3 us before that slot.
+Nothing is held at power-on. With PD low the monitor starts at its largest loss and reaches its setting once the first reading is made, about 1 us after the supply is up. With PD high no reading is made until PD is released. That first release brings the supply current up like any other, but G stays at its largest loss until the first refresh and reaches its setting 1.8 to 2.2 us after release, so the gain 200 ns after release misses 17 dB at six of the eight corners (second table). A radio that needs the gain in its first receive slot must power the part up with PD low and keep it low for a receive slot (the benches use 4 us), or release PD at least 2.3 us before that slot.
 
-The first table gives a release as a radio sees it in every frame. The benches power the part up with PD low, run a 4 us receive slot, assert PD for a 2 us transmit slot and release it. The gain is the transient gain of a -40 dBm tone at 145 GHz that starts 200 ns after release, and its distance is taken from the same part's settled small-signal S21 at the same code. "G settled" is the time after release at which every steer line stays within 3 mV of its final value. All figures are from the run of ``signoff run signoff/fielna.toml`` on commit a537d71 (every cell extracted), benches wake and amplify.
+The first table gives a release as a radio sees it in every frame. The benches power the part up with PD low, run a 4 us receive slot, assert PD for a 2 us transmit slot and release it. The gain is the transient gain of a -40 dBm tone at 145 GHz that starts 200 ns after release, and its distance is taken from the same part's settled small-signal S21 at the same code. "G settled" is the time after release at which every steer line stays within 3 mV of its final value. All figures are from the run of ``signoff run signoff/fielna.toml`` on commit c22d63e (every cell extracted), benches wake and amplify.
 
 .. list-table::
    :header-rows: 1
@@ -179,51 +179,57 @@ The first table gives a release as a radio sees it in every frame. The benches p
      - Gain at 200 ns (dB)
      - Distance from settled S21 (dB)
    * - tt
-     - 109
+     - 107
      - 151
-     - 37.4
-     - 20.85
-     - 0.26
+     - 37.3
+     - 21.02
+     - 0.27
    * - slow_cold
-     - 193
+     - 195
      - 183
      - 48.5
-     - 18.24
-     - 0.62
+     - 18.33
+     - 0.63
    * - slow_hot
-     - 154
+     - 153
      - 572
-     - 26.7
-     - 19.85
-     - 0.59
+     - 26.6
+     - 19.90
+     - 0.62
    * - fast_hot
-     - 105
+     - 104
      - 118
-     - 57.4
-     - 20.43
-     - 0.25
+     - 57.3
+     - 20.72
+     - 0.23
    * - fast_cold
      - 106
      - 113
-     - 72.5
-     - 23.07
-     - 0.02
+     - 72.1
+     - 23.17
+     - 0.04
    * - fast_cold_nominal
-     - 107
+     - 106
      - 114
-     - 89.8
-     - 23.09
-     - 0.12
+     - 89.1
+     - 23.18
+     - 0.13
    * - fast_cold_low
-     - 107
+     - 106
      - 114
-     - 86.5
-     - 23.00
-     - 0.14
+     - 85.9
+     - 23.09
+     - 0.15
+   * - tt_hot
+     - 126
+     - 152
+     - 33.8
+     - 21.73
+     - 0.35
 
-At slow_hot G is off, so its lines still move after 200 ns without moving the gain. The supply current overshoots to 1.4 to 3.5 times its final value (18.8 to 26.0 mA) between 18 and 90 ns after release, which the chip's supply network must carry. The held reading droops with junction leakage towards more loss, about 2 mV of steer offset in a 1 ms transmit slot by hand estimate, against about 10 mV for 1 dB. The benches simulate a shortened frame and do not show the droop.
+At slow_hot G is off, so its lines still move after 200 ns without moving the gain. The supply current overshoots to 1.4 to 3.5 times its final value (18.8 to 26.0 mA) between 17 and 89 ns after release, which the chip's supply network must carry. The held reading droops with junction leakage towards more loss, about 2 mV of steer offset in a 1 ms transmit slot by hand estimate, against about 10 mV for 1 dB. The benches simulate a shortened frame and do not show the droop.
 
-The second table gives the first release after a power-on with PD high. PD follows the supply up and is released 2 us later, with no receive slot before it, and the figures are taken as above, from the run of ``signoff run signoff/fielna.toml`` on commit 2804572 (every cell extracted), benches wake_first and amplify.
+The second table gives the first release after a power-on with PD high. PD follows the supply up and is released 2 us later, with no receive slot before it, and the figures are taken as above, from the same run, benches wake_first and amplify.
 
 .. list-table::
    :header-rows: 1
@@ -235,54 +241,60 @@ The second table gives the first release after a power-on with PD high. PD follo
      - Gain at 200 ns (dB)
      - Distance from settled S21 (dB)
    * - tt
-     - 101
+     - 99
      - 1824
-     - 31.5
-     - 10.21
-     - 10.90
+     - 31.4
+     - 10.58
+     - 10.71
    * - slow_cold
-     - 185
+     - 187
      - 2048
-     - 48.4
-     - 7.56
-     - 11.30
+     - 48.3
+     - 7.93
+     - 11.02
    * - slow_hot
-     - 138
+     - 136
      - 2210
      - 24.9
-     - -1.20
-     - 21.64
+     - -0.91
+     - 21.44
    * - fast_hot
-     - 104
+     - 103
      - 1780
-     - 57.3
-     - 8.90
-     - 11.78
+     - 57.1
+     - 9.33
+     - 11.62
    * - fast_cold
-     - 106
+     - 105
      - 1842
-     - 70.5
-     - 16.82
-     - 6.23
+     - 69.9
+     - 16.97
+     - 6.16
    * - fast_cold_nominal
-     - 170
+     - 175
      - 1850
-     - 89.8
-     - 17.09
-     - 5.89
+     - 89.1
+     - 17.23
+     - 5.83
    * - fast_cold_low
-     - 107
+     - 170
      - 1863
-     - 86.9
-     - 17.20
-     - 5.66
+     - 86.3
+     - 17.33
+     - 5.61
+   * - tt_hot
+     - 108
+     - 1839
+     - 29.9
+     - 6.17
+     - 15.91
 
 Curves
 ------
 
 .. figure:: img/band.png
 
-   S-parameters and noise figure at typical after trim (``make plots`` on the circuit of commit a537d71, every cell extracted).
+   S-parameters and noise figure at typical after trim (``make plots`` on the circuit of commit c22d63e, every cell extracted).
 
 .. figure:: img/trim.png
 
@@ -295,25 +307,25 @@ Curves
 Production trim
 ---------------
 
-The tester measures the DC supply current at 27 C and 2.0 V at each trim code 0 to 15 and runs ``python3 -m fielna.trim READINGS --target AMPS``, where READINGS holds one ``code amps`` line a code. The target is 22.10 mA, the mid-scale supply current (the mean of codes 7 and 8) of the nominal typical part with no mismatch draw. It is a constant of the procedure (``TARGET_AMPS``), and the trim_target row holds it within 0.5 % of the simulated nominal part (0.04 % in the run of a537d71). Every part is trimmed against this one figure. The procedure prints the code nearest the target, and ties go to the lower code, so the nominal part takes code 7. It prints no code and exits non-zero when a reading is missing, duplicated or unreadable, when the readings do not rise by at least half the mean step from one code to the next, or when the target lies more than half a step outside them. The code is then fused into trim0 to trim3.
+The tester measures the DC supply current at 27 C and 2.0 V at each trim code 0 to 15 and runs ``python3 -m fielna.trim READINGS --target AMPS``, where READINGS holds one ``code amps`` line a code. The target is 22.10 mA, the mid-scale supply current (the mean of codes 7 and 8) of the nominal typical part with no mismatch draw. It is a constant of the procedure (``TARGET_AMPS``), and the trim_target row holds it within 0.5 % of the simulated nominal part (0.04 % in the run of c22d63e). Every part is trimmed against this one figure. The procedure prints the code nearest the target, and ties go to the lower code, so the nominal part takes code 7. It prints no code and exits non-zero when a reading is missing, duplicated or unreadable, when the readings do not rise by at least half the mean step from one code to the next, or when the target lies more than half a step outside them. The code is then fused into trim0 to trim3.
 
-At 27 C the trim picks code 14 for parts at the slow corners with the reference 15 % low and code 2 for parts at the fast corners with it 15 % high (the run of a537d71), so the range covers the reference spread with one code to spare at the top and two at the bottom.
+At 27 C the trim picks code 14 for parts at the slow corners with the reference 15 % low and code 2 for parts at the fast corners with it 15 % high (the run of c22d63e), so the range covers the reference spread with one code to spare at the top and two at the bottom.
 
 Gain control and speed monitor
 ------------------------------
 
-The supply-current trim sets the stage current and cannot see device speed, so a gain control in every stage takes the excess gain out at the faster corners. It steers part of each stage's current past the common-base device into the supply, so the supply current, and with it the trim, does not depend on its setting. An on-chip monitor sets it from the base current of a device held at the replica's density, under a cascode at about a stage device's VCE. The monitor's currents come from a copy of the trim DAC, so they follow the trimmed current. At -20 C its push outputs source their current from VCC with little headroom, so a ceiling holds VCAS at least about 65 mV under VCC there, and the gain control takes the same loss out at any supply: a fast part at -20 C lies 2.15, 2.07 and 1.96 dB from typical at 2.1, 2.0 and 1.9 V. The method relies on the kit pairing low current gain with low speed: a part whose beta and speed move apart is corrected only as well as that pairing holds. The monitor reads base current alone (its temperature input is not built), and on a grid of HBT corner and temperature it leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low.
+The supply-current trim sets the stage current and cannot see device speed, so a gain control in every stage takes the excess gain out at the faster corners. It steers part of each stage's current past the common-base device into the supply, so the supply current, and with it the trim, does not depend on its setting. An on-chip monitor sets it from the base current of a device held at the replica's density, under a cascode at about a stage device's VCE. The monitor's currents come from a copy of the trim DAC, so they follow the trimmed current. At -20 C its push outputs source their current from VCC with little headroom, so a ceiling holds VCAS at least about 65 mV under VCC there, and the gain control takes the same loss out at any supply: a fast part at -20 C lies 2.04, 1.96 and 1.84 dB from typical at 2.1, 2.0 and 1.9 V. The method relies on the kit pairing low current gain with low speed: a part whose beta and speed move apart is corrected only as well as that pairing holds. The monitor reads base current alone (its temperature input is not built), and on a grid of HBT corner and temperature it leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low.
 
 Matching networks
 -----------------
 
-Every line and stub is a lumped inductor with a Q of 25 at 145 GHz, as the specification models them, and none exceeds 150 pH, about a quarter wavelength of a 70 ohm line in the kit's stack at 145 GHz. A lumped inductor stands for a line faithfully only up to about 30 degrees of electrical length at 160 GHz (about 37 pH at 70 ohm). The input network's 98 pH feed stub and the interstage networks' 94 pH feed stubs are longer, and drawn as lines they read two to three times their lumped reactance. The level above must therefore draw these stubs to their lumped reactance in band, not to their length, and a view of the networks as lines is not part of this release.
+Every line and stub is a lumped inductor with a Q of 25 at 145 GHz, as the specification models them, and none exceeds 150 pH, about a quarter wavelength of a 70 ohm line in the kit's stack at 145 GHz. A lumped inductor stands for a line faithfully only up to about 30 degrees of electrical length at 160 GHz (about 37 pH at 70 ohm). The input network's 98 pH feed stub and the interstage networks' 94 pH feed stubs are longer, and drawn as lines they read two to three times their lumped reactance. The level above must therefore draw these stubs to their lumped reactance in band, not to their length, and a view of the networks as lines is not part of this release. Stage 1 has two short lines of its own, 22 pH between the CE collector and the CB emitter and 7 pH from the CE emitter to its return, both well inside that limit.
 
 Known limitations
 -----------------
 
-- The noise figure at slow_hot is 11.2 dB (8.5 dB needed), and 9.3 dB at the crossed corner of slow HBTs with fast passives. The slow, hot device's own noise floor sits at the limit (see the design failure notes).
-- S21 depends on the area of the common-base device in stages 2 and 3, about 1 dB for 10 % of the stage 3 device's area, and neither the trim nor the monitor sees it. The kit draws that area with 10 % sigma for every instance. The worst of the 20 mismatch samples holds 19.96 dB against 17 dB, but the draws fall on other instances whenever the netlists change, and one sample of an earlier layout read 16.52 dB. The design failure notes give the mechanism and a fix that is not built yet.
+- The noise figure at slow_hot is 10.9 dB (8.5 dB needed), and 9.0 dB at the crossed corner of slow HBTs with fast passives. The slow, hot device's own noise floor sits at the limit (see the design failure notes). At the typical process at 85 C and 1.9 V it is 8.47 dB, only 0.03 dB inside the limit, so a part at 85 C keeps little margin at the top of the band.
+- S21 depends on the area of the common-base device in stages 2 and 3, about 1 dB for 10 % of the stage 3 device's area, and neither the trim nor the monitor sees it. The kit draws that area with 10 % sigma for every instance. The worst of the 20 mismatch samples holds 20.03 dB against 17 dB, but the draws fall on other instances whenever the netlists change, and one sample of an earlier layout read 16.52 dB. The design failure notes give the mechanism and a fix that is not built yet.
 - After a power-on with PD high the first release leaves the gain at the largest loss until the first reading (see "Power-down and wake-up"). The design failure notes give the tries and why no preset can stand in for the reading within 200 ns.
 - The monitor has no temperature input yet (see above).
 - The held reading droops towards more loss in a long power-down (estimate above). A transmit slot far longer than a few ms leaves the gain low for about 1 us after release, until the refresh.

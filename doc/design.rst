@@ -6,11 +6,13 @@ Fielna is three npn13G2 cascode stages between lumped matching networks, biased 
 Signal path
 -----------
 
-Each stage is a common-emitter npn13G2 (Nx = 4) under a common-base npn13G2 of the same size, at about 6.5 mA. That current sits a little below the peak of fT (about 350 GHz) and fmax (about 445 GHz), where the noise figure of the bare device is 4.2 dB at 145 GHz for a source of about 47 + j34 ohm. The CE emitter goes straight to the cell's RF ground pin. The CB base sits on VCAS through a small rppd resistor and a MIM decoupler, and the resistor damps the negative resistance that the CB-base path inductance makes at the CB emitter.
+Each stage is a common-emitter npn13G2 (Nx = 4) under a common-base npn13G2 of the same size, at about 6.5 mA. That current sits a little below the peak of fT (about 350 GHz) and fmax (about 445 GHz), where the noise figure of the bare device is 4.2 dB at 145 GHz for a source of about 47 + j34 ohm. In stages 2 and 3 the CE emitter goes straight to the cell's RF ground pin and the CE collector straight to the CB emitter. The CB base sits on VCAS through a small rppd resistor and a MIM decoupler, and the resistor damps the negative resistance that the CB-base path inductance makes at the CB emitter.
 
-The networks follow the doubly-tuned transformer of "A D-Band Low-Noise-Amplifier in SiGe BiCMOS with Broadband Multi-Resonance Matching Networks" (Section II), realised as its T-equivalent. Between two stages there is a series line from the driving collector, a shunt stub that carries VCC to that collector, a series L-C tank that resonates in band and is the DC break, a shunt stub that carries bias to the next base, and a series line into that base. The input network MN1 is a series tank (a 36.5 pH line and the 5.88 um MIM of the stage 1 cell) followed by a 98 pH shunt stub to the base-feed decoupler, right at the stage-1 base. Together they take 50 ohm to the noise optimum of stage 1. The stub is a matching element like the interstage feed stubs and carries the base bias. Its far end sits on the feed decoupler, which is an RF ground through its damping resistor and the 9 pH return. MN5 has the interstage topology with its own values and ends in 50 ohm. No fixed load sits at the collector. The gain control G steers current at the midpoint (see Gain over corners), and it is what gives the fast corners their loss.
+Stage 1 sets the noise figure, and at the top of the band its CB device would add almost as much noise as its CE device without the lines below (38 % and 40 % of the output noise at 160 GHz at tt_hot, in a scratch .noise run with its per-device summary). The CB device's noise reaches the output through the capacitance at the midpoint, about 8 fF of drawn wiring besides the devices and G's emitter, and every 5 fF there costs about 0.3 dB. So in stage 1 the CE collector and the CB emitter are separate pins, and a 22 pH line between them (subcircuit stage1_lines, taken as a 70 ohm line with its 4.5 fF half at each end) resonates the midpoint's capacitance near the top of the band. G stays on the CB side, where it reads a few hundredths of a dB better than on the CE side. The line alone would move the input's power match away from its noise match (S11 at fast_cold near -5 dB), so a 7 pH line from the CE emitter to its return adds the real part that brings them back together. With both lines the amplifier reads 8.47 dB at tt_hot (85 C, 1.9 V) and 10.92 dB at slow_hot (see the datasheet for the run, and the failure notes for the tries).
 
-Every line and stub is a lumped inductor with a series resistance for a Q of 25 at 145 GHz, kept in the top netlist outside the cells. None is longer than 150 pH, because a 70 ohm line in the kit's stack carries about 0.46 nH/mm and its quarter wave at 145 GHz is only about 120 pH. A lumped choke of a few nH would stand for a line that resonates several times in band. The longest are the feed stubs (93.8 pH between stages, 98 pH at the input). Each network is a subcircuit of its own in the top netlist (input_network, interstage_a and interstage_b on either side of the tank capacitor, output_network), and the one-stage and stability benches instantiate the same subcircuits, so every network value is written once. Magic extracts no inductance, so the ground returns, the CB-base paths and the supply feeds are lumped inductors in the top netlist too (subcircuit stage_returns), with the values given under Layout below.
+The networks follow the doubly-tuned transformer of "A D-Band Low-Noise-Amplifier in SiGe BiCMOS with Broadband Multi-Resonance Matching Networks" (Section II), realised as its T-equivalent. Between two stages there is a series line from the driving collector, a shunt stub that carries VCC to that collector, a series L-C tank that resonates in band and is the DC break, a shunt stub that carries bias to the next base, and a series line into that base. The input network MN1 is a series tank (a 36.5 pH line and the 5.3 um MIM of the stage 1 cell) followed by a 98 pH shunt stub to the base-feed decoupler, right at the stage-1 base. Together they take 50 ohm to the noise optimum of stage 1. The stub is a matching element like the interstage feed stubs and carries the base bias. Its far end sits on the feed decoupler, which is an RF ground through its damping resistor and the 9 pH return. MN5 has the interstage topology with its own values and ends in 50 ohm. No fixed load sits at the collector. The gain control G steers current at the midpoint (see Gain over corners), and it is what gives the fast corners their loss.
+
+Every line and stub is a lumped inductor with a series resistance for a Q of 25 at 145 GHz, kept in the top netlist outside the cells. None is longer than 150 pH, because a 70 ohm line in the kit's stack carries about 0.46 nH/mm and its quarter wave at 145 GHz is only about 120 pH. A lumped choke of a few nH would stand for a line that resonates several times in band. The longest are the feed stubs (93.8 pH between stages, 98 pH at the input). Each network is a subcircuit of its own in the top netlist (input_network, interstage_a and interstage_b on either side of the tank capacitor, output_network, and stage1_lines), and the one-stage and stability benches instantiate the same subcircuits, so every network value is written once. Magic extracts no inductance, so the ground returns, the CB-base paths and the supply feeds are lumped inductors in the top netlist too (subcircuit stage_returns), with the values given under Layout below.
 
 Each stage cell brings out four RF ground pins: the emitter (gnd_rf), the CB-base decoupler (gnd_cb), the base-feed decoupler (gnd_feed) and the supply decoupler (gnd_sup). The split matters. With one shared return the decouplers resonated with it and stages 2 and 3 showed mu below 1 near 100 GHz. With the CB-base decoupler on the emitter's return, the return coupled the CB base to the emitter and gave a regenerative gain that grew with device speed: a bare stage then had an MSG of 11.2 dB at 145 GHz against 15.0 dB with separate returns, and the chain was not unconditionally stable at fast_cold (mu 0.37). Separate returns did not reduce the S21 drop at slow_cold, which stays at about 5 dB untrimmed.
 
@@ -23,27 +25,27 @@ For slow_hot the returns and the CB-base path are drawn as short as the cells al
 
 G is an npn13G2 beside the CB device whose emitter shares the midpoint. When its base rises above VCAS it steers part of the CE current into the stage's supply node, so the CB device and the load see less of the signal while the supply current stays the same. The trim, which reads supply current, is therefore blind to G. The midpoint is a node of a few ohms, so G costs little when off (about 0.5 dB a stage at slow_hot for Nx = 2). Its base is decoupled and damped like the CB base, and 10 kohm of rppd inside the cell tie it to VCAS. The control line (vgain) reaches the decoupler through 1 kohm of rppd, which keeps the bias cell's g1 to g3 lines off the steer bases at RF, since their spines couple about 90 fF into one another. The tie sits on the decoupler side of that resistor, so a given monitor current sets the same offset. The line's end sits a few millivolts further from VCAS (3.8 mV in stages 2 and 3 at fast_cold and code 14, where G's base current flows through the resistor too), and the monitor's outputs lose a little current to that rise, which moved the trimmed spread at fast_cold from 1.9 to 2.2 dB (see the failure notes). Stages 2 and 3 steer with Nx = 4, so that the offset they need above VCAS stays under about 50 mV (VCAS sits only 0.06 to 0.13 V below VCC). Stage 1 steers with Nx = 1 and gets 0.4 of the monitor's push, because lower gain in stage 1 lets the later stages' noise through.
 
-The speed monitor in the bias cell reads the base current of an Nx = 1 npn13G2 held at the replica's emitter density (89 uA at mid-scale) under a cascode on VCAS, so it sits at about a stage device's VCE. The kit ties low beta to low speed, and this reading is what the map turns into gain control. A copy of the trim DAC (0.22 of a unit) sets the monitor's currents, so they follow the trimmed current and not the reference spread. Each stage gets a fixed push (28 uA, stage 1 0.4 of it) less 220 times the base current (the drawn ratio; its 2 um fingers read within about 2 % of the 215 that the map was chosen with on 4 um devices), and that current flows in the stage's 10 kohm to VCAS. The outputs run from gates that hold the last reading through power-down, because the reading itself is far too slow to be taken again at every release (see Power-down). At slow_hot the base current wins and G is off. At fast_cold the push wins and G takes most of the excess out. There the push outputs work in triode, with only 30 to 40 mV between VCC and the lines of stages 2 and 3, so their current follows VCC less VCAS. At -20 C the VCAS ceiling (see Bias and trim) keeps that headroom the same at any supply, and G takes the same loss out at 1.9, 2.0 and 2.1 V. Two values set the map, the push (the width of one NMOS copy) and the base-current gain (the width of the three NMOS outputs). They were chosen on a grid of HBT corner (bcs, typ, wcs) and temperature (-20, 27, 85 C) at typical passives, MOS and supply, never on the five sign-off corners, to make S21 at 145 GHz as equal as possible over the grid. With the schematic stages the worst grid point sat 1.7 dB from the typical one. With the drawn stages and their retuned networks the grid leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low (scratch runs), because reading base current alone cannot tell a cold fast device from a warm slow one. The base-current gain was then raised from 200 to 215. With the VCAS ceiling the seven sign-off corners lie within 2.24 dB of typical, slow_cold being the farthest and the fast part at -20 C within 2.15 dB at every supply (the run of ``signoff run signoff/fielna.toml`` on a537d71, every cell extracted; the failure notes give the tries). The crossed corners test the map on points it was not designed on (see "Crossings").
+The speed monitor in the bias cell reads the base current of an Nx = 1 npn13G2 held at the replica's emitter density (89 uA at mid-scale) under a cascode on VCAS, so it sits at about a stage device's VCE. The kit ties low beta to low speed, and this reading is what the map turns into gain control. A copy of the trim DAC (0.22 of a unit) sets the monitor's currents, so they follow the trimmed current and not the reference spread. Each stage gets a fixed push (28 uA, stage 1 0.4 of it) less 220 times the base current (the drawn ratio; its 2 um fingers read within about 2 % of the 215 that the map was chosen with on 4 um devices), and that current flows in the stage's 10 kohm to VCAS. The outputs run from gates that hold the last reading through power-down, because the reading itself is far too slow to be taken again at every release (see Power-down). At slow_hot the base current wins and G is off. At fast_cold the push wins and G takes most of the excess out. There the push outputs work in triode, with only 30 to 40 mV between VCC and the lines of stages 2 and 3, so their current follows VCC less VCAS. At -20 C the VCAS ceiling (see Bias and trim) keeps that headroom the same at any supply, and G takes the same loss out at 1.9, 2.0 and 2.1 V. Two values set the map, the push (the width of one NMOS copy) and the base-current gain (the width of the three NMOS outputs). They were chosen on a grid of HBT corner (bcs, typ, wcs) and temperature (-20, 27, 85 C) at typical passives, MOS and supply, never on the five sign-off corners, to make S21 at 145 GHz as equal as possible over the grid. With the schematic stages the worst grid point sat 1.7 dB from the typical one. With the drawn stages and their retuned networks the grid leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low (scratch runs), because reading base current alone cannot tell a cold fast device from a warm slow one. The base-current gain was then raised from 200 to 215. With the VCAS ceiling the eight sign-off corners lie within 2.34 dB of typical, slow_cold being the farthest and the fast part at -20 C within 2.04 dB at every supply (the run of ``signoff run signoff/fielna.toml`` on c22d63e, every cell extracted; the failure notes give the tries). The crossed corners test the map on points it was not designed on (see "Crossings").
 
 The method relies on the kit pairing low beta with low speed. A part whose beta and speed move apart is trimmed only as well as that pairing holds, and the grid shows that temperature does not follow it exactly. The plan's temperature input (a VBE) is not built yet.
 
 Crossings
 ---------
 
-The map was chosen on a grid, and the sign-off corners pair slow HBTs with slow passives and a low supply. The crossed corners try the points in between, outside CI, with ``make crossings`` (configuration crossings/fielna.toml, which adds four corners to the amplifier's). Each runs the small-signal bench after the 27 C trim at both ends of the reference spread, and the stability and headroom benches. The figures below are from ``signoff sim crossings/fielna.toml sparam stability headroom --samples 0`` on the circuit of a537d71, with every cell extracted. Each small-signal figure is the worse of the two reference ends.
+The map was chosen on a grid, and the sign-off corners pair slow HBTs with slow passives and a low supply. The crossed corners try the points in between, outside CI, with ``make crossings`` (configuration crossings/fielna.toml, which adds four corners to the amplifier's). Each runs the small-signal bench after the 27 C trim at both ends of the reference spread, and the stability and headroom benches. The figures below are from ``signoff sim crossings/fielna.toml sparam stability headroom --samples 0`` at the four crossed corners on the circuit of c22d63e, with every cell extracted. Each small-signal figure is the worse of the two reference ends.
 
 ======================= ============================= ========= ========= ========= =============== ======
 Crossing                Corner                        S21 min   S11 max   NF max    S21 at 145 GHz  mu
                                                       (dB)      (dB)      (dB)      from typical
                                                                                     (dB)
 ======================= ============================= ========= ========= ========= =============== ======
-slow_cold_high          ss, wcs, 2.1 V, -20 C         19.17     -9.07     8.14      1.81            1.015
-fast_hot_low            ff, bcs, 1.9 V, 85 C          20.83     -7.87     7.44      0.18            1.012
-hbt_slow_passive_fast   tt MOS, HBT wcs, R and C bcs  21.56     -9.54     9.26      0.94            1.011
-hbt_fast_passive_slow   tt MOS, HBT bcs, R and C wcs  22.57     -7.67     6.50      1.83            1.017
+slow_cold_high          ss, wcs, 2.1 V, -20 C         19.26     -10.07    7.93      1.89            1.015
+fast_hot_low            ff, bcs, 1.9 V, 85 C          21.00     -8.68     7.22      0.26            1.012
+hbt_slow_passive_fast   tt MOS, HBT wcs, R and C bcs  21.56     -10.18    8.98      0.88            1.011
+hbt_fast_passive_slow   tt MOS, HBT bcs, R and C wcs  20.01     -8.22     6.84      1.85            1.017
 ======================= ============================= ========= ========= ========= =============== ======
 
-Every crossing holds S21, S11, the spread and mu, and no CB device sees more than 0.99 V at 2.1 V. The noise figure misses at the slow HBT with fast passives, for the reason that nf_band misses at slow_hot (the slow device's first stage), and the case is listed in signoff/pending.
+Every crossing holds S21, S11, the spread and mu, and no CB device sees more than 0.99 V at 2.1 V. The noise figure misses at the slow HBT with fast passives, for the reason that nf_band misses at slow_hot (the slow device's first stage), and the case is listed in signoff/pending. ``make crossings`` stops at that miss, because each ``signoff sim`` call there exits non-zero on a missed row, so the last crossing's benches were run by the command above. Two operating points of these runs came from the transient fallback. One is hbt_fast_passive_slow with the reference at 1.15, whose S21 minimum of 20.01 dB stands in the table against 22.65 dB at 0.85 (a scratch run with a guess for stage 1's midpoint converged and read 22.66 dB there). The other is one of the 32 points of the stability bench at fast_hot_low (code 8, G at its largest loss).
 
 Bias and trim
 -------------
@@ -60,9 +62,9 @@ After power-down the servo capacitor is preset to ymid for 100 to 150 ns, and lo
 
 VCAS is two VBEs of an Nx = 1 stack plus the drop of 1.6 kohm of rppd under it, fed from VCC through 220 ohm of rppd behind the PMOS power-down header. The stack runs far below the stage density, so its VBEs sit below the stage pair's and the resistor lifts them back.
 
-At -20 C the stack alone would leave VCAS only 38 to 63 mV under VCC, less as the supply falls, and the monitor's push outputs then lose current with the supply (see Gain over corners). A ceiling therefore holds VCAS at least about 65 mV under VCC. A PMOS diode from VCC carries a copy of the monitor's DAC copy (5.6 uA at mid-scale), and a second PMOS on the same gate, five fingers against the diode's two and at half its current, has its source on VCAS, sensed at its own pin (vcas_sense). Once VCAS comes within about 65 mV of VCC this device carries more than its 2.9 uA sink, its drain rises, and an NMOS pulls VCAS down, up to about 0.12 mA at 1.9 V and -20 C. The limit is a difference of VSG at two current densities, so it grows with temperature. At 27 C and typical VCAS sits 75 mV under VCC and the sink is off, and when hot it acts only on a fast part near 1.9 V. The ceiling_loop bench opens the loop at vcas_sense, and it holds 85.7 to 91.3 degrees at the four corners at -20 C, where VCAS sits 62 to 68 mV under VCC at code 8 (the run of ``signoff run signoff/fielna.toml`` on a537d71).
+At -20 C the stack alone would leave VCAS only 38 to 63 mV under VCC, less as the supply falls, and the monitor's push outputs then lose current with the supply (see Gain over corners). A ceiling therefore holds VCAS at least about 65 mV under VCC. A PMOS diode from VCC carries a copy of the monitor's DAC copy (5.6 uA at mid-scale), and a second PMOS on the same gate, five fingers against the diode's two and at half its current, has its source on VCAS, sensed at its own pin (vcas_sense). Once VCAS comes within about 65 mV of VCC this device carries more than its 2.9 uA sink, its drain rises, and an NMOS pulls VCAS down, up to about 0.12 mA at 1.9 V and -20 C. The limit is a difference of VSG at two current densities, so it grows with temperature. At 27 C and typical VCAS sits 75 mV under VCC and the sink is off, and when hot it acts only on a fast part near 1.9 V. The ceiling_loop bench opens the loop at vcas_sense, and it holds 85.7 to 91.3 degrees at the four corners at -20 C, where VCAS sits 62 to 68 mV under VCC at code 8 (the run of ``signoff run signoff/fielna.toml`` on c22d63e).
 
-In the headroom bench of that run, at 1.9 V and code 15, the CE collector-base junction is forward biased by at most 0.100 V at slow_cold (0.088 V without the ceiling), 0.044 V at fast_cold_low and 0.007 V at slow_hot, with the CB devices out of saturation, and no CB device sees more than 0.97 V of VCE at 2.1 V.
+In the headroom bench of that run, at 1.9 V and code 15, the CE collector-base junction is forward biased by at most 0.106 V at slow_cold, 0.052 V at fast_cold_low and 0.013 V at slow_hot, with the CB devices out of saturation, and no CB device sees more than 0.97 V of VCE at 2.1 V.
 
 The bias cell draws 2.37 mA at the typical corner, code 8 and 2.1 V (``signoff sim signoff/fielna.toml headroom --corner tt``, commit a0736a0, schematic bias cell), against 2.10 mA in the CI run of dcecfcf. The monitor's held reading adds under 1 uA, its refresh delay. The wake-up changes added the replica's DAC copy (0.1 mA), the second copy line (0.05 mA) and ymid (0.04 mA), which takes the cell about 0.2 mA over the plan's 2.2 mA. Before the speed monitor was added, scratch runs of the headroom bench split 1.89 mA of it as (in mA): IREF 0.10, its copy 0.10, the DAC line 0.20, the DAC 0.41 and its copy 0.10, the replica 0.40, the buffer 0.22, VCAS 0.28 and the servo amplifier 0.08. The monitor adds about 0.2 mA, and the VCAS ceiling about 9 uA, with its sink's current on top at -20 C.
 
@@ -101,9 +103,9 @@ refresh, about 1 us later       follows its diode            fills from the read
 
 The pull-ups are three PMOS from the push supply to the lines, on while the servo hold runs (holdb low). They make the lines rise with VCAS, ahead of the stage current, and keep G at its largest loss through the stage current's overshoot, when G's base current would otherwise drag the lines below their setting. This is the largest-loss state that the stability benches check. The refresh delay is the gate of an NMOS charged by a copy of IREF, which PD empties at once, so the refresh closes only once the reader, parked at VCC through the transmit slot, has read again. The push's power-down switch has its gate (pdd) on a weak pull-up, so its edge at PD does not reach the push gate before the refresh has opened.
 
-Over the seven corners (the run of ``signoff run signoff/fielna.toml`` on a537d71, every cell extracted) the supply current is within 5 % of its final value 105 to 193 ns after release (slow_cold last), no steer line falls more than 2.89 mV below its setting after release or after power-on (the stage 2 line at fast_hot), and the gain 200 ns after release lies 0.02 to 0.62 dB from the settled S21 at the same code (18.2 to 23.1 dB). The two rows are wake_gain and wake_steer. The supply current peaks at 26.7 to 89.8 mA after release (fast_cold_nominal highest), which no row bounds (see the datasheet). The wake-up time at the tight corners is set by the servo's answer to the release of its hold, and it moved by tens of ns with details of the bias cell's layout (see the failure notes).
+Over the eight corners (the run of ``signoff run signoff/fielna.toml`` on c22d63e, every cell extracted) the supply current is within 5 % of its final value 104 to 195 ns after release (slow_cold last), no steer line falls more than 3.16 mV below its setting after release or after power-on (the stage 2 line at tt_hot), and the gain 200 ns after release lies 0.04 to 0.63 dB from the settled S21 at the same code (18.3 to 23.2 dB). The two rows are wake_gain and wake_steer. The supply current peaks at 26.6 to 89.1 mA after release (fast_cold_nominal highest), which no row bounds (see the datasheet). The wake-up time at the tight corners is set by the servo's answer to the release of its hold, and it moved by tens of ns with details of the bias cell's layout (see the failure notes).
 
-A radio may also power the part up with PD high, and then its first release finds nothing held. The supply current comes up as after any release, within 5 % of its final value 101 to 185 ns after release (row wake_first), but G keeps its largest loss until the first refresh, and the gain 200 ns after release is -1.20 to 17.20 dB (rows main_first and wake_gain_first, both missed; the run of ``signoff run signoff/fielna.toml`` on 2804572, every cell extracted). A reading cannot be made in that time. The reader itself is still 22 to 28 mV off 200 ns after release, the sinks' gate fills at ten times the base current, and a preset blind to beta either leaves the slow parts far under 17 dB or sets G at less loss than its setting at the fast corners, where mu with G off is 0.62 (a copy of the stability bench with the steer lines pulled to ground). The failure notes give the tries, and the datasheet tells the radio to power up with PD low or to release PD early enough.
+A radio may also power the part up with PD high, and then its first release finds nothing held. The supply current comes up as after any release, within 5 % of its final value 99 to 187 ns after release (row wake_first), but G keeps its largest loss until the first refresh, and the gain 200 ns after release is -0.91 to 17.33 dB (rows main_first and wake_gain_first, both missed; the same run). A reading cannot be made in that time. The reader itself is still 22 to 28 mV off 200 ns after release, the sinks' gate fills at ten times the base current, and a preset blind to beta either leaves the slow parts far under 17 dB or sets G at less loss than its setting at the fast corners, where mu with G off is 0.62 (a copy of the stability bench with the steer lines pulled to ground). The failure notes give the tries, and the datasheet tells the radio to power up with PD low or to release PD early enough.
 
 Production trim
 ---------------
@@ -123,9 +125,9 @@ The three leaf cells are drawn, and the amplifier's runs simulate each from its 
 
 The npn13G2 devices come from the kit's PCell at the netlist's Nx. The fixed npn13G2 in the kit's sg13g2_pr library holds Nx = 1 only, and at Nx = 1 the PCell draws the same shapes (only the pin shapes differ).
 
-The gain pair sits at the lower left. The CE device is on the bottom edge, and its emitter goes straight down to gnd_rf on a plate of Metal2 to Metal5 as wide as the device. The CB device sits on top of it upside down, so that its collector faces the CE collector and its base faces R_CB. The CE collector climbs to Metal3 and crosses over the CB collector to the CB emitter. The gain-control device G stands right beside the CB device and is turned the same way, so the two emitters line up and a Metal3 bridge joins them. Between the devices the bridge is as wide as they are tall, and mid runs 5.85 um from the CB emitter to G against 6.33 um from the CE collector to the CB emitter. The bridge has no Metal2, so the CB emitter is joined to mid only through its own cuts (the layout fault removes them).
+The gain pair sits at the lower left. The CE device is on the bottom edge, and its emitter goes straight down to gnd_rf on a plate of Metal2 to Metal5 as wide as the device. The CB device sits on top of it upside down, so that its collector faces the CE collector and its base faces R_CB. In stages 2 and 3 the CE collector climbs to Metal3 and crosses over the CB collector to the CB emitter. In stage 1 the CE collector and the CB emitter each end in a Metal3 pin (mid_ce and mid), and the mid-node line of the level above joins them. The gain-control device G stands right beside the CB device and is turned the same way, so the two emitters line up and a Metal3 bridge joins them. Between the devices the bridge is as wide as they are tall, and mid runs 5.85 um from the CB emitter to G against 6.33 um from the CE collector to the CB emitter in stages 2 and 3. The bridge has no Metal2, so the CB emitter is joined to mid only through its own cuts (the layout fault removes them).
 
-The output leaves the CB collector on Metal1, drops beside the mid strap and climbs to its TopMetal1 pin under G, away from the Metal3, which keeps the CB collector-emitter coupling at 1.2 fF. The emitter plate stops at the middle of the emitter, which keeps the CE collector-emitter coupling at 2.6 fF. The G collector (supply) is a Metal1 plate under G out to a stack beside the supply decoupler, 2.65 um from its top plate, and R_sup comes up into the same stack from below G.
+The output leaves the CB collector on Metal1, drops beside the mid strap (or, in stage 1, the gap where it would be) and climbs to its TopMetal1 pin under G, away from the Metal3, which keeps the CB collector-emitter coupling at 1.2 fF. The emitter plate stops at the middle of the emitter, which keeps the CE collector-emitter coupling at 2.6 fF. The G collector (supply) is a Metal1 plate under G out to a stack beside the supply decoupler, 2.65 um from its top plate, and R_sup comes up into the same stack from below G.
 
 R_CB and R_steer lie directly over the two bases. The far end of R_CB is a Metal1 to Metal5 stack (cbb) under a TopMetal1 tab from the CB-base decoupler (cbd). The tab overlaps the cbb pad without a cut, because the top netlist keeps the CB-base path as an inductor between the two pins and the level above places the TopVia1 that joins them. The far end of R_steer climbs to TopMetal1 (steer_bias) and runs under the CB-base decoupler into the G-base decoupler, which stands beside it. The two base decouplers are joined at their bottom plates, and the gnd_cb pin is that joint. R_cas and the 10 kohm tie lie above them and meet at the vcas pin. The 1 kohm steer feed continues the tie's line past the G-base decoupler, and its far end is the vgain pin. The supply, feed and tank capacitors stand in a row under the base decouplers, with the feed resistors over the feed decoupler. Beside the narrow G of stage 1 the supply decoupler would reach under the vgain run, so there the row drops until the TopMetal1 spacing holds. Stage 1 adds its input tank capacitor over the tank capacitor.
 
@@ -154,16 +156,17 @@ The schematics carried 5 fF on each RF node and 2 fF on each bias node as an est
 Node       Estimate (fF)  cascode (fF)     cascode_in (fF)
 ========== ============== ================ ================
 in         5              2.0              2.0
-mid        5              10.5             8.8
+mid        5              10.5             4.6
+mid_ce     none           none             3.4
 base_cb    5              3.0              3.9
-out        5              4.1              4.2
+out        5              4.1              3.9
 steer      none           3.1              1.9
 supply     2              9.5              8.1
-tank_a     5              2.7              2.8
-tank_b     5              3.8              3.9
+tank_a     5              2.7              1.5
+tank_b     5              3.8              2.1
 ========== ============== ================ ================
 
-Mid carries twice its estimate. In the stage 2 and 3 cell 3.1 fF of it is to the substrate, 2.6 fF to the emitter plate (gnd_rf), 1.2 fF to out, and 1.0 fF each to the CB base and the G base. The cell drawn before G was added gave mid 6.7 fF, so the bridge and the G emitter add about 3.8 fF. The collector itself carries less than its estimate, because the load DC block is gone. In the stage 1 cell the wider R_CB (see the failure notes) puts 3.9 fF on the CB base. The steer decoupler's node carries 12.3 fF (12.7 fF in stage 1), and the vgain pin beyond the 1 kohm feed 0.15 fF. The rows from in to supply were read from Magic's extraction in ``signoff run signoff/cascode.toml -j 2`` and ``signoff run signoff/cascode_in.toml -j 2`` on commit 653d59a. The 1 kohm feed moved none of them.
+Mid carries twice its estimate. In the stage 2 and 3 cell 3.1 fF of it is to the substrate, 2.6 fF to the emitter plate (gnd_rf), 1.2 fF to out, and 1.0 fF each to the CB base and the G base. The cell drawn before G was added gave mid 6.7 fF, so the bridge and the G emitter add about 3.8 fF. The collector itself carries less than its estimate, because the load DC block is gone. In the stage 1 cell the wider R_CB (see the failure notes) puts 3.9 fF on the CB base. The steer decoupler's node carries 12.3 fF (12.7 fF in stage 1), and the vgain pin beyond the 1 kohm feed 0.15 fF. The cascode rows from in to supply were read from Magic's extraction in ``signoff run signoff/cascode.toml -j 2`` on commit 653d59a (the 1 kohm feed moved none of them), and the cascode_in column from ``signoff run signoff/cascode_in.toml`` on c22d63e. In stage 1 the midpoint is split by its line, and the smaller input tank capacitor above the tank capacitor takes about 1.3 fF off tank_a and 1.8 fF off tank_b.
 
 With the return values of the top netlist held as they were before the layout (scratch runs, stages extracted), the band minimum S21 at typical is 16.9 dB against 18.0 dB on the schematic with the estimates, so the extraction costs about 1 dB. The drawn returns (below) cost far more. With them the band minimum S21 at typical is 11.3 dB extracted and 12.8 dB on the schematic with the estimates. Most of it is the supply decoupler's return, which falls from the 10 pH that the networks were tuned with to 1 pH. With only that return put back to 10 pH the schematic gives 17.4 dB. The networks were then retuned on the extracted cells with the drawn returns and the monitor in the loop (see Gain over corners), and the band minimum S21 at typical is 20.46 dB in the CI run of dcecfcf. With MN1 retuned around a 98 pH feed stub it is 20.82 dB (``signoff sim signoff/fielna.toml sparam --corner tt --samples 0 -j 2`` on 653d59a, bias cell on its schematic).
 
@@ -188,7 +191,9 @@ Feed decoupler, to gnd_feed  drop 3.03 x 1.96, climb 4.01 x 1.96,  2.94      6  
                              R_damp 0.90 x 1.96
 ============================ ===================================== ========= ========= ===========
 
-Three more paths lie wholly inside the cell and are simulated as their extracted capacitance only, without inductance. Mid is 1.74 pH from the CE collector to the CB emitter and 3.68 pH on to G (2.27 pH to the Nx = 1 G of stage 1). The G base to its decoupler is 5.36 pH (7.41 pH in stage 1, where the vgain run is longer), against 2.42 pH for the CB base. The G collector to the supply decoupler is 6.98 pH (5.24 pH in stage 1).
+In stage 1 the 7 pH emitter line of the top netlist (stage1_lines) lies in series with the emitter return. It is a designed line like the networks' lines, so the stability margin bench leaves it at 7 pH and takes only the return 1.5 times higher.
+
+Three more paths lie wholly inside the cell and are simulated as their extracted capacitance only, without inductance. Mid is 1.74 pH from the CE collector to the CB emitter and 3.68 pH on to G (2.27 pH to the Nx = 1 G of stage 1, where the 22 pH line of the top netlist takes the place of the first path). The G base to its decoupler is 5.36 pH (7.41 pH in stage 1, where the vgain run is longer), against 2.42 pH for the CB base. The G collector to the supply decoupler is 6.98 pH (5.24 pH in stage 1).
 
 Bias cell layout
 ----------------
@@ -269,7 +274,7 @@ The headroom bench reads the branch currents that an extraction keeps: the iref 
 Run time
 --------
 
-CI must finish within 30 minutes on 8 cores with every cell extracted. A whole run of the amplifier's configuration holds 34 sparam calls (the seven corners at both ends of the reference spread, and ten mismatch samples at each end at tt), 27 trim_dac calls (the seven corners and 20 samples at tt), seven calls each of amplify, stability, stability_margin, wake, wake_first, sleep, headroom, bias_loop and servo_loop, four of ceiling_loop, one power call, and the seven sleep runs of the power-down fault. Each sparam and amplify call sweeps the trim of its own part once, and trim_dac steps through the codes in one transient of 10.4 us. An amplify call also runs the first release after a power-on with PD high, one transient more.
+CI must finish within 30 minutes on 8 cores with every cell extracted. A whole run of the amplifier's configuration holds 36 sparam calls (the eight corners at both ends of the reference spread, and ten mismatch samples at each end at tt), 28 trim_dac calls (the eight corners and 20 samples at tt), eight calls each of amplify, stability, stability_margin, wake, wake_first, sleep, headroom, bias_loop and servo_loop, four of ceiling_loop, one power call, and the eight sleep runs of the power-down fault. Each sparam and amplify call sweeps the trim of its own part once, and trim_dac steps through the codes in one transient of 10.4 us. An amplify call also runs the first release after a power-on with PD high, one transient more.
 
 The table gives the CPU time in seconds of one ``signoff sim signoff/fielna.toml BENCH --corner CORNER --samples 0 -j 1`` call on commit e4cb0b0, with the reduced bias extraction. A sparam call covers both ends of the reference spread, and a sleep call its one point at 85 C and 2.1 V. Every call includes about 5 s of signoff's own extraction and matching (a sleep call took 6.2 s, of which its ngspice run was 0.9 s), which a whole run spends once. The machine was shared, at a load average of 3 to 4 on 8 cores.
 
@@ -289,6 +294,6 @@ sleep            6.2    6.2        5.9       6.2       5.9
 power            7.6
 ================ ====== ========== ========= ========= =========
 
-With 5 s taken off each call, the benches of a whole run add up to about 22 CPU minutes: sparam 7.4 (the 20 samples at about 15 s each), stability 3.8, stability_margin 3.5, trim_dac 2.7 (the samples at about 6 s each), amplify 2.0, and the rest 2.4 together. The bias cell's own configuration took 68 s of CPU (``signoff run signoff/bias.toml -j 2``), DRC, LVS and its fault included. These are estimates from single calls. The CI run of commit 96782a9 took 154 CPU minutes for benches that would take about 35 minutes by this estimate (the bias cell's schematic costs about what its reduced extraction costs, see below), so CPU time under CI's full load and CI's other steps weigh heavily, and only a whole CI run can confirm the budget. The whole run of the amplifier's configuration on a537d71 (``signoff run signoff/fielna.toml``, seven corners, every cell extracted) took 7 min 3 s of wall time and 49 CPU minutes on 8 cores. With the first release after a power-on with PD high (wake_first and the second transient of each amplify call) its rows took 464 s on 2804572, where the amplify calls reported 68 to 90 s of ngspice CPU time each (79.9 s at tt, against 63.0 s in the CI run of caa2ad7).
+With 5 s taken off each call, the benches of a whole run add up to about 22 CPU minutes: sparam 7.4 (the 20 samples at about 15 s each), stability 3.8, stability_margin 3.5, trim_dac 2.7 (the samples at about 6 s each), amplify 2.0, and the rest 2.4 together. The bias cell's own configuration took 68 s of CPU (``signoff run signoff/bias.toml -j 2``), DRC, LVS and its fault included. These are estimates from single calls. The CI run of commit 96782a9 took 154 CPU minutes for benches that would take about 35 minutes by this estimate (the bias cell's schematic costs about what its reduced extraction costs, see below), so CPU time under CI's full load and CI's other steps weigh heavily, and only a whole CI run can confirm the budget. The whole run of the amplifier's configuration on a537d71 (``signoff run signoff/fielna.toml``, seven corners, every cell extracted) took 7 min 3 s of wall time and 49 CPU minutes on 8 cores. With the first release after a power-on with PD high (wake_first and the second transient of each amplify call) its rows took 464 s on 2804572, where the amplify calls reported 68 to 90 s of ngspice CPU time each (79.9 s at tt, against 63.0 s in the CI run of caa2ad7). With tt_hot as an eighth corner the whole run on c22d63e took 8 min 9 s of wall time and 61 CPU minutes, and its rows 472 s.
 
 The reduced extraction costs about what the schematic did. On the schematic a sparam call at tt took 29.3 s and an amplify call 31.6 s, against 32.3 s and 27.8 s on the reduced extraction, and on Magic's full extraction the same calls took 186 s and 160 s. The fixed trim target saved one trim sweep in each sparam and amplify call: at slow_cold the production code of commit 4626e8f took 45.6 s for a sparam call and 34.2 s for an amplify call on the reduced extraction, against 30.5 s and 29.4 s now, with the same figures and codes. A trim_dac call of 16 transients of 1.5 us took 32.9 s at tt against 11.4 to 14.5 s for the stepped transient.

@@ -243,3 +243,8 @@ Found in the landed design
      - serious
      - None within the monitor; datasheet: power up with PD low or release early.
      - Rows ``wake_first`` (met), ``main_first`` and ``wake_gain_first`` (pending).
+   * - 31
+     - Typical process at 85 C, 1.9 V: noise figure 8.70 dB at 160 GHz. Stage 1's CB noise passes the midpoint's capacitance.
+     - serious
+     - Stage 1: 22 pH mid-node line, 7 pH emitter line; 8.47 dB.
+     - Corner tt_hot; row ``nf_band``.

@@ -65,7 +65,7 @@ The noise figure must stay at or under 8.5 dB from 135 to 160 GHz at every corne
 
 The floor is the slow device itself. The design review (finding 24) fitted the two-port noise parameters of the bare npn13G2 cascode, with no returns and ideal bias, from a sweep of source impedance, with wcs HBTs at 85 C. Its minimum noise figure at 160 GHz is 7.86 dB at best over Nx = 4 to 10 and 6.5 to 9 mA, and 8.25 dB for the Nx = 4 device at 6.5 mA that the stages use (7.16 dB at 145 GHz). The second stage adds about 0.7 dB behind a first stage with about 9 dB of available gain. So the chain sits at the 8.5 dB limit before any return, line or matching loss is counted. At typical the same fit gives 4.86 dB at best, and the chain reaches 7.43 dB there, which leaves about 2.5 dB for the embedding. The fit was made in that review and was not run again here. In our own scratch sweep of source impedance, stage 1 alone with its drawn returns has at least 7.4 dB at 145 GHz at slow_hot.
 
-No fix is planned for slow_hot. The row stays printed as unmet with its best figure, and the noise at the other corners is the design's to improve.
+No fix is planned for slow_hot. The row stays printed as unmet with its best figure, and the noise at the other corners is the design's to improve. The stage 1 lines that met the row at the typical process at 85 C (see "The noise figure at the typical process at 85 C") also take slow_hot to 10.92 dB, the best figure so far (``signoff run signoff/fielna.toml`` on c22d63e).
 
 Breakpoints collapsed the amplify transient
 -------------------------------------------
@@ -859,3 +859,18 @@ Tries, each with the devices added to the reduced extraction of the bias cell (n
 - G off until the first reading, with pull-downs on the steer lines. The gain is 20.0 to 39.6 dB at every corner, but G off is the state in which mu falls to 0.62.
 
 Not fixed. The only safe try is the second, which still misses at three corners and does not fit the cell's area. A reading within 200 ns would need a monitor of another kind. The datasheet asks a radio that needs the gain in its first slot to power the part up with PD low, or to release PD 2.3 us before that slot.
+
+The noise figure at the typical process at 85 C
+-----------------------------------------------
+
+The sign-off corners ran the typical process at 27 C only. At the typical process at 85 C, which the temperature range allows, the noise figure peaked at 160 GHz at 8.70 dB at 1.9 V, 8.65 dB at 2.0 V and 8.60 dB at 2.1 V, against 8.5 dB (code 7 and both ends of the reference spread, every cell extracted, on the circuit of d76cc01). The corner tt_hot (85 C, 1.9 V) now keeps the case. A scratch .noise run with its per-device summary at 160 GHz put 40 % of the output noise in stage 1's CE device and 38 % in its CB device, with stage 2 at about 13 %. The CB device's noise reaches the output through the capacitance at the midpoint, 8.8 fF of drawn wiring besides the devices and G's emitter, and 5 fF more there cost 0.33 dB.
+
+Three tries, each run at the eight corners and at the crossed corner of slow HBTs with fast passives, on the small-signal decks of the sparam bench at their trimmed codes with every cell extracted:
+
+- MN1 retuned for the top of the band, the series line from 30 to 43 pH and the feed stub from 85 to 112 pH. The noise figure at tt_hot stayed at 8.69 to 8.78 dB, because the network already sat at stage 1's noise match.
+- A line between the CE collector and the CB emitter, added to the extracted cell. It read 8.38 dB at 10 pH and 8.13 dB at 20 pH (slow_hot 10.80 and 10.46 dB), but S11 at fast_cold rose to -5.7 and -4.1 dB, as the input's power match moved away from its noise match. Retuning MN1 brought S11 under -7.3 dB only with the noise figure back at 8.57 dB.
+- The same line with a second line in the CE emitter, whose real part brings the power match back to the noise match, drawn with the CE collector and the CB emitter as separate pins. The drawn cell has less capacitance on the CB side (4.6 fF) but 3.4 fF on the collector side, and a line of 16 pH (a 70 ohm line, its capacitance half at each end) with a 5 pH emitter line read 8.51 dB. Retuning the two lines with the input tank capacitor, the best that kept S11 under -7.8 dB at every corner was 8.46 dB.
+
+Fix: the third try, with a 22 pH mid-node line, a 7 pH emitter line and the input tank capacitor at 5.3 um instead of 5.88 um. In the run of ``signoff run signoff/fielna.toml`` on c22d63e the noise figure is 8.47 dB at tt_hot and lower at every corner than before (slow_hot 10.92 dB against 11.22 dB, tt 7.31 dB against 7.51 dB), S11 is -7.81 dB at worst against -7.49 dB, and mu is unchanged. S21 at slow_hot moves from 17.37 to 17.35 dB and the trimmed spread at slow_cold from 2.24 to 2.34 dB, both still within their rows. The crossed corner of slow HBTs with fast passives reads 8.98 dB against 9.26 dB (``signoff sim crossings/fielna.toml sparam``). The margin at tt_hot is 0.03 dB. Two more steps were left out: halving R_CB read another 0.07 dB in a scratch run, but the wider resistor shorts the cbb and cbd pins in the drawn cell, and narrowing the bridge to G took 0.7 fF off the CB side at the cost of inductance in G's emitter that the simulation does not see.
+
+The line's two nodes needed guesses in the stability benches' operating point (at slow_hot and fast_hot the transient fallback took over without them), and the ceiling loop bench needed one for vbias at fast_cold_low. The operating point stays fragile. Two points of the crossed corners still fall back to the transient (see the design notes, "Crossings"). The same guess in the small-signal decks mended the crossed one, but it sent mismatch sample 9 at tt to the fallback (18.29 dB against 20.03 dB without it), and other guesses for the midpoint or the monitor's held gates moved the fallback to other corners of the stability benches, so the small-signal decks have no guess for the midpoint.
