@@ -10,7 +10,8 @@ rout rfout 0 50
 * transmit slot of 2 us in power-down, and the release at 6 us that the bench measures. The
 * receive slot lets the monitor's held gates fill from nothing and settle at the slowest
 * reading, and the transmit slot is several times the discharge of every power-down node. A
-* real slot lasts 0.1 to 1 ms, over which the held gates droop by about 1 mV (design notes).
+* real slot lasts 0.1 to 1 ms, and the held gates droop towards more loss through it, so the
+* figures hold for this 2 us slot alone (design notes).
 * The reference sink shares PD.
 .param rx_end=4u release=6u
 vpd pdin 0 pwl(0 0 {rx_end} 0 {rx_end+1n} {vdd} {release} {vdd} {release+1n} 0)

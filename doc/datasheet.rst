@@ -46,7 +46,7 @@ The figures below are from the run of ``signoff run signoff/fielna.toml`` on com
      - at least 17 dB
      - 
      - 20.03 dB
-     - met, all 20 samples trimmed
+     - met at tt, all 20 samples trimmed; run at tt only, and samples at slow_hot fall below 17 dB
    * - Noise figure, 135 to 160 GHz, 290 K source
      - at most 8.5 dB
      - 7.31 dB
@@ -97,7 +97,7 @@ The figures below are from the run of ``signoff run signoff/fielna.toml`` on com
      - 1.014
      - 1.0098 (fast_cold)
      - met
-   * - Supply current within 5 % of final after power-down release
+   * - Supply current within 5 % of final after power-down release, at code 8 and not at each part's trimmed code
      - at most 200 ns
      - 107 ns
      - 195 ns (slow_cold)
@@ -165,9 +165,13 @@ Power-down and wake-up
 
 PD high removes the bias and leaves 0.16 to 0.26 uA at 85 C and 2.1 V. The speed monitor keeps its last reading through power-down, so after a release the gain returns to its setting without a fresh reading. Until the servo's hold ends, 100 to 150 ns after release, the gain-control lines are held at the largest loss, and G then comes down to its held setting from that side. The reading is refreshed about 1 us after each release.
 
+The wake-up figures below hold for an ideal 100 uA reference (scaled by the corner's spread) that steps to its value within 1 ns of PD's fall, for an ideal supply, and for PD held high at least 2 us, the benches' transmit slot. A reference that comes up more slowly, or a supply with series impedance, lengthens the wake-up and raises the peak current. With the reference from an NMOS mirror that starts with PD and 0.5 nH in series with the supply, a fast, cold part trimmed to code 14 (reference 15 % low) is not within 5 % of its final current 200 ns after release. A shorter transmit slot fails too: after 0.5 us of PD high at tt the supply current is not within 5 % of its final value 200 ns after release, because the hold and preset RCs have not charged. Both cases come from runs outside the benches, which keep the ideal reference and supply and the 2 us slot.
+
+The held reading droops towards more loss through the transmit slot, so a long slot costs gain after release. After a 1 ms slot at fast_hot the held push gate has fallen by over 100 mV, and the gain 200 ns after release is more than 1 dB below the settled S21 (also a run outside the benches). The gain recovers at the refresh.
+
 Nothing is held at power-on. With PD low the monitor starts at its largest loss and reaches its setting once the first reading is made, about 1 us after the supply is up. With PD high no reading is made until PD is released. That first release brings the supply current up like any other, but G stays at its largest loss until the first refresh and reaches its setting 1.8 to 2.2 us after release, so the gain 200 ns after release misses 17 dB at six of the eight corners (second table). A radio that needs the gain in its first receive slot must power the part up with PD low and keep it low for a receive slot (the benches use 4 us), or release PD at least 2.3 us before that slot.
 
-The first table gives a release as a radio sees it in every frame. The benches power the part up with PD low, run a 4 us receive slot, assert PD for a 2 us transmit slot and release it. The gain is the transient gain of a -40 dBm tone at 145 GHz that starts 200 ns after release, and its distance is taken from the same part's settled small-signal S21 at the same code. "G settled" is the time after release at which every steer line stays within 3 mV of its final value. All figures are from the run of ``signoff run signoff/fielna.toml`` on commit c22d63e (every cell extracted), benches wake and amplify.
+The first table gives a release as a radio sees it in every frame. The benches power the part up with PD low, run a 4 us receive slot, assert PD for a 2 us transmit slot and release it. The gain is the transient gain of a -40 dBm tone at 145 GHz that starts 200 ns after release, and its distance is taken from the same part's settled small-signal S21 at the same code. "G settled" is the time after release at which every steer line stays within 3 mV of its final value. The supply current, G settling and the peak come from the wake benches, which hold code 8 (mid-scale) at every corner with the reference at the corner's end of its spread, and not the code that each corner's part trims to (14 with the reference 15 % low, 2 or 3 with it 15 % high). At the trimmed codes the wake-up times differ widely from the table at fast_cold and slow_hot. The gain comes from the amplify bench at the trimmed code. All figures are from the run of ``signoff run signoff/fielna.toml`` on commit c22d63e (every cell extracted), benches wake and amplify.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +231,7 @@ The first table gives a release as a radio sees it in every frame. The benches p
      - 21.73
      - 0.35
 
-At slow_hot G is off, so its lines still move after 200 ns without moving the gain. The supply current overshoots to 1.4 to 3.5 times its final value (18.8 to 26.0 mA) between 17 and 89 ns after release, which the chip's supply network must carry. The held reading droops with junction leakage towards more loss, about 2 mV of steer offset in a 1 ms transmit slot by hand estimate, against about 10 mV for 1 dB. The benches simulate a shortened frame and do not show the droop.
+At slow_hot G is off, so its lines still move after 200 ns without moving the gain. The supply current overshoots to 1.4 to 3.5 times its final value (18.8 to 26.0 mA) between 17 and 89 ns after release, which the chip's supply network must carry.
 
 The second table gives the first release after a power-on with PD high. PD follows the supply up and is released 2 us later, with no receive slot before it, and the figures are taken as above, from the same run, benches wake_first and amplify.
 
@@ -325,8 +329,8 @@ Known limitations
 -----------------
 
 - The noise figure at slow_hot is 10.9 dB (8.5 dB needed), and 9.0 dB at the crossed corner of slow HBTs with fast passives. The slow, hot device's own noise floor sits at the limit (see the design failure notes). At the typical process at 85 C and 1.9 V it is 8.47 dB, only 0.03 dB inside the limit, so a part at 85 C keeps little margin at the top of the band.
-- S21 depends on the area of the common-base device in stages 2 and 3, about 1 dB for 10 % of the stage 3 device's area, and neither the trim nor the monitor sees it. The kit draws that area with 10 % sigma for every instance. The worst of the 20 mismatch samples holds 20.03 dB against 17 dB, but the draws fall on other instances whenever the netlists change, and one sample of an earlier layout read 16.52 dB. The design failure notes give the mechanism and a fix that is not built yet.
+- S21 depends on the area of the common-base device in stages 2 and 3, about 1 dB for 10 % of the stage 3 device's area, and neither the trim nor the monitor sees it. The kit draws that area with 10 % sigma for every instance. Mismatch is run at tt only, where the worst of the 20 mismatch samples holds 20.03 dB against 17 dB, but the draws fall on other instances whenever the netlists change, and one sample of an earlier layout read 16.52 dB. At slow_hot the nominal part holds only 17.35 dB, less than the spread that the area draw gives, and trimmed mismatch samples at slow_hot fall below 17 dB. The design failure notes give the mechanism and a fix that is not built yet.
 - After a power-on with PD high the first release leaves the gain at the largest loss until the first reading (see "Power-down and wake-up"). The design failure notes give the tries and why no preset can stand in for the reading within 200 ns.
 - The monitor has no temperature input yet (see above).
-- The held reading droops towards more loss in a long power-down (estimate above). A transmit slot far longer than a few ms leaves the gain low for about 1 us after release, until the refresh.
+- The held reading droops towards more loss through each transmit slot. After a 1 ms slot at fast_hot the gain 200 ns after release is more than 1 dB below the settled S21 until the refresh about 1 us after release. The wake-up figures hold for the benches' 2 us slot, an ideal reference and an ideal supply (see "Power-down and wake-up").
 - The behavioural model is not built yet.

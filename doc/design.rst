@@ -75,7 +75,7 @@ PD is active high at VCC level. It pulls every PMOS mirror and buffer gate to VC
 
 The part powers down in every transmit slot of a time-division radio, and its gain must be settled 200 ns after each release (row wake_gain). The speed monitor cannot read afresh in that time. Its reading node charges on the monitor device's base current, 0.04 uA at fast_cold, so even preset on the side of more loss its last approach (C n VT / I) takes about 115 ns, and bringing it under 20 ns would take five times the reading current (about 0.45 mA, far over the bias cell's budget) or a fifth of the node's capacitance, which its gates alone exceed. So the monitor keeps its last reading through power-down instead. The gates of its push outputs (nah) and of its sinks (kbh) follow their diodes through NMOS refresh switches only while the part receives. PD opens the switches within a few ns and cuts the push mirror at its common source, and the sinks' drains fall with VCAS, so both gates keep their charge through the transmit slot.
 
-We estimate the droop by hand. Every diffusion on a held gate is n+ in the substrate, so junction leakage pulls both gates towards ground, which is more push and less sink, that is more loss. About 1 pA droops the push gate (about 0.5 pF) by about 2 mV in a 1 ms slot and the sinks' gate (over 1 pF) by under 1 mV, against about 10 mV of steer offset for 1 dB. The benches simulate a shortened frame and cannot show it.
+The held gates droop through the transmit slot. Every diffusion on a held gate is n+ in the substrate, so leakage pulls both gates towards ground, which is more push and less sink, that is more loss. After a 1 ms slot at fast_hot the push gate has fallen by over 100 mV and the gain 200 ns after release misses the wake_gain row (a run outside the benches). The benches simulate a 2 us slot, and their wake-up figures hold for that slot alone.
 
 The table follows the steer lines g1 to g3 through a frame.
 
@@ -103,7 +103,7 @@ refresh, about 1 us later       follows its diode            fills from the read
 
 The pull-ups are three PMOS from the push supply to the lines, on while the servo hold runs (holdb low). They make the lines rise with VCAS, ahead of the stage current, and keep G at its largest loss through the stage current's overshoot, when G's base current would otherwise drag the lines below their setting. This is the largest-loss state that the stability benches check. The refresh delay is the gate of an NMOS charged by a copy of IREF, which PD empties at once, so the refresh closes only once the reader, parked at VCC through the transmit slot, has read again. The push's power-down switch has its gate (pdd) on a weak pull-up, so its edge at PD does not reach the push gate before the refresh has opened.
 
-Over the eight corners (the run of ``signoff run signoff/fielna.toml`` on c22d63e, every cell extracted) the supply current is within 5 % of its final value 104 to 195 ns after release (slow_cold last), no steer line falls more than 3.16 mV below its setting after release or after power-on (the stage 2 line at tt_hot), and the gain 200 ns after release lies 0.04 to 0.63 dB from the settled S21 at the same code (18.3 to 23.2 dB). The two rows are wake_gain and wake_steer. The supply current peaks at 26.6 to 89.1 mA after release (fast_cold_nominal highest), which no row bounds (see the datasheet). The wake-up time at the tight corners is set by the servo's answer to the release of its hold, and it moved by tens of ns with details of the bias cell's layout (see the failure notes).
+Over the eight corners (the run of ``signoff run signoff/fielna.toml`` on c22d63e, every cell extracted) the supply current at code 8 is within 5 % of its final value 104 to 195 ns after release (slow_cold last), no steer line falls more than 3.16 mV below its setting after release or after power-on (the stage 2 line at tt_hot), and the gain 200 ns after release lies 0.04 to 0.63 dB from the settled S21 at the same code (18.3 to 23.2 dB). The two rows are wake_gain and wake_steer. The supply current peaks at 26.6 to 89.1 mA after release (fast_cold_nominal highest), which no row bounds (see the datasheet). The wake-up time at the tight corners is set by the servo's answer to the release of its hold, and it moved by tens of ns with details of the bias cell's layout (see the failure notes).
 
 A radio may also power the part up with PD high, and then its first release finds nothing held. The supply current comes up as after any release, within 5 % of its final value 99 to 187 ns after release (row wake_first), but G keeps its largest loss until the first refresh, and the gain 200 ns after release is -0.91 to 17.33 dB (rows main_first and wake_gain_first, both missed; the same run). A reading cannot be made in that time. The reader itself is still 22 to 28 mV off 200 ns after release, the sinks' gate fills at ten times the base current, and a preset blind to beta either leaves the slow parts far under 17 dB or sets G at less loss than its setting at the fast corners, where mu with G off is 0.62 (a copy of the stability bench with the steer lines pulled to ground). The failure notes give the tries, and the datasheet tells the radio to power up with PD low or to release PD early enough.
 
