@@ -125,6 +125,12 @@ def _release_figures(time, current, v_pd, offsets, vdd):
     return figures
 
 
+def _release_drops(time, current, offsets, released):
+    """Each steer line's fall below its setting from the release to the end of the record."""
+    tail = 0.05 * (time[-1] - released)
+    return [steer_drop(time, current, offset, released, time[-1], time[-1] - tail) for offset in offsets]
+
+
 def post_settle(folder):
     time, current, v_pd, offsets, vdd = _wake_record(folder / "wake.txt")
 
@@ -141,13 +147,11 @@ def post_settle(folder):
     released = measure.crossing_time(time, v_pd, 0.5 * vdd, rising=False, start=middle)
     if released is None:
         raise MeasureError("v(pd) never falls through vcc/2 after the transmit slot")
-    tail = 0.05 * (time[-1] - released)
 
     figures = _release_figures(time, current, v_pd, offsets, vdd)
     drops = []
-    for line, offset in zip(STEER_LINES, offsets):
+    for line, offset, release in zip(STEER_LINES, offsets, _release_drops(time, current, offsets, released)):
         power_on = steer_drop(time, current, offset, time[0], raised, raised - SLOT_WINDOW)
-        release = steer_drop(time, current, offset, released, time[-1], time[-1] - tail)
         figures += [(f"steer_drop_power_on_g{line}_mv", power_on * 1e3),
                     (f"steer_drop_release_g{line}_mv", release * 1e3)]
         drops += [power_on, release]
@@ -173,14 +177,10 @@ def post_settle_first(folder):
         raise MeasureError("v(pd) never falls through vcc/2 after power-on")
     if np.any(v_pd[(time > risen) & (time < released)] < 0.5 * vdd):
         raise MeasureError("v(pd) falls before the release, so the record holds a receive slot")
-    tail = 0.05 * (time[-1] - released)
 
     figures = _release_figures(time, current, v_pd, offsets, vdd)
-    drops = []
-    for line, offset in zip(STEER_LINES, offsets):
-        drop = steer_drop(time, current, offset, released, time[-1], time[-1] - tail)
-        figures.append((f"steer_drop_g{line}_mv", drop * 1e3))
-        drops.append(drop)
+    drops = _release_drops(time, current, offsets, released)
+    figures += [(f"steer_drop_g{line}_mv", drop * 1e3) for line, drop in zip(STEER_LINES, drops)]
     figures.append(("steer_drop_mv", max(drops) * 1e3))
 
     after = time >= released

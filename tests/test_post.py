@@ -97,6 +97,13 @@ def test_mu_garbled_file(tmp_path):
 SETTLED = (-0.147, -0.046, 0.015)
 
 
+def offset_phase(since, settled, offset_tau, dip):
+    """A steer offset from the start of a phase: -0.8 V for 5 ns, then from +0.05 V to its setting."""
+    value = settled + (0.05 - settled) * np.exp(-since / offset_tau)
+    value[since < 5e-9] = -0.8
+    return value - dip * np.exp(-((since - 500e-9) / 20e-9) ** 2)
+
+
 def write_wake(path, release_dips=(0.0, 0.0, 0.0), power_on_dips=(0.0, 0.0, 0.0), tau=20e-9,
                offset_tau=10e-9, columns=("current", "pd", "g1", "g2", "g3"), peak=0.04, rx_end=4e-6):
     """A radio frame: power-on with PD low, PD from rx_end to 6 us, release at 6 us, end at 9 us.
@@ -121,11 +128,7 @@ def write_wake(path, release_dips=(0.0, 0.0, 0.0), power_on_dips=(0.0, 0.0, 0.0)
         for start, end, dip in ((0.0, rx_end, power_on_dips[line]), (release, time[-1] + 1e-9,
                                                                        release_dips[line])):
             phase = (time >= start) & (time < end)
-            since = time[phase] - start
-            value = settled + (0.05 - settled) * np.exp(-since / offset_tau)
-            value[since < 5e-9] = -0.8
-            value -= dip * np.exp(-((since - 500e-9) / 20e-9) ** 2)
-            offset[phase] = value
+            offset[phase] = offset_phase(time[phase] - start, settled, offset_tau, dip)
         data[f"g{line + 1}"] = offset
     np.savetxt(path, np.column_stack([value for name in columns for value in (time, data[name])]), fmt="%.10e")
 
@@ -202,10 +205,7 @@ def write_wake_first(path, dips=(0.0, 0.0, 0.0), tau=20e-9, offset_tau=10e-9,
     data = {"current": current, "pd": pd}
     for line, settled in enumerate(SETTLED):
         offset = np.zeros(time.shape)
-        value = settled + (0.05 - settled) * np.exp(-since[after] / offset_tau)
-        value[since[after] < 5e-9] = -0.8
-        value -= dips[line] * np.exp(-((since[after] - 500e-9) / 20e-9) ** 2)
-        offset[after] = value
+        offset[after] = offset_phase(since[after], settled, offset_tau, dips[line])
         data[f"g{line + 1}"] = offset
     np.savetxt(path, np.column_stack([value for name in columns for value in (time, data[name])]), fmt="%.10e")
 
