@@ -13,8 +13,6 @@ from fielna.wrdata import read_wrdata  # noqa: E402
 
 TONE_HZ = 145e9
 TONE_DBM = -40.0
-# power-on, a receive slot and a transmit slot in power-down, as in fielna.spice.dut_body
-PD_RELEASE = spice.RAMP_TIME + spice.RECEIVE_SLOT + spice.TRANSMIT_SLOT
 # power-on with PD high, before the monitor has made any reading
 FIRST_RELEASE = spice.RAMP_TIME + spice.TRANSMIT_SLOT
 TONE_DELAY = 200e-9
@@ -28,7 +26,7 @@ def source_emf_amplitude():
     return (8 * 50 * 10 ** (TONE_DBM / 10) * 1e-3) ** 0.5
 
 
-def amplify_deck(header, netlist, code, release=PD_RELEASE, receive=True):
+def amplify_deck(header, netlist, code, release=spice.PD_RELEASE, receive=True):
     # Without a maximum step ngspice takes a fiftieth of the saved span, about 8 ps, and
     # held the whole wake-up to it. The step may grow to 1 ns before the tone instead, and
     # two breakpoints 10 ps apart bring it down to a fraction of a period where the tone

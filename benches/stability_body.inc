@@ -8,9 +8,13 @@
 
 * The operating point also starts near the running bias. Without it gmin and source
 * stepping gave up at one code at slow_hot, without the guesses for the VCAS ceiling at
-* fast_cold_nominal and slow_hot, and without the one for stage 1's midpoint at slow_hot and
-* fast_hot.
-.nodeset v(vbias)=0.9 v(vcas)=1.8 v(xbias.ceiling_ref)={vdd-0.7} v(xbias.ceiling_gate)=0.3 v(mid1)=0.95 v(mid_ce1)=0.95
+* fast_cold_nominal and slow_hot, without the one for stage 1's midpoint at slow_hot and
+* fast_hot, and without the servo's at fast_cold. The steer lines start near the supply with
+* G at its largest loss and a quarter volt under it otherwise, because with the servo of
+* the doubled error amplifier stepping gave up at one code or another at most corners.
+.nodeset v(vbias)=0.9 v(vcas)=1.8 v(xbias.ceiling_ref)={vdd-0.7} v(xbias.ceiling_gate)=0.3 v(mid1)=0.95 v(mid_ce1)=0.95 v(xbias.servo)=1.05 v(xbias.ymid)=1.05 v(xbias.aout)=1.05
++ v(g1)={full_loss > 0.5 ? vdd-0.02 : vdd-0.25} v(g2)={full_loss > 0.5 ? vdd-0.02 : vdd-0.25}
++ v(g3)={full_loss > 0.5 ? vdd-0.02 : vdd-0.25}
 
 * supply, reference, power-down and trim
 vcc vcc 0 {vdd}

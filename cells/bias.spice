@@ -177,27 +177,30 @@ xrr28 rr27 ref gnd rsil w=10u l=10u
 * several hundred ns to settle after wake-up.
 xmea1 x1 vstage tail gnd sg13_hv_nmos w=1600u l=5u ng=64 as=384p ad=384p ps=1680u pd=1680u
 xmea2 x2 ref tail gnd sg13_hv_nmos w=1600u l=5u ng=64 as=384p ad=384p ps=1680u pd=1680u
-* IREF/5, long for a narrow-width-free ratio to ncopy
-xmet tail ncopy2 gnd gnd sg13_hv_nmos w=12u l=8u ng=1 as=2.88p ad=2.88p ps=12.96u pd=12.96u
-* 25 kohm, 0.5 V at the pair's and the fold's 10 uA each, which puts a cascode's
+* 2 IREF/5. The gate area stays that of the first 12u/8u tail, because more gate on
+* ncopy2 slowed the line after release and the monitor's kick then left its reader short.
+xmet tail ncopy2 gnd gnd sg13_hv_nmos w=12u l=4u ng=1 as=2.88p ad=2.88p ps=12.96u pd=12.96u
+* 12.5 kohm, 0.5 V at the pair's and the fold's 20 uA each, which puts a cascode's
 * VT mismatch at the input divided by about 7. The cascodes are wide and weakly
 * inverted, so that most of a change in the pair's current goes into the fold.
-xrt1 vcc x1 gnd rppd w=2u l=188u
-xrt2 vcc x2 gnd rppd w=2u l=188u
+xrt1 vcc x1 gnd rppd w=2u l=94u
+xrt2 vcc x2 gnd rppd w=2u l=94u
 xmec1 y1 vpc x1 vcc sg13_hv_pmos w=40u l=5u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
 xmec2 aout vpc x2 vcc sg13_hv_pmos w=40u l=5u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
-* 100 um2 each. Their mismatch is the largest part of the offset.
-xmem1 y1 y1 gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-xmem2 aout y1 gnd gnd sg13_hv_nmos w=10u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+* 75 um2 each. Their mismatch is the largest part of the offset. Shorter than the first
+* 10u/10u, which at the fold's doubled current held y1 about 0.15 V above the output, where
+* the servo sits near ymid; the two VDS then differed enough to cost the trim span 0.15 %.
+xmem1 y1 y1 gnd gnd sg13_hv_nmos w=10u l=7.5u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+xmem2 aout y1 gnd gnd sg13_hv_nmos w=10u l=7.5u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
 * Cascode bias at four times a cascode's current and W/L, through half the top resistance.
 * The diode is shorter than the cascodes, because its gate charges through that resistance
 * after release. At 5 um long its gate held the cascode gates still settling when the servo
 * hold ended at -20 C below 2.1 V, and the supply current took 200 ns to come within 5 %.
-xrtb vcc xb gnd rppd w=2u l=94u
+xrtb vcc xb gnd rppd w=2u l=47u
 xmecb vpc vpc xb vcc sg13_hv_pmos w=140u l=4.375u ng=14 as=33.6p ad=33.6p ps=77u pd=77u
-xmecs vpc ncopy2 gnd gnd sg13_hv_nmos w=24u l=8u ng=2 as=5.76p ad=5.76p ps=25.9u pd=25.9u
-* dominant pole of the servo, 1 pF for 1.0 to 3.7 MHz of loop bandwidth over corners
-xcd servo gnd cap_cmim w=26u l=26u
+xmecs vpc ncopy2 gnd gnd sg13_hv_nmos w=24u l=4u ng=2 as=5.76p ad=5.76p ps=25.9u pd=25.9u
+* dominant pole of the servo, 2 pF for 0.8 to 2.8 MHz of loop bandwidth over corners
+xcd servo gnd cap_cmim w=36.8u l=36.8u
 
 * servo output
 * The error amplifier steers a small tail current between the replica base and vcc,
@@ -206,11 +209,14 @@ xcd servo gnd cap_cmim w=26u l=26u
 * The pair is weakly inverted at 1.25 uA a side, so that it steers over about 0.1 V.
 xmsa rbase servo steer gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xmsb vcc ymid steer gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-* 2.5 uA steered against 0.5 uA fed into the replica base from the iref line, so that
-* the servo starts from the middle of its range and ends within 16 mV of it at every
-* corner
+* 2.5 uA steered. The iref line feeds half of it back into the replica base, so that with
+* the servo at ymid the two cancel at either end of the reference spread.
 xmst steer ncopy2 gnd gnd sg13_hv_nmos w=4.3u l=20u ng=1 as=1.03p ad=1.03p ps=5.26u pd=5.26u
-xmsrc rbase iref vcc vcc sg13_hv_pmos w=0.8u l=4u ng=1 as=0.38p ad=0.38p ps=2.56u pd=2.56u
+xmsrc rbase iref vcc vcc sg13_hv_pmos w=2u l=4u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* The pull that the replica base needs at balance comes from the DAC copy, which the trim
+* sets, so the balance does not move with the reference spread. About 0.7 uA puts it
+* within 20 mV of ymid at every corner.
+xmsd rbase dac gnd gnd sg13_hv_nmos w=0.72u l=16u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
 
 * servo hold after wake-up and power-on
 * The servo capacitor is preset to ymid until 100 to 150 ns after PD falls or vcc comes
@@ -238,14 +244,16 @@ xiho holdb por gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u
 xisp holds holdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xisn holds holdb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 * servo reference and preset
-* A diode at the density of the amplifier's mirror, so the steer pair balances with
-* the servo near ymid. 36 uA, to charge the servo capacitor within the hold.
-xmym1 ymid iref vcc vcc sg13_hv_pmos w=14.4u l=1u ng=2 as=3.46p ad=3.46p ps=16u pd=16u
-xmymd ymid ymid gnd gnd sg13_hv_nmos w=16u l=4u ng=2 as=3.84p ad=3.84p ps=18u pd=18u
+* The steer pair's reference, an NMOS diode at 72 uA, to charge the servo capacitor within
+* the hold.
+xmym1 ymid iref vcc vcc sg13_hv_pmos w=28.8u l=1u ng=4 as=6.91p ad=6.91p ps=32u pd=32u
+xmymd ymid ymid gnd gnd sg13_hv_nmos w=32u l=4u ng=4 as=7.68p ad=7.68p ps=36u pd=36u
 * During the hold the amplifier's output is parked on its mirror node, apart from the
 * servo capacitor, so that it settles without dragging the preset.
-xhn ymid holds servo gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
-xhp ymid holdb servo vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=12u pd=12u
+* At -20 C and 1.9 V only the PMOS conducts at the servo's level, and at 20 um the preset
+* was still 15 mV short of ymid when the hold ended after power-on.
+xhn ymid holds servo gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
+xhp ymid holdb servo vcc sg13_hv_pmos w=40u l=0.45u ng=4 as=9.6p ad=9.6p ps=22u pd=22u
 xan y1 holds aout gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xap y1 holdb aout vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xrn aout holdb servo gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import spice, trim
 from .measure import MeasureError
+from .post import PostError
 from .wrdata import WrdataError
 
 
@@ -76,6 +77,7 @@ def bench_main(name, main):
     """Run a command bench, exiting non-zero with one line on stderr when a simulation fails."""
     try:
         sys.exit(main())
-    except (spice.SimulationError, trim.TrimError, MeasureError, WrdataError, OSError) as error:
+    except (spice.SimulationError, trim.TrimError, MeasureError, PostError, WrdataError,
+            OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -31,6 +31,9 @@ IREF_NOMINAL = 100e-6
 RECEIVE_SLOT = 4e-6
 TRANSMIT_SLOT = 2e-6
 
+# PD release after power-on, a receive slot and a transmit slot
+PD_RELEASE = RAMP_TIME + RECEIVE_SLOT + TRANSMIT_SLOT
+
 # Small-signal band, 1 GHz steps
 BAND_START = 135e9
 BAND_STOP = 160e9
@@ -227,11 +230,16 @@ def trim_sweep_deck(header, netlist, title, root=PROJECT_ROOT):
 # a volt under the supply (a fixed 1.7 V failed at 1.9 V). The VCAS ceiling's reference diode
 # and sink gate get guesses too, the diode one VSG under the supply and the gate a little above
 # its rest near 0.2 V (0.5 V left one mismatch sample at tt failing); without them stepping
-# failed at tt and at -20 C. Where stepping still gives up, the operating point comes from a
-# transient that ramps every source over 1 us.
+# failed at tt and at -20 C. The servo node, its reference ymid and the error amplifier's
+# output sit near 1.05 V at balance, and the steer lines a quarter volt under the supply.
+# Without those guesses stepping gave up on some parts with the reference 15 % off and on a
+# mismatch sample. Where stepping still gives up, the operating point comes from a transient
+# that ramps every source over 1 us.
 PUSH_GATE_BELOW_SUPPLY = 0.45
 CEILING_REFERENCE_BELOW_SUPPLY = 0.7
 CEILING_GATE_GUESS = 0.3
+SERVO_GUESS = 1.05
+STEER_LINE_BELOW_SUPPLY = 0.25
 
 
 def operating_guess(header):
@@ -242,9 +250,12 @@ def operating_guess(header):
     vdd = float(match.group(1))
     push_gate = vdd - PUSH_GATE_BELOW_SUPPLY
     ceiling = vdd - CEILING_REFERENCE_BELOW_SUPPLY
+    steer_line = vdd - STEER_LINE_BELOW_SUPPLY
     return (f".nodeset v(xdut.vbias)=0.9 v(xdut.vcas)=1.8 v(xdut.xbias.nah)={push_gate:.3f}"
             f" v(xdut.xbias.kbh)=0.55 v(xdut.xbias.ceiling_ref)={ceiling:.3f}"
-            f" v(xdut.xbias.ceiling_gate)={CEILING_GATE_GUESS:g}\n")
+            f" v(xdut.xbias.ceiling_gate)={CEILING_GATE_GUESS:g} v(xdut.xbias.servo)={SERVO_GUESS:g}"
+            f" v(xdut.xbias.ymid)={SERVO_GUESS:g} v(xdut.xbias.aout)={SERVO_GUESS:g}"
+            + "".join(f" v(xdut.g{stage})={steer_line:.3f}" for stage in (1, 2, 3)) + "\n")
 
 
 OPERATING_FALLBACK = "optran 1 1 1 10n 5u 1u\n"

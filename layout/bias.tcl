@@ -703,9 +703,10 @@ proc group_error_amp {} {
     add servo_n xmet xmem1 xmem2 xmecs xmsb xmst
     add servo_p xmec1 xmec2 xmecb
     add loop_n xmsa
+    # the DAC's pull on the replica base, in the NMOS mirror band where there is room
+    add_first mirror_n xmsd
     add loop_p xmsrc
-    add long_0 [list turn xrt1]
-    add long_1 [list turn xrt2]
+    add long_0 [list turn xrt1] [list turn xrt2]
     add long_2 [list turn xrtb]
     add passives xcd
 }

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import shutil
@@ -357,6 +358,7 @@ def test_operating_guess_follows_the_supply(tmp_path):
     header.write_text(SAMPLE_HEADER)
     assert "v(xdut.xbias.nah)=1.450 " in spice.operating_guess(header)
     assert "v(xdut.xbias.ceiling_ref)=1.200" in spice.operating_guess(header)
+    assert "v(xdut.g3)=1.650" in spice.operating_guess(header)
     header.write_text(FAST_HEADER)
     assert "v(xdut.xbias.nah)=1.650 " in spice.operating_guess(header)
     assert "v(xdut.xbias.ceiling_ref)=1.400" in spice.operating_guess(header)
@@ -369,9 +371,28 @@ def test_operating_guess_needs_the_supply(tmp_path):
         spice.operating_guess(header)
 
 
+def wake_bench():
+    spec = importlib.util.spec_from_file_location("wake_bench", ROOT / "benches" / "wake.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def test_wake_deck_follows_the_radio_frame():
-    text = (ROOT / "benches" / "wake.sp").read_text()
-    frame = re.search(r"^\.param rx_end=(\S+)u release=(\S+)u$", text, flags=re.MULTILINE)
-    receive_end, release = (float(value) * 1e-6 for value in frame.groups())
-    assert receive_end == pytest.approx(spice.RECEIVE_SLOT, abs=spice.RAMP_TIME)
-    assert release - receive_end == pytest.approx(spice.TRANSMIT_SLOT)
+    deck = wake_bench().wake_deck("h.spice", "c.spice", 14)
+    for bit, level in enumerate((0, 1, 1, 1)):
+        assert f"vtrim{bit} trim{bit}_drive 0 pwl(0 0 2e-08 {{{level}*vdd}})" in deck
+
+    # low through the receive slot, high through the transmit slot, then the release
+    times, levels = pwl_points(deck, "vpd")
+    release = spice.RAMP_TIME + spice.RECEIVE_SLOT + spice.TRANSMIT_SLOT
+    for when, level in ((release - spice.TRANSMIT_SLOT - 1e-9, 0), (release - 1e-9, 1), (release + 2e-9, 0)):
+        assert np.interp(when, times, levels) == level
+    assert re.search(r"^wrdata wake\.txt( \S+){5}$", deck, flags=re.MULTILINE)
+    stop = float(re.search(r"^tran \S+ (\S+) 0 \S+ uic$", deck, flags=re.MULTILINE).group(1))
+    assert round((stop - release) * 1e9) >= 3000
+
+
+def test_wake_deck_refuses_a_code_outside_the_range():
+    with pytest.raises(ValueError):
+        wake_bench().wake_deck("h.spice", "c.spice", 16)

@@ -83,7 +83,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     band_plot(SIM / "fielna.sim.sparam/spec/sparam/tt_iref_spread_1.0", out / "band.png")
     trim_plot(SIM / "fielna.sim.trim_dac/spec/trim_dac/tt", out / "trim.png")
-    wake_plot(SIM / "fielna.sim.wake/spec/wake/tt", out / "wake.png")
+    wake_plot(SIM / "fielna.sim.wake/spec/wake/tt/wake", out / "wake.png")
     return 0
 
 
