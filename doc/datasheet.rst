@@ -27,7 +27,7 @@ The corners are tt (2.0 V, 27 C), slow_cold and slow_hot (ss MOS, wcs resistors,
 Performance
 -----------
 
-The figures below are from the run of ``signoff run signoff/fielna.toml`` on commit c22d63e (every cell extracted). "Typical" is the tt corner and "Worst" the worst over the eight corners and both ends of the reference spread.
+The figures below are from the run of ``signoff run signoff/fielna.toml`` on commit 7decfb8 (every cell extracted). "Typical" is the tt corner and "Worst" the worst over the eight corners and both ends of the reference spread.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ The figures below are from the run of ``signoff run signoff/fielna.toml`` on com
    * - S21, mismatch samples at both ends of the reference spread (tt)
      - at least 17 dB
      - 
-     - 20.03 dB
+     - 19.43 dB
      - met at tt, all 20 samples trimmed; run at tt only, and samples at slow_hot fall below 17 dB
    * - Noise figure, 135 to 160 GHz, 290 K source
      - at most 8.5 dB
@@ -69,23 +69,23 @@ The figures below are from the run of ``signoff run signoff/fielna.toml`` on com
      - reported
    * - Transient gain at 145 GHz, tone from 200 ns after power-down release
      - at least 17 dB
-     - 21.02 dB
-     - 18.33 dB (slow_cold)
+     - 20.95 dB
+     - 18.40 dB (slow_cold)
      - met
    * - The same, distance from the settled S21 at 145 GHz at the same code
      - at most 1 dB
-     - 0.27 dB
-     - 0.63 dB (slow_cold)
+     - 0.34 dB
+     - 0.55 dB (slow_cold)
      - met
    * - Transient gain at 145 GHz, tone from 200 ns after the first release from a power-on with PD high
      - at least 17 dB
-     - 10.58 dB
-     - -0.91 dB (slow_hot)
-     - missed at tt, tt_hot, slow_cold, slow_hot, fast_hot and fast_cold
+     - 10.17 dB
+     - -0.32 dB (slow_hot)
+     - missed at every corner
    * - The same, distance from the settled S21 at 145 GHz at the same code
      - at most 1 dB
-     - 10.71 dB
-     - 21.44 dB (slow_hot)
+     - 11.12 dB
+     - 20.85 dB (slow_hot)
      - missed
    * - mu of each stage, 1 to 300 GHz, every trim code, G set and at its largest loss
      - above 1
@@ -95,23 +95,23 @@ The figures below are from the run of ``signoff run signoff/fielna.toml`` on com
    * - The same with every return and CB-base path 1.5 times its estimate
      - above 1
      - 1.014
-     - 1.0098 (fast_cold)
+     - 1.0098 (fast_cold_nominal)
      - met
-   * - Supply current within 5 % of final after power-down release, at code 8 and not at each part's trimmed code
+   * - Supply current within 5 % of final after power-down release, at the code trimmed at 27 C, both ends of the reference spread
      - at most 200 ns
-     - 107 ns
-     - 195 ns (slow_cold)
+     - 130 ns
+     - 179 ns (slow_hot, reference 0.85)
      - met
    * - The same after the first release from a power-on with PD high
      - at most 200 ns
-     - 99 ns
-     - 187 ns (slow_cold)
+     - 130 ns
+     - 167 ns (slow_cold)
      - met
    * - Fall of a steer offset below its setting during wake-up
      - at most 5 mV
-     - 1.94 mV
-     - 3.16 mV (tt_hot)
-     - met
+     - 2.82 mV
+     - 4.15 mV (tt_hot)
+     - met at each corner's own reference; 9.1 and 12.3 mV at fast_cold_nominal and fast_cold_low with the reference 0.85, where no row judges it
    * - Supply current in power-down, 85 C, 2.1 V
      - at most 5 uA
      - 0.19 uA
@@ -119,7 +119,7 @@ The figures below are from the run of ``signoff run signoff/fielna.toml`` on com
      - met
    * - DC power
      - at most 90 mW
-     - 44.9 mW
+     - 45.2 mW
      - 
      - met
    * - CB device VCE at 2.1 V
@@ -129,28 +129,28 @@ The figures below are from the run of ``signoff run signoff/fielna.toml`` on com
      - met
    * - Base-current buffer phase margin
      - at least 45 deg
-     - 78.5 deg
-     - 62.3 deg (fast_cold)
+     - 78.3 deg
+     - 60.1 deg (fast_cold_low)
      - met
    * - Summed-current servo phase margin
      - at least 45 deg
-     - 66.7 deg
-     - 56.9 deg (fast_cold_low)
+     - 75.7 deg
+     - 69.7 deg (fast_cold_low)
      - met
    * - VCAS ceiling phase margin, at -20 C where it acts
      - at least 45 deg
      - 
-     - 85.7 deg (fast_cold_low)
+     - 86.4 deg (fast_cold_low)
      - met
    * - Trim step, largest, of mid-scale
      - at most 3 %
-     - 2.73 %
-     - 2.81 % (20 mismatch samples)
+     - 2.72 %
+     - 2.91 % (slow_hot), 2.83 % over 20 mismatch samples at tt
      - met
    * - Trim span below and above mid-scale
      - at least 20 %
-     - 20.04 % and 20.40 %
-     - 20.04 % (tt) and 20.39 % (tt_hot)
+     - 20.11 % and 20.40 %
+     - 20.11 % (tt) and 20.29 % (slow_hot)
      - met
    * - Model S21 against the transistors
      - at most 1 dB
@@ -165,73 +165,82 @@ Power-down and wake-up
 
 PD high removes the bias and leaves 0.16 to 0.26 uA at 85 C and 2.1 V. The speed monitor keeps its last reading through power-down, so after a release the gain returns to its setting without a fresh reading. Until the servo's hold ends, 100 to 150 ns after release, the gain-control lines are held at the largest loss, and G then comes down to its held setting from that side. The reading is refreshed about 1 us after each release.
 
-The wake-up figures below hold for an ideal 100 uA reference (scaled by the corner's spread) that steps to its value within 1 ns of PD's fall, for an ideal supply, and for PD held high at least 2 us, the benches' transmit slot. A reference that comes up more slowly, or a supply with series impedance, lengthens the wake-up and raises the peak current. With the reference from an NMOS mirror that starts with PD and 0.5 nH in series with the supply, a fast, cold part trimmed to code 14 (reference 15 % low) is not within 5 % of its final current 200 ns after release. A shorter transmit slot fails too: after 0.5 us of PD high at tt the supply current is not within 5 % of its final value 200 ns after release, because the hold and preset RCs have not charged. Both cases come from runs outside the benches, which keep the ideal reference and supply and the 2 us slot.
+The wake-up figures below hold for an ideal 100 uA reference (scaled by the corner's spread) that steps to its value within 1 ns of PD's fall, for an ideal supply, and for PD held high at least 2 us, the benches' transmit slot. A reference that comes up more slowly, or a supply with series impedance, lengthens the wake-up and raises the peak current. With the reference from an NMOS mirror that starts with PD and 0.5 nH in series with the supply, a fast, cold part trimmed to code 14 (reference 15 % low) was not within 5 % of its final current 200 ns after release. A shorter transmit slot failed too: after 0.5 us of PD high at tt the supply current was not within 5 % of its final value 200 ns after release, because the hold and preset RCs had not charged. Both cases come from runs outside the benches on the bias cell before its servo was changed (commit 39c168f), and they have not been run on this one. The benches keep the ideal reference and supply and the 2 us slot.
 
 The held reading droops towards more loss through the transmit slot, so a long slot costs gain after release. After a 1 ms slot at fast_hot the held push gate has fallen by over 100 mV, and the gain 200 ns after release is more than 1 dB below the settled S21 (also a run outside the benches). The gain recovers at the refresh.
 
-Nothing is held at power-on. With PD low the monitor starts at its largest loss and reaches its setting once the first reading is made, about 1 us after the supply is up. With PD high no reading is made until PD is released. That first release brings the supply current up like any other, but G stays at its largest loss until the first refresh and reaches its setting 1.8 to 2.2 us after release, so the gain 200 ns after release misses 17 dB at six of the eight corners (second table). A radio that needs the gain in its first receive slot must power the part up with PD low and keep it low for a receive slot (the benches use 4 us), or release PD at least 2.3 us before that slot.
+Nothing is held at power-on. With PD low the monitor starts at its largest loss and reaches its setting once the first reading is made, about 1 us after the supply is up. With PD high no reading is made until PD is released. That first release brings the supply current up like any other, but G stays at its largest loss until the first refresh and reaches its setting 1.8 to 2.2 us after release, so the gain 200 ns after release misses 17 dB at every corner (second table). A radio that needs the gain in its first receive slot must power the part up with PD low and keep it low for a receive slot (the benches use 4 us), or release PD at least 2.3 us before that slot.
 
-The first table gives a release as a radio sees it in every frame. The benches power the part up with PD low, run a 4 us receive slot, assert PD for a 2 us transmit slot and release it. The gain is the transient gain of a -40 dBm tone at 145 GHz that starts 200 ns after release, and its distance is taken from the same part's settled small-signal S21 at the same code. "G settled" is the time after release at which every steer line stays within 3 mV of its final value. The supply current, G settling and the peak come from the wake benches, which hold code 8 (mid-scale) at every corner with the reference at the corner's end of its spread, and not the code that each corner's part trims to (14 with the reference 15 % low, 2 or 3 with it 15 % high). At the trimmed codes the wake-up times differ widely from the table at fast_cold and slow_hot. The gain comes from the amplify bench at the trimmed code. All figures are from the run of ``signoff run signoff/fielna.toml`` on commit c22d63e (every cell extracted), benches wake and amplify.
+The first table gives a release as a radio sees it in every frame. The benches power the part up with PD low, run a 4 us receive slot, assert PD for a 2 us transmit slot and release it. The gain is the transient gain of a -40 dBm tone at 145 GHz that starts 200 ns after release, and its distance is taken from the same part's settled small-signal S21 at the same code. "G settled" is the time after release at which every steer line stays within 3 mV of its final value. The supply current, G settling and the peak come from the wake bench, which trims each part at 27 C as the tester does and releases it at that code, with the reference at both ends of its spread (the code is in parentheses). G settling and the peak are the larger of the two ends. At the nominal reference tt and tt_hot trim to code 7 and settle in 130 and 132 ns. The gain comes from the amplify bench at the corner's own reference and trimmed code. All figures are from the run of ``signoff run signoff/fielna.toml`` on commit 7decfb8 (every cell extracted), benches wake and amplify.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Supply current within 5 % (ns)
+     - Within 5 %, reference 0.85 (ns, code)
+     - Within 5 %, reference 1.15 (ns, code)
      - G settled (ns)
      - Peak supply current (mA)
      - Gain at 200 ns (dB)
      - Distance from settled S21 (dB)
    * - tt
-     - 107
-     - 151
-     - 37.3
-     - 21.02
-     - 0.27
+     - 130 (14)
+     - 129 (3)
+     - 152
+     - 53.7
+     - 20.95
+     - 0.34
    * - slow_cold
-     - 195
-     - 183
-     - 48.5
-     - 18.33
-     - 0.63
+     - 139 (14)
+     - 166 (3)
+     - 186
+     - 55.0
+     - 18.40
+     - 0.55
    * - slow_hot
-     - 153
-     - 572
-     - 26.6
-     - 19.90
-     - 0.62
+     - 179 (14)
+     - 168 (3)
+     - 683
+     - 36.6
+     - 20.20
+     - 0.34
    * - fast_hot
-     - 104
-     - 118
-     - 57.3
-     - 20.72
+     - 133 (14)
+     - 105 (2)
+     - 121
+     - 56.2
+     - 20.75
      - 0.23
    * - fast_cold
-     - 106
-     - 113
-     - 72.1
-     - 23.17
-     - 0.04
+     - 113 (14)
+     - 113 (2)
+     - 115
+     - 85.3
+     - 23.08
+     - 0.08
    * - fast_cold_nominal
-     - 106
-     - 114
-     - 89.1
-     - 23.18
-     - 0.13
+     - 115 (14)
+     - 114 (2)
+     - 149
+     - 87.1
+     - 23.00
+     - 0.08
    * - fast_cold_low
-     - 106
-     - 114
-     - 85.9
-     - 23.09
-     - 0.15
+     - 116 (14)
+     - 115 (2)
+     - 129
+     - 86.1
+     - 22.90
+     - 0.05
    * - tt_hot
-     - 126
-     - 152
-     - 33.8
-     - 21.73
-     - 0.35
+     - 130 (14)
+     - 131 (3)
+     - 154
+     - 44.0
+     - 21.75
+     - 0.34
 
-At slow_hot G is off, so its lines still move after 200 ns without moving the gain. The supply current overshoots to 1.4 to 3.5 times its final value (18.8 to 26.0 mA) between 17 and 89 ns after release, which the chip's supply network must carry.
+At slow_hot G is off, so its lines still move after 200 ns without moving the gain. The supply current overshoots to 1.3 to 3.9 times its final value (21.8 to 22.6 mA at the trimmed codes) between 19 and 92 ns after release, which the chip's supply network must carry.
 
 The second table gives the first release after a power-on with PD high. PD follows the supply up and is released 2 us later, with no receive slot before it, and the figures are taken as above, from the same run, benches wake_first and amplify.
 
@@ -245,60 +254,60 @@ The second table gives the first release after a power-on with PD high. PD follo
      - Gain at 200 ns (dB)
      - Distance from settled S21 (dB)
    * - tt
-     - 99
-     - 1824
-     - 31.4
-     - 10.58
-     - 10.71
+     - 130
+     - 1820
+     - 53.3
+     - 10.17
+     - 11.12
    * - slow_cold
-     - 187
-     - 2048
-     - 48.3
-     - 7.93
-     - 11.02
+     - 167
+     - 2044
+     - 48.4
+     - 8.22
+     - 10.73
    * - slow_hot
-     - 136
-     - 2210
-     - 24.9
-     - -0.91
-     - 21.44
+     - 164
+     - 2201
+     - 27.8
+     - -0.32
+     - 20.85
    * - fast_hot
-     - 103
-     - 1780
-     - 57.1
-     - 9.33
-     - 11.62
+     - 129
+     - 1775
+     - 48.4
+     - 9.16
+     - 11.82
    * - fast_cold
-     - 105
-     - 1842
-     - 69.9
-     - 16.97
-     - 6.16
+     - 119
+     - 1843
+     - 74.9
+     - 16.79
+     - 6.37
    * - fast_cold_nominal
-     - 175
+     - 119
      - 1850
-     - 89.1
-     - 17.23
-     - 5.83
+     - 85.2
+     - 16.89
+     - 6.19
    * - fast_cold_low
-     - 170
-     - 1863
-     - 86.3
-     - 17.33
-     - 5.61
+     - 118
+     - 1862
+     - 86.5
+     - 16.97
+     - 5.98
    * - tt_hot
-     - 108
-     - 1839
-     - 29.9
-     - 6.17
-     - 15.91
+     - 132
+     - 1834
+     - 40.9
+     - 6.14
+     - 15.95
 
 Curves
 ------
 
 .. figure:: img/band.png
 
-   S-parameters and noise figure at typical after trim (``make plots`` on the circuit of commit c22d63e, every cell extracted).
+   S-parameters and noise figure at typical after trim (``make plots`` on the circuit of commit 7decfb8, every cell extracted).
 
 .. figure:: img/trim.png
 
@@ -306,14 +315,14 @@ Curves
 
 .. figure:: img/wake.png
 
-   Supply current and the three steer offsets after power-down is released at typical, in the radio frame above (the same run). The lines are pulled to the supply, far above this scale, until the servo hold ends, and then come down to their held setting.
+   Supply current and the three steer offsets after power-down is released at typical, code 7, in the radio frame above (the same run). Until the servo hold ends the lines are pulled towards the push's supply, which at this corner holds them a little above zero, and then they come down to their held setting.
 
 Production trim
 ---------------
 
-The tester measures the DC supply current at 27 C and 2.0 V at each trim code 0 to 15 and runs ``python3 -m fielna.trim READINGS --target AMPS``, where READINGS holds one ``code amps`` line a code. The target is 22.10 mA, the mid-scale supply current (the mean of codes 7 and 8) of the nominal typical part with no mismatch draw. It is a constant of the procedure (``TARGET_AMPS``), and the trim_target row holds it within 0.5 % of the simulated nominal part (0.04 % in the run of c22d63e). Every part is trimmed against this one figure. The procedure prints the code nearest the target, and ties go to the lower code, so the nominal part takes code 7. It prints no code and exits non-zero when a reading is missing, duplicated or unreadable, when the readings do not rise by at least half the mean step from one code to the next, or when the target lies more than half a step outside them. The code is then fused into trim0 to trim3.
+The tester measures the DC supply current at 27 C and 2.0 V at each trim code 0 to 15 and runs ``python3 -m fielna.trim READINGS --target AMPS``, where READINGS holds one ``code amps`` line a code. The target is 22.26 mA, the mid-scale supply current (the mean of codes 7 and 8) of the nominal typical part with no mismatch draw. It is a constant of the procedure (``TARGET_AMPS``), and the trim_target row holds it within 0.5 % of the simulated nominal part (0.04 % in the run of 7decfb8). Every part is trimmed against this one figure. The procedure prints the code nearest the target, and ties go to the lower code, so the nominal part takes code 7. It prints no code and exits non-zero when a reading is missing, duplicated or unreadable, when the readings do not rise by at least half the mean step from one code to the next, or when the target lies more than half a step outside them. The code is then fused into trim0 to trim3.
 
-At 27 C the trim picks code 14 for parts at the slow corners with the reference 15 % low and code 2 for parts at the fast corners with it 15 % high (the run of c22d63e), so the range covers the reference spread with one code to spare at the top and two at the bottom.
+At 27 C the trim picks code 14 for every part with the reference 15 % low, and code 2 at the fast corners and 3 elsewhere with it 15 % high (the run of 7decfb8), so the range covers the reference spread with one code to spare at the top and two at the bottom.
 
 Gain control and speed monitor
 ------------------------------
@@ -329,7 +338,7 @@ Known limitations
 -----------------
 
 - The noise figure at slow_hot is 10.9 dB (8.5 dB needed), and 9.0 dB at the crossed corner of slow HBTs with fast passives. The slow, hot device's own noise floor sits at the limit (see the design failure notes). At the typical process at 85 C and 1.9 V it is 8.47 dB, only 0.03 dB inside the limit, so a part at 85 C keeps little margin at the top of the band.
-- S21 depends on the area of the common-base device in stages 2 and 3, about 1 dB for 10 % of the stage 3 device's area, and neither the trim nor the monitor sees it. The kit draws that area with 10 % sigma for every instance. Mismatch is run at tt only, where the worst of the 20 mismatch samples holds 20.03 dB against 17 dB, but the draws fall on other instances whenever the netlists change, and one sample of an earlier layout read 16.52 dB. At slow_hot the nominal part holds only 17.35 dB, less than the spread that the area draw gives, and trimmed mismatch samples at slow_hot fall below 17 dB. The design failure notes give the mechanism and a fix that is not built yet.
+- S21 depends on the area of the common-base device in stages 2 and 3, about 1 dB for 10 % of the stage 3 device's area, and neither the trim nor the monitor sees it. The kit draws that area with 10 % sigma for every instance. Mismatch is run at tt only, where the worst of the 20 mismatch samples holds 19.43 dB against 17 dB (the run of 7decfb8), but the draws fall on other instances whenever the netlists change, and one sample of an earlier layout read 16.52 dB. At slow_hot the nominal part holds only 17.35 dB, less than the spread that the area draw gives, and trimmed mismatch samples at slow_hot fall below 17 dB. The design failure notes give the mechanism and a fix that is not built yet.
 - After a power-on with PD high the first release leaves the gain at the largest loss until the first reading (see "Power-down and wake-up"). The design failure notes give the tries and why no preset can stand in for the reading within 200 ns.
 - The monitor has no temperature input yet (see above).
 - The held reading droops towards more loss through each transmit slot. After a 1 ms slot at fast_hot the gain 200 ns after release is more than 1 dB below the settled S21 until the refresh about 1 us after release. The wake-up figures hold for the benches' 2 us slot, an ideal reference and an ideal supply (see "Power-down and wake-up").

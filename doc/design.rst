@@ -25,14 +25,14 @@ For slow_hot the returns and the CB-base path are drawn as short as the cells al
 
 G is an npn13G2 beside the CB device whose emitter shares the midpoint. When its base rises above VCAS it steers part of the CE current into the stage's supply node, so the CB device and the load see less of the signal while the supply current stays the same. The trim, which reads supply current, is therefore blind to G. The midpoint is a node of a few ohms, so G costs little when off (about 0.5 dB a stage at slow_hot for Nx = 2). Its base is decoupled and damped like the CB base, and 10 kohm of rppd inside the cell tie it to VCAS. The control line (vgain) reaches the decoupler through 1 kohm of rppd, which keeps the bias cell's g1 to g3 lines off the steer bases at RF, since their spines couple about 90 fF into one another. The tie sits on the decoupler side of that resistor, so a given monitor current sets the same offset. The line's end sits a few millivolts further from VCAS (3.8 mV in stages 2 and 3 at fast_cold and code 14, where G's base current flows through the resistor too), and the monitor's outputs lose a little current to that rise, which moved the trimmed spread at fast_cold from 1.9 to 2.2 dB (see the failure notes). Stages 2 and 3 steer with Nx = 4, so that the offset they need above VCAS stays under about 50 mV (VCAS sits only 0.06 to 0.13 V below VCC). Stage 1 steers with Nx = 1 and gets 0.4 of the monitor's push, because lower gain in stage 1 lets the later stages' noise through.
 
-The speed monitor in the bias cell reads the base current of an Nx = 1 npn13G2 held at the replica's emitter density (89 uA at mid-scale) under a cascode on VCAS, so it sits at about a stage device's VCE. The kit ties low beta to low speed, and this reading is what the map turns into gain control. A copy of the trim DAC (0.22 of a unit) sets the monitor's currents, so they follow the trimmed current and not the reference spread. Each stage gets a fixed push (28 uA, stage 1 0.4 of it) less 220 times the base current (the drawn ratio; its 2 um fingers read within about 2 % of the 215 that the map was chosen with on 4 um devices), and that current flows in the stage's 10 kohm to VCAS. The outputs run from gates that hold the last reading through power-down, because the reading itself is far too slow to be taken again at every release (see Power-down). At slow_hot the base current wins and G is off. At fast_cold the push wins and G takes most of the excess out. There the push outputs work in triode, with only 30 to 40 mV between VCC and the lines of stages 2 and 3, so their current follows VCC less VCAS. At -20 C the VCAS ceiling (see Bias and trim) keeps that headroom the same at any supply, and G takes the same loss out at 1.9, 2.0 and 2.1 V. Two values set the map, the push (the width of one NMOS copy) and the base-current gain (the width of the three NMOS outputs). They were chosen on a grid of HBT corner (bcs, typ, wcs) and temperature (-20, 27, 85 C) at typical passives, MOS and supply, never on the five sign-off corners, to make S21 at 145 GHz as equal as possible over the grid. With the schematic stages the worst grid point sat 1.7 dB from the typical one. With the drawn stages and their retuned networks the grid leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low (scratch runs), because reading base current alone cannot tell a cold fast device from a warm slow one. The base-current gain was then raised from 200 to 215. With the VCAS ceiling the eight sign-off corners lie within 2.34 dB of typical, slow_cold being the farthest and the fast part at -20 C within 2.04 dB at every supply (the run of ``signoff run signoff/fielna.toml`` on c22d63e, every cell extracted; the failure notes give the tries). The crossed corners test the map on points it was not designed on (see "Crossings").
+The speed monitor in the bias cell reads the base current of an Nx = 1 npn13G2 held at the replica's emitter density (89 uA at mid-scale) under a cascode on VCAS, so it sits at about a stage device's VCE. The kit ties low beta to low speed, and this reading is what the map turns into gain control. A copy of the trim DAC (0.22 of a unit) sets the monitor's currents, so they follow the trimmed current and not the reference spread. Each stage gets a fixed push (28 uA, stage 1 0.4 of it) less 220 times the base current (the drawn ratio; its 2 um fingers read within about 2 % of the 215 that the map was chosen with on 4 um devices), and that current flows in the stage's 10 kohm to VCAS. The outputs run from gates that hold the last reading through power-down, because the reading itself is far too slow to be taken again at every release (see Power-down). At slow_hot the base current wins and G is off. At fast_cold the push wins and G takes most of the excess out. There the push outputs work in triode, with only 30 to 40 mV between VCC and the lines of stages 2 and 3, so their current follows VCC less VCAS. At -20 C the VCAS ceiling (see Bias and trim) keeps that headroom the same at any supply, and G takes the same loss out at 1.9, 2.0 and 2.1 V. Two values set the map, the push (the width of one NMOS copy) and the base-current gain (the width of the three NMOS outputs). They were chosen on a grid of HBT corner (bcs, typ, wcs) and temperature (-20, 27, 85 C) at typical passives, MOS and supply, never on the five sign-off corners, to make S21 at 145 GHz as equal as possible over the grid. With the schematic stages the worst grid point sat 1.7 dB from the typical one. With the drawn stages and their retuned networks the grid leaves the fast device at -20 C about 3 dB high and the slow one about 2.7 dB low (scratch runs), because reading base current alone cannot tell a cold fast device from a warm slow one. The base-current gain was then raised from 200 to 215. With the VCAS ceiling the eight sign-off corners lie within 2.34 dB of typical, slow_cold being the farthest and the fast part at -20 C within 2.05 dB at every supply (the run of ``signoff run signoff/fielna.toml`` on 7decfb8, every cell extracted; the failure notes give the tries). The crossed corners test the map on points it was not designed on (see "Crossings").
 
 The method relies on the kit pairing low beta with low speed. A part whose beta and speed move apart is trimmed only as well as that pairing holds, and the grid shows that temperature does not follow it exactly. The plan's temperature input (a VBE) is not built yet.
 
 Crossings
 ---------
 
-The map was chosen on a grid, and the sign-off corners pair slow HBTs with slow passives and a low supply. The crossed corners try the points in between, outside CI, with ``make crossings`` (configuration crossings/fielna.toml, which adds four corners to the amplifier's). Each runs the small-signal bench after the 27 C trim at both ends of the reference spread, and the stability and headroom benches. The figures below are from ``signoff sim crossings/fielna.toml sparam stability headroom --samples 0`` at the four crossed corners on the circuit of c22d63e, with every cell extracted. Each small-signal figure is the worse of the two reference ends.
+The map was chosen on a grid, and the sign-off corners pair slow HBTs with slow passives and a low supply. The crossed corners try the points in between, outside CI, with ``make crossings`` (configuration crossings/fielna.toml, which adds four corners to the amplifier's). Each runs the small-signal bench after the 27 C trim at both ends of the reference spread, and the stability and headroom benches. The figures below are from ``signoff sim crossings/fielna.toml sparam stability headroom --samples 0`` at the four crossed corners on the circuit of c22d63e, with every cell extracted. They have not been run again since the servo's change in 7decfb8. Each small-signal figure is the worse of the two reference ends.
 
 ======================= ============================= ========= ========= ========= =============== ======
 Crossing                Corner                        S21 min   S11 max   NF max    S21 at 145 GHz  mu
@@ -52,17 +52,17 @@ Bias and trim
 
 The reference current IREF (100 uA, ±15 %, flat over temperature) is drawn out of the iref pin through a diode-connected sg13_hv PMOS. A copy of it drives an NMOS mirror that sinks twice IREF from the line diode of the DAC. The DAC is 29 fixed units and 1, 2, 4 and 8 switched units, each unit one sg13_hv PMOS of 100 um2 of gate (20u/5u) carrying about 11.1 uA. A switched unit has its gate taken to the mirror line or to VCC, so that its drain keeps the full headroom. Mid-scale is the mean of codes 7 and 8 (36.5 units), which gives a step of 2.74 % and a span of ±20.5 %.
 
-The kit draws the area of every npn13G2 instance with 10 % sigma, so a replica alone sets the summed stage current only to about 11.5 %. A servo therefore holds the summed current of the three stages at 49 times the DAC current. The stages are fed from VCC through seven rsil units in parallel inside the bias cell (pin vstage, 1.19 ohm, about 23 mV at mid-scale), and a quarter of the DAC current, turned round in NMOS units, flows from VCC through 28 of the same units in series. An error amplifier compares the two drops. Its NMOS pair (1600u/5u a side, weakly inverted) sits on the sense nodes, which are too close to VCC for a PMOS pair, and is folded into PMOS cascodes under rppd tops into a small NMOS mirror. Its output node carries 1 pF, the servo's own dominant pole, and steers a 2.5 uA tail between the replica base and VCC against a fixed reference, ymid. ymid is an NMOS diode at the density of the amplifier's mirror, so the steer pair balances with the servo node close to it.
+The kit draws the area of every npn13G2 instance with 10 % sigma, so a replica alone sets the summed stage current only to about 11.5 %. A servo therefore holds the summed current of the three stages at 49 times the DAC current. The stages are fed from VCC through seven rsil units in parallel inside the bias cell (pin vstage, 1.19 ohm, about 23 mV at mid-scale), and a quarter of the DAC current, turned round in NMOS units, flows from VCC through 28 of the same units in series. An error amplifier compares the two drops. Its NMOS pair (1600u/5u a side, weakly inverted) sits on the sense nodes, which are too close to VCC for a PMOS pair, and is folded into PMOS cascodes under rppd tops into a small NMOS mirror. The pair's tail is 40 uA and the rppd tops are 12.5 kohm, so the fold runs at about 20 uA a side. Its output node carries 2 pF, the servo's own dominant pole, and steers a 2.5 uA tail between the replica base and VCC against a fixed reference, ymid, an NMOS diode at 72 uA.
 
-The replica is an Nx = 1 npn13G2 at a quarter of a stage emitter's current under an Nx = 1 CB device on VCAS. Its 0.4 mA at mid-scale is a copy of the DAC current (a quarter-size NMOS copy of the DAC diodes into a PMOS diode, mirrored up by four), so the replica follows the code and the servo only corrects what the replica and the stages do not share. It sits with 58 kohm of rppd between VBIAS and its base and 80 ohm of rsil in its emitter. The steered current raises VBIAS above the replica's base through that resistance, so it sets the stage current against the replica's, and a fixed 0.5 uA fed into the replica base puts the servo at the middle of its range at every corner. The emitter resistor stands in for the stage device's larger ohmic drops, and the base resistance is larger than a matched IB drop would need, because at a quarter of the density the replica's beta is higher. The base-current buffer is unchanged: a PMOS senses the replica collector and drives an NMOS mirror that pulls VBIAS down against a PMOS pull-up of 2 IREF. The replica and buffer loop is the fast inner loop. Its Miller compensation (0.3 pF with 33.6 kohm) is the first cut's network scaled by four in impedance.
+The replica is an Nx = 1 npn13G2 at a quarter of a stage emitter's current under an Nx = 1 CB device on VCAS. Its 0.4 mA at mid-scale is a copy of the DAC current (a quarter-size NMOS copy of the DAC diodes into a PMOS diode, mirrored up by four), so the replica follows the code and the servo only corrects what the replica and the stages do not share. It sits with 58 kohm of rppd between VBIAS and its base and 80 ohm of rsil in its emitter. The steered current raises VBIAS above the replica's base through that resistance, so it sets the stage current against the replica's. The iref line feeds half the steered tail back into the replica base (1.25 uA), so that the two cancel with the servo at ymid whatever the reference. The pull that the replica needs at balance, about 0.7 uA, comes from an NMOS on the DAC copy's gate line. It follows the trimmed current, as the replica's own base current does, so the servo's balance does not move with the reference spread. Over the corners it lies within about 20 mV of ymid. The emitter resistor stands in for the stage device's larger ohmic drops, and the base resistance is larger than a matched IB drop would need, because at a quarter of the density the replica's beta is higher. The base-current buffer is unchanged: a PMOS senses the replica collector and drives an NMOS mirror that pulls VBIAS down against a PMOS pull-up of 2 IREF. The replica and buffer loop is the fast inner loop. Its Miller compensation (0.3 pF with 33.6 kohm) is the first cut's network scaled by four in impedance.
 
-The servo loop is measured by its own bench (servo_loop), broken in the stages' supply feed. The bench also prints where the servo sits in its steering range (servo_balance_v) and the two sense drops. The error amplifier's offset is set by its input pair (about 0.08 mV a device) and, more, by its small mirror (about 0.2 mV referred to the input). The offset is a fixed gain error of each part, which the trim takes out, so it costs trim range rather than accuracy. In the trim runs the residual spread of the summed current over mismatch samples is about 1.4 % sigma, against about 11.5 % with the replica alone.
+The servo loop is measured by its own bench (servo_loop), broken in the stages' supply feed. The bench also prints where the servo sits in its steering range (servo_balance_v) and the two sense drops. The error amplifier's offset is set by its input pair (about 0.08 mV a device) and, more, by its small mirror (about 0.2 mV referred to the input, a hand estimate that the 10u/7.5u mirror at 20 uA leaves about where the first 10u/10u mirror at 10 uA had it). The offset is a fixed gain error of each part, which the trim takes out, so it costs trim range rather than accuracy. In the trim runs the residual spread of the summed current over mismatch samples is about 1.4 % sigma, against about 11.5 % with the replica alone.
 
-After power-down the servo capacitor is preset to ymid for 100 to 150 ns, and longer after power-on, while the inner loop brings the stages up and the DAC line and the error amplifier settle. During the hold the amplifier's output is parked on its own mirror node, apart from the capacitor, so its settling does not drag the preset. A kick of about 60 ns after release speeds up the slow nodes: a second IREF drives the NMOS copy line, which then pulls the DAC line down at twice its running current and feeds the replica until the DAC copy is up, and about 3 uA pulls the monitor's reader from its parked level. The error amplifier's tail, its cascode bias and the steer tail hang on a second copy line that the kick leaves alone. The cascode bias diode is shorter than the cascodes (140u/4.375u against 40u/5u at a quarter of its current), because its gate charges through half a top resistor after release, and at 5 um long the cascode gates were still settling when the hold ended at -20 C below 2.1 V (see the failure notes). A MIM at vstage takes the shared feed back to ground at RF.
+After power-down the servo capacitor is preset to ymid for 100 to 150 ns, and longer after power-on, while the inner loop brings the stages up and the DAC line and the error amplifier settle. During the hold the amplifier's output is parked on its own mirror node, apart from the capacitor, so its settling does not drag the preset. The preset switches are 40 um wide, because at -20 C and 1.9 V only their PMOS conducts at the servo's level. As they open they still leave the servo a few mV under ymid, which the 2 pF keeps small. At its doubled currents the error amplifier has settled by the end of the hold, so the servo then answers what error is left in the right direction at once. With the first amplifier at half the current its mirror node was still moving and drove the servo the wrong way for 40 to 60 ns (see the failure notes). A kick of about 60 ns after release speeds up the slow nodes: a second IREF drives the NMOS copy line, which then pulls the DAC line down at twice its running current and feeds the replica until the DAC copy is up, and about 3 uA pulls the monitor's reader from its parked level. The error amplifier's tail, its cascode bias and the steer tail hang on a second copy line that the kick leaves alone. The cascode bias diode is shorter than the cascodes (140u/4.375u against 40u/5u at a quarter of its current), because its gate charges through half a top resistor after release, and at 5 um long the cascode gates were still settling when the hold ended at -20 C below 2.1 V (see the failure notes). A MIM at vstage takes the shared feed back to ground at RF.
 
 VCAS is two VBEs of an Nx = 1 stack plus the drop of 1.6 kohm of rppd under it, fed from VCC through 220 ohm of rppd behind the PMOS power-down header. The stack runs far below the stage density, so its VBEs sit below the stage pair's and the resistor lifts them back.
 
-At -20 C the stack alone would leave VCAS only 38 to 63 mV under VCC, less as the supply falls, and the monitor's push outputs then lose current with the supply (see Gain over corners). A ceiling therefore holds VCAS at least about 65 mV under VCC. A PMOS diode from VCC carries a copy of the monitor's DAC copy (5.6 uA at mid-scale), and a second PMOS on the same gate, five fingers against the diode's two and at half its current, has its source on VCAS, sensed at its own pin (vcas_sense). Once VCAS comes within about 65 mV of VCC this device carries more than its 2.9 uA sink, its drain rises, and an NMOS pulls VCAS down, up to about 0.12 mA at 1.9 V and -20 C. The limit is a difference of VSG at two current densities, so it grows with temperature. At 27 C and typical VCAS sits 75 mV under VCC and the sink is off, and when hot it acts only on a fast part near 1.9 V. The ceiling_loop bench opens the loop at vcas_sense, and it holds 85.7 to 91.3 degrees at the four corners at -20 C, where VCAS sits 62 to 68 mV under VCC at code 8 (the run of ``signoff run signoff/fielna.toml`` on c22d63e).
+At -20 C the stack alone would leave VCAS only 38 to 63 mV under VCC, less as the supply falls, and the monitor's push outputs then lose current with the supply (see Gain over corners). A ceiling therefore holds VCAS at least about 65 mV under VCC. A PMOS diode from VCC carries a copy of the monitor's DAC copy (5.6 uA at mid-scale), and a second PMOS on the same gate, five fingers against the diode's two and at half its current, has its source on VCAS, sensed at its own pin (vcas_sense). Once VCAS comes within about 65 mV of VCC this device carries more than its 2.9 uA sink, its drain rises, and an NMOS pulls VCAS down, up to about 0.12 mA at 1.9 V and -20 C. The limit is a difference of VSG at two current densities, so it grows with temperature. At 27 C and typical VCAS sits 75 mV under VCC and the sink is off, and when hot it acts only on a fast part near 1.9 V. The ceiling_loop bench opens the loop at vcas_sense, and it holds 86.4 to 91.6 degrees at the four corners at -20 C, where VCAS sits 62 to 68 mV under VCC at code 8 (the run of ``signoff run signoff/fielna.toml`` on 7decfb8).
 
 In the headroom bench of that run, at 1.9 V and code 15, the CE collector-base junction is forward biased by at most 0.106 V at slow_cold, 0.052 V at fast_cold_low and 0.013 V at slow_hot, with the CB devices out of saturation, and no CB device sees more than 0.97 V of VCE at 2.1 V.
 
@@ -103,14 +103,14 @@ refresh, about 1 us later       follows its diode            fills from the read
 
 The pull-ups are three PMOS from the push supply to the lines, on while the servo hold runs (holdb low). They make the lines rise with VCAS, ahead of the stage current, and keep G at its largest loss through the stage current's overshoot, when G's base current would otherwise drag the lines below their setting. This is the largest-loss state that the stability benches check. The refresh delay is the gate of an NMOS charged by a copy of IREF, which PD empties at once, so the refresh closes only once the reader, parked at VCC through the transmit slot, has read again. The push's power-down switch has its gate (pdd) on a weak pull-up, so its edge at PD does not reach the push gate before the refresh has opened.
 
-Over the eight corners (the run of ``signoff run signoff/fielna.toml`` on c22d63e, every cell extracted) the supply current at code 8 is within 5 % of its final value 104 to 195 ns after release (slow_cold last), no steer line falls more than 3.16 mV below its setting after release or after power-on (the stage 2 line at tt_hot), and the gain 200 ns after release lies 0.04 to 0.63 dB from the settled S21 at the same code (18.3 to 23.2 dB). The two rows are wake_gain and wake_steer. The supply current peaks at 26.6 to 89.1 mA after release (fast_cold_nominal highest), which no row bounds (see the datasheet). The wake-up time at the tight corners is set by the servo's answer to the release of its hold, and it moved by tens of ns with details of the bias cell's layout (see the failure notes).
+The wake bench trims each part at 27 C as the tester does and releases it at that code. Over the eight corners at both ends of the reference spread (the run of ``signoff run signoff/fielna.toml`` on 7decfb8, every cell extracted) the supply current is within 5 % of its final value 105 to 179 ns after release (rows wake and wake_trimmed), slow_hot with the reference 15 % low last, where the hold ends about 144 ns after release and the servo loop is slowest (0.8 MHz). At each corner's own reference no steer line falls more than 4.15 mV below its setting after release or after power-on (the stage 2 line at tt_hot, row wake_steer), and the gain 200 ns after release lies 0.05 to 0.55 dB from the settled S21 at the same code (18.4 to 23.1 dB, row wake_gain). With the reference 15 % low the stage 2 and 3 lines of the fast parts at -20 C below 2.1 V fall 9.1 and 12.3 mV below their setting for about 20 ns just after the hold ends (fast_cold_nominal and fast_cold_low, code 14), which no row judges and signoff/pending lists. The supply current peaks at 28.7 to 87.1 mA after release (fast_cold_nominal highest), which no row bounds (see the datasheet).
 
-A radio may also power the part up with PD high, and then its first release finds nothing held. The supply current comes up as after any release, within 5 % of its final value 99 to 187 ns after release (row wake_first), but G keeps its largest loss until the first refresh, and the gain 200 ns after release is -0.91 to 17.33 dB (rows main_first and wake_gain_first, both missed; the same run). A reading cannot be made in that time. The reader itself is still 22 to 28 mV off 200 ns after release, the sinks' gate fills at ten times the base current, and a preset blind to beta either leaves the slow parts far under 17 dB or sets G at less loss than its setting at the fast corners, where mu with G off is 0.62 (a copy of the stability bench with the steer lines pulled to ground). The failure notes give the tries, and the datasheet tells the radio to power up with PD low or to release PD early enough.
+A radio may also power the part up with PD high, and then its first release finds nothing held. The supply current comes up as after any release, within 5 % of its final value 118 to 167 ns after release at code 8 (row wake_first), but G keeps its largest loss until the first refresh, and the gain 200 ns after release at the trimmed code is -0.32 to 16.97 dB (rows main_first and wake_gain_first, both missed; the same run). A reading cannot be made in that time. The reader itself is still 22 to 28 mV off 200 ns after release, the sinks' gate fills at ten times the base current, and a preset blind to beta either leaves the slow parts far under 17 dB or sets G at less loss than its setting at the fast corners, where mu with G off is 0.62 (a copy of the stability bench with the steer lines pulled to ground). The failure notes give the tries, and the datasheet tells the radio to power up with PD low or to release PD early enough.
 
 Production trim
 ---------------
 
-The tester reads the DC supply current at 27 C and 2.0 V at each of the 16 codes and runs the procedure in ``fielna.trim`` (``python3 -m fielna.trim READINGS --target AMPS``). It returns the code whose reading is nearest the target, and ties go to the lower code. It refuses to return a code for a missing, duplicated or garbled reading, for readings that do not rise by at least half the mean step from each code to the next, and for a target more than half a step beyond the readings. The target is one fixed figure, the mid-scale supply current (mean of codes 7 and 8) of the nominal typical part with no mismatch draw, which the datasheet gives. It is a number in the test program, and so in the production code too (``TARGET_AMPS`` in ``fielna/trim.py``, 22.10 mA). Every corner and every mismatch sample is trimmed against it, as a tester would, and never against a typical part that keeps the sample's own draw. The row trim_target holds the constant to the design: the trim_dac bench at tt, which is exactly the nominal part, prints the distance of its mid-scale supply current from the constant, and the row allows 0.5 %, about a fifth of a step. A change that moves the nominal current therefore fails the row, and the constant is then set again from that bench's supply_c7_ma and supply_c8_ma. The last setting read 22.1005 mA (``signoff sim signoff/fielna.toml trim_dac --corner tt``, circuit of commit 4626e8f, reduced bias extraction).
+The tester reads the DC supply current at 27 C and 2.0 V at each of the 16 codes and runs the procedure in ``fielna.trim`` (``python3 -m fielna.trim READINGS --target AMPS``). It returns the code whose reading is nearest the target, and ties go to the lower code. It refuses to return a code for a missing, duplicated or garbled reading, for readings that do not rise by at least half the mean step from each code to the next, and for a target more than half a step beyond the readings. The target is one fixed figure, the mid-scale supply current (mean of codes 7 and 8) of the nominal typical part with no mismatch draw, which the datasheet gives. It is a number in the test program, and so in the production code too (``TARGET_AMPS`` in ``fielna/trim.py``, 22.26 mA). Every corner and every mismatch sample is trimmed against it, as a tester would, and never against a typical part that keeps the sample's own draw. The row trim_target holds the constant to the design: the trim_dac bench at tt, which is exactly the nominal part, prints the distance of its mid-scale supply current from the constant, and the row allows 0.5 %, about a fifth of a step. A change that moves the nominal current therefore fails the row, and the constant is then set again from that bench's supply_c7_ma and supply_c8_ma. The last setting read 21.981 and 22.556 mA at codes 7 and 8 (``signoff sim signoff/fielna.toml trim_dac --corner tt``, circuit of commit 7decfb8, reduced bias extraction), and the constant sits a little under their mean, so that the nominal part keeps code 7.
 
 Each sparam and amplify call sweeps only its own part. The S21 spread row needs the trimmed S21 of the nominal part as well, and that part's code follows from the target without a sweep: the target ties its codes 7 and 8, and ties go to the lower code, so the sparam bench simulates the nominal part at code 7 (``NOMINAL_CODE``). The benches make the nominal part from the signoff header by taking every library section to its typical one without mismatch and dropping the seed (``fielna.spice.typical_header``).
 
@@ -210,10 +210,10 @@ From the bottom up, the cell holds:
 
 - the DAC array, with the monitor's copy DAC beside its middle rows so that it sees the same gradients,
 - the line driver with the control inverters and trim switches,
-- the PMOS band of the reference, its copies, the replica's DAC-copy diode and clamps, and the NMOS band of the copy lines and the kick devices, each with the VCAS ceiling's devices at its left end,
+- the PMOS band of the reference, its copies, the replica's DAC-copy diode and clamps, and the NMOS band of the copy lines, the kick devices and the DAC copy's pull on the replica base, each with the VCAS ceiling's devices at its left end,
 - the servo's NMOS band (DAC copy, the replica's DAC copy, tail, mirror, steering pair, hold logic, the monitor's copy diodes and the push gate's refresh switch) and PMOS band (fold cascodes, the monitor's push mirror with its power-down switch and the steer lines' pull-ups, hold logic),
 - four rows of the error amplifier's input pair,
-- five bands of long rppd laid along the band (the fold tops, the cascode bias top, the kick, power-on and hold resistors),
+- four bands of long rppd laid along the band (the two fold tops side by side, the cascode bias top with the kick resistor, and the power-on and hold resistors),
 - the MIMs and the shorter resistors,
 - the base-current buffer loop in short bands of its own at the right end (buffer PMOS and NMOS, the HBTs of the replica, the VCAS stack and the monitor, R_B and the zero resistor), so that its nodes reach the spines in a few um, with the monitor's sink mirror, the refresh switch of its gate and the refresh delay at the left end of the buffer NMOS band,
 - the sense array, at the top next to the vcc and vstage pins.
@@ -244,7 +244,7 @@ One side of the input pair (1600u/5u, 64 fingers) would be one very wide PCell, 
 
 The reference diodes and their copies are placed A B B A between dummy PMOS, the NMOS copy sits in the middle of the four line-driver NMOS, and the reference unit of the DAC copy sits in the middle of its four diodes, between dummy NMOS. The seven R_B units of the replica are in one row between dummy resistors. The replica HBTs sit side by side between dummy HBTs, in the middle of the cell, about 110 um from the sense array and 320 um from the DAC, which both dissipate. The monitor's HBTs are in the same band, at its far end. Every dummy has all its terminals on one supply, so LVS drops it and the schematic carries none.
 
-The cell is 259,825 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commit a537d71). The VCAS ceiling's tracks made the two mirror bands 5.6 um taller, so the vstage decoupler is drawn 56.3 by 44.4 um instead of square, which takes the same off the MIM band.
+The cell is 258,940 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commit 7decfb8). It was 259,825 um2 before the servo's change, which added about 1.4 um of height to the NMOS mirror band, and the fold tops at half their length now share one band, which took 7.5 um off. The VCAS ceiling's tracks made the two mirror bands 5.6 um taller, so the vstage decoupler is drawn 56.3 by 44.4 um instead of square, which takes the same off the MIM band.
 
 Several nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop holds 62.9 to 104.5 degrees at the five corners on the extraction (``signoff sim signoff/fielna.toml bias_loop --samples 0`` with the bias cell's layout key, commit 16c2f0a). The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too, and so does the servo spine, whose neighbours swing by a volt at release. The monitor's reading node runs at 0.04 to 0.5 uA, so its reader, first copy, clamp and kick sit at the right ends of the buffer bands just under the HBT band, which keeps the node to 46 fF. The gain-control lines g1 to g3 still run side by side on their port spines. With the sinks in the buffer band the spines start at the servo PMOS band, about 590 um long instead of about 700 um, and with the returns at 1.5 times their coupling took stage 1's mu at fast_hot to 0.983 on the layout of commit 16c2f0a. With today's stage cells the same bench reads 0.971 on that layout (commit 4626e8f) and 0.956 on the layout of commit a0736a0 (stage 1, code 15, G set; 1.012 with G at its largest loss), both from ``signoff sim signoff/fielna.toml stability_margin --corner fast_hot --samples 0`` with the bias cell's layout key. The sinks' move into the buffer band costs most of the difference, since a trial with them back in the copy band read 0.966 but drew the cell 260,739 um2 (see the failure notes). With the 1 kohm steer feeds of the stage cells the row holds on this layout, 1.0121 at fast_hot and 1.0098 at worst (CI run of d8748c5, reduced extraction). On the extraction of commit a0736a0 the buffer loop holds 67.7 degrees at fast_cold, the servo loop 57.7 to 74.0 degrees at fast_cold, tt and slow_hot, stability (returns at their estimate) reads 1.012 at fast_hot, and the power-down current at 85 C and 2.1 V is 0.26 uA at slow_cold (``signoff sim`` of bias_loop, servo_loop, stability and sleep at those corners, with the layout key).
 
@@ -274,7 +274,7 @@ The headroom bench reads the branch currents that an extraction keeps: the iref 
 Run time
 --------
 
-CI must finish within 30 minutes on 8 cores with every cell extracted. A whole run of the amplifier's configuration holds 36 sparam calls (the eight corners at both ends of the reference spread, and ten mismatch samples at each end at tt), 28 trim_dac calls (the eight corners and 20 samples at tt), eight calls each of amplify, stability, stability_margin, wake, wake_first, sleep, headroom, bias_loop and servo_loop, four of ceiling_loop, one power call, and the eight sleep runs of the power-down fault. Each sparam and amplify call sweeps the trim of its own part once, and trim_dac steps through the codes in one transient of 10.4 us. An amplify call also runs the first release after a power-on with PD high, one transient more.
+CI must finish within 30 minutes on 8 cores with every cell extracted. A whole run of the amplifier's configuration holds 36 sparam calls (the eight corners at both ends of the reference spread, and ten mismatch samples at each end at tt), 28 trim_dac calls (the eight corners and 20 samples at tt), 24 wake calls (the eight corners at their own reference and at both ends of its spread), eight calls each of amplify, stability, stability_margin, wake_first, sleep, headroom, bias_loop and servo_loop, four of ceiling_loop, one power call, and the eight sleep runs of the power-down fault. Each sparam, amplify and wake call sweeps the trim of its own part once, and trim_dac steps through the codes in one transient of 10.4 us. An amplify call also runs the first release after a power-on with PD high, one transient more.
 
 The table gives the CPU time in seconds of one ``signoff sim signoff/fielna.toml BENCH --corner CORNER --samples 0 -j 1`` call on commit e4cb0b0, with the reduced bias extraction. A sparam call covers both ends of the reference spread, and a sleep call its one point at 85 C and 2.1 V. Every call includes about 5 s of signoff's own extraction and matching (a sleep call took 6.2 s, of which its ngspice run was 0.9 s), which a whole run spends once. The machine was shared, at a load average of 3 to 4 on 8 cores.
 
@@ -294,6 +294,6 @@ sleep            6.2    6.2        5.9       6.2       5.9
 power            7.6
 ================ ====== ========== ========= ========= =========
 
-With 5 s taken off each call, the benches of a whole run add up to about 22 CPU minutes: sparam 7.4 (the 20 samples at about 15 s each), stability 3.8, stability_margin 3.5, trim_dac 2.7 (the samples at about 6 s each), amplify 2.0, and the rest 2.4 together. The bias cell's own configuration took 68 s of CPU (``signoff run signoff/bias.toml -j 2``), DRC, LVS and its fault included. These are estimates from single calls. The CI run of commit 96782a9 took 154 CPU minutes for benches that would take about 35 minutes by this estimate (the bias cell's schematic costs about what its reduced extraction costs, see below), so CPU time under CI's full load and CI's other steps weigh heavily, and only a whole CI run can confirm the budget. The whole run of the amplifier's configuration on a537d71 (``signoff run signoff/fielna.toml``, seven corners, every cell extracted) took 7 min 3 s of wall time and 49 CPU minutes on 8 cores. With the first release after a power-on with PD high (wake_first and the second transient of each amplify call) its rows took 464 s on 2804572, where the amplify calls reported 68 to 90 s of ngspice CPU time each (79.9 s at tt, against 63.0 s in the CI run of caa2ad7). With tt_hot as an eighth corner the whole run on c22d63e took 8 min 9 s of wall time and 61 CPU minutes, and its rows 472 s.
+With 5 s taken off each call, the benches of a whole run add up to about 22 CPU minutes: sparam 7.4 (the 20 samples at about 15 s each), stability 3.8, stability_margin 3.5, trim_dac 2.7 (the samples at about 6 s each), amplify 2.0, and the rest 2.4 together. The bias cell's own configuration took 68 s of CPU (``signoff run signoff/bias.toml -j 2``), DRC, LVS and its fault included. These are estimates from single calls. The CI run of commit 96782a9 took 154 CPU minutes for benches that would take about 35 minutes by this estimate (the bias cell's schematic costs about what its reduced extraction costs, see below), so CPU time under CI's full load and CI's other steps weigh heavily, and only a whole CI run can confirm the budget. The whole run of the amplifier's configuration on a537d71 (``signoff run signoff/fielna.toml``, seven corners, every cell extracted) took 7 min 3 s of wall time and 49 CPU minutes on 8 cores. With the first release after a power-on with PD high (wake_first and the second transient of each amplify call) its rows took 464 s on 2804572, where the amplify calls reported 68 to 90 s of ngspice CPU time each (79.9 s at tt, against 63.0 s in the CI run of caa2ad7). With tt_hot as an eighth corner the whole run on c22d63e took 8 min 9 s of wall time and 61 CPU minutes, and its rows 472 s. The wake bench now trims each part and runs at both ends of the reference spread besides the corner's own, 24 calls of about 45 s, and the whole run on 7decfb8 took 10 min 20 s of wall time and 78 CPU minutes.
 
 The reduced extraction costs about what the schematic did. On the schematic a sparam call at tt took 29.3 s and an amplify call 31.6 s, against 32.3 s and 27.8 s on the reduced extraction, and on Magic's full extraction the same calls took 186 s and 160 s. The fixed trim target saved one trim sweep in each sparam and amplify call: at slow_cold the production code of commit 4626e8f took 45.6 s for a sparam call and 34.2 s for an amplify call on the reduced extraction, against 30.5 s and 29.4 s now, with the same figures and codes. A trim_dac call of 16 transients of 1.5 us took 32.9 s at tt against 11.4 to 14.5 s for the stepped transient.

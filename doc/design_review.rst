@@ -248,3 +248,8 @@ Found in the landed design
      - serious
      - Stage 1: 22 pH mid-node line, 7 pH emitter line; 8.47 dB.
      - Corner tt_hot; row ``nf_band``.
+   * - 32
+     - Reference 15 % low, trimmed to code 14: wake-up 201 to 250 ns.
+     - serious
+     - Servo balance from the DAC copy, error amplifier at twice its current, 2 pF, wider preset switches; 179 ns at worst.
+     - Row ``wake_trimmed``.

@@ -874,3 +874,27 @@ Three tries, each run at the eight corners and at the crossed corner of slow HBT
 Fix: the third try, with a 22 pH mid-node line, a 7 pH emitter line and the input tank capacitor at 5.3 um instead of 5.88 um. In the run of ``signoff run signoff/fielna.toml`` on c22d63e the noise figure is 8.47 dB at tt_hot and lower at every corner than before (slow_hot 10.92 dB against 11.22 dB, tt 7.31 dB against 7.51 dB), S11 is -7.81 dB at worst against -7.49 dB, and mu is unchanged. S21 at slow_hot moves from 17.37 to 17.35 dB and the trimmed spread at slow_cold from 2.24 to 2.34 dB, both still within their rows. The crossed corner of slow HBTs with fast passives reads 8.98 dB against 9.26 dB (``signoff sim crossings/fielna.toml sparam``). The margin at tt_hot is 0.03 dB. Two more steps were left out: halving R_CB read another 0.07 dB in a scratch run, but the wider resistor shorts the cbb and cbd pins in the drawn cell, and narrowing the bridge to G took 0.7 fF off the CB side at the cost of inductance in G's emitter that the simulation does not see.
 
 The line's two nodes needed guesses in the stability benches' operating point (at slow_hot and fast_hot the transient fallback took over without them), and the ceiling loop bench needed one for vbias at fast_cold_low. The operating point stays fragile. Two points of the crossed corners still fall back to the transient (see the design notes, "Crossings"). The same guess in the small-signal decks mended the crossed one, but it sent mismatch sample 9 at tt to the fallback (18.29 dB against 20.03 dB without it), and other guesses for the midpoint or the monitor's held gates moved the fallback to other corners of the stability benches, so the small-signal decks have no guess for the midpoint.
+
+Wake-up at the trimmed code with the reference 15 % low
+-------------------------------------------------------
+
+The wake bench ran every corner at code 8 with the reference at the corner's own end of its spread. A part with the reference 15 % low is trimmed to code 14, and there the supply current came within 5 % of its final value 203.5 ns after release at slow_cold, 204.4 ns at fast_cold and 201.8 ns at fast_cold_nominal, and in scratch runs of the wake deck at code 14 with the reference at 0.85 it took 250 ns at fast_hot (circuit of 39c168f, every cell extracted). The wake bench now trims each part as the tester does, and the row wake_trimmed judges both ends of the spread.
+
+Scratch runs of the wake deck with the servo's nodes probed showed three causes.
+
+- The steer tail and the 0.5 uA feed into the replica base came from the iref line, while the pull that the replica needs follows the trimmed DAC current. The servo's balance therefore sat 1 to 17 mV above ymid with the reference low and 13 to 20 mV below it with the reference high.
+- The hold switches left the servo 7 to 17 mV under ymid as they opened (the NMOS channel charge wins). With the reference high this cancelled most of the balance error, and with it low it doubled it, so the current fell to 14 to 16 % under its final value at the fast corners just after the hold.
+- The error amplifier's fold was still settling when the hold ended. Its mirror node moved by 30 mV after the hold, and the current that its gate capacitance drew drove the servo the wrong way for 40 to 60 ns (25 mV down at fast_hot while the stage current was low).
+
+Tries, in scratch runs of the wake deck with the devices changed in the reduced extraction of the bias cell (no new wiring), at the eight corners with codes 14 and 3 at the two ends of the spread:
+
+- Ideal hold switches: fast_cold at 0.85 went from 204 to 197 ns, but fast_cold at 1.15 from 105 to 165 ns, since the switches' charge no longer cancelled the balance error there.
+- The steer tail, the feed and ymid all from DAC lines: the balance no longer moved with the spread, but those lines come up late after release and the preset followed them, 288 ns at slow_hot.
+- Hold switches of 4 um: 243 ns at fast_hot, and at slow_cold the preset was 32 mV short.
+- The feed at half the steer tail, which cancels it at ymid whatever the reference, and a pull from the DAC copy for what the replica needs: the balance stopped moving with the spread, but with the amplifier still settling the worst was 266 ns.
+- The error amplifier at twice its currents with 2 pF on the servo node: 115 to 157 ns with the reference low, but 170 to 180 ns with it high and 223 ns at slow_cold, where the preset charged too slowly.
+- Both together, with ymid at 72 uA to charge the larger capacitor and the tail and cascode sink twice as wide: 177 to 199 ns at worst for pulls of 0.62 to 0.68 um, but G settled only 1.8 us after release at the fast, cold corners with the reference low, because the extra gate on ncopy2 slowed that line and the monitor's kick then left its reader short. The same currents from devices of the same gate area at half the length read 179 ns at worst.
+
+On the drawn cell three more faults showed in the whole run. With 20 um hold switches the first release after a power-on took 202.9 ns at slow_cold, because at -20 C and 1.9 V only the PMOS conducts at the servo's level and the 2 pF preset was 14 mV short when the hold ended. The trim span below mid-scale fell to 19.94 % at tt_hot, because the 10u/10u mirror at twice its current held its gate about 0.15 V above the output and the difference in VDS gave the servo a systematic offset of about 0.17 mV. A 10u/5u mirror removed it but moved the balance, and slow_hot then took 192 to 195 ns. And the small-signal and stability decks fell back to the transient operating point at several corners until the servo node, ymid, the amplifier's output and the steer lines got guesses.
+
+Fix: the last try, with the pull 0.72 um wide, 40 um hold switches and a 10u/7.5u mirror. In the run of ``signoff run signoff/fielna.toml`` on 7decfb8 the supply current is within 5 % of its final value 105 to 179 ns after release at both ends of the spread (slow_hot with the reference low last), the first release after a power-on takes 118 to 167 ns, and no operating point falls back to the transient. The nominal part draws 0.17 mA more, so the trim target moved to 22.26 mA. Two figures moved the wrong way within their rows: the largest trim step at slow_hot is 2.91 % against 2.73 %, since the DAC copy's pull changes with each code and the servo at slow_hot has not quite caught up 600 ns later, and the steer drop at tt_hot is 4.15 mV against 3.16 mV. The gain 200 ns after the first release after a power-on is lower by 0.2 to 0.4 dB at tt and at the fast corners (16.89 and 16.97 dB at fast_cold_nominal and fast_cold_low, which held 17.23 and 17.33 dB), because the old circuit's supply current was still 2 to 3 % above its final value at that time; the worst corner moved from -0.91 to -0.32 dB. With the reference 15 % low the stage 2 and 3 lines of the fast parts at -20 C below 2.1 V fall 9.1 and 12.3 mV below their setting for about 20 ns after the hold. They fell 7.1 and 7.8 mV on the old circuit at code 14, and no row judges that point, so it is listed in signoff/pending.
