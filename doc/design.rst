@@ -54,7 +54,7 @@ The reference current IREF (100 uA, ±15 %, flat over temperature) is drawn out 
 
 The kit draws the area of every npn13G2 instance with 10 % sigma, so a replica alone sets the summed stage current only to about 11.5 %. A servo therefore holds the summed current of the three stages at 49 times the DAC current. The stages are fed from VCC through seven rsil units in parallel inside the bias cell (pin vstage, 1.19 ohm, about 23 mV at mid-scale), and a quarter of the DAC current, turned round in NMOS units, flows from VCC through 28 of the same units in series. An error amplifier compares the two drops. Its NMOS pair (1600u/5u a side, weakly inverted) sits on the sense nodes, which are too close to VCC for a PMOS pair, and is folded into PMOS cascodes under rppd tops into a small NMOS mirror. The pair's tail is 40 uA and the rppd tops are 12.5 kohm, so the fold runs at about 20 uA a side. Its output node carries 2 pF, the servo's own dominant pole, and steers a 2.5 uA tail between the replica base and VCC against a fixed reference, ymid, an NMOS diode at 72 uA.
 
-The replica is an Nx = 1 npn13G2 at a quarter of a stage emitter's current under an Nx = 1 CB device on VCAS. Its 0.4 mA at mid-scale is a copy of the DAC current (a quarter-size NMOS copy of the DAC diodes into a PMOS diode, mirrored up by four), so the replica follows the code and the servo only corrects what the replica and the stages do not share. It sits with 58 kohm of rppd between VBIAS and its base and 80 ohm of rsil in its emitter. The steered current raises VBIAS above the replica's base through that resistance, so it sets the stage current against the replica's. The iref line feeds half the steered tail back into the replica base (1.25 uA), so that the two cancel with the servo at ymid whatever the reference. The pull that the replica needs at balance, about 0.7 uA, comes from an NMOS on the DAC copy's gate line. It follows the trimmed current, as the replica's own base current does, so the servo's balance does not move with the reference spread. Over the corners it lies within about 20 mV of ymid. The emitter resistor stands in for the stage device's larger ohmic drops, and the base resistance is larger than a matched IB drop would need, because at a quarter of the density the replica's beta is higher. The base-current buffer is unchanged: a PMOS senses the replica collector and drives an NMOS mirror that pulls VBIAS down against a PMOS pull-up of 2 IREF. The replica and buffer loop is the fast inner loop. Its Miller compensation (0.3 pF with 33.6 kohm) is the first cut's network scaled by four in impedance.
+The replica is an Nx = 1 npn13G2 at a quarter of a stage emitter's current under an Nx = 1 CB device on VCAS. Its 0.4 mA at mid-scale is a copy of the DAC current (a quarter-size NMOS copy of the DAC diodes into a PMOS diode, mirrored up by four), so the replica follows the code and the servo only corrects what the replica and the stages do not share. It sits with 58 kohm of rppd between VBIAS and its base and 80 ohm of rsil in its emitter. The steered current raises VBIAS above the replica's base through that resistance, so it sets the stage current against the replica's. The iref line feeds half the steered tail back into the replica base (1.25 uA), so that the two cancel with the servo at ymid whatever the reference. The pull that the replica needs at balance, about 0.7 uA, comes from an NMOS on the DAC copy's gate line. It follows the trimmed current, as the replica's own base current does, so the servo's balance does not move with the reference spread. Over the eight corners at both ends of the spread it lies within about 20 mV of ymid (scratch runs of the wake deck with the servo probed, on the reduced extraction of the bias cell with its devices edited in the netlist before 7decfb8 was drawn). The emitter resistor stands in for the stage device's larger ohmic drops, and the base resistance is larger than a matched IB drop would need, because at a quarter of the density the replica's beta is higher. The base-current buffer is unchanged: a PMOS senses the replica collector and drives an NMOS mirror that pulls VBIAS down against a PMOS pull-up of 2 IREF. The replica and buffer loop is the fast inner loop. Its Miller compensation (0.3 pF with 33.6 kohm) is the first cut's network scaled by four in impedance.
 
 The servo loop is measured by its own bench (servo_loop), broken in the stages' supply feed. The bench also prints where the servo sits in its steering range (servo_balance_v) and the two sense drops. The error amplifier's offset is set by its input pair (about 0.08 mV a device) and, more, by its small mirror (about 0.2 mV referred to the input, a hand estimate that the 10u/7.5u mirror at 20 uA leaves about where the first 10u/10u mirror at 10 uA had it). The offset is a fixed gain error of each part, which the trim takes out, so it costs trim range rather than accuracy. In the trim runs the residual spread of the summed current over mismatch samples is about 1.4 % sigma, against about 11.5 % with the replica alone.
 
