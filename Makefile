@@ -12,7 +12,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # devices drawn as parallel PCells, each half of the servo's input pair in sixteen
 SPLIT_bias := xmea1=16 xmea2=16
 
-.PHONY: all sparam test pytest signoff pending stage crossings plots layout reduced images inductance clean
+.PHONY: all sparam test pytest latchup signoff pending stage crossings plots layout reduced images inductance clean
 
 all: sparam
 
@@ -21,7 +21,7 @@ sparam: layout reduced
 	signoff sim signoff/fielna.toml sparam --corner tt --samples 0 --at iref_spread=1.0
 	$(PYTHON) tools/band.py $(SPARAM_TT)
 
-test: pytest signoff
+test: pytest latchup signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -31,6 +31,10 @@ signoff: pending layout reduced
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# the kit's latch-up rule LU.b at every part of each N+ active area; sign-off's DRC reads it per shape
+latchup: layout
+	$(PYTHON) layout/latchup.py $(DRAWN:%=build/gds/%.gds)
 
 pending:
 	@echo "== signoff/pending"

@@ -26,6 +26,10 @@ set quiet_space 1.6
 # line and the monitor's emitter) and left the preset 10 mV short of ymid when the hold ended.
 set quiet_spines {iref servo}
 
+# Farthest that a MOS active area may reach from its band's tie strip, um: the kit's latch-up
+# rules (LU.a, LU.b) allow 20 um from any part of it, and 1 um is kept in hand.
+set tie_reach 19.0
+
 proc net_width {table net default} {
     if {[dict exists $table $net]} { return [dict get $table $net] }
     return $default
@@ -42,6 +46,20 @@ proc band_width {name net} {
 proc clearance {net {spine 0}} {
     if {$net in $::quiet || ($spine && $net in $::quiet_spines)} { return $::quiet_space }
     return 0.0
+}
+
+# Spans {x1 x2} that touch or overlap joined into one, left to right
+proc merge_spans {spans} {
+    set merged {}
+    foreach item [lsort -real -index 0 $spans] {
+        lassign $item x1 x2
+        if {[llength $merged] && $x1 <= [lindex $merged end 1]} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $x2)}]
+        } else {
+            lappend merged $item
+        }
+    }
+    return $merged
 }
 
 proc square {x y size} {
@@ -239,6 +257,8 @@ proc draw_band {name y0} {
         lappend top_nets {*}$above
         set outline [dict get $dev outline]
         set up($entry) [expr {$mos ? [top [lindex [dict get $dev terminals activ] 0 1]] - [bottom $outline] : 0}]
+        set deep($entry) [expr {$mos && [top [lindex [dict get $dev terminals activ] 0 1]] \
+            - [bottom [lindex [dict get $dev terminals activ] 0 1]] + 0.75 > $::tie_reach}]
         set rise [expr {max($rise, $up($entry))}]
     }
     set bottom_nets [lsort -unique $bottom_nets]
@@ -260,6 +280,7 @@ proc draw_band {name y0} {
     set x0 $band($name,x0)
     set x $x0
     set pins {}
+    set deep_spans {}
     set ceiling $line
     foreach entry $band($name,entries) {
         if {$entry eq "tap"} {
@@ -273,6 +294,7 @@ proc draw_band {name y0} {
         set outline [dict get $dev outline]
         set bottom [expr {$line - $up($entry)}]
         if {!$mos} { set x [expr {$x + 0.4}] }
+        if {$deep($entry)} { lappend deep_spans [list $x [expr {$x + [right $outline] - [left $outline]}]] }
         lappend pins {*}[draw_device $dev $x $bottom]
         set ceiling [expr {max($ceiling, $bottom + [top $outline] - [bottom $outline])}]
         set x [expr {$x + [right $outline] - [left $outline] + ($mos ? 0 : 0.4)}]
@@ -299,6 +321,33 @@ proc draw_band {name y0} {
         set ceiling [expr {max($ceiling, $line + 1.05 + $w / 2.0)}]
         if {$kind eq "pmos"} {
             rect nwell [expr {$x0 - 0.7}] $base [expr {$x + 0.7}] [expr {$line + 1.35 + 0.7}]
+        }
+
+        # A device whose active area reaches farther below the strip than the kit's latch-up
+        # rules allow gets a second strip under it, along the bulk track of the bottom channel
+        # and broken where a stub to a lower track passes.
+        if {[llength $deep_spans]} {
+            if {$kind ne "nmos"} { error "$name: a PMOS device reaches too far below its well tie" }
+            set sy $track_y($bulk,bottom)
+            set cuts {}
+            foreach pin $pins {
+                lassign $pin net px - side
+                if {$side eq "bottom" && $net ne $bulk && $track_y($net,bottom) < $sy} { lappend cuts $px }
+            }
+            foreach deep_span [merge_spans $deep_spans] {
+                lassign $deep_span x1 x2
+                set from [expr {$x1 + 0.3}]
+                set inside [lmap cut $cuts {expr {$cut > $x1 && $cut < $x2 ? $cut : [continue]}}]
+                foreach cut [concat [lsort -real $inside] [expr {$x2 + 0.15}]] {
+                    set to [expr {$cut - 0.45}]
+                    if {$to - $from >= 0.6} {
+                        tie $type $from [expr {$sy - 0.3}] $to [expr {$sy + 0.3}]
+                        rect via1 [expr {$from + 0.1}] [expr {$sy - 0.2}] [expr {$to - 0.1}] [expr {$sy + 0.2}]
+                        lappend span($bulk,bottom) $from $to
+                    }
+                    set from [expr {$cut + 0.45}]
+                }
+            }
         }
     }
 
