@@ -198,7 +198,7 @@ Three more paths lie wholly inside the cell and are simulated as their extracted
 Bias cell layout
 ----------------
 
-The bias cell is drawn in Magic by ``layout/bias.tcl`` from the kit's PCells, which ``layout/devices.py`` writes from ``cells/bias.spice``, so every device size comes from the netlist and a changed value redraws with ``make layout``. The devices sit in horizontal bands. A MOS band hangs its devices from one line at the top of their active areas, with the gate straps above that line, a well or substrate tie strip above the straps, and the bulk track on top of the strip. Sources and drains drop to Metal2 tracks in a channel under the band and gates rise to tracks in a channel over it. Every track runs to the right, where each net that crosses bands, and each port, has a Metal3 spine. Spines whose spans do not overlap share a column. The ports are labelled at the top ends of their spines.
+The bias cell is drawn in Magic by ``layout/bias.tcl`` from the kit's PCells, which ``layout/devices.py`` writes from ``cells/bias.spice``, so every device size comes from the netlist and a changed value redraws with ``make layout``. The devices sit in horizontal bands. A MOS band hangs its devices from one line at the top of their active areas, with the gate straps above that line, a well or substrate tie strip above the straps, and the bulk track on top of the strip. An NMOS device whose active area reaches more than 19 um below that strip (the error amplifier's input pair, 25 um fingers, and the monitor's xmon_a, one 20 um finger) gets a second substrate tie strip under it, along the gnd track of the channel below, broken where a stub to a lower track passes. The kit's latch-up rule LU.b (SG13G2 layout rules, section 7.2) allows 20 um from any part of N+ active to a substrate tie, and 1 um is kept in hand. Sources and drains drop to Metal2 tracks in a channel under the band and gates rise to tracks in a channel over it. Every track runs to the right, where each net that crosses bands, and each port, has a Metal3 spine. Spines whose spans do not overlap share a column. The ports are labelled at the top ends of their spines.
 
 .. figure:: img/bias.png
 
@@ -244,7 +244,7 @@ One side of the input pair (1600u/5u, 64 fingers) would be one very wide PCell, 
 
 The reference diodes and their copies are placed A B B A between dummy PMOS, the NMOS copy sits in the middle of the four line-driver NMOS, and the reference unit of the DAC copy sits in the middle of its four diodes, between dummy NMOS. The seven R_B units of the replica are in one row between dummy resistors. The replica HBTs sit side by side between dummy HBTs, in the middle of the cell, about 110 um from the sense array and 320 um from the DAC, which both dissipate. The monitor's HBTs are in the same band, at its far end. Every dummy has all its terminals on one supply, so LVS drops it and the schematic carries none.
 
-The cell is 258,940 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commit 7decfb8). It was 259,825 um2 before the servo's change, which added about 1.4 um of height to the NMOS mirror band, and the fold tops at half their length now share one band, which took 7.5 um off. The VCAS ceiling's tracks made the two mirror bands 5.6 um taller, so the vstage decoupler is drawn 56.3 by 44.4 um instead of square, which takes the same off the MIM band.
+The cell is 258,940 um2 (bounding box), against a budget of 260,000 um2 (``signoff run signoff/bias.toml`` on commits 7decfb8 and 1352291; the second tie strips of 1352291 lie inside the channels and add no area). It was 259,825 um2 before the servo's change, which added about 1.4 um of height to the NMOS mirror band, and the fold tops at half their length now share one band, which took 7.5 um off. The VCAS ceiling's tracks made the two mirror bands 5.6 um taller, so the vstage decoupler is drawn 56.3 by 44.4 um instead of square, which takes the same off the MIM band.
 
 Several nodes mattered on the extraction. Most of the buffer loop's lost margin came from 9.4 fF of coupling between ndrv and rbase, which a 1.6 um clearance around ndrv removed, and the loop holds 62.9 to 104.5 degrees at the five corners on the extraction (``signoff sim signoff/fielna.toml bias_loop --samples 0`` with the bias cell's layout key, commit 16c2f0a). The iref line's wiring sets the wake-up time, so its spine keeps 1.6 um from its neighbours too, and so does the servo spine, whose neighbours swing by a volt at release. The monitor's reading node runs at 0.04 to 0.5 uA, so its reader, first copy, clamp and kick sit at the right ends of the buffer bands just under the HBT band, which keeps the node to 46 fF. The gain-control lines g1 to g3 still run side by side on their port spines. With the sinks in the buffer band the spines start at the servo PMOS band, about 590 um long instead of about 700 um, and with the returns at 1.5 times their coupling took stage 1's mu at fast_hot to 0.983 on the layout of commit 16c2f0a. With today's stage cells the same bench reads 0.971 on that layout (commit 4626e8f) and 0.956 on the layout of commit a0736a0 (stage 1, code 15, G set; 1.012 with G at its largest loss), both from ``signoff sim signoff/fielna.toml stability_margin --corner fast_hot --samples 0`` with the bias cell's layout key. The sinks' move into the buffer band costs most of the difference, since a trial with them back in the copy band read 0.966 but drew the cell 260,739 um2 (see the failure notes). With the 1 kohm steer feeds of the stage cells the row holds on this layout, 1.0121 at fast_hot and 1.0098 at worst (CI run of d8748c5, reduced extraction). On the extraction of commit a0736a0 the buffer loop holds 67.7 degrees at fast_cold, the servo loop 57.7 to 74.0 degrees at fast_cold, tt and slow_hot, stability (returns at their estimate) reads 1.012 at fast_hot, and the power-down current at 85 C and 2.1 V is 0.26 uA at slow_cold (``signoff sim`` of bias_loop, servo_loop, stability and sleep at those corners, with the layout key).
 

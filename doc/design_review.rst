@@ -253,3 +253,8 @@ Found in the landed design
      - serious
      - Servo balance from the DAC copy, error amplifier at twice its current, 2 pF, wider preset switches; 179 ns at worst.
      - Row ``wake_trimmed``.
+   * - 33
+     - Bias cell: the lowest 5.8 um of the input pair's fingers and 0.8 um of xmon_a over 20 um from a substrate tie (LU.b).
+     - serious
+     - Second tie strip under such NMOS.
+     - ``make latchup``; planted fault ``bias_deep_tie``.

@@ -217,6 +217,7 @@ The first layouts of the three cells failed the kit's DRC deck in ways that a sc
 - Magic placed the outer vias of the emitter plate 0.015 to 0.03 um from the metal edge (V2.c1, M3.c1 to M5.c1) and left 0.37 um of TopMetal1 around a TopVia1 where 0.42 um is needed (TV1.d). The via areas are now drawn inside the metal by a margin.
 - A Tcl integer division put resistor stubs beside their heads (M1.a). Sizes are now floating point.
 - One tie at the end of each MOS band left parts of the DAC and the line driver over 20 um from a tie (LU.a) and the HV tie short of NWell enclosure (NW.e1). Every MOS band now has a tie strip.
+- The error amplifier's input pair (25 um fingers) and the monitor's xmon_a (one 20 um finger), hung from their bands' strips, kept the lowest 5.8 um and 0.8 um of their active areas over 20 um from a substrate tie (LU.b). The kit's deck, as the sign-off runs it, passes an N+ shape when any part of it is in reach, so only a check of every part (``make latchup``, on the layout of 6e147f4) showed the 11 parts. Such a device now gets a second strip under it.
 - Abutted rppd bodies (EXTB.b) and an R_CB 0.2 um from the CB device (pSD.b) now keep 0.4 um.
 - Fixed device positions overlapped once a value changed (R_sup on R_G, then a capacitor row into the devices), which LVS caught as shorts, and in stage 1 the supply decoupler ran under the vgain wire. Every device is now placed from its neighbours' outlines.
 

@@ -64,7 +64,7 @@ From the run of `signoff run signoff/fielna.toml` on commit 7decfb8, 2026-12-22,
 
 <!-- end of results -->
 
-The amplifier's verdict in that run is SIGNOFF OPEN: everything that fails is on the pending list, signoff/pending, which CI prints. The noise figure misses at slow_hot only, where the slow, hot device's own noise floor sits at the limit (see the design failure notes). The gain 200 ns after the first release from a power-on with PD high misses at every corner (main_first and wake_gain_first), because no reading is held yet. The datasheet's power-down section gives that behaviour and the failure notes the tries. The rows marked "not measured" belong to the behavioural model, which is not built yet. The three cells' own configurations (signoff/bias.toml, signoff/cascode.toml, signoff/cascode_in.toml) end in SIGNOFF PASS (`signoff run` on each, the bias cell's on commit 7decfb8 at 258,940 um2, and CI runs all four): zero DRC errors, an LVS match and their rows met, and the bias and stage 2 and 3 cells catch their planted layout faults.
+The amplifier's verdict in that run is SIGNOFF OPEN: everything that fails is on the pending list, signoff/pending, which CI prints. The noise figure misses at slow_hot only, where the slow, hot device's own noise floor sits at the limit (see the design failure notes). The gain 200 ns after the first release from a power-on with PD high misses at every corner (main_first and wake_gain_first), because no reading is held yet. The datasheet's power-down section gives that behaviour and the failure notes the tries. The rows marked "not measured" belong to the behavioural model, which is not built yet. The three cells' own configurations (signoff/bias.toml, signoff/cascode.toml, signoff/cascode_in.toml) end in SIGNOFF PASS (`signoff run` on each, the bias cell's on commit 1352291 at 258,940 um2, and CI runs all four): zero DRC errors, an LVS match and their rows met, and the bias and stage 2 and 3 cells catch their planted layout faults. Besides, `make latchup` (in CI before the sign-off) judges the kit's latch-up rule LU.b at every part of each N+ active area of the three cells, which the sign-off's DRC reads per shape; on commit 1352291 every part lies within 20 um of a substrate tie.
 
 ## Sign-off
 
@@ -76,7 +76,7 @@ The project needs ngspice 45, the IHP SG13G2 PDK (ihp-sg13g2 under `$PDK_ROOT`),
 
 ```
 make        # S21, S11 and NF across the band at typical, after the 27 C trim
-make test   # the Python tests, then signoff run on every configuration in signoff/
+make test   # the Python tests, the latch-up check of the drawn cells, then signoff run on every configuration in signoff/
 make layout # the drawn cells, into build/gds
 make reduced # the bias cell's extraction with its fingers merged, as the amplifier simulates it
 ```
