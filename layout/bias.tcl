@@ -48,6 +48,23 @@ proc clearance {net {spine 0}} {
     return 0.0
 }
 
+# Tie strip with its via1 row to the bulk track over it, from x 'from' to 0.45 um short of x
+# 'last', between heights y1 and y2, broken 0.45 um each side of every stub x in cuts.
+# Returns the x ends of the pieces drawn.
+proc tie_strip {type from last y1 y2 cuts} {
+    set pieces {}
+    foreach cut [concat [lsort -real $cuts] $last] {
+        set to [expr {$cut - 0.45}]
+        if {$to - $from >= 0.6} {
+            tie $type $from $y1 $to $y2
+            rect via1 [expr {$from + 0.1}] [expr {$y1 + 0.1}] [expr {$to - 0.1}] [expr {$y2 - 0.1}]
+            lappend pieces $from $to
+        }
+        set from [expr {$cut + 0.45}]
+    }
+    return $pieces
+}
+
 # Spans {x1 x2} that touch or overlap joined into one, left to right
 proc merge_spans {spans} {
     set merged {}
@@ -256,9 +273,13 @@ proc draw_band {name y0} {
         lappend bottom_nets {*}$below
         lappend top_nets {*}$above
         set outline [dict get $dev outline]
-        set up($entry) [expr {$mos ? [top [lindex [dict get $dev terminals activ] 0 1]] - [bottom $outline] : 0}]
-        set deep($entry) [expr {$mos && [top [lindex [dict get $dev terminals activ] 0 1]] \
-            - [bottom [lindex [dict get $dev terminals activ] 0 1]] + 0.75 > $::tie_reach}]
+        set up($entry) 0
+        set deep($entry) 0
+        if {$mos} {
+            set activ [lindex [dict get $dev terminals activ] 0 1]
+            set up($entry) [expr {[top $activ] - [bottom $outline]}]
+            set deep($entry) [expr {[top $activ] - [bottom $activ] + 0.75 > $::tie_reach}]
+        }
         set rise [expr {max($rise, $up($entry))}]
     }
     set bottom_nets [lsort -unique $bottom_nets]
@@ -307,15 +328,7 @@ proc draw_band {name y0} {
         foreach pin $pins {
             if {[lindex $pin 3] eq "top"} { lappend stubs [lindex $pin 1] }
         }
-        set from [expr {$x0 + 0.3}]
-        foreach stub [concat [lsort -real $stubs] [expr {$x + 0.15}]] {
-            set to [expr {$stub - 0.45}]
-            if {$to - $from >= 0.6} {
-                tie $type $from [expr {$line + 0.75}] $to [expr {$line + 1.35}]
-                rect via1 [expr {$from + 0.1}] [expr {$line + 0.85}] [expr {$to - 0.1}] [expr {$line + 1.25}]
-            }
-            set from [expr {$stub + 0.45}]
-        }
+        tie_strip $type [expr {$x0 + 0.3}] [expr {$x + 0.15}] [expr {$line + 0.75}] [expr {$line + 1.35}] $stubs
         set w [band_width $name $bulk]
         lappend tracks [list $bulk [expr {$line + 1.05}] $w 0 $x]
         set ceiling [expr {max($ceiling, $line + 1.05 + $w / 2.0)}]
@@ -336,17 +349,9 @@ proc draw_band {name y0} {
             }
             foreach deep_span [merge_spans $deep_spans] {
                 lassign $deep_span x1 x2
-                set from [expr {$x1 + 0.3}]
                 set inside [lmap cut $cuts {expr {$cut > $x1 && $cut < $x2 ? $cut : [continue]}}]
-                foreach cut [concat [lsort -real $inside] [expr {$x2 + 0.15}]] {
-                    set to [expr {$cut - 0.45}]
-                    if {$to - $from >= 0.6} {
-                        tie $type $from [expr {$sy - 0.3}] $to [expr {$sy + 0.3}]
-                        rect via1 [expr {$from + 0.1}] [expr {$sy - 0.2}] [expr {$to - 0.1}] [expr {$sy + 0.2}]
-                        lappend span($bulk,bottom) $from $to
-                    }
-                    set from [expr {$cut + 0.45}]
-                }
+                lappend span($bulk,bottom) {*}[tie_strip $type [expr {$x1 + 0.3}] [expr {$x2 + 0.15}] \
+                    [expr {$sy - 0.3}] [expr {$sy + 0.3}] $inside]
             }
         }
     }

@@ -77,13 +77,12 @@ def judge(path):
     n_fet = nactiv & pwell
     if n_fet.is_empty():
         raise ValueError(f"{path}: no N+ Activ outside NWell, nothing to judge")
-    misses = [("LU.b", part) for part in (n_fet - reach(ties, layout.dbu)).each()]
 
     dbu = layout.dbu
     found = []
-    for rule, part in misses:
+    for part in (n_fet - reach(ties, dbu)).each():
         box = part.bbox()
-        found.append((rule, (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu),
+        found.append(("LU.b", (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu),
                       part.area() * dbu * dbu))
     found.sort()
     return ties.count(), n_fet.count(), found
@@ -100,11 +99,9 @@ def main(argv):
             print(f"latch-up {name}: every part of {actives} N+ active areas within {REACH_UM:g} um of one of {ties} substrate ties")
             continue
         failed = True
-        for rule in sorted({rule for rule, _, _ in misses}):
-            parts = [(box, area) for r, box, area in misses if r == rule]
-            print(f"latch-up {name}: {rule}: {len(parts)} parts of N+ active areas beyond {REACH_UM:g} um of a substrate tie")
-            for (x1, y1, x2, y2), area in parts:
-                print(f"  ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f}), {area:.3f} um2")
+        print(f"latch-up {name}: LU.b: {len(misses)} parts of N+ active areas beyond {REACH_UM:g} um of a substrate tie")
+        for _, (x1, y1, x2, y2), area in misses:
+            print(f"  ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f}), {area:.3f} um2")
     return 1 if failed else 0
 
 
